@@ -1,0 +1,1 @@
+"""DC noise margins and timing of CMOS cells."""
