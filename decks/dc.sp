@@ -1,0 +1,24 @@
+* DC transfer sweeps of ${cell} input ${pin} at ${corner}
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temp}
+.options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1
+
+* Supplies and wells
+VPWR vpwr 0 ${vdd}
+VPB vpb 0 ${vdd}
+VGND vgnd 0 0
+VNB vnb 0 0
+
+* Inputs
+${inputs}
+
+XDUT ${nodes} ${cell}
+
+.control
+set wr_singlescale
+set numdgt=12
+${analyses}
+quit
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Cell catalogue and own netlists"""

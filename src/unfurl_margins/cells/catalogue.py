@@ -1,0 +1,304 @@
+"""Cell, corner and sample lists"""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class CatalogueError(ValueError):
+    """A cell, corner or sample list that can't be used."""
+
+
+KIT_NAME = "sky130A"
+HD_PREFIX = "sky130_fd_sc_hd__"
+SUPPLY_OF_CORNER_VOLTAGE = {"1v8": (1.0, 2.5), "5v0": (2.5, 6.0)}
+KINDS = {"inv", "nand2", "nor2"}
+FAMILIES = {"own", "hv", "hd"}
+POWER_PINS = {
+    "VPWR": ("primary_power", "VPWR"),
+    "VGND": ("primary_ground", "VGND"),
+    "VPB": ("nwell", "VPB"),
+    "VNB": ("pwell", "VNB"),
+}
+
+# Row and pitch of the own area estimate, taken from the hd unit site
+ROW_HEIGHT_UM = 2.72
+POLY_SPACE_UM = 0.31
+ROW_OVERHEAD_UM = 1.07
+
+
+def pdk_root():
+    """Return the kit folder, or fail when $PDK_ROOT does not hold it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CatalogueError("PDK_ROOT is not set")
+    kit = Path(root) / KIT_NAME
+    if not kit.is_dir():
+        raise CatalogueError(f"{kit} does not exist")
+    return kit
+
+
+def model_library():
+    """Return the kit's combined ngspice model library."""
+    path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise CatalogueError(f"{path} does not exist")
+    return path
+
+
+def hd_file(*parts):
+    """Return a file of the hd library, failing when it is missing."""
+    path = pdk_root().joinpath("libs.ref", "sky130_fd_sc_hd", *parts)
+    if not path.is_file():
+        raise CatalogueError(f"{path} does not exist")
+    return path
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: str
+    own_conditions: bool
+
+    @property
+    def supply(self):
+        for supply, (low, high) in SUPPLY_OF_CORNER_VOLTAGE.items():
+            if low <= self.vdd < high:
+                return supply
+        raise CatalogueError(f"corner {self.name}: no supply class holds {self.vdd} V")
+
+    def header_path(self):
+        return hd_file("lib", f"{self.header}.lib")
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    side: list = field(default_factory=list)
+    function: str = ""
+
+
+@dataclass
+class Cell:
+    name: str
+    family: str
+    kind: str
+    supply: str
+    pins: dict
+    nfet: Device | None = None
+    pfet: Device | None = None
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins.values() if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins.values() if pin.direction == "output"]
+
+    @property
+    def is_own(self):
+        return self.family != "hd"
+
+    def netlist_path(self, root):
+        """Return the SPICE file that holds the cell's subcircuit."""
+        if self.is_own:
+            path = Path(root) / "netlists" / f"{self.name}.sp"
+            if not path.is_file():
+                raise CatalogueError(f"{self.name}: {path} does not exist; run make netlists")
+            return path
+        return hd_file("spice", "sky130_fd_sc_hd.spice")
+
+    def ports(self, root):
+        """Return the subcircuit's port order, read from its netlist."""
+        pattern = re.compile(rf"^\.subckt\s+{re.escape(self.name)}\s+(.*)$", re.IGNORECASE)
+        with open(self.netlist_path(root)) as handle:
+            for line in handle:
+                match = pattern.match(line.strip())
+                if match:
+                    return match.group(1).split()
+        raise CatalogueError(f"{self.name}: no .subckt line in {self.netlist_path(root)}")
+
+    def area(self):
+        """Return the cell area in um^2: the LEF size for hd cells, an estimate for own cells."""
+        if not self.is_own:
+            return hd_lef_area(self.name)
+        columns = {"inv": 1, "nand2": 2, "nor2": 2}[self.kind]
+        length = max(self.nfet.l, self.pfet.l)
+        width = (columns + 2) * (length + POLY_SPACE_UM)
+        height = max(ROW_HEIGHT_UM, self.nfet.w + self.pfet.w + ROW_OVERHEAD_UM)
+        return round(width * height, 4)
+
+
+def hd_lef_area(cell):
+    """Read a hd cell's SIZE from the kit's LEF."""
+    lef = hd_file("lef", "sky130_fd_sc_hd.lef")
+    inside = False
+    with open(lef) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"]:
+                return round(float(words[1]) * float(words[3]), 4)
+            elif inside and words[:2] == ["END", cell]:
+                break
+    raise CatalogueError(f"{cell}: no SIZE in {lef}")
+
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CatalogueError(f"{path} does not exist")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CatalogueError(f"{path}: {error}") from error
+
+
+def load_corners(path):
+    """Read config/corners.toml."""
+    table = _read_toml(path).get("corner")
+    if not table:
+        raise CatalogueError(f"{path}: no [corner.NAME] tables")
+    corners = {}
+    for name, entry in table.items():
+        try:
+            corners[name] = Corner(
+                name=name,
+                process=str(entry["process"]),
+                vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]),
+                header=str(entry["header"]),
+                own_conditions=bool(entry["own_conditions"]),
+            )
+        except KeyError as error:
+            raise CatalogueError(f"{path}: corner {name} has no {error.args[0]}") from error
+        corners[name].supply
+    return corners
+
+
+def _device(cell, entry, key):
+    value = entry.get(key)
+    if value is None:
+        raise CatalogueError(f"cell {cell}: no {key}")
+    try:
+        device = Device(str(value["model"]), float(value["w"]), float(value["l"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise CatalogueError(f"cell {cell}: {key} needs model, w and l") from error
+    if device.w <= 0 or device.l <= 0:
+        raise CatalogueError(f"cell {cell}: {key} has a size that is not positive")
+    return device
+
+
+def load_cells(path):
+    """Read config/cells.toml."""
+    table = _read_toml(path).get("cell")
+    if not table:
+        raise CatalogueError(f"{path}: no [cell.NAME] tables")
+    cells = {}
+    for name, entry in table.items():
+        family = entry.get("family")
+        kind = entry.get("kind")
+        if family not in FAMILIES:
+            raise CatalogueError(f"cell {name}: family {family!r} is not one of {sorted(FAMILIES)}")
+        if kind not in KINDS:
+            raise CatalogueError(f"cell {name}: kind {kind!r} is not one of {sorted(KINDS)}")
+        if family == "hd" and not name.startswith(HD_PREFIX):
+            raise CatalogueError(f"cell {name}: a hd cell's name starts with {HD_PREFIX}")
+
+        # Read pins and side vectors
+        pins = {}
+        for pin_name, pin in entry.get("pins", {}).items():
+            direction = pin.get("direction")
+            if direction not in ("input", "output"):
+                raise CatalogueError(f"cell {name} pin {pin_name}: direction {direction!r}")
+            side = [dict(vector) for vector in pin.get("side", [])]
+            if direction == "input" and not side:
+                raise CatalogueError(f"cell {name} pin {pin_name}: an input lists no side vector")
+            pins[pin_name] = Pin(pin_name, direction, side, str(pin.get("function", "")))
+        inputs = {pin for pin, value in pins.items() if value.direction == "input"}
+        for pin in pins.values():
+            for vector in pin.side:
+                unknown = set(vector) - (inputs - {pin.name})
+                if unknown:
+                    raise CatalogueError(f"cell {name} pin {pin.name}: side vector names {sorted(unknown)}")
+                if any(level not in (0, 1) for level in vector.values()):
+                    raise CatalogueError(f"cell {name} pin {pin.name}: side levels are 0 or 1")
+        if not inputs or not any(pin.direction == "output" for pin in pins.values()):
+            raise CatalogueError(f"cell {name}: needs an input and an output pin")
+
+        cell = Cell(name, family, kind, str(entry.get("supply")), pins)
+        if cell.supply not in SUPPLY_OF_CORNER_VOLTAGE:
+            raise CatalogueError(f"cell {name}: supply {cell.supply!r}")
+        if cell.is_own:
+            cell.nfet = _device(name, entry, "nfet")
+            cell.pfet = _device(name, entry, "pfet")
+        cells[name] = cell
+    return cells
+
+
+def load_sample(path, cells, corners):
+    """Read a sample list and return (corner, cell) pairs in file order."""
+    table = _read_toml(path).get("corner")
+    if not table:
+        raise CatalogueError(f"{path}: no [corner.NAME] tables")
+    pairs = []
+    for corner_name, entry in table.items():
+        if corner_name not in corners:
+            raise CatalogueError(f"{path}: unknown corner {corner_name}")
+        corner = corners[corner_name]
+        for cell_name in entry.get("cells", []):
+            if cell_name not in cells:
+                raise CatalogueError(f"{path}: unknown cell {cell_name}")
+            cell = cells[cell_name]
+            if cell.supply != corner.supply:
+                raise CatalogueError(
+                    f"{path}: cell {cell_name} ({cell.supply}) can't run at {corner_name} ({corner.supply})"
+                )
+            pairs.append((corner, cell))
+    return pairs
+
+
+@dataclass
+class Project:
+    """The lists of one project checkout."""
+
+    root: Path
+    corners: dict
+    cells: dict
+
+    @classmethod
+    def load(cls, root="."):
+        root = Path(root)
+        corners = load_corners(root / "config" / "corners.toml")
+        cells = load_cells(root / "config" / "cells.toml")
+        return cls(root, corners, cells)
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise CatalogueError(f"unknown corner {name}; known: {', '.join(self.corners)}")
+        return self.corners[name]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise CatalogueError(f"unknown cell {name}; known: {', '.join(self.cells)}")
+        return self.cells[name]
+
+    def sample(self, path=None):
+        path = Path(path) if path else self.root / "config" / "sample.toml"
+        return load_sample(path, self.cells, self.corners)

@@ -1,0 +1,152 @@
+"""The unfurl command"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cells.catalogue import CatalogueError, Project
+
+
+def _job(project, target):
+    """Split a CORNER/CELL job name into its corner and cell."""
+    parts = target.strip("/").split("/")
+    if len(parts) != 2:
+        raise CatalogueError(f"job {target!r} is not CORNER/CELL")
+    corner, cell = project.corner(parts[0]), project.cell(parts[1])
+    if cell.supply != corner.supply:
+        raise CatalogueError(f"cell {cell.name} ({cell.supply}) can't run at {corner.name} ({corner.supply})")
+    return corner, cell
+
+
+def _runner(project):
+    from .spice.runner import Runner
+
+    return Runner(project.root / "build" / "cache")
+
+
+def command_netlist(project, arguments):
+    from .cells.netlist import write_netlists
+
+    for path in write_netlists(project, arguments.cells):
+        print(f"netlist: {path.relative_to(project.root)}")
+
+
+def command_dc(project, arguments):
+    from .dc.bench import characterise, write_json
+
+    corner, cell = _job(project, arguments.job)
+    run_dir = project.root / "build" / "runs" / corner.name / cell.name
+    result = characterise(project, _runner(project), cell, corner, run_dir / "dc")
+    write_json(result, run_dir / "dc.json")
+    print(f"dc: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
+
+
+def command_holdout(project, arguments):
+    from .dc.bench import write_json
+    from .dc.holdout import run_holdout
+
+    corner, cell = _job(project, arguments.job)
+    run_dir = project.root / "build" / "runs" / corner.name / cell.name
+    liberty = project.root / "build" / "cells" / corner.name / f"{cell.name}.lib"
+    result = run_holdout(project, _runner(project), cell, corner, run_dir / "dc.json", liberty, run_dir / "holdout")
+    write_json(result, run_dir / "holdout.json")
+    print(
+        f"holdout: {corner.name}/{cell.name} worst error {result['worst']['error_mv']:.3f} mV"
+        f" ({result['worst']['figure']} of {result['worst']['pin']}, allowed {result['worst']['allowed_mv']:.3f} mV)"
+        f" in {result['core_seconds']:.1f} core-seconds"
+    )
+    if not result["passed"]:
+        raise SystemExit(f"holdout: {corner.name}/{cell.name} misses its allowance")
+
+
+def command_assemble(project, arguments):
+    from .assemble.cell import assemble_cell
+
+    corner, cell = _job(project, arguments.job)
+    run_dir = project.root / "build" / "runs" / corner.name / cell.name
+    output = project.root / "build" / "cells" / corner.name / f"{cell.name}.lib"
+    assemble_cell(project, cell, corner, run_dir / "dc.json", output)
+    print(f"assemble: {output.relative_to(project.root)}")
+
+
+def command_merge(project, arguments):
+    from .assemble.library import merge_corner
+
+    path = merge_corner(project, arguments.corner, arguments.family, [Path(item) for item in arguments.cells])
+    print(f"merge: {path}")
+
+
+def command_order(project, arguments):
+    from .dc.order import check_library
+
+    failures = check_library(project, Path(arguments.library))
+    if failures:
+        for line in failures:
+            print(f"order: FAIL {line}")
+        raise SystemExit(1)
+
+
+def command_report(project, arguments):
+    from .report.summary import write_reports
+
+    for path in write_reports(project, project.sample(arguments.sample)):
+        print(f"report: {path}")
+
+
+def command_rules(project, arguments):
+    from .assemble.library import make_rules
+
+    sys.stdout.write(make_rules(project, project.sample(arguments.sample)))
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="unfurl", description=__doc__)
+    parser.add_argument("--root", default=".", help="project checkout (default: the current folder)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="write the own cells' netlists")
+    netlist.add_argument("cells", nargs="*")
+    netlist.set_defaults(handler=command_netlist)
+
+    for name, handler, text in (
+        ("dc", command_dc, "run the DC bench of one cell at one corner"),
+        ("holdout", command_holdout, "run the 0.1 mV holdout sweep and judge the fit"),
+        ("assemble", command_assemble, "write the cell's Liberty"),
+    ):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("job", help="CORNER/CELL")
+        sub.set_defaults(handler=handler)
+
+    merge = commands.add_parser("merge", help="merge a corner's cell files into one library")
+    merge.add_argument("corner")
+    merge.add_argument("family")
+    merge.add_argument("cells", nargs="+", help="cell Liberty files")
+    merge.set_defaults(handler=command_merge)
+
+    order = commands.add_parser("order", help="check VOL < VIL < VM < VIH < VOH on every pin of a library")
+    order.add_argument("library")
+    order.set_defaults(handler=command_order)
+
+    report = commands.add_parser("report", help="write the cell reports and the summary")
+    report.add_argument("--sample", default=None)
+    report.set_defaults(handler=command_report)
+
+    rules = commands.add_parser("rules", help="print the make rules of a sample")
+    rules.add_argument("--sample", default=None)
+    rules.set_defaults(handler=command_rules)
+    return parser
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
+    try:
+        project = Project.load(Path(arguments.root))
+        arguments.handler(project, arguments)
+    except CatalogueError as error:
+        print(f"unfurl: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""DC bench, extraction and holdout"""

@@ -1,0 +1,244 @@
+"""DC transfer bench"""
+
+import json
+import os
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+from ..spice.deck import cell_values, node, read_columns, render
+from . import extract
+
+# Coarse grid of the fit; the offset keeps fit points off the 0.1 mV holdout grid
+COARSE_DIVISIONS = 180
+COARSE_OFFSET = 0.0371
+
+# Refinement by count, not by time
+WINDOW_STEPS = 4
+REFINE_FACTOR = 10
+REFINE_PASSES = 4
+CONVERGED_V = 0.02e-3
+
+# A fresh offset for each refinement pass, as a share of that pass's step
+PASS_OFFSETS = (0.0613, 0.0829, 0.0457, 0.0719)
+
+ROOTS = ("vil", "vm", "vih")
+
+
+class BenchError(RuntimeError):
+    """A pin whose levels the bench could not find."""
+
+
+def _input_lines(cell, pin, vector, vdd):
+    lines = []
+    for other in cell.inputs:
+        level = 0.0 if other.name == pin.name else vector.get(other.name, 0) * vdd
+        lines.append(f"V{other.name} {node(other.name)} 0 {level:.6g}")
+    return "\n".join(lines)
+
+
+def _set_side(cell, pin, vector, vdd):
+    lines = []
+    for other in cell.inputs:
+        if other.name != pin.name:
+            lines.append(f"alter V{other.name} dc = {vector[other.name] * vdd:.6g}")
+    return lines
+
+
+def _sweep(source, start, stop, step, output, file_name):
+    return [
+        f"dc {source} {start:.12g} {stop:.12g} {step:.12g}",
+        f"wrdata {file_name} v({node(output)})",
+    ]
+
+
+def output_pin(cell):
+    """Return the single output that every input drives."""
+    outputs = cell.outputs
+    if len(outputs) != 1:
+        raise BenchError(f"{cell.name}: the DC bench drives one output, found {len(outputs)}")
+    return outputs[0]
+
+
+def window_grid(centre, step, offset, vdd):
+    """Return start, stop and step of a refinement window around a root."""
+    finer = step / REFINE_FACTOR
+    start = (int((centre - WINDOW_STEPS * step) // finer) + offset) * finer
+    stop = centre + WINDOW_STEPS * step
+    return max(start, offset * finer), min(stop, vdd), finer
+
+
+class PinBench:
+    """The sweeps of one input pin under each of its side vectors."""
+
+    def __init__(self, project, runner, cell, corner, pin, run_dir):
+        self.project = project
+        self.runner = runner
+        self.cell = cell
+        self.corner = corner
+        self.pin = pin
+        self.run_dir = Path(run_dir)
+        self.output = output_pin(cell)
+        self.core_seconds = 0.0
+        self.decks = []
+
+    def _run(self, analyses, outputs, name):
+        vdd = self.corner.vdd
+        values = cell_values(self.project, self.cell, self.corner)
+        text = render(
+            "dc.sp",
+            pin=self.pin.name,
+            inputs=_input_lines(self.cell, self.pin, self.pin.side[0], vdd),
+            analyses="\n".join(analyses),
+            **values,
+        )
+        result = self.runner.run(text, self.run_dir, outputs, deck_name=f"{name}.sp")
+        self.core_seconds += result.core_seconds
+        self.decks.append(str(result.deck))
+        return result.outputs
+
+    def coarse(self):
+        """Run the rails and the coarse sweep of every side vector."""
+        vdd = self.corner.vdd
+        step = vdd / COARSE_DIVISIONS
+        source = f"V{self.pin.name}"
+        analyses, outputs = [], []
+        for index, vector in enumerate(self.pin.side):
+            analyses += _set_side(self.cell, self.pin, vector, vdd)
+            analyses += _sweep(source, 0.0, 0.0, 1.0, self.output.name, f"low{index}.txt")
+            analyses += _sweep(source, vdd, vdd, 1.0, self.output.name, f"high{index}.txt")
+            analyses += _sweep(source, COARSE_OFFSET * step, vdd, step, self.output.name, f"coarse{index}.txt")
+            outputs += [f"low{index}.txt", f"high{index}.txt", f"coarse{index}.txt"]
+        files = self._run(analyses, outputs, f"{self.pin.name}_coarse")
+
+        levels = []
+        for index in range(len(self.pin.side)):
+            _, low = read_columns(files[f"low{index}.txt"], f"low{index}.txt")
+            _, high = read_columns(files[f"high{index}.txt"], f"high{index}.txt")
+            vin, vout = read_columns(files[f"coarse{index}.txt"], f"coarse{index}.txt")
+            try:
+                levels.append(extract.coarse_levels(vin, vout, float(low[0]), float(high[0]), vdd))
+            except extract.ExtractionError as error:
+                raise BenchError(f"{self._where(index)}: coarse sweep: {error}") from error
+        return levels, step
+
+    def refine(self, levels, step):
+        """Refine VIL, VM and VIH of every vector until each moves by less than 0.02 mV."""
+        vdd = self.corner.vdd
+        source = f"V{self.pin.name}"
+        current = [{root: getattr(level, root) for root in ROOTS} for level in levels]
+        open_roots = {(index, root) for index in range(len(levels)) for root in ROOTS}
+        passes = 0
+        for pass_index in range(REFINE_PASSES):
+            if not open_roots:
+                break
+            passes += 1
+            offset = PASS_OFFSETS[pass_index]
+            analyses, outputs, windows = [], [], []
+            for index, vector in enumerate(self.pin.side):
+                roots = [root for root in ROOTS if (index, root) in open_roots]
+                if not roots:
+                    continue
+                analyses += _set_side(self.cell, self.pin, vector, vdd)
+                for root in roots:
+                    start, stop, finer = window_grid(current[index][root], step, offset, vdd)
+                    name = f"pass{pass_index + 1}_{root}{index}.txt"
+                    analyses += _sweep(source, start, stop, finer, self.output.name, name)
+                    outputs.append(name)
+                    windows.append((index, root, name))
+            files = self._run(analyses, outputs, f"{self.pin.name}_pass{pass_index + 1}")
+
+            # Move each root to the window's estimate
+            for index, root, name in windows:
+                vin, vout = read_columns(files[name], name)
+                previous = current[index][root]
+                try:
+                    if root == "vm":
+                        found = extract.refine_switching_point(vin, vout, previous)
+                    else:
+                        target = extract.gain_target(levels[index].sense)
+                        found = extract.refine_gain_crossing(vin, vout, previous, target)
+                except extract.ExtractionError as error:
+                    raise BenchError(f"{self._where(index)}: {root} pass {pass_index + 1}: {error}") from error
+                current[index][root] = found
+                if abs(found - previous) < CONVERGED_V:
+                    open_roots.discard((index, root))
+            step /= REFINE_FACTOR
+
+        if open_roots:
+            moving = ", ".join(f"{root} of vector {index}" for index, root in sorted(open_roots))
+            raise BenchError(
+                f"{self.cell.name} {self.pin.name} at {self.corner.name}: {moving} still moved"
+                f" by 0.02 mV or more after {REFINE_PASSES} passes"
+            )
+        refined = []
+        for level, roots in zip(levels, current):
+            refined.append(extract.Levels(level.sense, roots["vm"], roots["vil"], roots["vih"], level.vol, level.voh))
+        return refined, passes
+
+    def _where(self, index):
+        return f"{self.cell.name} {self.pin.name} {self.pin.side[index]} at {self.corner.name}"
+
+    def run(self):
+        levels, step = self.coarse()
+        refined, passes = self.refine(levels, step)
+        vectors = []
+        for vector, level in zip(self.pin.side, refined):
+            figures = asdict(level)
+            figures.update(nml=level.nml, nmh=level.nmh)
+            vectors.append({"side": vector, "output": self.output.name, "passes": passes, **figures})
+        return vectors
+
+
+def pin_values(vectors):
+    """Return a pin's Liberty values: the least VIL and the greatest VIH over its vectors."""
+    return {
+        "vil": min(vector["vil"] for vector in vectors),
+        "vih": max(vector["vih"] for vector in vectors),
+    }
+
+
+def output_values(pins):
+    """Return each output's VOL (the greatest) and VOH (the least) over every sweep driving it."""
+    outputs = {}
+    for pin in pins.values():
+        for vector in pin["vectors"]:
+            entry = outputs.setdefault(vector["output"], {"vol": vector["vol"], "voh": vector["voh"]})
+            entry["vol"] = max(entry["vol"], vector["vol"])
+            entry["voh"] = min(entry["voh"], vector["voh"])
+    return outputs
+
+
+def characterise(project, runner, cell, corner, run_dir):
+    """Run the DC bench of every input pin of a cell at a corner."""
+    pins = {}
+    core_seconds = 0.0
+    decks = []
+    for pin in cell.inputs:
+        print(f"dc: {cell.name} {corner.name} pin {pin.name}: {len(pin.side)} side vector(s)", file=sys.stderr)
+        bench = PinBench(project, runner, cell, corner, pin, Path(run_dir) / pin.name)
+        vectors = bench.run()
+        pins[pin.name] = {"vectors": vectors, **pin_values(vectors)}
+        core_seconds += bench.core_seconds
+        decks += [os.path.relpath(deck, project.root) for deck in bench.decks]
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "process": corner.process,
+        "ngspice": runner.version_line,
+        "pins": pins,
+        "outputs": output_values(pins),
+        "core_seconds": round(core_seconds, 2),
+        "decks": decks,
+    }
+
+
+def write_json(data, path):
+    """Write a result file under a temporary name, then rename it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.with_name(f".{path.name}.partial")
+    staging.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
+    staging.replace(path)

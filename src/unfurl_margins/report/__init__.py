@@ -1,0 +1,1 @@
+"""Cell reports and the run summary"""

@@ -1,0 +1,1 @@
+"""Deck rendering, the ngspice runner and measurement"""

@@ -1,0 +1,231 @@
+"""ngspice runner and result cache"""
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, did not converge or wrote no result."""
+
+
+# Lines of an ngspice log that void a run
+FAILURE_PATTERNS = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\berror:",
+        r"timestep too small",
+        r"no convergence",
+        r"simulation\(s\) aborted",
+        r"doanalyses:",
+        r"singular matrix",
+        r"gmin stepping failed",
+        r"source stepping failed",
+        r"unknown (subckt|model|parameter)",
+        r"could not find",
+        r"can't find",
+        r"unable to find definition",
+        r"fatal",
+    )
+]
+
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+(\S+))?", re.IGNORECASE)
+
+
+@dataclass
+class RunResult:
+    """The files that one ngspice run wrote, and its log."""
+
+    deck: Path
+    outputs: dict
+    log: str
+    cached: bool
+    core_seconds: float
+    key: str = field(default="")
+
+
+def ngspice_version(executable="ngspice"):
+    """Return the version text that the cache key carries."""
+    if shutil.which(executable) is None:
+        raise SimulationError(f"{executable} is not on PATH")
+    completed = subprocess.run(
+        [executable, "--version"], capture_output=True, text=True, timeout=60
+    )
+    text = completed.stdout.strip()
+    if completed.returncode != 0 or "ngspice" not in text:
+        raise SimulationError(f"{executable} --version gave no version: {completed.stderr.strip()}")
+    return text
+
+
+def _unquote(text):
+    if len(text) >= 2 and text[0] == text[-1] and text[0] in "\"'":
+        return text[1:-1]
+    return text
+
+
+def _library_section(lines, section):
+    """Return the lines of one `.lib NAME` ... `.endl` block."""
+    inside = False
+    body = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+            inside = True
+            continue
+        if head == ".endl" and inside:
+            return body
+        if inside:
+            body.append(line)
+    raise SimulationError(f"section {section} not found in library file")
+
+
+class IncludeHasher:
+    """Hash decks together with every file that they include."""
+
+    def __init__(self):
+        self._memo = {}
+
+    def _file_digest(self, path):
+        status = path.stat()
+        stamp = (str(path), status.st_mtime_ns, status.st_size)
+        if stamp not in self._memo:
+            self._memo[stamp] = hashlib.sha256(path.read_bytes()).hexdigest()
+        return self._memo[stamp]
+
+    def included_files(self, lines, base, seen=None):
+        """List every file that the lines include, depth first."""
+        seen = {} if seen is None else seen
+        for line in lines:
+            match = INCLUDE_LINE.match(line)
+            if not match:
+                continue
+            keyword, target, _, section = match.groups()
+            if keyword.lower() == "lib" and section is None:
+                continue
+            path = (base / _unquote(target)).resolve()
+            if not path.is_file():
+                raise SimulationError(f"included file {path} does not exist")
+            key = (path, section.lower() if section else None)
+            if key in seen:
+                continue
+            seen[key] = path
+            text = path.read_text(errors="replace").splitlines()
+            if section:
+                text = _library_section(text, section)
+            self.included_files(text, path.parent, seen)
+        return seen
+
+    def digest(self, deck_text, base, version):
+        """Return the cache key of a rendered deck."""
+        hasher = hashlib.sha256()
+        hasher.update(version.encode())
+        hasher.update(b"\0deck\0")
+        hasher.update(deck_text.encode())
+        files = self.included_files(deck_text.splitlines(), base)
+        for path in sorted({str(path) for path in files.values()}):
+            hasher.update(b"\0file\0" + path.encode() + b"\0")
+            hasher.update(self._file_digest(Path(path)).encode())
+        return hasher.hexdigest()
+
+
+class Runner:
+    """Run ngspice decks single-threaded, each in its own folder, with a cache."""
+
+    def __init__(self, cache_dir, executable="ngspice", timeout=1800):
+        self.cache_dir = Path(cache_dir)
+        self.executable = executable
+        self.timeout = timeout
+        self.version = ngspice_version(executable)
+        self.version_line = next(
+            (line.strip("* ").strip() for line in self.version.splitlines() if "ngspice-" in line), self.version
+        )
+        self.hasher = IncludeHasher()
+
+    def run(self, deck_text, run_dir, outputs, deck_name="deck.sp"):
+        """Run one deck in run_dir and return the output files it must write.
+
+        Paths in the deck are taken relative to run_dir. A failed run raises
+        SimulationError naming the deck.
+        """
+        run_dir = Path(run_dir)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        deck = run_dir / deck_name
+        deck.write_text(deck_text)
+        key = self.hasher.digest(deck_text, run_dir, self.version)
+
+        # Use a cached result where one exists
+        entry = self.cache_dir / key[:2] / key
+        if entry.is_dir():
+            cached = {name: (entry / name).read_text() for name in outputs}
+            log = (entry / "ngspice.log").read_text()
+            for name, text in cached.items():
+                (run_dir / name).write_text(text)
+            return RunResult(deck, cached, log, True, 0.0, key)
+
+        # Run ngspice with one thread
+        for name in outputs:
+            (run_dir / name).unlink(missing_ok=True)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        children_before = os.times()
+        try:
+            completed = subprocess.run(
+                [self.executable, "-b", deck.name],
+                cwd=run_dir,
+                capture_output=True,
+                text=True,
+                timeout=self.timeout,
+                env=environment,
+            )
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{deck}: ngspice ran past {self.timeout} s") from error
+        children_after = os.times()
+        core_seconds = (
+            children_after.children_user - children_before.children_user
+            + children_after.children_system - children_before.children_system
+        )
+        log = completed.stdout + completed.stderr
+        (run_dir / "ngspice.log").write_text(log)
+
+        # Reject failed or silent runs
+        check_log(log, deck, completed.returncode)
+        results = {}
+        for name in outputs:
+            path = run_dir / name
+            if not path.is_file() or path.stat().st_size == 0:
+                raise SimulationError(f"{deck}: ngspice wrote no {name}")
+            results[name] = path.read_text()
+
+        # Store the entry under a temporary name, then rename it
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=".partial-", dir=entry.parent))
+        for name, text in results.items():
+            (staging / name).write_text(text)
+        (staging / "ngspice.log").write_text(log)
+        (staging / "deck.sp").write_text(deck_text)
+        try:
+            staging.rename(entry)
+        except OSError:
+            shutil.rmtree(staging, ignore_errors=True)
+            if not entry.is_dir():
+                raise
+        return RunResult(deck, results, log, False, core_seconds, key)
+
+
+def check_log(log, deck, returncode):
+    """Raise SimulationError when the log or the exit code shows a failure."""
+    if returncode != 0:
+        tail = "\n".join(log.strip().splitlines()[-8:])
+        raise SimulationError(f"{deck}: ngspice exited with {returncode}\n{tail}")
+    for line in log.splitlines():
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"{deck}: ngspice reported: {line.strip()}")
