@@ -1,0 +1,145 @@
+"""Liberty tree nodes"""
+
+import re
+from dataclasses import dataclass, field
+from decimal import Decimal
+
+_NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
+
+
+class LibertyError(ValueError):
+    """A Liberty text or tree that the toolkit cannot accept.
+
+    The message starts with the file, line and column where they are known.
+    """
+
+    def __init__(self, message, file=None, line=None, column=None):
+        self.file = file
+        self.line = line
+        self.column = column
+        self.reason = message
+
+        # Prefix the location
+        where = [str(part) for part in (file, line, column) if part is not None]
+        if where:
+            message = ":".join(where) + ": " + message
+        super().__init__(message)
+
+
+def unquote(text):
+    """Return the text inside a pair of double quotes, or the text unchanged."""
+    if len(text) >= 2 and text[0] == '"' and text[-1] == '"':
+        return text[1:-1]
+    return text
+
+
+def decimal(text):
+    """Return the exact value of a bare decimal number's source text, or None."""
+    if isinstance(text, str) and _NUMBER.fullmatch(text):
+        return Decimal(text)
+    return None
+
+
+@dataclass(slots=True)
+class Attribute:
+    """A simple attribute, `name : value ;`, with the value's source text."""
+
+    name: str
+    value: str
+
+
+@dataclass(slots=True)
+class Complex:
+    """A complex attribute, `name (a, b) ;`, with each argument's source text."""
+
+    name: str
+    args: list[str] = field(default_factory=list)
+
+
+@dataclass(slots=True)
+class Group:
+    """A group, `kind (args) { items }`, with each argument's source text."""
+
+    kind: str
+    args: list[str] = field(default_factory=list)
+    items: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        """The first argument without quotes, or None."""
+        if not self.args:
+            return None
+        return unquote(self.args[0])
+
+    def label(self):
+        """Name the group for a message, as `kind (args)`."""
+        return f"{self.kind} ({', '.join(self.args)})"
+
+    def groups(self, kind):
+        """Return the child groups of one kind, in source order."""
+        return [item for item in self.items if type(item) is Group and item.kind == kind]
+
+    def find(self, kind, name=None):
+        """Return the one child group of a kind and name, or None when there is none.
+
+        Two or more matches raise KeyError, because picking one would hide the other.
+        """
+        matches = self._matches(kind, name)
+        if not matches:
+            return None
+        if len(matches) > 1:
+            raise KeyError(f"{self._wanted(kind, name)} is given {len(matches)} times in {self.label()}")
+        return matches[0]
+
+    def group(self, kind, name=None):
+        """Return the one child group of a kind and name, or raise KeyError."""
+        found = self.find(kind, name)
+        if found is None:
+            raise KeyError(f"{self._wanted(kind, name)} is absent from {self.label()}")
+        return found
+
+    def attribute(self, name):
+        """Return the source text of a simple attribute, or raise KeyError."""
+        index = self._attribute_index(name)
+        if index is None:
+            raise KeyError(f"attribute {name} is absent from {self.label()}")
+        return self.items[index].value
+
+    def get(self, name, default=None):
+        """Return the source text of a simple attribute, or the default."""
+        index = self._attribute_index(name)
+        if index is None:
+            return default
+        return self.items[index].value
+
+    def set(self, name, value_text):
+        """Replace a simple attribute's value where it stands, or append the attribute."""
+        from .parse import check_value
+
+        check_value(name, value_text)
+        index = self._attribute_index(name)
+        if index is None:
+            self.items.append(Attribute(name, value_text))
+        else:
+            self.items[index] = Attribute(name, value_text)
+
+    def remove(self, name):
+        """Remove every simple attribute of a name, or raise KeyError when there is none."""
+        kept = [item for item in self.items if not (type(item) is Attribute and item.name == name)]
+        if len(kept) == len(self.items):
+            raise KeyError(f"attribute {name} is absent from {self.label()}")
+        self.items[:] = kept
+
+    def _matches(self, kind, name):
+        wanted = None if name is None else unquote(name)
+        return [group for group in self.groups(kind) if wanted is None or group.name == wanted]
+
+    def _wanted(self, kind, name):
+        return f"group {kind}" if name is None else f"group {kind} ({unquote(name)})"
+
+    def _attribute_index(self, name):
+        # Find the one simple attribute of this name
+        indices = [i for i, item in enumerate(self.items) if type(item) is Attribute and item.name == name]
+        if len(indices) > 1:
+            raise KeyError(f"attribute {name} is given {len(indices)} times in {self.label()}")
+        return indices[0] if indices else None

@@ -1,0 +1,176 @@
+"""Liberty header tests"""
+
+import os
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from unfurl_margins.liberty import LibertyError, read_header
+from unfurl_margins.liberty.header import THRESHOLDS
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+BASE = (CASES / "cell_library.lib").read_text()
+
+
+def kit_liberty(name):
+    """Return the path of a shipped hd Liberty file, failing when it is absent."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
+    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+def edited(tmp_path, name, value):
+    """Write the case library with one header attribute set to a value, or removed when None."""
+    pattern = re.compile(rf"^    {name} : [^;]*;\n", re.MULTILINE)
+    assert len(pattern.findall(BASE)) == 1, name
+    line = "" if value is None else f"    {name} : {value};\n"
+    path = tmp_path / "edited.lib"
+    path.write_text(pattern.sub(line, BASE))
+    return path
+
+
+@pytest.mark.kit
+def test_kit_tt_header():
+    path = kit_liberty("sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+    # Read the header alone
+    start = time.perf_counter()
+    header = read_header(path)
+    seconds = time.perf_counter() - start
+    print(f"\nheader of {path.name} read in {seconds:.3f} s")
+    assert seconds < 1.0
+
+    # Check thresholds, derate and conditions
+    assert [getattr(header, name) for name in THRESHOLDS] == [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0]
+    assert header.slew_derate_from_library == 1.0
+    assert header.nom_voltage == 1.8
+    assert header.nom_temperature == 25.0
+    assert header.nom_process == 1.0
+    assert header.default_operating_conditions == "tt_025C_1v80"
+    assert header.operating_conditions.name == "tt_025C_1v80"
+    assert header.operating_conditions.attribute("voltage") == "1.8000000000"
+
+    # Check units and the cell-free library
+    assert (header.time_unit, header.voltage_unit, header.current_unit) == ("1ns", "1V", "1mA")
+    assert (header.leakage_power_unit, header.pulling_resistance_unit) == ("1nW", "1kohm")
+    assert header.capacitive_load_unit == "1pf"
+    assert header.library.kind == "library"
+    assert header.library.groups("cell") == []
+    assert header.library.groups("lu_table_template")
+
+
+@pytest.mark.kit
+def test_kit_ss_header():
+    header = read_header(kit_liberty("sky130_fd_sc_hd__ss_100C_1v60.lib"))
+    assert header.nom_voltage == 1.6
+    assert header.nom_temperature == 100.0
+    assert header.default_operating_conditions == "ss_100C_1v60"
+
+
+def test_case_header():
+    header = read_header(CASES / "cell_library.lib")
+    assert header.capacitive_load_unit == "1pf"
+    assert header.nom_voltage == 1.8
+    assert header.library.groups("cell") == []
+    assert header.library.find("input_voltage", "CELL__A") is not None
+
+
+def test_cells_are_not_read(tmp_path):
+    path = tmp_path / "garbled_cell.lib"
+    path.write_text(BASE.replace("area : 1.25;", "area : 1.25; #"))
+    assert read_header(path).nom_voltage == 1.8
+
+
+def test_garbled_header_names_line_and_column(tmp_path):
+    path = edited(tmp_path, "nom_voltage", "1.8 @")
+    with pytest.raises(LibertyError) as caught:
+        read_header(path)
+    assert (caught.value.line, caught.value.column) == (22, 23)
+
+
+@pytest.mark.parametrize("name", THRESHOLDS + ("slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process"))
+def test_missing_number_is_named(tmp_path, name):
+    path = edited(tmp_path, name, None)
+    with pytest.raises(LibertyError, match=rf"edited.lib: library attribute {name} is missing"):
+        read_header(path)
+
+
+@pytest.mark.parametrize("name", THRESHOLDS + ("slew_derate_from_library", "nom_voltage"))
+@pytest.mark.parametrize("value", ["5O.0", '"50.0"', "fifty", "nan", "1e999"])
+def test_garbled_number_is_named(tmp_path, name, value):
+    path = edited(tmp_path, name, value)
+    with pytest.raises(LibertyError, match=rf"edited.lib: library attribute {name} is .*, not a number"):
+        read_header(path)
+
+
+@pytest.mark.parametrize("name", ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit", "default_operating_conditions"])
+def test_missing_unit_is_named(tmp_path, name):
+    path = edited(tmp_path, name, None)
+    with pytest.raises(LibertyError, match=rf"library attribute {name} is missing"):
+        read_header(path)
+
+
+def test_missing_capacitive_load_unit_fails(tmp_path):
+    path = tmp_path / "edited.lib"
+    path.write_text(BASE.replace('    capacitive_load_unit (1.0, "pf");\n', ""))
+    with pytest.raises(LibertyError, match="capacitive_load_unit is given 0 times"):
+        read_header(path)
+
+
+def test_missing_operating_conditions_fail(tmp_path):
+    path = edited(tmp_path, "default_operating_conditions", '"unit_ss"')
+    with pytest.raises(LibertyError, match=r"operating_conditions \(unit_ss\) is absent"):
+        read_header(path)
+
+
+@pytest.mark.parametrize("name", THRESHOLDS)
+@pytest.mark.parametrize("value, accepted", [("0", False), ("0.001", True), ("99.999", True), ("100", False)])
+def test_threshold_limits(tmp_path, name, value, accepted):
+    # Keep the slew pair in order while its one side moves
+    text = BASE
+    if name.startswith("slew_lower") and float(value) >= 80:
+        text = re.sub(rf"({name.replace('lower', 'upper')} : )[^;]*", r"\g<1>99.9995", text)
+    if name.startswith("slew_upper") and float(value) <= 20:
+        text = re.sub(rf"({name.replace('upper', 'lower')} : )[^;]*", r"\g<1>0.0005", text)
+    text = re.sub(rf"({name} : )[^;]*", rf"\g<1>{value}", text)
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+
+    if accepted:
+        assert getattr(read_header(path), name) == float(value)
+    else:
+        with pytest.raises(LibertyError, match=rf"{name} is .*, outside 0 to 100 percent"):
+            read_header(path)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("lower, accepted", [("79.999", True), ("80.0", False), ("80.001", False)])
+def test_slew_thresholds_in_order(tmp_path, edge, lower, accepted):
+    path = edited(tmp_path, f"slew_lower_threshold_pct_{edge}", lower)
+    if accepted:
+        assert getattr(read_header(path), f"slew_lower_threshold_pct_{edge}") == float(lower)
+    else:
+        with pytest.raises(LibertyError, match=rf"slew_lower_threshold_pct_{edge} \(.*\) is not below"):
+            read_header(path)
+
+
+@pytest.mark.parametrize("value, accepted", [("0.001", True), ("0", False), ("-0.001", False)])
+def test_slew_derate_above_zero(tmp_path, value, accepted):
+    path = edited(tmp_path, "slew_derate_from_library", value)
+    if accepted:
+        assert read_header(path).slew_derate_from_library == float(value)
+    else:
+        with pytest.raises(LibertyError, match="slew_derate_from_library is .*, not above zero"):
+            read_header(path)
+
+
+def test_top_group_must_be_a_library(tmp_path):
+    path = tmp_path / "cell.lib"
+    path.write_text('cell ("x") { area : 1 ; }\n')
+    with pytest.raises(LibertyError, match="top group is cell, not library"):
+        read_header(path)
+
