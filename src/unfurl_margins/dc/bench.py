@@ -29,6 +29,11 @@ class BenchError(RuntimeError):
     """A pin whose levels the bench could not find."""
 
 
+def has_converged(previous, found):
+    """Tell whether a refined root moved by less than 0.02 mV."""
+    return abs(found - previous) < CONVERGED_V
+
+
 def _input_lines(cell, pin, vector, vdd):
     lines = []
     for other in cell.inputs:
@@ -161,7 +166,7 @@ class PinBench:
                 except extract.ExtractionError as error:
                     raise BenchError(f"{self._where(index)}: {root} pass {pass_index + 1}: {error}") from error
                 current[index][root] = found
-                if abs(found - previous) < CONVERGED_V:
+                if has_converged(previous, found):
                     open_roots.discard((index, root))
             step /= REFINE_FACTOR
 

@@ -1,0 +1,215 @@
+"""Holdout sweep and its gate"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ..spice.deck import cell_values, node, read_columns, render
+
+# The holdout keeps its own copy of the method's figures and never imports the fit's
+HOLDOUT_STEP_V = 1e-4
+HOLDOUT_GAIN = -1.0
+
+# Allowance of the gate: 5% of the holdout value or 10 mV, whichever is larger
+ALLOWED_FRACTION = 0.05
+ALLOWED_FLOOR_V = 0.010
+
+FIGURES = ("vil", "vih", "vm")
+
+
+class HoldoutError(RuntimeError):
+    """A holdout that can't be run or judged."""
+
+
+def allowance(holdout_value):
+    """Return the error allowed against one holdout value."""
+    return max(ALLOWED_FRACTION * abs(holdout_value), ALLOWED_FLOOR_V)
+
+
+def _interpolate_zero(x0, x1, f0, f1):
+    return x0 - f0 * (x1 - x0) / (f1 - f0)
+
+
+def _sign_changes(values):
+    """Return indices i where values[i] and values[i + 1] lie on opposite sides of zero."""
+    signs = np.sign(values)
+    return np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+
+
+def direct_levels(vin, vout, vdd):
+    """Find VM, VIL and VIH on a direct sweep by centred differences."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.size < 5 or vin.shape != vout.shape:
+        raise HoldoutError("holdout sweep is too short or its columns differ")
+    if np.any(np.diff(vin) <= 0):
+        raise HoldoutError("holdout sweep input does not rise strictly")
+    swing = vout[-1] - vout[0]
+    if abs(swing) < vdd / 2:
+        raise HoldoutError(f"holdout output moves {swing:.4g} V across the sweep, less than VDD/2")
+    target = HOLDOUT_GAIN if swing < 0 else -HOLDOUT_GAIN
+
+    # Take the regenerative zero of Vout - Vin
+    difference = vout - vin
+    zeros = []
+    for index in _sign_changes(difference):
+        slope = (vout[index + 1] - vout[index]) / (vin[index + 1] - vin[index])
+        if abs(slope) > 1.0:
+            zeros.append(_interpolate_zero(vin[index], vin[index + 1], difference[index], difference[index + 1]))
+    if len(zeros) != 1:
+        raise HoldoutError(f"expected one zero of Vout - Vin with |gain| > 1, found {len(zeros)}")
+    vm = zeros[0]
+
+    # Take the gain crossings nearest VM on each side
+    centres = vin[1:-1]
+    gain = (vout[2:] - vout[:-2]) / (vin[2:] - vin[:-2])
+    offset = gain - target
+    crossings = [
+        _interpolate_zero(centres[index], centres[index + 1], offset[index], offset[index + 1])
+        for index in _sign_changes(offset)
+    ]
+    below = [root for root in crossings if root < vm]
+    above = [root for root in crossings if root > vm]
+    if len(below) != 1 or len(above) != 1:
+        raise HoldoutError(
+            f"expected one gain crossing on each side of VM = {vm:.5f} V, found {len(below)} below and {len(above)} above"
+        )
+    return {"vm": float(vm), "vil": float(below[0]), "vih": float(above[0]), "sense": "inverting" if swing < 0 else "non-inverting"}
+
+
+def read_dc(path):
+    """Read a dc.json and fail on a missing or garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise HoldoutError(f"{path} does not exist")
+    try:
+        data = json.loads(path.read_text())
+        for pin in data["pins"].values():
+            for vector in pin["vectors"]:
+                for figure in FIGURES:
+                    float(vector[figure])
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise HoldoutError(f"{path}: not a dc result ({error})") from error
+    return data
+
+
+def read_liberty_levels(path, cell):
+    """Read the vil and vih that a cell's Liberty gives each input."""
+    from ..liberty import LibertyError, parse_file
+
+    path = Path(path)
+    if not path.is_file():
+        raise HoldoutError(f"{path} does not exist")
+    try:
+        library = parse_file(path)
+        group = library.group("cell", cell)
+        levels = {}
+        for pin in group.groups("pin"):
+            if pin.get("direction") != "input":
+                continue
+            name = pin.get("input_voltage")
+            if name is None:
+                raise HoldoutError(f"{path}: pin {pin.name} of {cell} has no input_voltage")
+            voltage = library.group("input_voltage", name.strip('"'))
+            levels[pin.name] = {"vil": float(voltage.attribute("vil")), "vih": float(voltage.attribute("vih"))}
+    except (LibertyError, KeyError, ValueError) as error:
+        raise HoldoutError(f"{path}: {error}") from error
+    if not levels:
+        raise HoldoutError(f"{path}: {cell} has no input pin")
+    return levels
+
+
+def judge(pairs):
+    """Judge (where, figure, fit, holdout) rows and return every item and the worst."""
+    items = []
+    for where, figure, fitted, direct in pairs:
+        error = abs(fitted - direct)
+        allowed = allowance(direct)
+        items.append(
+            {
+                "pin": where,
+                "figure": figure,
+                "fit": fitted,
+                "holdout": direct,
+                "error_mv": error * 1e3,
+                "allowed_mv": allowed * 1e3,
+                "passed": error <= allowed,
+            }
+        )
+    if not items:
+        raise HoldoutError("nothing to judge")
+    worst = max(items, key=lambda item: item["error_mv"] / item["allowed_mv"])
+    return items, worst
+
+
+def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
+    """Sweep every pin and side vector at 0.1 mV and judge the fit and the Liberty."""
+    dc = read_dc(dc_path)
+    if dc.get("cell") != cell.name or dc.get("corner") != corner.name:
+        raise HoldoutError(f"{dc_path} holds {dc.get('cell')} at {dc.get('corner')}, not {cell.name} at {corner.name}")
+    liberty = read_liberty_levels(liberty_path, cell.name)
+    vdd = corner.vdd
+    values = cell_values(project, cell, corner)
+    pairs, direct_by_pin, core_seconds = [], {}, 0.0
+
+    for pin in cell.inputs:
+        if pin.name not in dc["pins"] or pin.name not in liberty:
+            raise HoldoutError(f"{cell.name} pin {pin.name} is missing from dc.json or the Liberty")
+        print(f"holdout: {cell.name} {corner.name} pin {pin.name}", file=sys.stderr)
+        outputs = [output.name for output in cell.outputs]
+        if len(outputs) != 1:
+            raise HoldoutError(f"{cell.name}: the holdout drives one output, found {len(outputs)}")
+
+        # Sweep each side vector directly
+        analyses, files = [], []
+        inputs = []
+        for other in cell.inputs:
+            level = 0.0 if other.name == pin.name else pin.side[0].get(other.name, 0) * vdd
+            inputs.append(f"V{other.name} {node(other.name)} 0 {level:.6g}")
+        for index, vector in enumerate(pin.side):
+            for other in cell.inputs:
+                if other.name != pin.name:
+                    analyses.append(f"alter V{other.name} dc = {vector[other.name] * vdd:.6g}")
+            analyses.append(f"dc V{pin.name} 0 {vdd + HOLDOUT_STEP_V / 2:.12g} {HOLDOUT_STEP_V:.12g}")
+            analyses.append(f"wrdata holdout{index}.txt v({node(outputs[0])})")
+            files.append(f"holdout{index}.txt")
+        text = render("dc.sp", pin=pin.name, inputs="\n".join(inputs), analyses="\n".join(analyses), **values)
+        result = runner.run(text, Path(run_dir) / pin.name, files, deck_name=f"{pin.name}_holdout.sp")
+        core_seconds += result.core_seconds
+
+        # Compare the fit of each vector
+        fitted_vectors = {json.dumps(vector["side"], sort_keys=True): vector for vector in dc["pins"][pin.name]["vectors"]}
+        direct_vectors = []
+        for index, vector in enumerate(pin.side):
+            vin, vout = read_columns(result.outputs[files[index]], files[index])
+            if vin[0] > HOLDOUT_STEP_V / 2 or vin[-1] < vdd - HOLDOUT_STEP_V:
+                raise HoldoutError(f"{cell.name} {pin.name}: holdout sweep covers {vin[0]:g} to {vin[-1]:g} V only")
+            direct = direct_levels(vin, vout, vdd)
+            key = json.dumps(vector, sort_keys=True)
+            if key not in fitted_vectors:
+                raise HoldoutError(f"{dc_path}: pin {pin.name} has no result for side vector {vector}")
+            where = f"{pin.name} {vector}" if vector else pin.name
+            for figure in FIGURES:
+                pairs.append((where, figure, float(fitted_vectors[key][figure]), direct[figure]))
+            direct_vectors.append({"side": vector, **direct})
+        direct_by_pin[pin.name] = direct_vectors
+
+        # Compare the Liberty's worst values
+        least_vil = min(vector["vil"] for vector in direct_vectors)
+        greatest_vih = max(vector["vih"] for vector in direct_vectors)
+        pairs.append((f"{pin.name} liberty", "vil", liberty[pin.name]["vil"], least_vil))
+        pairs.append((f"{pin.name} liberty", "vih", liberty[pin.name]["vih"], greatest_vih))
+
+    items, worst = judge(pairs)
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "step_v": HOLDOUT_STEP_V,
+        "holdout": direct_by_pin,
+        "items": items,
+        "worst": worst,
+        "passed": all(item["passed"] for item in items),
+        "core_seconds": round(core_seconds, 2),
+    }

@@ -1,0 +1,105 @@
+"""Pin-order check"""
+
+import json
+from pathlib import Path
+
+ORDER = ("vol", "vil", "vm", "vih", "voh")
+
+
+class OrderError(RuntimeError):
+    """A library or result that the pin-order check can't read."""
+
+
+def order_failures(where, levels):
+    """Return a line for each neighbouring pair that breaks VOL < VIL < VM < VIH < VOH."""
+    missing = [name for name in ORDER if levels.get(name) is None]
+    if missing:
+        raise OrderError(f"{where}: no {', '.join(missing)}")
+    failures = []
+    for lower, upper in zip(ORDER, ORDER[1:]):
+        if not float(levels[lower]) < float(levels[upper]):
+            failures.append(
+                f"{where}: {lower.upper()} = {float(levels[lower]):.6f} V is not below"
+                f" {upper.upper()} = {float(levels[upper]):.6f} V"
+            )
+    return failures
+
+
+def _number(group, name, where):
+    try:
+        return float(group.attribute(name))
+    except KeyError as error:
+        raise OrderError(f"{where}: no {name}") from error
+    except ValueError as error:
+        raise OrderError(f"{where}: {name} is not a number") from error
+
+
+def check_library(project, library_path):
+    """Check every pin of every cell of a written library against its dc.json."""
+    from ..liberty import LibertyError, parse_file
+
+    library_path = Path(library_path)
+    if not library_path.is_file():
+        raise OrderError(f"{library_path} does not exist")
+    try:
+        library = parse_file(library_path)
+        corner = library.attribute("default_operating_conditions").strip('"')
+    except (LibertyError, KeyError) as error:
+        raise OrderError(f"{library_path}: {error}") from error
+    cells = library.groups("cell")
+    if not cells:
+        raise OrderError(f"{library_path}: no cell")
+
+    failures = []
+    for cell in cells:
+        dc_path = Path(project.root) / "build" / "runs" / corner / cell.name / "dc.json"
+        if not dc_path.is_file():
+            raise OrderError(f"{dc_path} does not exist")
+        try:
+            dc = json.loads(dc_path.read_text())
+            pins = dc["pins"]
+        except (ValueError, KeyError) as error:
+            raise OrderError(f"{dc_path}: not a dc result") from error
+
+        # Read the output levels
+        outputs = {}
+        for pin in cell.groups("pin"):
+            if pin.get("direction") == "output":
+                name = pin.get("output_voltage")
+                if name is None:
+                    raise OrderError(f"{cell.name} {pin.name}: no output_voltage")
+                group = library.find("output_voltage", name.strip('"'))
+                if group is None:
+                    raise OrderError(f"{cell.name} {pin.name}: output_voltage {name} is not defined")
+                where = f"{cell.name} {pin.name}"
+                outputs[pin.name] = (_number(group, "vol", where), _number(group, "voh", where))
+        if not outputs:
+            raise OrderError(f"{cell.name}: no output pin")
+
+        # Check each input against each sweep that it drives
+        checked = 0
+        for pin in cell.groups("pin"):
+            if pin.get("direction") != "input":
+                continue
+            name = pin.get("input_voltage")
+            if name is None:
+                raise OrderError(f"{cell.name} {pin.name}: no input_voltage")
+            group = library.find("input_voltage", name.strip('"'))
+            if group is None:
+                raise OrderError(f"{cell.name} {pin.name}: input_voltage {name} is not defined")
+            where = f"{cell.name} {pin.name}"
+            vil, vih = _number(group, "vil", where), _number(group, "vih", where)
+            if pin.name not in pins:
+                raise OrderError(f"{dc_path}: no pin {pin.name}")
+            for vector in pins[pin.name]["vectors"]:
+                output = vector.get("output")
+                if output not in outputs:
+                    raise OrderError(f"{where}: sweep drives {output}, which the Liberty lacks")
+                vol, voh = outputs[output]
+                label = f"{where} {vector['side']}" if vector["side"] else where
+                failures += order_failures(f"{label} liberty", {"vol": vol, "vil": vil, "vm": vector["vm"], "vih": vih, "voh": voh})
+                failures += order_failures(f"{label} sweep", vector)
+                checked += 1
+        if not checked:
+            raise OrderError(f"{cell.name}: no input pin to check")
+    return failures

@@ -1,0 +1,80 @@
+"""Synthetic transfer curves and a stand-in runner"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+VDD = 1.8
+CENTRE = 0.8
+WIDTH = 0.06
+
+
+def logistic(value):
+    return 1.0 / (1.0 + np.exp(-value))
+
+
+def inverting(vin, centre=CENTRE, width=WIDTH, vdd=VDD):
+    """An inverter-like curve whose gain is -vdd/width * s * (1 - s)."""
+    return vdd * (1.0 - logistic((np.asarray(vin) - centre) / width))
+
+
+def unity_points(centre=CENTRE, width=WIDTH, vdd=VDD):
+    """Return the closed-form gain = -1 points of the logistic curve.
+
+    The gain is -1 where s (1 - s) = width / vdd, so s = (1 -+ sqrt(1 - 4 width / vdd)) / 2
+    and Vin = centre + width ln(s / (1 - s)).
+    """
+    root = math.sqrt(1.0 - 4.0 * width / vdd)
+    low, high = (1.0 - root) / 2.0, (1.0 + root) / 2.0
+    # Vout falls as s rises, so the low input has the high s
+    return centre - width * math.log(high / low), centre + width * math.log(high / low)
+
+
+def buffer_meeting_rails(vin, centre=0.807, width=0.05, vdd=VDD):
+    """A non-inverting curve scaled so that Vout = Vin at both rails (review R2)."""
+    raw = logistic((np.asarray(vin) - centre) / width)
+    low, high = logistic((0.0 - centre) / width), logistic((vdd - centre) / width)
+    return vdd * (raw - low) / (high - low)
+
+
+class FakeRunner:
+    """Answer the bench's dc and wrdata lines from a Python curve, without ngspice."""
+
+    version = "ngspice-fake"
+    version_line = "ngspice-fake"
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.calls = 0
+        self.decks = []
+
+    def run(self, deck_text, run_dir, outputs, deck_name="deck.sp"):
+        from unfurl_margins.spice.runner import RunResult
+
+        self.calls += 1
+        self.decks.append(deck_text)
+        side = {}
+        files = {}
+        sweep = None
+        for line in deck_text.splitlines():
+            words = line.split()
+            if words[:1] == ["alter"]:
+                side[words[1][1:]] = float(words[-1])
+            elif words[:1] == ["dc"]:
+                start, stop, step = (float(word) for word in words[2:5])
+                count = int(math.floor((stop - start) / step + 1e-9)) + 1 if step > 0 else 1
+                sweep = start + step * np.arange(max(count, 1))
+            elif words[:1] == ["wrdata"]:
+                vout = self.curve(sweep, dict(side), self.calls)
+                files[words[1]] = "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(sweep, vout)) + "\n"
+        missing = [name for name in outputs if name not in files]
+        assert not missing, f"deck wrote no {missing}"
+        Path(run_dir).mkdir(parents=True, exist_ok=True)
+        return RunResult(Path(run_dir) / deck_name, {name: files[name] for name in outputs}, "", False, 0.0)
+
+
+def sample_text(vin, vout):
+    return "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(vin, vout)) + "\n"
+
+
