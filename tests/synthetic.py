@@ -78,3 +78,79 @@ def sample_text(vin, vout):
     return "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(vin, vout)) + "\n"
 
 
+
+
+def buffer_unity_points(centre=0.807, width=0.05, vdd=VDD):
+    """Return the closed-form gain = +1 points of buffer_meeting_rails.
+
+    The gain is vdd / (high - low) * s (1 - s) / width, so it is +1 where
+    s (1 - s) = width (high - low) / vdd.
+    """
+    low, high = logistic((0.0 - centre) / width), logistic((vdd - centre) / width)
+    root = math.sqrt(1.0 - 4.0 * width * (high - low) / vdd)
+    below, above = (1.0 - root) / 2.0, (1.0 + root) / 2.0
+    return centre + width * math.log(below / above), centre + width * math.log(above / below)
+
+
+def write_library(path, corner, vdd, cells, quote_direction=True):
+    """Write a small Liberty file with the project's writer.
+
+    cells maps each cell name to {"inputs": {pin: (vil, vih)}, "outputs": {pin: (vol, voh)}};
+    a level given as None leaves that pin without its voltage group.
+    """
+    from unfurl_margins.liberty import Attribute, Group, write_file
+
+    def quoted(text):
+        return f'"{text}"'
+
+    def direction(text):
+        return quoted(text) if quote_direction else text
+
+    library = Group("library", [quoted(f"synthetic__{corner}")], [])
+    library.items.append(Attribute("voltage_unit", quoted("1V")))
+    library.items.append(Attribute("default_operating_conditions", quoted(corner)))
+    for cell_name, pins in cells.items():
+        cell = Group("cell", [quoted(cell_name)], [])
+
+        # Add each input with its vil and vih
+        for pin_name, levels in pins.get("inputs", {}).items():
+            items = [Attribute("direction", direction("input"))]
+            if levels is not None:
+                voltage_name = f"{cell_name}__{pin_name}"
+                items.append(Attribute("input_voltage", quoted(voltage_name)))
+                library.items.append(
+                    Group(
+                        "input_voltage",
+                        [quoted(voltage_name)],
+                        [
+                            Attribute("vil", f"{levels[0]:.6f}"),
+                            Attribute("vih", f"{levels[1]:.6f}"),
+                            Attribute("vimin", "0"),
+                            Attribute("vimax", f"{vdd:g}"),
+                        ],
+                    )
+                )
+            cell.items.append(Group("pin", [quoted(pin_name)], items))
+
+        # Add each output with its vol and voh
+        for pin_name, levels in pins.get("outputs", {}).items():
+            items = [Attribute("direction", direction("output"))]
+            if levels is not None:
+                voltage_name = f"{cell_name}__{pin_name}"
+                items.append(Attribute("output_voltage", quoted(voltage_name)))
+                library.items.append(
+                    Group(
+                        "output_voltage",
+                        [quoted(voltage_name)],
+                        [
+                            Attribute("vol", f"{levels[0]:.6f}"),
+                            Attribute("voh", f"{levels[1]:.6f}"),
+                            Attribute("vomin", "0"),
+                            Attribute("vomax", f"{vdd:g}"),
+                        ],
+                    )
+                )
+            cell.items.append(Group("pin", [quoted(pin_name)], items))
+        library.items.append(cell)
+    write_file(library, path)
+    return Path(path)

@@ -51,7 +51,7 @@ def command_holdout(project, arguments):
     result = run_holdout(project, _runner(project), cell, corner, run_dir / "dc.json", liberty, run_dir / "holdout")
     write_json(result, run_dir / "holdout.json")
     print(
-        f"holdout: {corner.name}/{cell.name} worst error {result['worst']['error_mv']:.3f} mV"
+        f"holdout: {corner.name}/{cell.name} worst error {result['worst']['error_mv']:.5f} mV"
         f" ({result['worst']['figure']} of {result['worst']['pin']}, allowed {result['worst']['allowed_mv']:.3f} mV)"
         f" in {result['core_seconds']:.1f} core-seconds"
     )
@@ -84,6 +84,7 @@ def command_order(project, arguments):
         for line in failures:
             print(f"order: FAIL {line}")
         raise SystemExit(1)
+    print(f"order: {arguments.library} holds VOL < VIL < VM < VIH < VOH on every pin")
 
 
 def command_report(project, arguments):
@@ -91,6 +92,16 @@ def command_report(project, arguments):
 
     for path in write_reports(project, project.sample(arguments.sample)):
         print(f"report: {path}")
+
+
+def command_pending(project, arguments):
+    from .pending import check_pending
+
+    rows = check_pending(project.root / arguments.file)
+    for number, key, reason in rows:
+        print(f"{key:44s} {reason}")
+    unbuilt = sum(1 for row in rows if row[1].startswith("unbuilt:"))
+    print(f"pending: {len(rows)} rows, {unbuilt} of them unbuilt parts, no accuracy gate listed")
 
 
 def command_rules(project, arguments):
@@ -131,10 +142,32 @@ def build_parser():
     report.add_argument("--sample", default=None)
     report.set_defaults(handler=command_report)
 
+    pending = commands.add_parser("pending", help="print the pending list and refuse a listed accuracy gate")
+    pending.add_argument("--file", default="signoff/pending")
+    pending.set_defaults(handler=command_pending)
+
     rules = commands.add_parser("rules", help="print the make rules of a sample")
     rules.add_argument("--sample", default=None)
     rules.set_defaults(handler=command_rules)
     return parser
+
+
+def project_errors():
+    """Return the error classes that stop a command with a message."""
+    from .assemble.cell import AssemblyError
+    from .dc.bench import BenchError
+    from .dc.extract import ExtractionError
+    from .dc.holdout import HoldoutError
+    from .dc.order import OrderError
+    from .liberty import LibertyError
+    from .pending import PendingError
+    from .report.summary import ReportError
+    from .spice.deck import DeckError
+    from .spice.runner import SimulationError
+
+    errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
+    errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, OSError]
+    return tuple(errors)
 
 
 def main(argv=None):
@@ -142,8 +175,8 @@ def main(argv=None):
     try:
         project = Project.load(Path(arguments.root))
         arguments.handler(project, arguments)
-    except CatalogueError as error:
-        print(f"unfurl: {error}", file=sys.stderr)
+    except project_errors() as error:
+        print(f"unfurl {arguments.command}: {error}", file=sys.stderr)
         return 2
     return 0
 

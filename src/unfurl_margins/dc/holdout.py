@@ -98,6 +98,7 @@ def read_dc(path):
 def read_liberty_levels(path, cell):
     """Read the vil and vih that a cell's Liberty gives each input."""
     from ..liberty import LibertyError, parse_file
+    from ..liberty.tree import unquote
 
     path = Path(path)
     if not path.is_file():
@@ -107,7 +108,8 @@ def read_liberty_levels(path, cell):
         group = library.group("cell", cell)
         levels = {}
         for pin in group.groups("pin"):
-            if pin.get("direction") != "input":
+            # Compare the direction without quotes, which the assembler and the kit write
+            if unquote(pin.get("direction", "")) != "input":
                 continue
             name = pin.get("input_voltage")
             if name is None:
@@ -184,7 +186,7 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
         direct_vectors = []
         for index, vector in enumerate(pin.side):
             vin, vout = read_columns(result.outputs[files[index]], files[index])
-            if vin[0] > HOLDOUT_STEP_V / 2 or vin[-1] < vdd - HOLDOUT_STEP_V:
+            if vin[0] > HOLDOUT_STEP_V / 2 or vin[-1] < vdd - HOLDOUT_STEP_V / 2:
                 raise HoldoutError(f"{cell.name} {pin.name}: holdout sweep covers {vin[0]:g} to {vin[-1]:g} V only")
             direct = direct_levels(vin, vout, vdd)
             key = json.dumps(vector, sort_keys=True)

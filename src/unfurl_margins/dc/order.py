@@ -37,6 +37,7 @@ def _number(group, name, where):
 def check_library(project, library_path):
     """Check every pin of every cell of a written library against its dc.json."""
     from ..liberty import LibertyError, parse_file
+    from ..liberty.tree import unquote
 
     library_path = Path(library_path)
     if not library_path.is_file():
@@ -58,13 +59,24 @@ def check_library(project, library_path):
         try:
             dc = json.loads(dc_path.read_text())
             pins = dc["pins"]
-        except (ValueError, KeyError) as error:
-            raise OrderError(f"{dc_path}: not a dc result") from error
+
+            # Read every figure of every sweep before judging any
+            for entry in pins.values():
+                for vector in entry["vectors"]:
+                    dict(vector["side"])
+                    str(vector["output"])
+                    for name in ORDER:
+                        float(vector[name])
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise OrderError(f"{dc_path}: not a dc result ({error})") from error
+        if dc.get("cell") != cell.name or dc.get("corner") != corner:
+            raise OrderError(f"{dc_path} holds {dc.get('cell')} at {dc.get('corner')}, not {cell.name} at {corner}")
 
         # Read the output levels
         outputs = {}
         for pin in cell.groups("pin"):
-            if pin.get("direction") == "output":
+            # Compare the direction without quotes, which the assembler and the kit write
+            if unquote(pin.get("direction", "")) == "output":
                 name = pin.get("output_voltage")
                 if name is None:
                     raise OrderError(f"{cell.name} {pin.name}: no output_voltage")
@@ -79,7 +91,7 @@ def check_library(project, library_path):
         # Check each input against each sweep that it drives
         checked = 0
         for pin in cell.groups("pin"):
-            if pin.get("direction") != "input":
+            if unquote(pin.get("direction", "")) != "input":
                 continue
             name = pin.get("input_voltage")
             if name is None:

@@ -1,0 +1,191 @@
+"""Cell Liberty assembly"""
+
+import json
+from pathlib import Path
+
+from ..cells.catalogue import POWER_PINS, CatalogueError
+from ..liberty import Attribute, Complex, Group, read_header, write_file
+
+# Header attributes taken from the corner's kit header, in this order
+HEADER_SIMPLE = (
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "leakage_power_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_fall",
+    "input_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+)
+HEADER_COMPLEX = ("technology", "capacitive_load_unit")
+LEVEL_DIGITS = 6
+
+# Bias pins that each rail's pg_pin names, as the kit's cells do
+RELATED_BIAS = {"VGND": "VNB", "VPWR": "VPB"}
+
+
+class AssemblyError(RuntimeError):
+    """A cell whose Liberty can't be written from its results."""
+
+
+def quoted(text):
+    return f'"{text}"'
+
+
+def number(value, digits=LEVEL_DIGITS):
+    return f"{value:.{digits}f}"
+
+
+def library_name(family, corner):
+    return f"unfurl_{family}__{corner.name}"
+
+
+def header_group(family, corner):
+    """Build the library header from the corner's kit header."""
+    header = read_header(corner.header_path())
+    kit = header.library
+    library = Group("library", [quoted(library_name(family, corner))], [])
+
+    # Copy units, thresholds and slew derate
+    for name in HEADER_COMPLEX:
+        found = [item for item in kit.items if isinstance(item, Complex) and item.name == name]
+        if len(found) != 1:
+            raise AssemblyError(f"{corner.header_path()}: expected one {name}, found {len(found)}")
+        library.items.append(found[0])
+    for name in HEADER_SIMPLE:
+        try:
+            library.items.append(Attribute(name, kit.attribute(name)))
+        except KeyError as error:
+            raise AssemblyError(f"{corner.header_path()}: no {name}") from error
+
+    # Take the operating conditions of the kit, or write the corner's own
+    if corner.own_conditions:
+        conditions_name = corner.name
+        process = header.operating_conditions.attribute("process")
+        conditions = Group(
+            "operating_conditions",
+            [quoted(corner.name)],
+            [
+                Attribute("voltage", f"{corner.vdd:g}"),
+                Attribute("process", process),
+                Attribute("temperature", f"{corner.temp:g}"),
+                Attribute("tree_type", quoted("balanced_tree")),
+            ],
+        )
+        nominal = (process, f"{corner.vdd:g}", f"{corner.temp:g}")
+    else:
+        conditions = header.operating_conditions
+        conditions_name = header.default_operating_conditions
+        nominal = (kit.attribute("nom_process"), kit.attribute("nom_voltage"), kit.attribute("nom_temperature"))
+        if abs(float(nominal[1]) - corner.vdd) > 1e-9 or abs(float(nominal[2]) - corner.temp) > 1e-9:
+            raise AssemblyError(
+                f"{corner.header_path()}: nom_voltage {nominal[1]} and nom_temperature {nominal[2]}"
+                f" do not match corner {corner.name}"
+            )
+    library.items.append(Attribute("nom_process", nominal[0]))
+    library.items.append(Attribute("nom_voltage", nominal[1]))
+    library.items.append(Attribute("nom_temperature", nominal[2]))
+    library.items.append(Attribute("default_operating_conditions", quoted(conditions_name)))
+    library.items.append(conditions)
+
+    # Name each rail's voltage
+    for rail in ("VGND", "VNB", "VPB", "VPWR"):
+        level = corner.vdd if rail in ("VPB", "VPWR") else 0.0
+        library.items.append(Complex("voltage_map", [quoted(rail), f"{level:g}"]))
+    return library
+
+
+def read_dc(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AssemblyError(f"{path} does not exist; run the dc job first")
+    try:
+        data = json.loads(path.read_text())
+        data["pins"], data["outputs"]
+    except (ValueError, KeyError) as error:
+        raise AssemblyError(f"{path}: not a dc result") from error
+    return data
+
+
+def cell_group(cell, corner, dc, library):
+    """Build the cell group and add its voltage groups to the library."""
+    if dc.get("cell") != cell.name or dc.get("corner") != corner.name:
+        raise AssemblyError(f"dc result holds {dc.get('cell')} at {dc.get('corner')}, not {cell.name} at {corner.name}")
+    group = Group("cell", [quoted(cell.name)], [Attribute("area", f"{cell.area():g}")])
+
+    # Add the supply pins
+    for name in sorted(POWER_PINS):
+        pg_type, voltage = POWER_PINS[name]
+        items = [Attribute("pg_type", quoted(pg_type))]
+        if name in RELATED_BIAS:
+            items.append(Attribute("related_bias_pin", quoted(RELATED_BIAS[name])))
+        else:
+            items.append(Attribute("physical_connection", quoted("device_layer")))
+        items.append(Attribute("voltage_name", quoted(voltage)))
+        group.items.append(Group("pg_pin", [quoted(name)], items))
+
+    # Add the signal pins with their noise levels
+    for pin in sorted(cell.pins.values(), key=lambda pin: pin.name):
+        voltage_name = f"{cell.name}__{pin.name}"
+        items = [Attribute("direction", quoted(pin.direction))]
+        if pin.direction == "input":
+            levels = dc["pins"].get(pin.name)
+            if levels is None:
+                raise AssemblyError(f"dc result of {cell.name} has no input {pin.name}")
+            items.append(Attribute("input_voltage", quoted(voltage_name)))
+            library.items.append(
+                Group(
+                    "input_voltage",
+                    [quoted(voltage_name)],
+                    [
+                        Attribute("vil", number(levels["vil"])),
+                        Attribute("vih", number(levels["vih"])),
+                        Attribute("vimin", "0"),
+                        Attribute("vimax", f"{corner.vdd:g}"),
+                    ],
+                )
+            )
+        else:
+            levels = dc["outputs"].get(pin.name)
+            if levels is None:
+                raise AssemblyError(f"dc result of {cell.name} has no output {pin.name}")
+            if not pin.function:
+                raise AssemblyError(f"{cell.name} output {pin.name} has no function")
+            items.append(Attribute("function", quoted(pin.function)))
+            items.append(Attribute("output_voltage", quoted(voltage_name)))
+            library.items.append(
+                Group(
+                    "output_voltage",
+                    [quoted(voltage_name)],
+                    [
+                        Attribute("vol", number(levels["vol"])),
+                        Attribute("voh", number(levels["voh"])),
+                        Attribute("vomin", "0"),
+                        Attribute("vomax", f"{corner.vdd:g}"),
+                    ],
+                )
+            )
+        items.append(Attribute("related_ground_pin", quoted("VGND")))
+        items.append(Attribute("related_power_pin", quoted("VPWR")))
+        group.items.append(Group("pin", [quoted(pin.name)], items))
+    return group
+
+
+def assemble_cell(project, cell, corner, dc_path, output):
+    """Write build/cells/CORNER/CELL.lib from the cell's results."""
+    dc = read_dc(dc_path)
+    try:
+        library = header_group(cell.family, corner)
+    except CatalogueError as error:
+        raise AssemblyError(str(error)) from error
+    library.items.append(cell_group(cell, corner, dc, library))
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    write_file(library, output)
+    return output

@@ -1,0 +1,66 @@
+"""Pending list tests"""
+
+import pytest
+
+from unfurl_margins.pending import PendingError, check_pending, gate_of, read_pending
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_committed_list_reads():
+    print("reading signoff/pending")
+    rows = check_pending("signoff/pending")
+    assert rows and all(reason for _, _, reason in rows)
+
+
+def test_unbuilt_and_absent_tables_pass(tmp_path):
+    path = write(tmp_path, "# open items\nunbuilt:cell:nand2_hv_r3   not in the catalogue yet\nown-sample:arcs:run   no delay tables yet\n")
+    assert [key for _, key, _ in check_pending(path)] == ["unbuilt:cell:nand2_hv_r3", "own-sample:arcs:run"]
+
+
+@pytest.mark.parametrize(
+    "key, gate",
+    [
+        ("hd-sample:reference", "reference"),
+        ("hd-sample:reference:sky130_fd_sc_hd__inv_2/tt_025C_1v80", "reference"),
+        ("hd-sample:arcs", "arcs"),
+        ("own-sample:arcs:inv_svt_r2/tt_025C_1v80/A-Y", "arcs"),
+        ("own-sample:holdout:inv_svt_r2", "holdout"),
+        ("own-sample:order", "order"),
+        ("hd-sample:timed_paths:path1", "timed_paths"),
+    ],
+)
+def test_gate_keys_are_refused(tmp_path, key, gate):
+    print(f"listing {key}")
+    assert gate_of(key) == gate
+    with pytest.raises(PendingError, match=gate):
+        check_pending(write(tmp_path, f"{key}   measured 7% against 5% allowed\n"))
+
+
+def test_other_checks_may_be_listed():
+    assert gate_of("hd-sample:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present") is None
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("own-sample:arcs:run\n", "reason"),
+        ("own-sample:arcs:run   too short\n", "three words"),
+        ("just_a_name   a reason of words\n", "not a key"),
+        ("unbuilt:cell   not in the catalogue\n", "unbuilt:KIND:NAME"),
+        ("unbuilt:widget:x   not in the catalogue\n", "unbuilt:KIND:NAME"),
+        ("unbuilt:cell:x   not in the catalogue\nunbuilt:cell:x   not in the catalogue\n", "listed already"),
+    ],
+)
+def test_garbled_rows_fail(tmp_path, text, message):
+    with pytest.raises(PendingError, match=message):
+        check_pending(write(tmp_path, text))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="does not exist"):
+        read_pending(tmp_path / "absent")

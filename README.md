@@ -1,0 +1,69 @@
+# unfurl-margins
+
+unfurl-margins characterises CMOS cells in ngspice and writes Liberty that OpenSTA and Yosys read. For each input pin it sweeps the voltage transfer curve and finds the switching threshold VM and the unity-gain points VIL and VIH. The rails give VOL and VOH, and the noise margins follow as NML = VIL - VOL and NMH = VOH - VIH. These figures go into Liberty `input_voltage` and `output_voltage` groups beside the cell's area, power pins and function. Every number in a written library comes from the project's own ngspice runs with the sky130A device models.
+
+## Set-up and the main job
+
+You need the tools below on PATH. `make` creates the virtual environment `.venv` with the Python dependencies on its first run, so these two commands are all that a fresh machine needs.
+
+    make         # characterise the sample, write the libraries and the reports
+    make test    # run the tests
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 or newer | the `unfurl` command and its tests |
+| ngspice 45 | every DC sweep |
+| the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models, the hd cells' SPICE, LEF and Liberty headers |
+| `signoff` | the project's sign-off of the written libraries |
+| GNU make | job control |
+
+`make` runs one job for each cell and corner of `config/sample.toml` and writes these files.
+
+| File | Holds |
+|---|---|
+| `build/runs/CORNER/CELL/dc.json` | VM, VIL, VIH, VOL, VOH, NML and NMH of each pin and side vector |
+| `build/runs/CORNER/CELL/holdout.json` | the 0.1 mV direct sweep's figures and the error of each fitted figure |
+| `build/cells/CORNER/CELL.lib` | the cell's Liberty |
+| `build/lib/CORNER/unfurl_FAMILY__CORNER.lib` | one merged library for each family (own, hv, hd) and corner |
+| `build/report/CORNER/CELL.md`, `build/report/summary.md` | the cell reports and the summary of the run |
+
+Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. Results are cached under `build/cache/` by the rendered deck, the text of every file that it includes and `ngspice --version`, so an edit to a netlist or a model file reruns only what it touches.
+
+## Cells and corners
+
+The cells are listed in `config/cells.toml` and the corners in `config/corners.toml`. Own cells are named `KIND_FLAVOUR_rRATIO` and use the hd pin names. Their netlists under `netlists/` are written by `unfurl netlist`, which the header line of each file names. The hd cells are simulated from the kit's SPICE netlist as it is.
+
+| Cell | Devices (W/L in um) | Corner |
+|---|---|---|
+| `inv_svt_r2` | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.30/0.15 | tt_025C_1v80 |
+| `inv_hv_r2` | nfet_g5v0d10v5 1.0/0.5, pfet_g5v0d10v5 2.0/0.5 | tt_025C_5v00 |
+| `sky130_fd_sc_hd__inv_2` | the kit's netlist | tt_025C_1v80 |
+
+Each 1.8 V corner takes its Liberty header from the kit's hd file of the same name. The kit ships no 5 V standard-cell Liberty, so a 5 V corner takes units, thresholds and slew derate from the hd header of the same process and writes its own `operating_conditions` and `nom_*` values.
+
+Own cells have no layout, so their area is an estimate. The width is (columns + 2) times (L + 0.31 um), where columns is 1 for an inverter and 2 for a two-input gate and L is the longer channel length. The height is the hd row height of 2.72 um, or Wn + Wp + 1.07 um where that is taller. hd cells take their area from the kit's LEF.
+
+## Checks
+
+`make check` runs the project's own gates on the written libraries.
+
+| Gate | Rule |
+|---|---|
+| holdout | A separate direct sweep at 0.1 mV finds VM, VIL and VIH again. The worst error of the fit, and of the Liberty's least VIL and greatest VIH, must be within 5% of the holdout value or 10 mV, whichever is larger. |
+| pin order | Every pin satisfies VOL < VIL < VM < VIH < VOH. |
+
+Both fail the run when missed. Neither may stand on the pending list, and `unfurl pending` refuses a list that holds an accuracy gate.
+
+## Sign-off
+
+The project needs the installed `signoff` command, which judges the written libraries. Run it from the project's root on each configuration.
+
+    signoff run signoff/own-sample.toml
+    signoff run signoff/hv-sample.toml
+    signoff run signoff/hd-sample.toml
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. That file also lists every cell, corner, arc type, check and fault of the specification that is not built yet, under keys of the form `unbuilt:KIND:NAME`. No release is cut while it holds a row.
+
+## Continuous integration
+
+`.ci/run` installs what it needs, runs `make test`, characterises the sample afresh with two jobs, runs `make check` and the three signoff configurations, and prints the pending list. It prints the core-seconds of each stage at the end.
