@@ -21,9 +21,9 @@ Probe and first review
      - The DC deck sets ``reltol=1e-6`` and ``vntol=1e-9`` for the fit and the holdout sweeps.
      - ``test_dc_sweeps.py`` requires exactly two -1 crossings on real coarse and 0.1 mV sweeps of ``inv_svt_r2`` at tt.
    * - P2
-     - Changing the gain target from -1 to -0.5 moves VIL of the 1.8 V inverter by about 31 mV, inside the 35 mV holdout allowance, so the 1.8 V holdout alone misses the fault.
+     - Changing the gain target from -1 to -0.5 moves VIL of the 1.8 V inverter by less than its holdout allowance, so the 1.8 V holdout alone misses the fault. With ``tests/faults/gain_target_half.patch`` applied, the holdout of ``inv_svt_r2`` gave a worst error of 30.16 mV against 35.381 mV allowed and passed.
      - high
-     - The fault ``gain_target_half`` is caught by the holdout of ``inv_hv_r2`` at tt_025C_5v00, where the shift is about 0.5 V.
+     - The fault is caught by the holdout of ``inv_hv_r2`` at tt_025C_5v00. In the same run its worst error was 533.28 mV against 92.351 mV allowed.
      - The ``[[fault]]`` entry in ``signoff/hv-sample.toml``. The second catch, on the square-law VTC, comes with the analytic cross-check (``unbuilt:fault:gain_target_half_square_law``).
    * - R1
      - Discarding the first gain crossing of a sweep throws VIL away once the tolerances are tight, so every pin fails.
