@@ -9,6 +9,10 @@ VDD = 1.8
 CENTRE = 0.8
 WIDTH = 0.06
 
+# A grid and output quantum whose sums and differences are exact in binary
+DYADIC_STEP_V = 2.0**-13
+DYADIC_QUANTUM_V = 2.0**-40
+
 
 def logistic(value):
     return 1.0 / (1.0 + np.exp(-value))
@@ -78,6 +82,46 @@ def sample_text(vin, vout):
     return "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(vin, vout)) + "\n"
 
 
+def dyadic_grid(vdd=VDD):
+    """Return a sweep from 0 to vdd at 2**-13 V (0.122 mV), every sample exact in binary."""
+    return np.arange(math.floor(vdd / DYADIC_STEP_V) + 1) * DYADIC_STEP_V
+
+
+def on_quantum(values):
+    """Round values to whole multiples of 2**-40 V, so that differences of them are exact."""
+    return np.round(np.asarray(values, dtype=float) / DYADIC_QUANTUM_V) * DYADIC_QUANTUM_V
+
+
+def centred_gains(vin, vout):
+    """Return the centred-difference gain at each inner sample, as the holdout takes it."""
+    return (vout[2:] - vout[:-2]) / (vin[2:] - vin[:-2])
+
+
+def pin_unity_gain(vin, vout, index, sign=-1.0):
+    """Move vout[index + 1] so that the centred gain at vin[index] is exactly sign * 1.
+
+    vin must be a dyadic grid and vout on the quantum, so that no step rounds.
+    """
+    pinned = np.array(vout, dtype=float)
+    pinned[index + 1] = pinned[index - 1] + sign * (vin[index + 1] - vin[index - 1])
+    return pinned
+
+
+def shouldered_inverter(vin, index, depth=1.0, width=0.005, vdd=VDD):
+    """An inverter with a small early step on vin[index], on the quantum.
+
+    The step's height is solved so that the centred gain at vin[index] is -depth to
+    rounding. The gain has its local extreme there, so depth 1 touches gain = -1.
+    """
+    centre = vin[index]
+    main = inverting(vin, vdd=1.0)
+    step = 1.0 - logistic((np.asarray(vin) - centre) / width)
+
+    # Solve the gain, which is linear in the height, at the step's centre
+    main_gain = centred_gains(vin, main)[index - 1]
+    step_gain = centred_gains(vin, step)[index - 1]
+    height = (-depth - vdd * main_gain) / (step_gain - main_gain)
+    return on_quantum((vdd - height) * main + height * step)
 
 
 def buffer_unity_points(centre=0.807, width=0.05, vdd=VDD):

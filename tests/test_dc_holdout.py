@@ -12,8 +12,13 @@ from synthetic import (
     FakeRunner,
     buffer_meeting_rails,
     buffer_unity_points,
+    centred_gains,
+    dyadic_grid,
     inverting,
     logistic,
+    on_quantum,
+    pin_unity_gain,
+    shouldered_inverter,
     unity_points,
     write_library,
 )
@@ -182,6 +187,129 @@ def test_short_or_uneven_columns_fail():
         holdout.direct_levels(vin, inverting(vin)[:-1], VDD)
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+@pytest.mark.parametrize("column", ["vin", "vout"])
+def test_sweep_with_a_value_that_is_not_finite_fails(column, bad):
+    vin = holdout_grid()
+    vout = inverting(vin)
+    (vin if column == "vin" else vout)[9000] = bad
+    with pytest.raises(HoldoutError, match="not finite"):
+        holdout.direct_levels(vin, vout, VDD)
+
+
+# Roots on samples at zero
+
+
+@pytest.mark.parametrize(
+    "values, roots",
+    [
+        ([1.0, -1.0], [0.5]),
+        ([1.0, 0.0, -1.0], [1.0]),
+        ([-2.0, 0.0, 1.0], [1.0]),
+        ([1.0, 0.0, 0.0, -1.0], [1.5]),
+        ([1.0, 0.0, 1.0], []),
+        ([-1.0, 0.0, 0.0, -3.0], []),
+        ([0.0, 1.0, -1.0], [1.5]),
+        ([1.0, -1.0, 0.0], [0.5]),
+        ([0.0, 1.0, 1.0, 0.0], []),
+    ],
+    ids=[
+        "between samples",
+        "on a sample falling",
+        "on a sample rising",
+        "on a run of two",
+        "touch from above",
+        "touch from below over two",
+        "zero at the first sample",
+        "zero at the last sample",
+        "zeros at both ends",
+    ],
+)
+def test_roots_count_a_sample_at_zero_once(values, roots):
+    print(f"holdout: roots of {values}")
+    found = holdout._roots(np.arange(len(values), dtype=float), values)
+    assert [root for root, _, _ in found] == pytest.approx(roots)
+
+
+def test_vm_on_a_sample_exactly_at_zero():
+    vin = holdout_grid()
+    vout = inverting(vin)
+
+    # Put Vout = Vin exactly on the sample nearest VM
+    index = int(np.argmin(np.abs(vout - vin)))
+    vout[index] = vin[index]
+    print(f"holdout: Vout - Vin exactly zero at {vin[index]:.4f} V")
+    assert vout[index] - vin[index] == 0.0 and vout[index - 1] > vin[index - 1] and vout[index + 1] < vin[index + 1]
+    levels = holdout.direct_levels(vin, vout, VDD)
+    assert levels["vm"] == vin[index]
+    vil, vih = unity_points()
+    assert levels["vil"] == pytest.approx(vil, abs=1e-5)
+    assert levels["vih"] == pytest.approx(vih, abs=1e-5)
+
+
+@pytest.mark.parametrize("figure", ["vil", "vih"])
+def test_gain_crossing_on_a_sample_exactly_at_minus_one(figure):
+    vin = dyadic_grid()
+    vout = on_quantum(inverting(vin))
+
+    # Pin the gain to exactly -1 on the sample nearest the crossing
+    target = dict(zip(("vil", "vih"), unity_points()))[figure]
+    index = int(np.argmin(np.abs(vin - target)))
+    vout = pin_unity_gain(vin, vout, index)
+    offset = centred_gains(vin, vout) + 1.0
+    print(f"holdout: gain exactly -1 at {vin[index]:.6f} V for {figure.upper()}")
+    assert offset[index - 1] == 0.0 and offset[index - 2] * offset[index] < 0
+    levels = holdout.direct_levels(vin, vout, VDD)
+    assert levels[figure] == vin[index]
+    other = "vih" if figure == "vil" else "vil"
+    assert levels[other] == pytest.approx(dict(zip(("vil", "vih"), unity_points()))[other], abs=1e-5)
+
+
+@pytest.mark.parametrize("depth, below", [(1.0, 1), (1.001, 3)], ids=["touches -1", "dips past -1"])
+def test_gain_that_touches_minus_one_is_no_crossing(depth, below):
+    # A small early step whose gain peaks at -depth on one sample near 0.2 V
+    vin = dyadic_grid()
+    index = int(round(0.2 / (vin[1] - vin[0])))
+    vout = shouldered_inverter(vin, index, depth=depth)
+    if depth == 1.0:
+        vout = pin_unity_gain(vin, vout, index)
+    offset = centred_gains(vin, vout) + 1.0
+    print(f"holdout: early gain peak of {offset[index - 1] - 1.0:.6f} at {vin[index]:.4f} V")
+    if below == 1:
+        assert offset[index - 1] == 0.0 and offset[index - 2] > 0 and offset[index] > 0
+        levels = holdout.direct_levels(vin, vout, VDD)
+        assert levels["vil"] > 0.5
+    else:
+        with pytest.raises(HoldoutError, match="found 3 below and 1 above"):
+            holdout.direct_levels(vin, vout, VDD)
+
+
+# Step and span of a holdout sweep
+
+
+@pytest.mark.parametrize(
+    "factor, passed",
+    [(0.98, False), (0.989, False), (0.991, True), (1.0, True), (1.009, True), (1.011, False), (1.02, False)],
+)
+def test_check_sweep_with_a_step_either_side_of_its_limit(factor, passed):
+    step = holdout.HOLDOUT_STEP_V * factor
+    vin = np.arange(round(VDD / step) + 1) * step
+    print(f"holdout: sweep at {step * 1e3:.5f} mV, limit {holdout.ALLOWED_STEP_FRACTION:.0%}")
+    if passed:
+        holdout.check_sweep(vin, VDD, "A")
+    else:
+        with pytest.raises(HoldoutError, match="A: holdout step"):
+            holdout.check_sweep(vin, VDD, "A")
+
+
+@pytest.mark.parametrize("fault", ["dropped", "repeated"])
+def test_check_sweep_with_a_row_dropped_or_repeated_fails(fault):
+    vin = holdout_grid()
+    vin = np.delete(vin, 9000) if fault == "dropped" else np.insert(vin, 9000, vin[9000])
+    with pytest.raises(HoldoutError, match="holdout step"):
+        holdout.check_sweep(vin, VDD, "A")
+
+
 # Reading dc.json
 
 
@@ -202,6 +330,16 @@ def test_read_dc_without_a_figure_fails(tmp_path, figure):
     path = write_dc(tmp_path / "dc.json", "inv_svt_r2", {"A": [vector]})
     with pytest.raises(HoldoutError, match=figure):
         holdout.read_dc(path)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [("dc_no_side.json", "not a dc result .'side'."), ("dc_side_not_a_table.json", "pin A has a side vector that is not a table")],
+    ids=["no side", "side not a table"],
+)
+def test_read_dc_without_a_good_side_vector_fails(case, message):
+    with pytest.raises(HoldoutError, match=message):
+        holdout.read_dc(CASES / case)
 
 
 def test_read_dc_with_a_figure_that_is_not_a_number_fails(tmp_path):
@@ -435,6 +573,42 @@ def test_run_holdout_of_a_sweep_short_of_a_rail_fails(project, tmp_path, first, 
     runner = ClippedRunner(inverter_curve, first, last)
     with pytest.raises(HoldoutError, match="holdout sweep covers"):
         holdout.run_holdout(project, runner, cell, corner, dc_path, liberty_path, tmp_path / "run")
+
+
+class ResteppedRunner(FakeRunner):
+    """A stand-in runner whose sweeps take a step scaled by a factor and still reach the rail."""
+
+    def __init__(self, curve, factor):
+        super().__init__(curve)
+        self.factor = factor
+
+    def run(self, deck_text, run_dir, outputs, deck_name="deck.sp"):
+        lines = []
+        for line in deck_text.splitlines():
+            words = line.split()
+            if words[:1] == ["dc"]:
+                stop, step = float(words[3]), float(words[4])
+                rail = stop - step / 2
+                step *= self.factor
+                words[3:5] = [f"{rail + step / 2:.12g}", f"{step:.12g}"]
+                line = " ".join(words)
+            lines.append(line)
+        return super().run("\n".join(lines), run_dir, outputs, deck_name)
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("factor, passed", [(1.02, False), (0.995, True)])
+def test_run_holdout_of_a_sweep_at_another_step(project, tmp_path, factor, passed):
+    print(f"holdout: inv_svt_r2 swept at {factor} times the holdout step")
+    cell, corner = project.cell("inv_svt_r2"), project.corner(CORNER)
+    dc_path, liberty_path = inverter_files(tmp_path)
+    runner = ResteppedRunner(inverter_curve, factor)
+    if passed:
+        result = holdout.run_holdout(project, runner, cell, corner, dc_path, liberty_path, tmp_path / "run")
+        assert result["passed"] is True
+    else:
+        with pytest.raises(HoldoutError, match="inv_svt_r2 A: holdout step"):
+            holdout.run_holdout(project, runner, cell, corner, dc_path, liberty_path, tmp_path / "run")
 
 
 @pytest.mark.kit

@@ -204,3 +204,21 @@ def test_sweep_driving_an_absent_output_fails(tmp_path):
     write_dc(tmp_path, CELL, {"A": [vector(output="X")]})
     with pytest.raises(OrderError, match="drives X"):
         check_library(Checkout(tmp_path), library)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("duplicate_vil.lib", r"inv_test A: attribute vil is given 2 times in input_voltage"),
+        ("duplicate_voh.lib", r"inv_test Y: attribute voh is given 2 times in output_voltage"),
+        ("duplicate_direction.lib", r'inv_test A: attribute direction is given 2 times in pin \("A"\)'),
+        ("duplicate_input_voltage.lib", r'inv_test A: attribute input_voltage is given 2 times in pin \("A"\)'),
+        ("duplicate_output_voltage_group.lib", r"inv_test Y: group output_voltage \(inv_test__Y\) is given 2 times"),
+    ],
+    ids=["vil", "voh", "direction", "input_voltage", "output_voltage group"],
+)
+def test_library_with_a_duplicated_attribute_or_group_fails(tmp_path, case, message):
+    print(f"order: {case}")
+    write_dc(tmp_path, CELL, {"A": [vector()]})
+    with pytest.raises(OrderError, match=message):
+        check_library(Checkout(tmp_path), CASES / case)

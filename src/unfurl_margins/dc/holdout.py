@@ -12,6 +12,9 @@ from ..spice.deck import cell_values, node, read_columns, render
 HOLDOUT_STEP_V = 1e-4
 HOLDOUT_GAIN = -1.0
 
+# Each step of a sweep may differ from HOLDOUT_STEP_V by this share of it
+ALLOWED_STEP_FRACTION = 0.01
+
 # Allowance of the gate: 5% of the holdout value or 10 mV, whichever is larger
 ALLOWED_FRACTION = 0.05
 ALLOWED_FLOOR_V = 0.010
@@ -32,10 +35,33 @@ def _interpolate_zero(x0, x1, f0, f1):
     return x0 - f0 * (x1 - x0) / (f1 - f0)
 
 
-def _sign_changes(values):
-    """Return indices i where values[i] and values[i + 1] lie on opposite sides of zero."""
-    signs = np.sign(values)
-    return np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+def _roots(x, values):
+    """Return (root, left, right) for each place where values cross zero.
+
+    left and right are the nearest samples on either side whose values are not zero.
+    A sample exactly at zero between two samples of opposite sign is one root, placed
+    on it. A zero between two samples of the same sign touches without crossing and
+    is no root, as a curve passing just short of zero gives none. A zero at the first
+    or last sample has no far side and is no root either.
+    """
+    values = np.asarray(values, dtype=float)
+    x = np.asarray(x, dtype=float)
+
+    # Pair each sample off zero with the next one off zero
+    nonzero = np.flatnonzero(values)
+    left, right = nonzero[:-1], nonzero[1:]
+    opposite = np.sign(values[left]) != np.sign(values[right])
+
+    # Place each root on its zero samples or between its pair
+    roots = []
+    for first, last in zip(left[opposite], right[opposite]):
+        if last == first + 1:
+            root = _interpolate_zero(x[first], x[last], values[first], values[last])
+        else:
+            # Take the middle of a run of zero samples
+            root = 0.5 * (x[first + 1] + x[last - 1])
+        roots.append((float(root), int(first), int(last)))
+    return roots
 
 
 def direct_levels(vin, vout, vdd):
@@ -44,6 +70,8 @@ def direct_levels(vin, vout, vdd):
     vout = np.asarray(vout, dtype=float)
     if vin.size < 5 or vin.shape != vout.shape:
         raise HoldoutError("holdout sweep is too short or its columns differ")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise HoldoutError("holdout sweep holds a value that is not finite")
     if np.any(np.diff(vin) <= 0):
         raise HoldoutError("holdout sweep input does not rise strictly")
     swing = vout[-1] - vout[0]
@@ -54,10 +82,10 @@ def direct_levels(vin, vout, vdd):
     # Take the regenerative zero of Vout - Vin
     difference = vout - vin
     zeros = []
-    for index in _sign_changes(difference):
-        slope = (vout[index + 1] - vout[index]) / (vin[index + 1] - vin[index])
+    for root, left, right in _roots(vin, difference):
+        slope = (vout[right] - vout[left]) / (vin[right] - vin[left])
         if abs(slope) > 1.0:
-            zeros.append(_interpolate_zero(vin[index], vin[index + 1], difference[index], difference[index + 1]))
+            zeros.append(root)
     if len(zeros) != 1:
         raise HoldoutError(f"expected one zero of Vout - Vin with |gain| > 1, found {len(zeros)}")
     vm = zeros[0]
@@ -66,10 +94,7 @@ def direct_levels(vin, vout, vdd):
     centres = vin[1:-1]
     gain = (vout[2:] - vout[:-2]) / (vin[2:] - vin[:-2])
     offset = gain - target
-    crossings = [
-        _interpolate_zero(centres[index], centres[index + 1], offset[index], offset[index + 1])
-        for index in _sign_changes(offset)
-    ]
+    crossings = [root for root, _, _ in _roots(centres, offset)]
     below = [root for root in crossings if root < vm]
     above = [root for root in crossings if root > vm]
     if len(below) != 1 or len(above) != 1:
@@ -79,6 +104,25 @@ def direct_levels(vin, vout, vdd):
     return {"vm": float(vm), "vil": float(below[0]), "vih": float(above[0]), "sense": "inverting" if swing < 0 else "non-inverting"}
 
 
+def check_sweep(vin, vdd, where):
+    """Fail a holdout sweep that misses a rail or strays from the holdout step."""
+    vin = np.asarray(vin, dtype=float)
+
+    # Check that the sweep reaches both rails
+    if vin[0] > HOLDOUT_STEP_V / 2 or vin[-1] < vdd - HOLDOUT_STEP_V / 2:
+        raise HoldoutError(f"{where}: holdout sweep covers {vin[0]:g} to {vin[-1]:g} V only")
+
+    # Check every step, so that a dropped or repeated row fails as well as a wrong step
+    steps = np.diff(vin)
+    strays = np.abs(steps / HOLDOUT_STEP_V - 1.0)
+    worst = int(np.argmax(strays))
+    if strays[worst] > ALLOWED_STEP_FRACTION:
+        raise HoldoutError(
+            f"{where}: holdout step {steps[worst]:.6g} V at {vin[worst]:.6g} V is more than"
+            f" {ALLOWED_STEP_FRACTION:.0%} from {HOLDOUT_STEP_V:g} V"
+        )
+
+
 def read_dc(path):
     """Read a dc.json and fail on a missing or garbled file."""
     path = Path(path)
@@ -86,8 +130,11 @@ def read_dc(path):
         raise HoldoutError(f"{path} does not exist")
     try:
         data = json.loads(path.read_text())
-        for pin in data["pins"].values():
+        for name, pin in data["pins"].items():
             for vector in pin["vectors"]:
+                # Check the side vector, which keys each result to its sweep
+                if not isinstance(vector["side"], dict):
+                    raise HoldoutError(f"{path}: pin {name} has a side vector that is not a table")
                 for figure in FIGURES:
                     float(vector[figure])
     except (ValueError, KeyError, TypeError, AttributeError) as error:
@@ -186,8 +233,7 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
         direct_vectors = []
         for index, vector in enumerate(pin.side):
             vin, vout = read_columns(result.outputs[files[index]], files[index])
-            if vin[0] > HOLDOUT_STEP_V / 2 or vin[-1] < vdd - HOLDOUT_STEP_V / 2:
-                raise HoldoutError(f"{cell.name} {pin.name}: holdout sweep covers {vin[0]:g} to {vin[-1]:g} V only")
+            check_sweep(vin, vdd, f"{cell.name} {pin.name}")
             direct = direct_levels(vin, vout, vdd)
             key = json.dumps(vector, sort_keys=True)
             if key not in fitted_vectors:

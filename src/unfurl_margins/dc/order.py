@@ -25,13 +25,34 @@ def order_failures(where, levels):
     return failures
 
 
-def _number(group, name, where):
+def _text(group, name, where):
+    """Return a simple attribute's source text, or None when it is absent."""
     try:
-        return float(group.attribute(name))
+        return group.get(name)
     except KeyError as error:
-        raise OrderError(f"{where}: no {name}") from error
+        # The tree refuses an attribute given twice rather than pick one
+        raise OrderError(f"{where}: {error.args[0]}") from error
+
+
+def _number(group, name, where):
+    text = _text(group, name, where)
+    if text is None:
+        raise OrderError(f"{where}: no {name}")
+    try:
+        return float(text)
     except ValueError as error:
         raise OrderError(f"{where}: {name} is not a number") from error
+
+
+def _voltage_group(library, kind, name, where):
+    """Return the one library group of a kind that a pin names."""
+    try:
+        group = library.find(kind, name.strip('"'))
+    except KeyError as error:
+        raise OrderError(f"{where}: {error.args[0]}") from error
+    if group is None:
+        raise OrderError(f"{where}: {kind} {name} is not defined")
+    return group
 
 
 def check_library(project, library_path):
@@ -75,15 +96,14 @@ def check_library(project, library_path):
         # Read the output levels
         outputs = {}
         for pin in cell.groups("pin"):
+            where = f"{cell.name} {pin.name}"
+
             # Compare the direction without quotes, which the assembler and the kit write
-            if unquote(pin.get("direction", "")) == "output":
-                name = pin.get("output_voltage")
+            if unquote(_text(pin, "direction", where) or "") == "output":
+                name = _text(pin, "output_voltage", where)
                 if name is None:
-                    raise OrderError(f"{cell.name} {pin.name}: no output_voltage")
-                group = library.find("output_voltage", name.strip('"'))
-                if group is None:
-                    raise OrderError(f"{cell.name} {pin.name}: output_voltage {name} is not defined")
-                where = f"{cell.name} {pin.name}"
+                    raise OrderError(f"{where}: no output_voltage")
+                group = _voltage_group(library, "output_voltage", name, where)
                 outputs[pin.name] = (_number(group, "vol", where), _number(group, "voh", where))
         if not outputs:
             raise OrderError(f"{cell.name}: no output pin")
@@ -91,15 +111,13 @@ def check_library(project, library_path):
         # Check each input against each sweep that it drives
         checked = 0
         for pin in cell.groups("pin"):
-            if unquote(pin.get("direction", "")) != "input":
-                continue
-            name = pin.get("input_voltage")
-            if name is None:
-                raise OrderError(f"{cell.name} {pin.name}: no input_voltage")
-            group = library.find("input_voltage", name.strip('"'))
-            if group is None:
-                raise OrderError(f"{cell.name} {pin.name}: input_voltage {name} is not defined")
             where = f"{cell.name} {pin.name}"
+            if unquote(_text(pin, "direction", where) or "") != "input":
+                continue
+            name = _text(pin, "input_voltage", where)
+            if name is None:
+                raise OrderError(f"{where}: no input_voltage")
+            group = _voltage_group(library, "input_voltage", name, where)
             vil, vih = _number(group, "vil", where), _number(group, "vih", where)
             if pin.name not in pins:
                 raise OrderError(f"{dc_path}: no pin {pin.name}")
