@@ -1,6 +1,7 @@
 """Cell Liberty assembly"""
 
 import json
+import math
 from pathlib import Path
 
 from ..cells.catalogue import POWER_PINS, CatalogueError
@@ -102,15 +103,26 @@ def header_group(family, corner):
     return library
 
 
+def _check_levels(entries, names):
+    # Refuse a level that is not a finite number
+    for pin, entry in entries.items():
+        for name in names:
+            value = entry[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{name} of {pin} is {value!r}, not a finite number")
+
+
 def read_dc(path):
+    """Read a dc.json and fail on a missing file, key or level."""
     path = Path(path)
     if not path.is_file():
         raise AssemblyError(f"{path} does not exist; run the dc job first")
     try:
         data = json.loads(path.read_text())
-        data["pins"], data["outputs"]
-    except (ValueError, KeyError) as error:
-        raise AssemblyError(f"{path}: not a dc result") from error
+        _check_levels(data["pins"], ("vil", "vih"))
+        _check_levels(data["outputs"], ("vol", "voh"))
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise AssemblyError(f"{path}: not a dc result ({error})") from error
     return data
 
 
@@ -118,7 +130,9 @@ def cell_group(cell, corner, dc, library):
     """Build the cell group and add its voltage groups to the library."""
     if dc.get("cell") != cell.name or dc.get("corner") != corner.name:
         raise AssemblyError(f"dc result holds {dc.get('cell')} at {dc.get('corner')}, not {cell.name} at {corner.name}")
-    group = Group("cell", [quoted(cell.name)], [Attribute("area", f"{cell.area():g}")])
+
+    # Keep every digit of the catalogue's area
+    group = Group("cell", [quoted(cell.name)], [Attribute("area", repr(float(cell.area())))])
 
     # Add the supply pins
     for name in sorted(POWER_PINS):
@@ -180,6 +194,12 @@ def cell_group(cell, corner, dc, library):
 
 def assemble_cell(project, cell, corner, dc_path, output):
     """Write build/cells/CORNER/CELL.lib from the cell's results."""
+    try:
+        supply = corner.supply
+    except CatalogueError as error:
+        raise AssemblyError(str(error)) from error
+    if cell.supply != supply:
+        raise AssemblyError(f"cell {cell.name} ({cell.supply}) can't be assembled at {corner.name} ({supply})")
     dc = read_dc(dc_path)
     try:
         library = header_group(cell.family, corner)

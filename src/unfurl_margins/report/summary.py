@@ -29,7 +29,10 @@ def holdout_errors(holdout):
     """Index the holdout's errors by pin label and figure."""
     errors = {}
     for item in holdout["items"]:
-        errors[(item["pin"], item["figure"])] = item
+        key = (item["pin"], item["figure"])
+        if key in errors:
+            raise ReportError(f"holdout of {holdout['cell']} gives {item['figure']} for {item['pin']} twice")
+        errors[key] = item
     return errors
 
 
@@ -41,8 +44,30 @@ def millivolts(value):
     return f"{value * 1e3:.2f}"
 
 
+def flag(value, where):
+    """Return a pass flag, failing on anything but true or false."""
+    if not isinstance(value, bool):
+        raise ReportError(f"{where} is {value!r}, not true or false")
+    return value
+
+
 def cell_report(dc, holdout):
     """Return the Markdown report of one cell at one corner."""
+    try:
+        return _cell_report(dc, holdout)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ReportError(f"garbled result of {_job_name(dc)} ({error!r})") from error
+
+
+def _job_name(dc):
+    # Name the job of a result for a message, even a garbled one
+    try:
+        return f"{dc['cell']} at {dc['corner']}"
+    except (KeyError, TypeError):
+        return "an unnamed cell"
+
+
+def _cell_report(dc, holdout):
     if (dc["cell"], dc["corner"]) != (holdout["cell"], holdout["corner"]):
         raise ReportError(
             f"dc result of {dc['cell']} at {dc['corner']} meets holdout of {holdout['cell']} at {holdout['corner']}"
@@ -70,21 +95,29 @@ def cell_report(dc, holdout):
     lines += ["", "## Holdout error of each input and side vector", ""]
     lines.append("| Input | Side vector | Figure | Fit (mV) | Holdout (mV) | Error (mV) | Allowed (mV) | Result |")
     lines.append("|---|---|---|---|---|---|---|---|")
+    listed = set()
     for pin, entry in sorted(dc["pins"].items()):
-        labels = [(side_label(pin, vector["side"]), vector["side"]) for vector in entry["vectors"]]
-        labels.append((f"{pin} liberty", "Liberty value"))
-        for label, vector in labels:
-            for figure in HELD_OUT:
+        labels = [(side_label(pin, vector["side"]), vector["side"], HELD_OUT) for vector in entry["vectors"]]
+
+        # Judge the Liberty's VIL and VIH only, since the Liberty holds no VM
+        labels.append((f"{pin} liberty", "Liberty value", ("vil", "vih")))
+        for label, vector, figures in labels:
+            for figure in figures:
                 item = errors.get((label, figure))
                 if item is None:
-                    if label.endswith(" liberty"):
-                        continue
                     raise ReportError(f"holdout of {dc['cell']} has no {figure} for {label}")
-                result = "pass" if item["passed"] else "FAIL"
+                listed.add((label, figure))
+                result = "pass" if flag(item["passed"], f"passed of {figure} for {label}") else "FAIL"
                 lines.append(
                     f"| {pin} | {vector or 'none'} | {figure.upper()} | {millivolts(item['fit'])}"
                     f" | {millivolts(item['holdout'])} | {item['error_mv']:.4f} | {item['allowed_mv']:.3f} | {result} |"
                 )
+
+    # Refuse holdout items that the dc result does not hold
+    unlisted = sorted(set(errors) - listed)
+    if unlisted:
+        names = ", ".join(f"{figure} for {label}" for label, figure in unlisted)
+        raise ReportError(f"holdout of {dc['cell']} judges {names}, which its dc result does not hold")
 
     # List the output levels written to the Liberty
     lines += ["", "## Output levels in the Liberty", "", "| Output | VOL (mV) | VOH (mV) |", "|---|---|---|"]
@@ -95,15 +128,30 @@ def cell_report(dc, holdout):
 
 def summary_report(rows):
     """Return the Markdown summary of a sample from (dc, holdout) pairs."""
+    try:
+        return _summary_report(rows)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ReportError(f"garbled result in the summary ({error!r})") from error
+
+
+def _summary_report(rows):
     lines = ["# DC noise sample summary", ""]
-    lines.append("Each row is one cell at one corner. The worst holdout error is the one nearest its allowance.")
+    lines.append(
+        "Each row is one cell at one corner. VM is the least over the cell's inputs and side vectors."
+        " The worst holdout error is the one nearest its allowance."
+    )
     lines += ["", "| Corner | Cell | VM (mV) | Worst holdout error (mV) | Figure | Allowed (mV) | Result | DC core-s | Holdout core-s |"]
     lines.append("|---|---|---|---|---|---|---|---|---|")
     versions = set()
     for dc, holdout in rows:
         worst = holdout["worst"]
         vm = min(vector["vm"] for entry in dc["pins"].values() for vector in entry["vectors"])
-        result = "pass" if holdout["passed"] else "FAIL"
+        passed = flag(holdout["passed"], f"passed of {dc['cell']} at {dc['corner']}")
+
+        # Refuse a pass flag that its items contradict
+        if passed != all(flag(item["passed"], f"passed of {item['figure']} for {item['pin']}") for item in holdout["items"]):
+            raise ReportError(f"holdout of {dc['cell']} at {dc['corner']} gives passed {passed} against its items")
+        result = "pass" if passed else "FAIL"
         lines.append(
             f"| {dc['corner']} | {dc['cell']} | {millivolts(vm)} | {worst['error_mv']:.5f} | {worst['figure'].upper()}"
             f" of {worst['pin']} | {worst['allowed_mv']:.3f} | {result} | {dc['core_seconds']:.1f}"
@@ -117,23 +165,27 @@ def summary_report(rows):
 def write_reports(project, sample):
     """Write build/report/CORNER/CELL.md for each job and build/report/summary.md."""
     root = Path(project.root)
-    written, rows = [], []
+    reports, rows = {}, []
     for corner, cell in sample:
         run_dir = root / "build" / "runs" / corner.name / cell.name
         dc = read_result(run_dir / "dc.json", ("cell", "corner", "vdd", "temp", "ngspice", "pins", "outputs", "core_seconds"))
         holdout = read_result(run_dir / "holdout.json", ("cell", "corner", "step_v", "items", "worst", "passed", "core_seconds"))
+
+        # Refuse a result of another job
+        if (dc["cell"], dc["corner"]) != (cell.name, corner.name):
+            raise ReportError(f"{run_dir / 'dc.json'} holds {dc['cell']} at {dc['corner']}, not {cell.name} at {corner.name}")
         try:
-            text = cell_report(dc, holdout)
-        except (KeyError, TypeError, ValueError) as error:
-            raise ReportError(f"{run_dir}: garbled result ({error})") from error
-        output = root / "build" / "report" / corner.name / f"{cell.name}.md"
-        output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(text)
-        written.append(output.relative_to(root))
+            reports[Path("build") / "report" / corner.name / f"{cell.name}.md"] = cell_report(dc, holdout)
+        except ReportError as error:
+            raise ReportError(f"{run_dir}: {error}") from error
         rows.append((dc, holdout))
     if not rows:
         raise ReportError("the sample holds no job")
-    output = root / "build" / "report" / "summary.md"
-    output.write_text(summary_report(rows))
-    written.append(output.relative_to(root))
-    return written
+    reports[Path("build") / "report" / "summary.md"] = summary_report(rows)
+
+    # Write the reports once every job has read
+    for path, text in reports.items():
+        output = root / path
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+    return list(reports)

@@ -1,0 +1,374 @@
+"""Cell report and summary tests"""
+
+import copy
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.report.summary import ReportError, cell_report, summary_report, write_reports
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "report"
+TT = "tt_025C_1v80"
+HV = "tt_025C_5v00"
+JOBS = [(TT, "inv_svt_r2"), (TT, "sky130_fd_sc_hd__inv_2"), (HV, "inv_hv_r2")]
+LEVELS = ("vm", "vil", "vih", "vol", "voh", "nml", "nmh")
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A project root in tmp_path with the checkout's config and every case job's results."""
+    shutil.copytree(ROOT / "config", tmp_path / "config")
+    for corner, cell in JOBS:
+        shutil.copytree(CASES / corner / cell, tmp_path / "build" / "runs" / corner / cell)
+    return Project.load(tmp_path)
+
+
+def case(corner, cell, name):
+    return json.loads((CASES / corner / cell / f"{name}.json").read_text())
+
+
+def run_file(project, corner, cell, name):
+    return Path(project.root) / "build" / "runs" / corner / cell / f"{name}.json"
+
+
+def tables(text):
+    """Return the rows of each Markdown table under its heading, without the head and rule."""
+    found, heading = {}, None
+    for line in text.splitlines():
+        if line.startswith("#"):
+            heading = line.lstrip("# ")
+        elif line.startswith("|") and not line.startswith("|---"):
+            found.setdefault(heading, []).append([cell.strip() for cell in line.strip("|").split("|")])
+    return {name: rows[1:] for name, rows in found.items()}
+
+
+def report_of(project, corner, cell):
+    return (Path(project.root) / "build" / "report" / corner / f"{cell}.md").read_text()
+
+
+def nothing_written(project):
+    return not (Path(project.root) / "build" / "report").exists()
+
+
+# Tables against the input files
+
+
+def test_write_reports_writes_each_job_and_the_summary(project):
+    written = write_reports(project, project.sample())
+    expected = [Path("build/report") / corner / f"{cell}.md" for corner, cell in JOBS] + [Path("build/report/summary.md")]
+    assert sorted(written) == sorted(expected)
+    for path in expected:
+        assert (Path(project.root) / path).is_file()
+
+
+@pytest.mark.parametrize("corner, cell", JOBS)
+def test_level_table_equals_dc(project, corner, cell):
+    write_reports(project, project.sample())
+    rows = tables(report_of(project, corner, cell))["Levels of each input and side vector"]
+    dc = case(corner, cell, "dc")
+    vectors = [(pin, vector) for pin, entry in sorted(dc["pins"].items()) for vector in entry["vectors"]]
+    assert len(rows) == len(vectors)
+    for row, (pin, vector) in zip(rows, vectors):
+        assert row[:2] == [pin, "none"]
+        for text, name in zip(row[2:], LEVELS):
+            assert float(text) == pytest.approx(vector[name] * 1e3, abs=0.005), name
+
+
+def test_vil_in_millivolts_by_hand(project):
+    write_reports(project, project.sample())
+    rows = tables(report_of(project, TT, "inv_svt_r2"))["Levels of each input and side vector"]
+
+    # VIL of 0.71234 V in the case file, VOL 12 uV
+    assert rows == [["A", "none", "842.12", "712.34", "963.48", "0.01", "1799.99", "712.33", "836.51"]]
+
+
+@pytest.mark.parametrize("corner, cell", JOBS)
+def test_holdout_table_equals_holdout(project, corner, cell):
+    write_reports(project, project.sample())
+    rows = tables(report_of(project, corner, cell))["Holdout error of each input and side vector"]
+    items = case(corner, cell, "holdout")["items"]
+    assert len(rows) == len(items)
+    by_label = {(item["pin"], item["figure"].upper()): item for item in items}
+    for row in rows:
+        pin, side, figure = row[:3]
+        item = by_label[(f"{pin} liberty" if side == "Liberty value" else pin, figure)]
+        assert float(row[3]) == pytest.approx(item["fit"] * 1e3, abs=0.005)
+        assert float(row[4]) == pytest.approx(item["holdout"] * 1e3, abs=0.005)
+        assert float(row[5]) == pytest.approx(item["error_mv"], abs=0.00005)
+        assert float(row[6]) == pytest.approx(item["allowed_mv"], abs=0.0005)
+        assert row[7] == ("pass" if item["passed"] else "FAIL")
+
+
+def test_holdout_error_by_hand(project):
+    write_reports(project, project.sample())
+    rows = tables(report_of(project, TT, "inv_svt_r2"))["Holdout error of each input and side vector"]
+
+    # Fit 712.34 mV less holdout 707.34 mV is 5 mV; 5% of 707.34 mV allows 35.367 mV
+    assert ["A", "none", "VIL", "712.34", "707.34", "5.0000", "35.367", "pass"] in rows
+    assert ["A", "Liberty value", "VIL", "712.34", "707.34", "5.0000", "35.367", "pass"] in rows
+
+
+def test_output_table_equals_dc(project):
+    write_reports(project, project.sample())
+    rows = tables(report_of(project, HV, "inv_hv_r2"))["Output levels in the Liberty"]
+    assert rows == [["Y", "0.03", "4999.97"]]
+
+
+def test_fail_marks_the_failed_item_only(project):
+    write_reports(project, project.sample())
+    rows = tables(report_of(project, HV, "inv_hv_r2"))["Holdout error of each input and side vector"]
+    results = {(row[1], row[2]): row[7] for row in rows}
+
+    # VIH of 2620.84 mV against 2480.84 mV misses its 124.042 mV allowance
+    assert results == {
+        ("none", "VIL"): "pass",
+        ("none", "VIH"): "FAIL",
+        ("none", "VM"): "pass",
+        ("Liberty value", "VIL"): "pass",
+        ("Liberty value", "VIH"): "FAIL",
+    }
+    for corner, cell in [(TT, "inv_svt_r2"), (TT, "sky130_fd_sc_hd__inv_2")]:
+        rows = tables(report_of(project, corner, cell))["Holdout error of each input and side vector"]
+        assert {row[7] for row in rows} == {"pass"}
+
+
+def summary_rows(project):
+    text = (Path(project.root) / "build" / "report" / "summary.md").read_text()
+    return {(row[0], row[1]): row for row in tables(text)["DC noise sample summary"]}
+
+
+def test_summary_gives_each_job_its_worst_and_result(project):
+    write_reports(project, project.sample())
+    rows = summary_rows(project)
+    assert sorted(rows) == sorted(JOBS)
+
+    # The worst of inv_svt_r2 is VIL (5 mV of 35.367), not VM with the larger 5.5 mV of 41.831
+    assert rows[(TT, "inv_svt_r2")] == [TT, "inv_svt_r2", "842.12", "5.00000", "VIL of A", "35.367", "pass", "1.5", "3.4"]
+    assert rows[(HV, "inv_hv_r2")][3:7] == ["140.00000", "VIH of A", "124.042", "FAIL"]
+    assert rows[(TT, "sky130_fd_sc_hd__inv_2")][6] == "pass"
+
+
+def test_summary_takes_the_given_worst(project):
+    # Name another item as the worst; the summary does not pick its own
+    path = run_file(project, TT, "inv_svt_r2", "holdout")
+    holdout = json.loads(path.read_text())
+    holdout["worst"] = next(item for item in holdout["items"] if item["figure"] == "vm")
+    path.write_text(json.dumps(holdout))
+    write_reports(project, project.sample())
+    assert summary_rows(project)[(TT, "inv_svt_r2")][3:6] == ["5.50000", "VM of A", "41.831"]
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_summary_vm_is_the_least_in_either_order(order):
+    dc, holdout = case(TT, "a21oi_test", "dc"), case(TT, "a21oi_test", "holdout")
+    if order == "reversed":
+        dc["pins"]["B1"]["vectors"].reverse()
+        dc["pins"] = dict(reversed(list(dc["pins"].items())))
+    rows = tables(summary_report([(dc, holdout)]))["DC noise sample summary"]
+
+    # B1 with A1 high switches lowest, at 781.50 mV
+    assert rows[0][2] == "781.50"
+
+
+def test_cell_report_lists_every_side_vector():
+    text = cell_report(case(TT, "a21oi_test", "dc"), case(TT, "a21oi_test", "holdout"))
+    levels = tables(text)["Levels of each input and side vector"]
+    assert [row[:2] for row in levels] == [
+        ["A1", "{'A2': 1, 'B1': 0}"],
+        ["A2", "{'A1': 1, 'B1': 0}"],
+        ["B1", "{'A1': 0, 'A2': 0}"],
+        ["B1", "{'A1': 1, 'A2': 0}"],
+    ]
+    errors = tables(text)["Holdout error of each input and side vector"]
+    assert len(errors) == 4 * 3 + 3 * 2
+    assert ["B1", "Liberty value", "VIL", "652.30", "651.30", "1.0000", "32.565", "pass"] in errors
+
+
+# Broken results
+
+
+def expect_failure(project, match):
+    with pytest.raises(ReportError, match=match):
+        write_reports(project, project.sample())
+    assert nothing_written(project)
+
+
+@pytest.mark.parametrize("name", ["dc", "holdout"])
+@pytest.mark.parametrize("corner, cell", [(TT, "inv_svt_r2"), (HV, "inv_hv_r2")])
+def test_missing_result_fails(project, corner, cell, name):
+    run_file(project, corner, cell, name).unlink()
+    expect_failure(project, "does not exist")
+
+
+@pytest.mark.parametrize("name", ["dc", "holdout"])
+def test_garbled_json_fails(project, name):
+    shutil.copy(CASES / "garbled.json", run_file(project, HV, "inv_hv_r2", name))
+    expect_failure(project, "garbled result")
+
+
+@pytest.mark.parametrize("name, text", [("dc", "[]"), ("holdout", '"holdout"'), ("dc", "")])
+def test_json_of_another_shape_fails(project, name, text):
+    run_file(project, TT, "inv_svt_r2", name).write_text(text)
+    expect_failure(project, "garbled result")
+
+
+def drop(data, path):
+    """Remove the key at the end of a path of keys and indices."""
+    for key in path[:-1]:
+        data = data[key]
+    del data[path[-1]]
+
+
+KEY_PATHS = [
+    ("dc", ("cell",)),
+    ("dc", ("corner",)),
+    ("dc", ("vdd",)),
+    ("dc", ("temp",)),
+    ("dc", ("ngspice",)),
+    ("dc", ("pins",)),
+    ("dc", ("outputs",)),
+    ("dc", ("core_seconds",)),
+    ("dc", ("pins", "A", "vectors")),
+    ("dc", ("pins", "A", "vectors", 0, "vm")),
+    ("dc", ("pins", "A", "vectors", 0, "nmh")),
+    ("dc", ("pins", "A", "vectors", 0, "side")),
+    ("dc", ("outputs", "Y", "voh")),
+    ("holdout", ("cell",)),
+    ("holdout", ("corner",)),
+    ("holdout", ("step_v",)),
+    ("holdout", ("items",)),
+    ("holdout", ("worst",)),
+    ("holdout", ("passed",)),
+    ("holdout", ("core_seconds",)),
+    ("holdout", ("items", 0, "error_mv")),
+    ("holdout", ("items", 1, "passed")),
+    ("holdout", ("items", 2, "figure")),
+    ("holdout", ("worst", "allowed_mv")),
+    ("holdout", ("worst", "pin")),
+]
+
+
+@pytest.mark.parametrize("name, path", KEY_PATHS, ids=lambda value: "-".join(map(str, value)) if isinstance(value, tuple) else value)
+def test_missing_key_fails(project, name, path):
+    file = run_file(project, TT, "inv_svt_r2", name)
+    data = json.loads(file.read_text())
+    drop(data, path)
+    file.write_text(json.dumps(data))
+    expect_failure(project, "garbled result")
+
+
+def both_reports(dc, holdout):
+    """Write the cell report, then the summary, as write_reports does."""
+    cell_report(dc, holdout)
+    summary_report([(dc, holdout)])
+
+
+@pytest.mark.parametrize("name, path", KEY_PATHS, ids=lambda value: "-".join(map(str, value)) if isinstance(value, tuple) else value)
+def test_missing_key_fails_in_the_report_functions(name, path):
+    files = {"dc": case(TT, "inv_svt_r2", "dc"), "holdout": case(TT, "inv_svt_r2", "holdout")}
+    drop(files[name], path)
+    with pytest.raises(ReportError):
+        both_reports(files["dc"], files["holdout"])
+
+
+@pytest.mark.parametrize(
+    "name, path",
+    [("dc", ("vdd",)), ("dc", ("pins", "A", "vectors", 0, "nml")), ("holdout", ("step_v",)), ("holdout", ("items", 0, "fit"))],
+)
+def test_missing_key_fails_in_cell_report(name, path):
+    files = {"dc": case(TT, "inv_svt_r2", "dc"), "holdout": case(TT, "inv_svt_r2", "holdout")}
+    drop(files[name], path)
+    with pytest.raises(ReportError):
+        cell_report(files["dc"], files["holdout"])
+
+
+@pytest.mark.parametrize(
+    "name, path",
+    [("holdout", ("worst", "error_mv")), ("holdout", ("worst", "figure")), ("holdout", ("passed",)), ("dc", ("ngspice",)), ("dc", ("pins",))],
+)
+def test_missing_key_fails_in_summary_report(name, path):
+    files = {"dc": case(TT, "inv_svt_r2", "dc"), "holdout": case(TT, "inv_svt_r2", "holdout")}
+    drop(files[name], path)
+    with pytest.raises(ReportError):
+        summary_report([(files["dc"], files["holdout"])])
+
+
+@pytest.mark.parametrize("other", [(TT, "sky130_fd_sc_hd__inv_2"), (HV, "inv_hv_r2")])
+def test_holdout_of_another_job_fails(project, other):
+    shutil.copy(CASES / other[0] / other[1] / "holdout.json", run_file(project, TT, "inv_svt_r2", "holdout"))
+    expect_failure(project, re.escape(f"meets holdout of {other[1]} at {other[0]}"))
+    with pytest.raises(ReportError, match="meets holdout"):
+        cell_report(case(TT, "inv_svt_r2", "dc"), case(*other, "holdout"))
+
+
+def test_results_of_another_job_fail(project):
+    # Both files agree with each other but belong to another cell
+    for name in ("dc", "holdout"):
+        shutil.copy(CASES / TT / "sky130_fd_sc_hd__inv_2" / f"{name}.json", run_file(project, TT, "inv_svt_r2", name))
+    expect_failure(project, "holds sky130_fd_sc_hd__inv_2 at tt_025C_1v80, not inv_svt_r2")
+
+
+def edit_holdout(project, change):
+    path = run_file(project, TT, "inv_svt_r2", "holdout")
+    holdout = json.loads(path.read_text())
+    change(holdout)
+    path.write_text(json.dumps(holdout))
+
+
+def test_holdout_without_the_liberty_vil_fails(project):
+    edit_holdout(project, lambda holdout: holdout["items"].remove(
+        next(item for item in holdout["items"] if (item["pin"], item["figure"]) == ("A liberty", "vil"))
+    ))
+    expect_failure(project, "no vil for A liberty")
+
+
+def test_holdout_without_a_fitted_figure_fails(project):
+    edit_holdout(project, lambda holdout: holdout["items"].remove(
+        next(item for item in holdout["items"] if (item["pin"], item["figure"]) == ("A", "vm"))
+    ))
+    expect_failure(project, "no vm for A")
+
+
+def test_holdout_item_given_twice_fails(project):
+    edit_holdout(project, lambda holdout: holdout["items"].append(copy.deepcopy(holdout["items"][0])))
+    expect_failure(project, "twice")
+
+
+def test_holdout_item_of_a_pin_the_dc_lacks_fails(project):
+    def add(holdout):
+        item = copy.deepcopy(holdout["items"][0])
+        item["pin"] = "B"
+        holdout["items"].append(item)
+
+    edit_holdout(project, add)
+    expect_failure(project, "vil for B, which its dc result does not hold")
+
+
+@pytest.mark.parametrize("where", ["item", "holdout"])
+@pytest.mark.parametrize("value", ["false", 0, None])
+def test_pass_flag_that_is_not_true_or_false_fails(project, where, value):
+    def change(holdout):
+        (holdout["items"][0] if where == "item" else holdout)["passed"] = value
+
+    edit_holdout(project, change)
+    expect_failure(project, "not true or false")
+
+
+@pytest.mark.parametrize("corner, cell, passed", [(TT, "inv_svt_r2", False), (HV, "inv_hv_r2", True)])
+def test_pass_flag_against_its_items_fails(project, corner, cell, passed):
+    path = run_file(project, corner, cell, "holdout")
+    holdout = json.loads(path.read_text())
+    holdout["passed"] = passed
+    path.write_text(json.dumps(holdout))
+    expect_failure(project, "against its items")
+
+
+def test_empty_sample_fails(project):
+    with pytest.raises(ReportError, match="no job"):
+        write_reports(project, [])
+    assert nothing_written(project)
