@@ -197,6 +197,8 @@ class PinBench:
 
 def pin_values(vectors):
     """Return a pin's Liberty values: the least VIL and the greatest VIH over its vectors."""
+    if not vectors:
+        raise BenchError("a pin without swept vectors has no Liberty values")
     return {
         "vil": min(vector["vil"] for vector in vectors),
         "vih": max(vector["vih"] for vector in vectors),
@@ -241,9 +243,17 @@ def characterise(project, runner, cell, corner, run_dir):
 
 
 def write_json(data, path):
-    """Write a result file under a temporary name, then rename it."""
+    """Write a result file under a temporary name, then rename it.
+
+    A figure that is not finite is refused, because JSON has no such number.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(data, indent=2, sort_keys=False, allow_nan=False) + "\n"
     staging = path.with_name(f".{path.name}.partial")
-    staging.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
-    staging.replace(path)
+    try:
+        staging.write_text(text)
+        staging.replace(path)
+    except BaseException:
+        staging.unlink(missing_ok=True)
+        raise

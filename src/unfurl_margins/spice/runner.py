@@ -36,6 +36,7 @@ FAILURE_PATTERNS = [
 ]
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+(\S+))?", re.IGNORECASE)
+THREADS_OPTION = re.compile(r"\bnum_threads\s*=\s*(\S+)", re.IGNORECASE)
 
 
 @dataclass
@@ -69,7 +70,7 @@ def _unquote(text):
     return text
 
 
-def _library_section(lines, section):
+def _library_section(lines, section, path):
     """Return the lines of one `.lib NAME` ... `.endl` block."""
     inside = False
     body = []
@@ -85,21 +86,16 @@ def _library_section(lines, section):
             return body
         if inside:
             body.append(line)
-    raise SimulationError(f"section {section} not found in library file")
+    raise SimulationError(f"section {section} not found in {path}")
 
 
 class IncludeHasher:
     """Hash decks together with every file that they include."""
 
-    def __init__(self):
-        self._memo = {}
-
+    # Hash every file afresh. A digest remembered by modification time and size
+    # would miss an edit that keeps the size within one tick of the file clock.
     def _file_digest(self, path):
-        status = path.stat()
-        stamp = (str(path), status.st_mtime_ns, status.st_size)
-        if stamp not in self._memo:
-            self._memo[stamp] = hashlib.sha256(path.read_bytes()).hexdigest()
-        return self._memo[stamp]
+        return hashlib.sha256(path.read_bytes()).hexdigest()
 
     def included_files(self, lines, base, seen=None):
         """List every file that the lines include, depth first."""
@@ -120,7 +116,7 @@ class IncludeHasher:
             seen[key] = path
             text = path.read_text(errors="replace").splitlines()
             if section:
-                text = _library_section(text, section)
+                text = _library_section(text, section, path)
             self.included_files(text, path.parent, seen)
         return seen
 
@@ -160,11 +156,15 @@ class Runner:
         run_dir.mkdir(parents=True, exist_ok=True)
         deck = run_dir / deck_name
         deck.write_text(deck_text)
-        key = self.hasher.digest(deck_text, run_dir, self.version)
+        check_threads(deck_text, deck)
+        try:
+            key = self.hasher.digest(deck_text, run_dir, self.version)
+        except (SimulationError, OSError) as error:
+            raise SimulationError(f"{deck}: {error}") from error
 
-        # Use a cached result where one exists
+        # Use a cached result where one holds every output
         entry = self.cache_dir / key[:2] / key
-        if entry.is_dir():
+        if entry.is_dir() and all((entry / name).is_file() for name in [*outputs, "ngspice.log"]):
             cached = {name: (entry / name).read_text() for name in outputs}
             log = (entry / "ngspice.log").read_text()
             for name, text in cached.items():
@@ -187,6 +187,8 @@ class Runner:
             )
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{deck}: ngspice ran past {self.timeout} s") from error
+        except OSError as error:
+            raise SimulationError(f"{deck}: {self.executable} could not be started: {error}") from error
         children_after = os.times()
         core_seconds = (
             children_after.children_user - children_before.children_user
@@ -204,20 +206,44 @@ class Runner:
                 raise SimulationError(f"{deck}: ngspice wrote no {name}")
             results[name] = path.read_text()
 
-        # Store the entry under a temporary name, then rename it
+        # Store the result for the next run
+        self._store(entry, results, log, deck_text)
+        return RunResult(deck, results, log, False, core_seconds, key)
+
+    def _store(self, entry, results, log, deck_text):
+        """Write a cache entry under a temporary name, then rename it."""
         entry.parent.mkdir(parents=True, exist_ok=True)
         staging = Path(tempfile.mkdtemp(prefix=".partial-", dir=entry.parent))
-        for name, text in results.items():
-            (staging / name).write_text(text)
-        (staging / "ngspice.log").write_text(log)
-        (staging / "deck.sp").write_text(deck_text)
+        try:
+            for name, text in results.items():
+                (staging / name).write_text(text)
+            (staging / "ngspice.log").write_text(log)
+            (staging / "deck.sp").write_text(deck_text)
+        except BaseException:
+            shutil.rmtree(staging, ignore_errors=True)
+            raise
+
+        # Keep an entry that another worker renamed into place first
         try:
             staging.rename(entry)
         except OSError:
             shutil.rmtree(staging, ignore_errors=True)
             if not entry.is_dir():
                 raise
-        return RunResult(deck, results, log, False, core_seconds, key)
+
+
+def check_threads(deck_text, deck):
+    """Refuse a deck that asks ngspice for more than one thread.
+
+    ngspice takes its thread count from this option ahead of OMP_NUM_THREADS,
+    so the environment alone can't hold it to one thread.
+    """
+    for line in deck_text.splitlines():
+        if not line.lstrip().lower().startswith((".option", "option")):
+            continue
+        for value in THREADS_OPTION.findall(line):
+            if value != "1":
+                raise SimulationError(f"{deck}: num_threads={value}; every ngspice run uses one thread")
 
 
 def check_log(log, deck, returncode):

@@ -1,0 +1,395 @@
+"""ngspice runner and result cache"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.spice import runner as runner_module
+from unfurl_margins.spice.deck import cell_values, render
+from unfurl_margins.spice.runner import IncludeHasher, Runner, SimulationError, check_log
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "runner"
+
+DIVIDER = """* Resistor divider of the runner tests
+.include "{include}"
+.options num_threads=1
+V1 in 0 1
+R1 in out 1k
+XL out 0 lower
+.control
+dc V1 1 1 1
+wrdata out.txt v(out)
+wrdata in.txt v(in)
+quit
+.endc
+.end
+"""
+
+LIBRARY_DECK = """* Resistor divider from a library section
+.lib "{library}" {section}
+.options num_threads=1
+V1 in 0 1
+XU in out upper
+XL out 0 lower
+.control
+dc V1 1 1 1
+wrdata out.txt v(out)
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def include(tmp_path):
+    """Copy the divider's lower resistor into tmp_path."""
+    path = tmp_path / "models" / "divider.inc"
+    path.parent.mkdir()
+    shutil.copy(CASES / "divider.inc", path)
+    return path
+
+
+@pytest.fixture
+def runner(tmp_path):
+    return Runner(tmp_path / "cache")
+
+
+@pytest.fixture
+def calls(monkeypatch):
+    """Record the folder and environment of each ngspice process."""
+    real_run = subprocess.run
+    recorded = []
+
+    def recording_run(command, **options):
+        recorded.append({"command": command, "cwd": Path(options["cwd"]), "env": options["env"]})
+        return real_run(command, **options)
+
+    monkeypatch.setattr(runner_module.subprocess, "run", recording_run)
+    return recorded
+
+
+def output_voltage(result):
+    """Return the divider's output from its wrdata row."""
+    words = result.outputs["out.txt"].split()
+    assert len(words) == 2, result.outputs["out.txt"]
+    return float(words[1])
+
+
+def cache_files(cache_dir):
+    return sorted(path.relative_to(cache_dir) for path in Path(cache_dir).rglob("*")) if cache_dir.exists() else []
+
+
+# Run folders and threads
+
+
+def test_each_run_works_in_its_own_folder(tmp_path, include, runner, calls):
+    print("runner: two divider runs in two folders")
+    deck = DIVIDER.format(include=include)
+    first = runner.run(deck, tmp_path / "run_a", ["out.txt"])
+    second = runner.run(deck.replace("R1 in out 1k", "R1 in out 3k"), tmp_path / "run_b", ["out.txt"])
+
+    assert [call["cwd"] for call in calls] == [tmp_path / "run_a", tmp_path / "run_b"]
+    assert [call["command"][1:] for call in calls] == [["-b", "deck.sp"], ["-b", "deck.sp"]]
+    for folder, result in (("run_a", first), ("run_b", second)):
+        assert result.deck == tmp_path / folder / "deck.sp"
+        assert sorted(path.name for path in (tmp_path / folder).iterdir()) == ["deck.sp", "in.txt", "ngspice.log", "out.txt"]
+    assert output_voltage(first) == pytest.approx(0.5, abs=1e-9)
+    assert output_voltage(second) == pytest.approx(0.25, abs=1e-9)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cache", "models", "run_a", "run_b"]
+
+
+def test_runner_holds_ngspice_to_one_thread(tmp_path, include, runner, calls, monkeypatch):
+    print("runner: OMP_NUM_THREADS of the ngspice process")
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    runner.run(DIVIDER.format(include=include), tmp_path / "run", ["out.txt"])
+    assert len(calls) == 1
+    assert calls[0]["env"]["OMP_NUM_THREADS"] == "1"
+
+
+@pytest.mark.kit
+def test_dc_deck_sets_one_thread():
+    print("runner: .options of the rendered DC deck")
+    project = Project.load(ROOT)
+    values = cell_values(project, project.cell("inv_svt_r2"), project.corner("tt_025C_1v80"))
+    text = render("dc.sp", pin="A", inputs="VA a 0 0", analyses="op", **values)
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert len(options) == 1
+    assert "num_threads=1" in options[0].split()
+
+
+@pytest.mark.parametrize(
+    "line",
+    [".options num_threads=4", ".option NUM_THREADS = 2", "option num_threads=0"],
+)
+def test_deck_asking_for_other_threads_fails(tmp_path, include, runner, calls, line):
+    print(f"runner: deck with {line!r}")
+    deck = DIVIDER.format(include=include).replace(".options num_threads=1", line)
+    with pytest.raises(SimulationError, match=re.escape(str(tmp_path / "run" / "deck.sp")) + ".*one thread"):
+        runner.run(deck, tmp_path / "run", ["out.txt"])
+    assert calls == []
+
+
+# Cache keys
+
+
+def test_unchanged_deck_hits_the_cache(tmp_path, include, runner, calls):
+    print("runner: the same divider twice")
+    deck = DIVIDER.format(include=include)
+    first = runner.run(deck, tmp_path / "run_a", ["out.txt"])
+    second = runner.run(deck, tmp_path / "run_b", ["out.txt"])
+    assert (first.cached, second.cached) == (False, True)
+    assert first.key == second.key
+    assert len(calls) == 1
+    assert second.outputs == first.outputs
+    assert (tmp_path / "run_b" / "out.txt").read_text() == first.outputs["out.txt"]
+    assert second.core_seconds == 0.0
+
+
+def test_edit_to_an_included_netlist_misses_the_cache(tmp_path, include, runner, calls):
+    print("runner: divider before and after an edit of its included file")
+    deck = DIVIDER.format(include=include)
+    before = runner.run(deck, tmp_path / "run", ["out.txt"])
+
+    # Keep the file's size, so only its text tells the two apart
+    text = include.read_text()
+    include.write_text(text.replace("R1 top bottom 1k", "R1 top bottom 3k"))
+    assert include.stat().st_size == len(text)
+    after = runner.run(deck, tmp_path / "run", ["out.txt"])
+
+    assert (before.cached, after.cached) == (False, False)
+    assert before.key != after.key
+    assert len(calls) == 2
+    assert output_voltage(before) == pytest.approx(0.5, abs=1e-9)
+    assert output_voltage(after) == pytest.approx(0.75, abs=1e-9)
+
+
+def test_new_ngspice_version_misses_the_cache(tmp_path, include, runner, calls):
+    print("runner: the same divider under another version text")
+    deck = DIVIDER.format(include=include)
+    before = runner.run(deck, tmp_path / "run", ["out.txt"])
+    runner.version += "\n** Compiled again"
+    after = runner.run(deck, tmp_path / "run", ["out.txt"])
+    assert not after.cached and after.key != before.key
+    assert len(calls) == 2
+
+
+def test_version_text_comes_from_ngspice(runner):
+    completed = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=True)
+    assert runner.version == completed.stdout.strip()
+    assert runner.version_line.startswith("ngspice-")
+
+
+def test_entry_without_a_requested_output_misses_the_cache(tmp_path, include, runner, calls):
+    print("runner: a second run asking for one more output of the same deck")
+    deck = DIVIDER.format(include=include)
+    runner.run(deck, tmp_path / "run", ["out.txt"])
+    result = runner.run(deck, tmp_path / "run", ["out.txt", "in.txt"])
+    assert not result.cached
+    assert len(calls) == 2
+    assert float(result.outputs["in.txt"].split()[1]) == pytest.approx(1.0)
+
+
+@pytest.fixture
+def library(tmp_path):
+    """Copy the two-section library into tmp_path."""
+    folder = tmp_path / "library"
+    shutil.copytree(CASES / "library", folder)
+    return folder
+
+
+def test_hasher_follows_the_chosen_library_section(library):
+    print("runner: files behind .lib typical")
+    deck = LIBRARY_DECK.format(library=library / "models.lib", section="typical")
+    files = IncludeHasher().included_files(deck.splitlines(), library)
+    assert sorted(path.relative_to(library) for path in set(files.values())) == [
+        Path("models.lib"),
+        Path("shared/upper.inc"),
+        Path("typical.inc"),
+    ]
+
+
+@pytest.mark.parametrize(
+    "edited, misses",
+    [("shared/upper.inc", True), ("typical.inc", True), ("models.lib", True), ("slow.inc", False)],
+)
+def test_library_edit_misses_only_when_the_section_reads_it(library, edited, misses):
+    print(f"runner: edit {edited} behind .lib typical")
+    deck = LIBRARY_DECK.format(library=library / "models.lib", section="typical")
+    hasher = IncludeHasher()
+    before = hasher.digest(deck, library, "ngspice-45")
+    path = library / edited
+    path.write_text(path.read_text() + "* edited\n")
+    after = hasher.digest(deck, library, "ngspice-45")
+    assert (before != after) is misses
+
+
+def test_library_run_matches_its_section(tmp_path, library, runner):
+    print("runner: divider from each library section")
+    typical = runner.run(LIBRARY_DECK.format(library=library / "models.lib", section="typical"), tmp_path / "typical", ["out.txt"])
+    slow = runner.run(LIBRARY_DECK.format(library=library / "models.lib", section="slow"), tmp_path / "slow", ["out.txt"])
+    assert output_voltage(typical) == pytest.approx(0.5, abs=1e-9)
+    assert output_voltage(slow) == pytest.approx(0.75, abs=1e-9)
+    assert typical.key != slow.key
+
+
+def test_missing_library_section_fails_naming_the_deck(tmp_path, library, runner, calls):
+    print("runner: .lib of a section that the library lacks")
+    deck = LIBRARY_DECK.format(library=library / "models.lib", section="fast")
+    name = re.escape(str(tmp_path / "run" / "deck.sp"))
+    with pytest.raises(SimulationError, match=name + ": section fast not found in .*models.lib"):
+        runner.run(deck, tmp_path / "run", ["out.txt"])
+    assert calls == []
+
+
+def test_missing_include_fails_naming_the_deck(tmp_path, runner, calls):
+    print("runner: .include of a file that does not exist")
+    deck = DIVIDER.format(include=tmp_path / "models" / "absent.inc")
+    name = re.escape(str(tmp_path / "run" / "deck.sp"))
+    with pytest.raises(SimulationError, match=name + ": included file .*absent.inc does not exist"):
+        runner.run(deck, tmp_path / "run", ["out.txt"])
+    assert calls == []
+
+
+@pytest.mark.kit
+def test_key_covers_the_kit_model_files():
+    print("runner: files behind the kit's tt section")
+    project = Project.load(ROOT)
+    values = cell_values(project, project.cell("inv_svt_r2"), project.corner("tt_025C_1v80"))
+    text = render("dc.sp", pin="A", inputs="VA a 0 0", analyses="op", **values)
+    files = {path.name for path in IncludeHasher().included_files(text.splitlines(), ROOT).values()}
+    assert {"sky130.lib.spice", "inv_svt_r2.sp"} <= files
+    assert any(name.startswith("parameters_fet_tt") for name in files)
+    assert not any(name.startswith("parameters_fet_ss") for name in files)
+
+
+# Cache entries are written whole
+
+
+def test_entry_appears_only_by_renaming_a_finished_folder(tmp_path, include, runner, monkeypatch):
+    print("runner: the rename that stores an entry")
+    real_rename = Path.rename
+    renames = []
+
+    def recording_rename(source, target):
+        renames.append((Path(source), Path(target), sorted(path.name for path in Path(source).iterdir()), Path(target).exists()))
+        return real_rename(source, target)
+
+    monkeypatch.setattr(Path, "rename", recording_rename)
+    result = runner.run(DIVIDER.format(include=include), tmp_path / "run", ["out.txt"])
+    entry = tmp_path / "cache" / result.key[:2] / result.key
+    assert len(renames) == 1
+    source, target, names, existed = renames[0]
+    assert source.name.startswith(".partial-") and source.parent == entry.parent
+    assert (target, names, existed) == (entry, ["deck.sp", "ngspice.log", "out.txt"], False)
+    assert sorted(path.name for path in entry.parent.iterdir()) == [result.key]
+
+
+@pytest.mark.parametrize("step", ["write", "rename"])
+def test_failure_while_storing_leaves_no_entry(tmp_path, include, runner, monkeypatch, step):
+    print(f"runner: storing fails at the {step}")
+    if step == "write":
+        real_write = Path.write_text
+
+        def failing_write(path, *arguments, **options):
+            if path.parent.name.startswith(".partial-") and path.name == "ngspice.log":
+                raise OSError(28, "No space left on device")
+            return real_write(path, *arguments, **options)
+
+        monkeypatch.setattr(Path, "write_text", failing_write)
+    else:
+
+        def failing_rename(source, target):
+            raise OSError(28, "No space left on device")
+
+        monkeypatch.setattr(Path, "rename", failing_rename)
+
+    with pytest.raises(OSError, match="No space left"):
+        runner.run(DIVIDER.format(include=include), tmp_path / "run", ["out.txt"])
+    assert not any(path.is_file() for path in (tmp_path / "cache").rglob("*"))
+    assert not any(path.name.startswith(".partial-") for path in (tmp_path / "cache").rglob("*"))
+
+
+# Failed runs
+
+
+def test_garbled_deck_fails_naming_its_deck(tmp_path, runner):
+    print("runner: garbled deck")
+    deck = tmp_path / "run" / "garbled.sp"
+    with pytest.raises(SimulationError, match=re.escape(str(deck))):
+        runner.run((CASES / "garbled.sp").read_text(), tmp_path / "run", ["out.txt"], deck_name="garbled.sp")
+    assert (tmp_path / "run" / "ngspice.log").read_text().strip()
+    assert cache_files(tmp_path / "cache") == []
+
+
+def test_missing_output_fails_naming_its_deck(tmp_path, include, runner):
+    print("runner: an output that the deck never writes, with a stale copy in the folder")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    (run_dir / "gain.txt").write_text("1 2\n")
+    with pytest.raises(SimulationError, match=re.escape(str(run_dir / "deck.sp")) + ": ngspice wrote no gain.txt"):
+        runner.run(DIVIDER.format(include=include), run_dir, ["out.txt", "gain.txt"])
+    assert not (run_dir / "gain.txt").exists()
+    assert cache_files(tmp_path / "cache") == []
+
+
+CLEAN_LOG = """
+Note: No compatibility mode selected!
+
+Circuit: * resistor divider of the runner tests
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+ngspice-45 done
+"""
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: Dc sweep: no convergence at V1 = 0.7",
+        "Note: No Convergence in the operating point",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-25",
+        "Error: timestep too small",
+        "Warning: singular matrix:  check node out",
+        "source stepping failed",
+    ],
+)
+def test_log_reporting_a_failure_fails(line):
+    print(f"runner: log with {line!r}")
+    deck = Path("/runs/A_coarse.sp")
+    log = CLEAN_LOG.replace("No. of Data Rows", line + "\nNo. of Data Rows")
+    with pytest.raises(SimulationError, match=re.escape(f"{deck}: ngspice reported: {line}")):
+        check_log(log, deck, 0)
+
+
+def test_clean_log_passes():
+    check_log(CLEAN_LOG, Path("/runs/A_coarse.sp"), 0)
+
+
+@pytest.mark.parametrize("returncode", [1, -9])
+def test_nonzero_exit_fails(returncode):
+    with pytest.raises(SimulationError, match=re.escape(f"A_coarse.sp: ngspice exited with {returncode}")):
+        check_log(CLEAN_LOG, Path("/runs/A_coarse.sp"), returncode)
+
+
+def test_ngspice_missing_from_path_fails(tmp_path, monkeypatch):
+    print("runner: PATH without ngspice")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        Runner(tmp_path / "cache")
+
+
+def test_ngspice_gone_before_a_run_fails_naming_the_deck(tmp_path, include, runner, monkeypatch):
+    print("runner: PATH loses ngspice after the runner started")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match=re.escape(str(tmp_path / "run" / "deck.sp")) + ": ngspice could not be started"):
+        runner.run(DIVIDER.format(include=include), tmp_path / "run", ["out.txt"])
+    assert cache_files(tmp_path / "cache") == []
