@@ -19,7 +19,7 @@ Probe and first review
      - At ngspice's default DC tolerances the numerical gain of a 0.1 mV sweep is noisy by about 0.5 near the rails, so a search for gain -1 finds false crossings at low input voltages.
      - high
      - The DC deck sets ``reltol=1e-6`` and ``vntol=1e-9`` for the fit and the holdout sweeps.
-     - ``test_dc_sweeps.py`` requires exactly two -1 crossings on real coarse and 0.1 mV sweeps of ``inv_svt_r2`` at tt.
+     - ``test_dc_sweeps.py`` requires exactly two -1 crossings on real coarse and 0.1 mV sweeps of ``inv_svt_r2`` and ``inv_hv_r2`` at tt. A probe at ngspice-45's default tolerances also gave two crossings on both cells, with the gain jumping by up to 0.45 between neighbouring points against 0.09 at the project's tolerances, so the false crossings did not reproduce with the present netlists.
    * - P2
      - Changing the gain target from -1 to -0.5 moves VIL of the 1.8 V inverter by less than its holdout allowance, so the 1.8 V holdout alone misses the fault. With ``tests/faults/gain_target_half.patch`` applied, the holdout of ``inv_svt_r2`` gave a worst error of 30.16 mV against 35.381 mV allowed and passed.
      - high
