@@ -27,6 +27,8 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 | `build/lib/CORNER/unfurl_FAMILY__CORNER.lib` | one merged library for each family (own, hv, hd) and corner |
 | `build/report/CORNER/CELL.md`, `build/report/summary.md` | the cell reports and the summary of the run |
 
+The committed summary `reports/dc-sample.md` is a copy of `build/report/summary.md` from a named CI run, with that run's core-seconds per stage.
+
 Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. Results are cached under `build/cache/` by the rendered deck, the text of every file that it includes and `ngspice --version`, so an edit to a netlist or a model file reruns only what it touches.
 
 ## Cells and corners
