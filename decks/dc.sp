@@ -16,6 +16,8 @@ ${inputs}
 XDUT ${nodes} ${cell}
 
 .control
+* Make a sweep that fails to converge end ngspice with status 1
+pre_set strict_errorhandling
 set wr_singlescale
 set numdgt=12
 ${analyses}

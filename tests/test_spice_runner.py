@@ -1,19 +1,23 @@
 """ngspice runner and result cache"""
 
+import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.dc.bench import PinBench
 from unfurl_margins.spice import runner as runner_module
-from unfurl_margins.spice.deck import cell_values, render
+from unfurl_margins.spice.deck import DC_OPTIONS, cell_values, read_columns, render
 from unfurl_margins.spice.runner import IncludeHasher, Runner, SimulationError, check_log
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "runner"
+FAILURES = CASES / "failures"
 
 DIVIDER = """* Resistor divider of the runner tests
 .include "{include}"
@@ -61,13 +65,16 @@ def runner(tmp_path):
 
 @pytest.fixture
 def calls(monkeypatch):
-    """Record the folder and environment of each ngspice process."""
+    """Record the folder, environment and exit status of each ngspice process."""
     real_run = subprocess.run
     recorded = []
 
     def recording_run(command, **options):
-        recorded.append({"command": command, "cwd": Path(options["cwd"]), "env": options["env"]})
-        return real_run(command, **options)
+        call = {"command": command, "cwd": Path(options["cwd"]), "env": options["env"]}
+        recorded.append(call)
+        completed = real_run(command, **options)
+        call["returncode"] = completed.returncode
+        return completed
 
     monkeypatch.setattr(runner_module.subprocess, "run", recording_run)
     return recorded
@@ -94,7 +101,7 @@ def test_each_run_works_in_its_own_folder(tmp_path, include, runner, calls):
     second = runner.run(deck.replace("R1 in out 1k", "R1 in out 3k"), tmp_path / "run_b", ["out.txt"])
 
     assert [call["cwd"] for call in calls] == [tmp_path / "run_a", tmp_path / "run_b"]
-    assert [call["command"][1:] for call in calls] == [["-b", "deck.sp"], ["-b", "deck.sp"]]
+    assert [call["command"][1:] for call in calls] == [["-b", "-n", "deck.sp"], ["-b", "-n", "deck.sp"]]
     for folder, result in (("run_a", first), ("run_b", second)):
         assert result.deck == tmp_path / folder / "deck.sp"
         assert sorted(path.name for path in (tmp_path / folder).iterdir()) == ["deck.sp", "in.txt", "ngspice.log", "out.txt"]
@@ -173,6 +180,16 @@ def test_new_ngspice_version_misses_the_cache(tmp_path, include, runner, calls):
     deck = DIVIDER.format(include=include)
     before = runner.run(deck, tmp_path / "run", ["out.txt"])
     runner.version += "\n** Compiled again"
+    after = runner.run(deck, tmp_path / "run", ["out.txt"])
+    assert not after.cached and after.key != before.key
+    assert len(calls) == 2
+
+
+def test_other_ngspice_flags_miss_the_cache(tmp_path, include, runner, calls, monkeypatch):
+    print("runner: the same divider with ngspice started by other flags")
+    deck = DIVIDER.format(include=include)
+    before = runner.run(deck, tmp_path / "run", ["out.txt"])
+    monkeypatch.setattr(runner_module, "NGSPICE_FLAGS", ("-b",))
     after = runner.run(deck, tmp_path / "run", ["out.txt"])
     assert not after.cached and after.key != before.key
     assert len(calls) == 2
@@ -393,3 +410,223 @@ def test_ngspice_gone_before_a_run_fails_naming_the_deck(tmp_path, include, runn
     with pytest.raises(SimulationError, match=re.escape(str(tmp_path / "run" / "deck.sp")) + ": ngspice could not be started"):
         runner.run(DIVIDER.format(include=include), tmp_path / "run", ["out.txt"])
     assert cache_files(tmp_path / "cache") == []
+
+
+def failure_lines(log):
+    """Return the log lines that the failure patterns match."""
+    return [line.strip() for line in log.splitlines() if any(pattern.search(line) for pattern in runner_module.FAILURE_PATTERNS)]
+
+
+def with_strict_errorhandling(deck_text):
+    """Set strict_errorhandling at the head of the control block, as decks/dc.sp does."""
+    return deck_text.replace(".control\n", ".control\npre_set strict_errorhandling\n", 1)
+
+
+# Deck, exit status without and with strict_errorhandling, and a log line that voids the run.
+# The id names the checks that catch each kind.
+NGSPICE_FAILURES = [
+    pytest.param("ignored_line.sp", 0, 0, "is not a valid resistor instance line", id="ignored_line-log"),
+    pytest.param("garbled_device.sp", 1, 1, "could not find a valid modelname", id="garbled_device-status-log"),
+    pytest.param("unknown_subcircuit.sp", 1, 1, "Error: unknown subckt", id="unknown_subcircuit-status-log"),
+    pytest.param("unknown_model.sp", 1, 1, "can't find model 'absent_diode'", id="unknown_model-status-log"),
+    pytest.param("no_convergence.sp", 0, 1, "Error: Transient op failed", id="no_convergence-log-strict_status"),
+    pytest.param("source_loop.sp", 0, 1, "singular matrix", id="source_loop-log-strict_status"),
+    pytest.param("unknown_vector.sp", 0, 0, "Error: no such vector absent", id="unknown_vector-log"),
+    pytest.param("unknown_command.sp", 0, 0, "wrdat: no such command", id="unknown_command-log"),
+]
+
+
+@pytest.mark.parametrize("strict", [False, True], ids=["plain", "strict"])
+@pytest.mark.parametrize("name, plain_status, strict_status, line", NGSPICE_FAILURES)
+def test_failed_run_fails_naming_the_deck(tmp_path, runner, calls, name, plain_status, strict_status, line, strict):
+    status = strict_status if strict else plain_status
+    print(f"runner: {name} {'with' if strict else 'without'} strict_errorhandling, status {status} expected")
+    deck_text = (FAILURES / name).read_text()
+    if strict:
+        deck_text = with_strict_errorhandling(deck_text)
+
+    # Expect the status to speak first and the log where the status is 0
+    run_dir = tmp_path / "run"
+    verdict = f"ngspice exited with {status}" if status else "ngspice reported"
+    with pytest.raises(SimulationError, match=re.escape(f"{run_dir / name}: {verdict}")):
+        runner.run(deck_text, run_dir, ["out.txt"], deck_name=name)
+
+    # Check each judge on its own
+    log = (run_dir / "ngspice.log").read_text()
+    assert [call["returncode"] for call in calls] == [status]
+    assert any(line in text for text in failure_lines(log)), log
+    assert cache_files(tmp_path / "cache") == []
+
+
+# Decks that the hasher refuses before ngspice starts, and the line of ngspice's log
+MISSING_FILES = [
+    pytest.param("missing_include.sp", "included file", "Could not find include file absent.inc", id="missing_include-hasher-status-log"),
+    pytest.param("missing_library.sp", "included file", "Could not find library file absent.lib", id="missing_library-hasher-status-log"),
+    pytest.param("missing_section.sp", "section fast not found", "section definition fast not found", id="missing_section-hasher-status-log"),
+]
+
+
+@pytest.mark.parametrize("strict", [False, True], ids=["plain", "strict"])
+@pytest.mark.parametrize("name, refusal, line", MISSING_FILES)
+def test_missing_file_fails_before_and_inside_ngspice(tmp_path, runner, calls, monkeypatch, name, refusal, line, strict):
+    print(f"runner: {name} {'with' if strict else 'without'} strict_errorhandling")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    shutil.copy(FAILURES / "sections.lib", run_dir)
+    deck_text = (FAILURES / name).read_text()
+    if strict:
+        deck_text = with_strict_errorhandling(deck_text)
+    deck = re.escape(str(run_dir / name))
+    with pytest.raises(SimulationError, match=f"{deck}: {refusal}"):
+        runner.run(deck_text, run_dir, ["out.txt"], deck_name=name)
+    assert calls == []
+
+    # Let the deck past the hasher to see how ngspice itself ends
+    monkeypatch.setattr(runner.hasher, "digest", lambda *arguments: "0" * 64)
+    with pytest.raises(SimulationError, match=f"{deck}: ngspice exited with 1"):
+        runner.run(deck_text, run_dir, ["out.txt"], deck_name=name)
+    log = (run_dir / "ngspice.log").read_text()
+    assert [call["returncode"] for call in calls] == [1]
+    assert any(line in text for text in failure_lines(log)), log
+    assert cache_files(tmp_path / "cache") == []
+
+
+def test_dc_template_ends_a_failed_sweep_with_status_1(tmp_path, runner, calls):
+    print("runner: decks/dc.sp around a stub cell that loses its solution past A = 0.5 V")
+    stub = CASES / "stub"
+    values = {
+        "cell": "stub_cell",
+        "corner": "stub",
+        "models": str(stub / "models.lib"),
+        "process": "typical",
+        "netlist": str(stub / "stub_cell.sp"),
+        "temp": "25",
+        "vdd": "1.8",
+        "nodes": "a vgnd vnb vpb vpwr y",
+        **DC_OPTIONS,
+    }
+    text = render("dc.sp", pin="A", inputs="VA a 0 0", analyses="dc VA 0 1 0.25\nwrdata coarse0.txt v(y)", **values)
+    control = text.split(".control\n", 1)[1]
+    assert "pre_set strict_errorhandling" in control.splitlines()
+
+    # Expect status 1 and no partial sweep
+    run_dir = tmp_path / "run"
+    with pytest.raises(SimulationError, match=re.escape(f"{run_dir / 'A_coarse.sp'}: ngspice exited with 1")):
+        runner.run(text, run_dir, ["coarse0.txt"], deck_name="A_coarse.sp")
+    assert [call["returncode"] for call in calls] == [1]
+    assert not (run_dir / "coarse0.txt").exists()
+    assert any("Transient op failed" in line for line in failure_lines((run_dir / "ngspice.log").read_text()))
+
+
+@pytest.fixture
+def stand_in(tmp_path):
+    """Install the ngspice stand-in as an executable in tmp_path."""
+    path = tmp_path / "bin" / "ngspice"
+    path.parent.mkdir()
+    shutil.copy(FAILURES / "fake_ngspice.sh", path)
+    path.chmod(0o755)
+    return path
+
+
+ERROR_LOG = CLEAN_LOG.replace("No. of Data Rows", "Error: no such vector v(absent)\nNo. of Data Rows")
+
+
+@pytest.mark.parametrize(
+    "status, log, verdict",
+    [
+        pytest.param(0, CLEAN_LOG, None, id="clean_log-status_0-passes"),
+        pytest.param(1, CLEAN_LOG, "ngspice exited with 1", id="clean_log-status_1-fails"),
+        pytest.param(0, ERROR_LOG, "ngspice reported: Error: no such vector", id="error_log-status_0-fails"),
+    ],
+)
+def test_stand_in_is_judged_by_status_and_log(tmp_path, stand_in, monkeypatch, status, log, verdict):
+    print(f"runner: stand-in ngspice ending with status {status}")
+    monkeypatch.setenv("STAND_IN_STATUS", str(status))
+    monkeypatch.setenv("STAND_IN_LOG", log)
+    runner = Runner(tmp_path / "cache", executable=str(stand_in))
+    run_dir = tmp_path / "run"
+    if verdict is None:
+        result = runner.run("* stand-in deck\n.end\n", run_dir, ["out.txt"])
+        assert output_voltage(result) == 0.5
+        return
+    with pytest.raises(SimulationError, match=re.escape(f"{run_dir / 'deck.sp'}: {verdict}")):
+        runner.run("* stand-in deck\n.end\n", run_dir, ["out.txt"])
+    assert (run_dir / "out.txt").read_text() == "1 0.5\n"
+    assert cache_files(tmp_path / "cache") == []
+
+
+# Start-up files
+
+SPICEINIT_MARKER = "runner tests read this spiceinit"
+
+
+@pytest.mark.parametrize("place", ["home", "userinit", "run"])
+def test_spiceinit_is_kept_out_of_a_run(tmp_path, include, runner, monkeypatch, place):
+    print(f"runner: divider with a .spiceinit in the {place} folder")
+    folders = {name: tmp_path / name for name in ("home", "userinit", "run")}
+    for folder in folders.values():
+        folder.mkdir()
+    (folders[place] / ".spiceinit").write_text(f"echo {SPICEINIT_MARKER}\n")
+    monkeypatch.setenv("HOME", str(folders["home"]))
+    if place == "userinit":
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(folders["userinit"]))
+    else:
+        monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+    result = runner.run(DIVIDER.format(include=include), folders["run"], ["out.txt"])
+    assert SPICEINIT_MARKER not in result.log
+    assert output_voltage(result) == pytest.approx(0.5, abs=1e-9)
+
+    # Start the same deck without -n to show that ngspice reads the file there
+    completed = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folders["run"], capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1")
+    )
+    assert completed.returncode == 0
+    assert SPICEINIT_MARKER in completed.stdout
+
+
+# A .spiceinit that raises gmin. Repeated runs of one deck write the same text,
+# so any move of the sweep comes from the file. It moved the coarse Vout of
+# inv_svt_r2 by 11.1 mV when ngspice was started without -n.
+GMIN_SPICEINIT = "option gmin=1e-7\n"
+SPICEINIT_MOVE_V = 5e-3
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_spiceinit_leaves_the_dc_figures_unchanged(tmp_path, monkeypatch):
+    project = Project.load(ROOT)
+    cell, corner = project.cell("inv_svt_r2"), project.corner("tt_025C_1v80")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+    def coarse(name, spiceinit):
+        home, run_dir = tmp_path / name / "home", tmp_path / name / "A"
+        for folder in (home, run_dir):
+            folder.mkdir(parents=True)
+            if spiceinit:
+                (folder / ".spiceinit").write_text(spiceinit)
+        monkeypatch.setenv("HOME", str(home))
+        bench = PinBench(project, Runner(tmp_path / name / "cache"), cell, corner, cell.pins["A"], run_dir)
+        levels, _ = bench.coarse()
+        return levels, run_dir
+
+    print("runner: coarse sweep of inv_svt_r2 at tt_025C_1v80 with a clean HOME and run folder")
+    clean_levels, clean_dir = coarse("clean", "")
+    print(f"runner: the same sweep with {GMIN_SPICEINIT.strip()!r} in .spiceinit of HOME and the run folder")
+    spiceinit_levels, spiceinit_dir = coarse("spiceinit", GMIN_SPICEINIT)
+    for name in ("low0.txt", "high0.txt", "coarse0.txt"):
+        assert (spiceinit_dir / name).read_text() == (clean_dir / name).read_text(), name
+    assert spiceinit_levels == clean_levels
+
+    # Start the same deck without -n to show that the file moves the sweep
+    print("runner: the same deck started without -n")
+    monkeypatch.setenv("HOME", str(tmp_path / "spiceinit" / "home"))
+    completed = subprocess.run(
+        ["ngspice", "-b", "A_coarse.sp"], cwd=spiceinit_dir, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1")
+    )
+    check_log(completed.stdout + completed.stderr, spiceinit_dir / "A_coarse.sp", completed.returncode)
+    _, clean_vout = read_columns((clean_dir / "coarse0.txt").read_text(), "clean coarse0.txt")
+    _, moved_vout = read_columns((spiceinit_dir / "coarse0.txt").read_text(), "moved coarse0.txt")
+    move = np.abs(moved_vout - clean_vout).max()
+    print(f"runner: without -n the coarse Vout moved by up to {move * 1e3:.2f} mV")
+    assert move > SPICEINIT_MOVE_V

@@ -32,10 +32,16 @@ FAILURE_PATTERNS = [
         r"can't find",
         r"unable to find definition",
         r"fatal",
+        r"is not a valid \w+ instance line",
+        r"no such command",
     )
 ]
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+(\S+))?", re.IGNORECASE)
+
+# Batch mode, without any .spiceinit; the cache key carries these too
+NGSPICE_FLAGS = ("-b", "-n")
+
 THREADS_OPTION = re.compile(r"\bnum_threads\s*=\s*(\S+)", re.IGNORECASE)
 
 
@@ -158,7 +164,7 @@ class Runner:
         deck.write_text(deck_text)
         check_threads(deck_text, deck)
         try:
-            key = self.hasher.digest(deck_text, run_dir, self.version)
+            key = self.hasher.digest(deck_text, run_dir, f"{self.version}\0{' '.join(NGSPICE_FLAGS)}")
         except (SimulationError, OSError) as error:
             raise SimulationError(f"{deck}: {error}") from error
 
@@ -176,9 +182,12 @@ class Runner:
             (run_dir / name).unlink(missing_ok=True)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         children_before = os.times()
+
+        # The -n flag keeps out a .spiceinit in HOME, in SPICE_USERINIT_DIR or in
+        # the run folder, whose options would move results under the same key.
         try:
             completed = subprocess.run(
-                [self.executable, "-b", deck.name],
+                [self.executable, *NGSPICE_FLAGS, deck.name],
                 cwd=run_dir,
                 capture_output=True,
                 text=True,
@@ -247,7 +256,12 @@ def check_threads(deck_text, deck):
 
 
 def check_log(log, deck, returncode):
-    """Raise SimulationError when the log or the exit code shows a failure."""
+    """Raise SimulationError when the exit status or the log shows a failure.
+
+    Each check catches failures that the other misses. ngspice-45 ends with
+    status 0 after an unknown command or a wrdata of an unknown vector, and
+    without strict_errorhandling after a sweep that failed to converge.
+    """
     if returncode != 0:
         tail = "\n".join(log.strip().splitlines()[-8:])
         raise SimulationError(f"{deck}: ngspice exited with {returncode}\n{tail}")

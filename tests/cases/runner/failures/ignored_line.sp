@@ -1,0 +1,11 @@
+* Divider with a resistor line short of its second node
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+R3 in
+.control
+dc V1 0 1 0.25
+wrdata out.txt v(out)
+quit
+.endc
+.end

@@ -1,0 +1,11 @@
+* Divider with a misspelt control command
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+.control
+dc V1 0 1 0.25
+wrdat in.txt v(in)
+wrdata out.txt v(out)
+quit
+.endc
+.end

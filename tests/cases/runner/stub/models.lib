@@ -1,0 +1,3 @@
+* Model library of the stub cell
+.lib typical
+.endl
