@@ -9,6 +9,12 @@ SAMPLE ?= config/sample.toml
 JOBS_FILE := build/sample.mk
 INSTALLED := $(VENV)/installed
 
+# Inputs of every job
+CONFIG := config/corners.toml config/cells.toml
+DECKS := $(wildcard decks/*.sp)
+METHOD := $(shell find src/unfurl_margins -type f -name '*.py' -o -type f -name '*.lark')
+NGSPICE := $(shell command -v ngspice)
+
 .DELETE_ON_ERROR:
 .SECONDARY:
 .PHONY: all sample netlists check report test clean
@@ -22,9 +28,13 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# Per-job rules come from build/sample.mk, which `unfurl rules` writes with
+# make_rules in src/unfurl_margins/assemble/library.py. They tie each job's runs
+# to the kit's model files of its process and to its netlist, and each cell's
+# Liberty to the kit header and LEF that assembly reads.
 -include $(JOBS_FILE)
 
-$(JOBS_FILE): $(SAMPLE) config/cells.toml config/corners.toml | $(INSTALLED)
+$(JOBS_FILE): $(SAMPLE) $(CONFIG) $(METHOD) | $(INSTALLED)
 	@mkdir -p $(@D)
 	$(UNFURL) rules --sample $(SAMPLE) > $@.partial && mv $@.partial $@
 
@@ -35,13 +45,21 @@ sample: $(LIBRARIES) $(JOBS:%=build/runs/%/holdout.json) | $(INSTALLED)
 netlists: | $(INSTALLED)
 	$(UNFURL) netlist
 
-build/runs/%/dc.json: decks/dc.sp | $(INSTALLED)
+# Run the bench, write the cell's Liberty and run the holdout
+#
+# Make compares the times of the files named here and in build/sample.mk. It
+# does not see a file that a netlist includes, the Python packages in .venv, a
+# change of PDK_ROOT, or a kit or ngspice installed with file times older than
+# the results. After such a change, run make clean and make. The runner's cache
+# is keyed by the text of every file that a deck includes and by ngspice
+# --version, so ngspice runs again only for the decks that the change touched.
+build/runs/%/dc.json: $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
 	$(UNFURL) dc $*
 
-build/cells/%.lib: build/runs/%/dc.json
+build/cells/%.lib: build/runs/%/dc.json $(CONFIG) $(METHOD) | $(INSTALLED)
 	$(UNFURL) assemble $*
 
-build/runs/%/holdout.json: build/cells/%.lib build/runs/%/dc.json
+build/runs/%/holdout.json: build/cells/%.lib build/runs/%/dc.json $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
 	$(UNFURL) holdout $*
 
 # Own gates: the holdout and the pin order

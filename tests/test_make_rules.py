@@ -1,0 +1,247 @@
+"""What make reruns after an edit"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PROJECT_PARTS = ["Makefile", "config", "decks", "src", "netlists", "pyproject.toml"]
+JOBS_FILE = "build/sample.mk"
+STAGES = ("dc", "assemble", "holdout")
+
+OWN = "tt_025C_1v80/inv_svt_r2"
+HD = "tt_025C_1v80/sky130_fd_sc_hd__inv_2"
+HV = "tt_025C_5v00/inv_hv_r2"
+EVERY_JOB = {OWN, HD, HV}
+
+# A small stand-in for the kit tree, read by make and never by a deck
+HD_FOLDER = "libs.ref/sky130_fd_sc_hd"
+MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+FAKE_KIT = {
+    MODEL_LIBRARY: (
+        "* Stand-in model library for the make rules tests\n"
+        ".lib tt\n.include \"corners/tt.spice\"\n.include \"shared.spice\"\n.endl tt\n\n"
+        ".lib ss\n.include \"corners/ss.spice\"\n.include \"shared.spice\"\n.endl ss\n"
+    ),
+    "libs.tech/combined/corners/tt.spice": "* tt parameters\n",
+    "libs.tech/combined/corners/ss.spice": "* ss parameters\n",
+    "libs.tech/combined/shared.spice": "* models of every process\n",
+    f"{HD_FOLDER}/spice/sky130_fd_sc_hd.spice": ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n",
+    f"{HD_FOLDER}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib": "library (sky130_fd_sc_hd__tt_025C_1v80) {\n}\n",
+    f"{HD_FOLDER}/lef/sky130_fd_sc_hd.lef": "MACRO sky130_fd_sc_hd__inv_2\nEND sky130_fd_sc_hd__inv_2\n",
+}
+
+
+class Copy:
+    """A copy of the project's make inputs under tmp_path."""
+
+    def __init__(self, tmp_path, fake_kit):
+        self.root = tmp_path / "project"
+        self.kit = tmp_path / "pdk" if fake_kit else None
+        self.ngspice = None
+        self.root.mkdir()
+        for part in PROJECT_PARTS:
+            source = ROOT / part
+            if source.is_dir():
+                shutil.copytree(source, self.root / part, ignore=shutil.ignore_patterns("__pycache__"))
+            else:
+                shutil.copy(source, self.root / part)
+        if self.kit:
+            for name, text in FAKE_KIT.items():
+                path = self.kit / "sky130A" / name
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+
+    def make(self, *arguments):
+        """Run make in the copy with the lead's interpreter and no venv step."""
+        command = ["make", *arguments, f"PYTHON={sys.executable}", "INSTALLED="]
+        if self.kit:
+            command.append(f"PDK_ROOT={self.kit}")
+        if self.ngspice:
+            command.append(f"NGSPICE={self.ngspice}")
+        environment = dict(os.environ, PYTHONPATH=str(self.root / "src"))
+        completed = subprocess.run(
+            command, cwd=self.root, capture_output=True, text=True, env=environment, timeout=300
+        )
+        assert completed.returncode == 0, f"{' '.join(command)} failed:\n{completed.stdout}\n{completed.stderr}"
+        return completed.stdout
+
+    def settle(self):
+        """Make every target look up to date and older than any later edit."""
+        now = time.time()
+
+        # Age the inputs
+        folders = [self.root, self.kit] if self.kit else [self.root]
+        for folder in folders:
+            for path in folder.rglob("*"):
+                os.utime(path, (now - 1000, now - 1000))
+
+        # Write the rules
+        self.make(JOBS_FILE)
+        rules = (self.root / JOBS_FILE).read_text()
+        jobs = re.search(r"^JOBS := (.*)$", rules, re.MULTILINE).group(1).split()
+        libraries = re.search(r"^LIBRARIES := (.*)$", rules, re.MULTILINE).group(1).split()
+        assert set(jobs) == EVERY_JOB
+
+        # Fake the outputs in the order that make writes them
+        for age, targets in (
+            (900, [f"build/runs/{job}/dc.json" for job in jobs]),
+            (800, [f"build/cells/{job}.lib" for job in jobs]),
+            (700, [f"build/runs/{job}/holdout.json" for job in jobs]),
+            (600, libraries),
+        ):
+            for target in targets:
+                path = self.root / target
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text("")
+                os.utime(path, (now - age, now - age))
+
+    def planned(self):
+        """Return the jobs of each stage that `make -n all` would run."""
+        started = time.perf_counter()
+        output = self.make("-n", "all")
+        seconds = time.perf_counter() - started
+        plan = {stage: set() for stage in STAGES}
+        plan["rules"] = False
+        for line in output.splitlines():
+            words = line.split()
+            if "unfurl_margins.cli" not in words:
+                continue
+            command = words[words.index("unfurl_margins.cli") + 1 :]
+            if command[0] in STAGES:
+                plan[command[0]].add(command[1])
+            elif command[0] == "rules":
+                plan["rules"] = True
+        shown = ", ".join(f"{stage} {len(plan[stage])}" for stage in STAGES)
+        print(f"make rules: make -n all took {seconds:.2f} s and plans {shown}, rules {plan['rules']}")
+        return plan
+
+    def edit(self, relative, old, new):
+        """Replace one piece of a file's text, in the fake kit for a path under libs.*."""
+        path = self.kit / "sky130A" / relative if relative.startswith("libs.") else self.root / relative
+        text = path.read_text()
+        changed, count = re.subn(old, new, text, count=1)
+        assert count == 1, f"{path}: no {old!r} to edit"
+        path.write_text(changed)
+        print(f"make rules: edited {relative}")
+
+
+def settled(tmp_path, fake_kit=True):
+    """Return a settled copy, checking that make plans no job."""
+    copy = Copy(tmp_path, fake_kit)
+    copy.settle()
+    plan = copy.planned()
+    assert not any(plan[stage] for stage in STAGES), f"a settled copy still plans {plan}"
+    return copy
+
+
+def check_plan(plan, dc, assemble, holdout):
+    assert plan["dc"] == dc, f"dc runs {sorted(plan['dc'])}, expected {sorted(dc)}"
+    assert plan["assemble"] == assemble, f"assemble runs {sorted(plan['assemble'])}, expected {sorted(assemble)}"
+    assert plan["holdout"] == holdout, f"holdout runs {sorted(plan['holdout'])}, expected {sorted(holdout)}"
+
+
+# Issue 9, item 4: a corner's temperature
+
+
+def test_corner_temperature_reruns_the_bench(tmp_path):
+    # Use the installed kit, as a user's make does
+    copy = settled(tmp_path, fake_kit=False)
+    copy.edit("config/corners.toml", r"(\[corner\.tt_025C_1v80\][^\[]*?)temp = 25\b", r"\1temp = 85")
+
+    # Every job reads the whole corners file, so all of them rerun
+    plan = copy.planned()
+    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
+    assert plan["rules"], "make did not rewrite build/sample.mk"
+
+
+# Project files
+
+
+def test_catalogue_edit_reruns_every_job(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit("config/cells.toml", r"w = 0\.65", "w = 0.70")
+    plan = copy.planned()
+    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
+    assert plan["rules"], "make did not rewrite build/sample.mk"
+
+
+def test_method_edit_reruns_every_job(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit("src/unfurl_margins/dc/extract.py", r"\Z", "\n# An edit of the method\n")
+    plan = copy.planned()
+    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
+    assert plan["rules"], "make did not rewrite build/sample.mk"
+
+
+def test_deck_edit_reruns_every_job(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit("decks/dc.sp", r"\.end\s*\Z", "* An edit of the deck\n.end\n")
+    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
+
+
+def test_own_netlist_edit_reruns_its_job(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit("netlists/inv_svt_r2.sp", r"w=0\.65", "w=0.70")
+    check_plan(copy.planned(), {OWN}, {OWN}, {OWN})
+
+
+# Kit files, in the stand-in kit
+
+
+def test_hd_netlist_edit_reruns_the_hd_job(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit(f"{HD_FOLDER}/spice/sky130_fd_sc_hd.spice", r"\.ends", "* An edit of the hd netlist\n.ends")
+    check_plan(copy.planned(), {HD}, {HD}, {HD})
+
+
+@pytest.mark.parametrize("model_file", [MODEL_LIBRARY, "libs.tech/combined/corners/tt.spice"])
+def test_model_edit_of_the_process_reruns_its_jobs(tmp_path, model_file):
+    # Both corners of the sample use the tt process
+    copy = settled(tmp_path)
+    copy.edit(model_file, r"\Z", "* An edit of the models\n")
+    plan = copy.planned()
+    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
+    assert plan["rules"], "make did not rewrite build/sample.mk"
+
+
+def test_model_edit_of_another_process_reruns_nothing(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit("libs.tech/combined/corners/ss.spice", r"\Z", "* An edit of the ss models\n")
+    plan = copy.planned()
+    check_plan(plan, set(), set(), set())
+    assert not plan["rules"], "make rewrote build/sample.mk"
+
+
+def test_header_edit_reassembles_every_cell(tmp_path):
+    # Both corners of the sample take the tt_025C_1v80 header
+    copy = settled(tmp_path)
+    copy.edit(f"{HD_FOLDER}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", r"\}", "  comment : \"edited\" ;\n}")
+    check_plan(copy.planned(), set(), EVERY_JOB, EVERY_JOB)
+
+
+def test_lef_edit_reassembles_the_hd_cell(tmp_path):
+    copy = settled(tmp_path)
+    copy.edit(f"{HD_FOLDER}/lef/sky130_fd_sc_hd.lef", r"\Z", "END LIBRARY\n")
+    check_plan(copy.planned(), set(), {HD}, {HD})
+
+
+def test_new_ngspice_reruns_every_run(tmp_path):
+    # Stand in for the binary through the NGSPICE variable
+    copy = Copy(tmp_path, fake_kit=True)
+    copy.ngspice = copy.root / "build" / "ngspice"
+    copy.ngspice.parent.mkdir(parents=True)
+    copy.ngspice.write_text("")
+    copy.settle()
+    assert not copy.planned()["dc"]
+
+    # Install it afresh
+    copy.ngspice.write_text("a newer build\n")
+    print("make rules: replaced the stand-in ngspice")
+    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
