@@ -60,17 +60,24 @@ class FakeRunner:
         self.decks.append(deck_text)
         side = {}
         files = {}
-        sweep = None
+        sweep = swept = None
         for line in deck_text.splitlines():
             words = line.split()
-            if words[:1] == ["alter"]:
+
+            # Take each source's level from its element line, as ngspice does, until an alter moves it
+            if len(words) == 4 and words[0].upper().startswith("V") and words[2] == "0":
+                side[words[0][1:]] = float(words[3])
+            elif words[:1] == ["alter"]:
                 side[words[1][1:]] = float(words[-1])
             elif words[:1] == ["dc"]:
+                swept = words[1][1:]
                 start, stop, step = (float(word) for word in words[2:5])
                 count = int(math.floor((stop - start) / step + 1e-9)) + 1 if step > 0 else 1
                 sweep = start + step * np.arange(max(count, 1))
             elif words[:1] == ["wrdata"]:
-                vout = self.curve(sweep, dict(side), self.calls)
+                # Hand the curve every other source's level, the swept one left out
+                levels = {name: level for name, level in side.items() if name != swept}
+                vout = self.curve(sweep, levels, self.calls)
                 files[words[1]] = "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(sweep, vout)) + "\n"
         missing = [name for name in outputs if name not in files]
         assert not missing, f"deck wrote no {missing}"

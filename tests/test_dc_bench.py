@@ -8,10 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scipy.optimize import brentq
+
 from synthetic import VDD, FakeRunner, inverting, unity_points
-from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.cells.catalogue import Cell, Pin, Project
 from unfurl_margins.dc import bench
 from unfurl_margins.dc.bench import BenchError
+from unfurl_margins.spice.deck import DeckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
@@ -187,6 +190,9 @@ def test_refinement_of_a_still_curve_converges(project, tmp_path):
     vil, vih = unity_points()
     assert vectors[0]["vil"] == pytest.approx(vil, abs=1e-6)
     assert vectors[0]["vih"] == pytest.approx(vih, abs=1e-6)
+    assert vectors[0]["vm"] == pytest.approx(brentq(lambda vin: inverting(vin) - vin, 0.0, VDD), abs=1e-6)
+    assert vectors[0]["vol"] == pytest.approx(float(inverting(VDD)), abs=1e-12)
+    assert vectors[0]["voh"] == pytest.approx(float(inverting(0.0)), abs=1e-12)
     assert 1 <= vectors[0]["passes"] <= bench.REFINE_PASSES
     assert runner.calls == 1 + vectors[0]["passes"]
 
@@ -222,9 +228,87 @@ def test_refinement_either_side_of_the_limit(project, tmp_path, shift_mv, conver
 def test_root_leaving_its_window_fails_naming_the_pin(project, tmp_path):
     print("bench: curve jumping 50 mV after the coarse sweep")
     runner = FakeRunner(lambda sweep_inputs, side, calls: inverting(sweep_inputs, centre=0.8 if calls == 1 else 0.85))
-    with pytest.raises(BenchError, match=r"inv_svt_r2 A \{\} at tt_025C_1v80: v\w+ pass 1: no"):
+    with pytest.raises(BenchError, match=r"inv_svt_r2 A at tt_025C_1v80: v\w+ pass 1: no"):
         pin_bench(project, runner, tmp_path).run()
     assert runner.calls == 2
+
+
+# Side vectors on a stand-in runner
+
+# Three vectors of a21oi's B1, each with its own curve centre
+B1_VECTORS = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+SIDE_WIDTH = 0.01
+
+
+def side_centre(side):
+    """Place the curve's centre by the side levels that the deck gives A1 and A2."""
+    return 0.70 + 0.10 * side["A2"] / VDD + 0.05 * side["A1"] / VDD
+
+
+def side_curve(sweep_inputs, side, calls):
+    return inverting(sweep_inputs, centre=side_centre(side), width=SIDE_WIDTH)
+
+
+def a21oi_b1(vectors):
+    """The kit's a21oi_1 with B1 swept under the given vectors."""
+    pins = {
+        "A1": Pin("A1", "input", [{"A2": 1, "B1": 0}]),
+        "A2": Pin("A2", "input", [{"A1": 1, "B1": 0}]),
+        "B1": Pin("B1", "input", vectors),
+        "Y": Pin("Y", "output", function="!((A1&A2) | B1)"),
+    }
+    return Cell("sky130_fd_sc_hd__a21oi_1", "hd", "a21oi", "1v8", pins)
+
+
+def closed_form(centre):
+    """Return VM, VIL, VIH, VOL and VOH of the logistic curve at a centre."""
+    curve = lambda vin: inverting(vin, centre=centre, width=SIDE_WIDTH)
+    vil, vih = unity_points(centre=centre, width=SIDE_WIDTH)
+    vm = brentq(lambda vin: curve(vin) - vin, 0.0, VDD, xtol=1e-12)
+    return {"vm": vm, "vil": vil, "vih": vih, "vol": float(curve(VDD)), "voh": float(curve(0.0))}
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+def test_each_side_vector_gets_its_own_levels(project, tmp_path, order):
+    vectors = B1_VECTORS if order == "as listed" else list(reversed(B1_VECTORS))
+    cell = a21oi_b1(vectors)
+    runner = FakeRunner(side_curve)
+    found = bench.PinBench(project, runner, cell, project.corner(CORNER), cell.pins["B1"], tmp_path / "B1").run()
+    assert [vector["side"] for vector in found] == vectors
+    for vector in found:
+        centre = side_centre({name: level * VDD for name, level in vector["side"].items()})
+        expected = closed_form(centre)
+        print(f"bench: B1 with {vector['side']} centred at {centre:.3f} V, VM {vector['vm']:.6f} V")
+
+        # Hold the refined roots to 2 uV, well inside the coarse spline's 14 to 25 uV error on this curve
+        for name in ("vm", "vil", "vih"):
+            assert vector[name] == pytest.approx(expected[name], abs=2e-6), name
+        assert vector["vol"] == pytest.approx(expected["vol"], abs=1e-12)
+        assert vector["voh"] == pytest.approx(expected["voh"], abs=1e-12)
+        assert vector["nml"] == pytest.approx(expected["vil"] - expected["vol"], abs=2e-6)
+        assert vector["nmh"] == pytest.approx(expected["voh"] - expected["vih"], abs=2e-6)
+
+
+@pytest.mark.kit
+def test_each_deck_sets_every_side_input(project, tmp_path):
+    print("bench: every coarse and refinement deck of B1 sets A1 and A2 for each vector")
+    cell = a21oi_b1(B1_VECTORS)
+    runner = FakeRunner(side_curve)
+    bench.PinBench(project, runner, cell, project.corner(CORNER), cell.pins["B1"], tmp_path / "B1").run()
+    expected = []
+    for vector in B1_VECTORS:
+        expected += [f"alter VA1 dc = {vector['A1'] * VDD:g}", f"alter VA2 dc = {vector['A2'] * VDD:g}"]
+    coarse = [line for line in runner.decks[0].splitlines() if line.startswith("alter")]
+    assert coarse == expected
+
+
+@pytest.mark.kit
+def test_vector_without_a_side_input_fails_naming_it(project, tmp_path):
+    print("bench: B1 vector that gives A2 no level")
+    cell = a21oi_b1([{"A1": 0}])
+    with pytest.raises(DeckError, match=r"sky130_fd_sc_hd__a21oi_1 B1 side vector \{A1=0\} gives no level to A2"):
+        bench.PinBench(project, FakeRunner(side_curve), cell, project.corner(CORNER), cell.pins["B1"], tmp_path).run()
 
 
 # Result files

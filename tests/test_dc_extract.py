@@ -23,9 +23,15 @@ def test_inverting_curve_matches_closed_form():
     assert levels.sense == "inverting"
     assert levels.vil == pytest.approx(vil, abs=0.5e-3)
     assert levels.vih == pytest.approx(vih, abs=0.5e-3)
-    assert levels.vm == pytest.approx(vm, abs=0.5e-3)
-    assert levels.nml == pytest.approx(levels.vil - levels.vol)
-    assert levels.nmh == pytest.approx(levels.voh - levels.vih)
+    assert levels.vm == pytest.approx(vm, abs=1e-6)
+
+    # Take VOL from the high input rail and VOH from the low one
+    assert levels.vol == pytest.approx(1.04e-7, abs=1e-9)
+    assert levels.voh == pytest.approx(1.7999971, abs=1e-7)
+
+    # Check the margins against the closed form, NML = 600.144 - 0.0001 mV and NMH = 1799.997 - 999.856 mV
+    assert levels.nml == pytest.approx(0.6001443, abs=1e-6)
+    assert levels.nmh == pytest.approx(0.8001415, abs=1e-6)
 
 
 def test_coarse_grid_stays_off_the_holdout_grid():
@@ -44,6 +50,30 @@ def test_buffer_meeting_both_rails_takes_the_regenerative_zero():
     middle = brentq(lambda x: buffer_meeting_rails(x) - x, 0.6, 1.0)
     assert levels.vm == pytest.approx(middle, abs=0.5e-3)
     assert levels.vil < levels.vm < levels.vih
+
+    # Take VOL from the low input rail, as the output follows the input
+    assert (levels.vol, levels.voh) == (pytest.approx(0.0, abs=1e-12), pytest.approx(VDD, abs=1e-12))
+
+
+def straight_line(gain, crossing=0.8):
+    """A transfer line of constant gain that meets Vout = Vin at crossing."""
+    vin = coarse_grid()
+    return vin, crossing + gain * (vin - crossing)
+
+
+@pytest.mark.parametrize("gain", [-1.01, 1.01])
+def test_zero_just_steeper_than_unity_is_regenerative(gain):
+    print(f"fit: line of gain {gain} through Vout = Vin at 0.8 V")
+    vin, vout = straight_line(gain)
+    assert extract.switching_point(extract.fit(vin, vout)) == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [-0.99, 0.99])
+def test_zero_just_flatter_than_unity_is_not_regenerative(gain):
+    print(f"fit: line of gain {gain} through Vout = Vin at 0.8 V")
+    vin, vout = straight_line(gain)
+    with pytest.raises(extract.ExtractionError, match="found none"):
+        extract.switching_point(extract.fit(vin, vout))
 
 
 def test_no_regenerative_zero_fails():
@@ -111,6 +141,19 @@ def test_garbled_sweep_fails(vin, vout, message):
 def test_sweep_without_swing_fails():
     with pytest.raises(extract.ExtractionError, match="less than half"):
         extract.sense_of(0.5, 1.3, VDD)
+
+
+@pytest.mark.parametrize("low, high, sense", [(1.3505, 0.45, "inverting"), (0.45, 1.3505, "non-inverting")])
+def test_swing_just_over_half_of_vdd_gives_its_sense(low, high, sense):
+    print(f"fit: output {low} V at the low input rail and {high} V at the high one")
+    assert extract.sense_of(low, high, VDD) == sense
+
+
+@pytest.mark.parametrize("low, high", [(1.3495, 0.45), (0.45, 1.3495)])
+def test_swing_just_under_half_of_vdd_fails(low, high):
+    print(f"fit: output {low} V at the low input rail and {high} V at the high one")
+    with pytest.raises(extract.ExtractionError, match="less than half of VDD"):
+        extract.sense_of(low, high, VDD)
 
 
 def test_gain_target_follows_sense():

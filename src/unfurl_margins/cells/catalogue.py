@@ -205,6 +205,34 @@ def _device(cell, entry, key):
     return device
 
 
+def side_text(vector):
+    """Print a side vector as its levels, such as `A2=1 B1=0`."""
+    return " ".join(f"{name}={level}" for name, level in sorted(vector.items()))
+
+
+def check_side(cell, pin, inputs):
+    """Require each side vector of a pin to give 0 or 1 to exactly the cell's other inputs."""
+    others = sorted(inputs - {pin.name})
+    seen = set()
+    for vector in pin.side:
+        where = f"cell {cell} pin {pin.name} side vector {{{side_text(vector)}}}"
+        unknown = sorted(set(vector) - set(others))
+        if unknown:
+            raise CatalogueError(f"{where}: {', '.join(unknown)} is not another input of the cell")
+        missing = [other for other in others if other not in vector]
+        if missing:
+            raise CatalogueError(f"{where}: gives no level to {', '.join(missing)}")
+
+        # Refuse true and false, which Python counts as 1 and 0
+        for name, level in vector.items():
+            if isinstance(level, bool) or level not in (0, 1):
+                raise CatalogueError(f"{where}: level of {name} is {level!r}, not 0 or 1")
+        key = side_text(vector)
+        if key in seen:
+            raise CatalogueError(f"{where}: listed twice")
+        seen.add(key)
+
+
 def load_cells(path):
     """Read config/cells.toml."""
     table = _read_toml(path).get("cell")
@@ -233,12 +261,7 @@ def load_cells(path):
             pins[pin_name] = Pin(pin_name, direction, side, str(pin.get("function", "")))
         inputs = {pin for pin, value in pins.items() if value.direction == "input"}
         for pin in pins.values():
-            for vector in pin.side:
-                unknown = set(vector) - (inputs - {pin.name})
-                if unknown:
-                    raise CatalogueError(f"cell {name} pin {pin.name}: side vector names {sorted(unknown)}")
-                if any(level not in (0, 1) for level in vector.values()):
-                    raise CatalogueError(f"cell {name} pin {pin.name}: side levels are 0 or 1")
+            check_side(name, pin, inputs)
         if not inputs or not any(pin.direction == "output" for pin in pins.values()):
             raise CatalogueError(f"cell {name}: needs an input and an output pin")
 

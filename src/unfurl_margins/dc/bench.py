@@ -6,7 +6,8 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from ..spice.deck import cell_values, node, read_columns, render
+from ..cells.catalogue import side_text
+from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
 from . import extract
 
 # Coarse grid of the fit; the offset keeps fit points off the 0.1 mV holdout grid
@@ -32,22 +33,6 @@ class BenchError(RuntimeError):
 def has_converged(previous, found):
     """Tell whether a refined root moved by less than 0.02 mV."""
     return abs(found - previous) < CONVERGED_V
-
-
-def _input_lines(cell, pin, vector, vdd):
-    lines = []
-    for other in cell.inputs:
-        level = 0.0 if other.name == pin.name else vector.get(other.name, 0) * vdd
-        lines.append(f"V{other.name} {node(other.name)} 0 {level:.6g}")
-    return "\n".join(lines)
-
-
-def _set_side(cell, pin, vector, vdd):
-    lines = []
-    for other in cell.inputs:
-        if other.name != pin.name:
-            lines.append(f"alter V{other.name} dc = {vector[other.name] * vdd:.6g}")
-    return lines
 
 
 def _sweep(source, start, stop, step, output, file_name):
@@ -93,7 +78,7 @@ class PinBench:
         text = render(
             "dc.sp",
             pin=self.pin.name,
-            inputs=_input_lines(self.cell, self.pin, self.pin.side[0], vdd),
+            inputs=input_sources(self.cell, self.pin, self.pin.side[0], vdd),
             analyses="\n".join(analyses),
             **values,
         )
@@ -109,7 +94,7 @@ class PinBench:
         source = f"V{self.pin.name}"
         analyses, outputs = [], []
         for index, vector in enumerate(self.pin.side):
-            analyses += _set_side(self.cell, self.pin, vector, vdd)
+            analyses += side_alters(self.cell, self.pin, vector, vdd)
             analyses += _sweep(source, 0.0, 0.0, 1.0, self.output.name, f"low{index}.txt")
             analyses += _sweep(source, vdd, vdd, 1.0, self.output.name, f"high{index}.txt")
             analyses += _sweep(source, COARSE_OFFSET * step, vdd, step, self.output.name, f"coarse{index}.txt")
@@ -144,7 +129,7 @@ class PinBench:
                 roots = [root for root in ROOTS if (index, root) in open_roots]
                 if not roots:
                     continue
-                analyses += _set_side(self.cell, self.pin, vector, vdd)
+                analyses += side_alters(self.cell, self.pin, vector, vdd)
                 for root in roots:
                     start, stop, finer = window_grid(current[index][root], step, offset, vdd)
                     name = f"pass{pass_index + 1}_{root}{index}.txt"
@@ -182,7 +167,9 @@ class PinBench:
         return refined, passes
 
     def _where(self, index):
-        return f"{self.cell.name} {self.pin.name} {self.pin.side[index]} at {self.corner.name}"
+        vector = self.pin.side[index]
+        side = f" with {side_text(vector)}" if vector else ""
+        return f"{self.cell.name} {self.pin.name}{side} at {self.corner.name}"
 
     def run(self):
         levels, step = self.coarse()

@@ -5,7 +5,7 @@ from string import Template
 
 import numpy as np
 
-from ..cells.catalogue import model_library
+from ..cells.catalogue import model_library, side_text
 
 DECK_DIR = Path(__file__).resolve().parents[3] / "decks"
 
@@ -31,6 +31,31 @@ def render(template_name, **values):
 def node(port):
     """Return the deck's node name of a cell port."""
     return port.lower()
+
+
+def side_level(cell, pin, vector, other, vdd):
+    """Return the voltage that a side vector gives one other input."""
+    if other.name not in vector:
+        raise DeckError(f"{cell.name} {pin.name} side vector {{{side_text(vector)}}} gives no level to {other.name}")
+    return vector[other.name] * vdd
+
+
+def input_sources(cell, pin, vector, vdd):
+    """Return a source line for every input: the swept pin at 0 V, the others at the vector's levels."""
+    lines = []
+    for other in cell.inputs:
+        level = 0.0 if other.name == pin.name else side_level(cell, pin, vector, other, vdd)
+        lines.append(f"V{other.name} {node(other.name)} 0 {level:.6g}")
+    return "\n".join(lines)
+
+
+def side_alters(cell, pin, vector, vdd):
+    """Return the alter lines that set every other input to a side vector's level."""
+    lines = []
+    for other in cell.inputs:
+        if other.name != pin.name:
+            lines.append(f"alter V{other.name} dc = {side_level(cell, pin, vector, other, vdd):.6g}")
+    return lines
 
 
 def cell_values(project, cell, corner):
