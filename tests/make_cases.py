@@ -1,7 +1,7 @@
 """Assembly and report test cases"""
 
 # Run from the project root as `.venv/bin/python tests/make_cases.py`. It writes
-# the derived assembly cases from the hand-written tests/cases/assemble/tt_025C_1v80/
+# the derived assembly cases from the project-written tests/cases/assemble/tt_025C_1v80/
 # inv_svt_r2/dc.json and every dc.json and holdout.json under tests/cases/report/.
 # The levels are made up for the tests; no simulator produced them. Each file
 # carries a generated_by key, which the assembler and the reports ignore.
@@ -106,6 +106,11 @@ def write(path, data):
     print(f"make_cases: {path.relative_to(CASES.parent.parent)}")
 
 
+def side_text(side):
+    """Print a side vector as the report does, such as `A2=1 B1=0`."""
+    return " ".join(f"{name}={level}" for name, level in sorted(side.items()))
+
+
 def judged(where, figure, fit, holdout):
     """Judge one figure by the gate rule."""
     error = abs(fit - holdout)
@@ -143,7 +148,7 @@ def report_job(corner, cell, job):
 
         # Judge each sweep, then the Liberty's least VIL and greatest VIH
         for side, fit, holdout in sweeps:
-            where = f"{pin} {side}" if side else pin
+            where = f"{pin} {side_text(side)}" if side else pin
             items += [judged(where, figure, fit[figure], holdout[figure]) for figure in ("vil", "vih", "vm")]
         direct[pin] = [{"side": side, **holdout, "sense": "inverting"} for side, _, holdout in sweeps]
         items.append(judged(f"{pin} liberty", "vil", pins[pin]["vil"], min(entry["vil"] for entry in direct[pin])))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
+from unfurl_margins.assemble.cell import AssemblyError, assemble_cell, conservative
 from unfurl_margins.assemble.library import make_rules, merge_corner
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.dc.holdout import read_liberty_levels
@@ -290,7 +290,31 @@ def test_levels_are_written_to_one_microvolt(project, tmp_path):
     (case / "dc.json").write_text(json.dumps(dc))
     library = assemble(project, TT, "inv_svt_r2", case=case)
     levels = library.group("input_voltage", "inv_svt_r2__A")
-    assert (levels.attribute("vil"), levels.attribute("vih")) == ("0.712346", "0.963482")
+
+    # Round VIL down and VIH up, each towards the narrower margin
+    assert (levels.attribute("vil"), levels.attribute("vih")) == ("0.712345", "0.963483")
+
+
+# Each level just past a 1 uV step, either side, and on it
+ROUNDING = [
+    ("vil", 0.6000001, "0.600000"),
+    ("vil", 0.5999999, "0.599999"),
+    ("voh", 1.7980001, "1.798000"),
+    ("voh", 1.7979999, "1.797999"),
+    ("vih", 1.0000001, "1.000001"),
+    ("vih", 0.9999999, "1.000000"),
+    ("vol", 0.0020001, "0.002001"),
+    ("vol", 0.0019999, "0.002000"),
+    ("vil", 0.7, "0.700000"),
+    ("vih", 0.7, "0.700000"),
+    ("vol", -1e-9, "0.000000"),
+]
+
+
+@pytest.mark.parametrize("level, value, text", ROUNDING, ids=[f"{level}={value}" for level, value, _ in ROUNDING])
+def test_levels_round_towards_the_narrower_margin(level, value, text):
+    print(f"assemble: {level} = {value!r} V is written as {text}")
+    assert conservative(level, value) == text
 
 
 @pytest.mark.kit

@@ -25,6 +25,7 @@ from synthetic import (
 from unfurl_margins.cells.catalogue import Cell, Pin, Project
 from unfurl_margins.dc import holdout
 from unfurl_margins.dc.holdout import HoldoutError
+from unfurl_margins.spice.deck import DeckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "holdout"
@@ -348,6 +349,16 @@ def test_read_dc_with_a_figure_that_is_not_a_number_fails(tmp_path):
         holdout.read_dc(path)
 
 
+@pytest.mark.parametrize("figure", holdout.FIGURES)
+@pytest.mark.parametrize("value", ["0.6", False, True, None], ids=["quoted number", "false", "true", "null"])
+def test_read_dc_refuses_a_figure_of_another_type(tmp_path, figure, value):
+    print(f"holdout: dc.json with {figure} = {value!r}")
+    vector = {"side": {}, "vil": 0.6, "vih": 1.0, "vm": 0.8, figure: value}
+    path = write_dc(tmp_path / "dc.json", "inv_svt_r2", {"A": [vector]})
+    with pytest.raises(HoldoutError, match=f"not a dc result .{figure} of pin A is {value!r}, not a finite number"):
+        holdout.read_dc(path)
+
+
 # Reading the Liberty
 
 
@@ -369,6 +380,28 @@ def test_read_liberty_levels_of_a_pin_without_input_voltage_fails():
 def test_read_liberty_levels_of_an_absent_cell_fails():
     with pytest.raises(HoldoutError, match="inv_hv_r2"):
         holdout.read_liberty_levels(CASES / "inv_levels.lib", "inv_hv_r2")
+
+
+@pytest.mark.parametrize("figure", ["vil", "vih"])
+@pytest.mark.parametrize("text", ["false", '"0.6"', "nan", "inf"])
+def test_read_liberty_levels_refuses_a_level_that_is_not_a_finite_number(tmp_path, figure, text):
+    print(f"holdout: Liberty with {figure} : {text}")
+    good = (CASES / "inv_levels.lib").read_text()
+    line = {"vil": "vil : 0.600144;", "vih": "vih : 0.999856;"}[figure]
+    path = tmp_path / "cell.lib"
+    path.write_text(good.replace(line, f"{figure} : {text};"))
+    with pytest.raises(HoldoutError, match=f"{figure}|could not convert"):
+        holdout.read_liberty_levels(path, "inv_svt_r2")
+
+
+def test_read_liberty_levels_refuses_a_pin_given_twice(tmp_path):
+    good = (CASES / "inv_levels.lib").read_text()
+    pin = '        pin ("A") {\n            direction : "input";\n            input_voltage : "inv_svt_r2__A";\n        }\n'
+    assert pin in good
+    path = tmp_path / "cell.lib"
+    path.write_text(good.replace(pin, pin + pin))
+    with pytest.raises(HoldoutError, match="pin A of inv_svt_r2 is given more than once"):
+        holdout.read_liberty_levels(path, "inv_svt_r2")
 
 
 def test_read_liberty_levels_of_a_good_file():
@@ -543,6 +576,22 @@ def test_run_holdout_fails_a_liberty_value_from_the_other_vector(project, tmp_pa
     assert (result["worst"]["pin"], result["worst"]["figure"]) == ("B1 liberty", wrong)
     failed = [(item["pin"], item["figure"]) for item in result["items"] if not item["passed"]]
     assert failed == [("B1 liberty", wrong)]
+
+
+@pytest.mark.kit
+def test_run_holdout_of_a_vector_without_a_side_input_fails_naming_it(project, tmp_path):
+    print("holdout: aoi21_test B1 vector that gives A2 no level")
+    dc_path, liberty_path = aoi21_files(tmp_path, [B1_LOW_CENTRE_SIDE], (0.6, 1.0))
+    with pytest.raises(DeckError, match=r"aoi21_test B1 side vector \{A1=1\} gives no level to A2"):
+        holdout.run_holdout(
+            Project(CASES, project.corners, {}),
+            FakeRunner(aoi21_curve),
+            aoi21_cell([{"A1": 1}]),
+            project.corner(CORNER),
+            dc_path,
+            liberty_path,
+            tmp_path / "run",
+        )
 
 
 class ClippedRunner(FakeRunner):

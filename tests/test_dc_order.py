@@ -131,7 +131,7 @@ def test_one_bad_vector_of_two_fails_in_either_order(tmp_path, reverse):
     library = write_cell_library(tmp_path, inputs={"A": (GOOD["vil"], GOOD["vih"]), "B": (0.61, 0.99)})
     write_dc(tmp_path, CELL, {"A": vectors, "B": [vector({"A": 1}, vil=0.61, vih=0.99)]})
     failures = check_library(Checkout(tmp_path), library)
-    assert failures == [f"{CELL} A {{'B': 0}} liberty: VM = 1.001000 V is not below VIH = 1.000000 V"]
+    assert failures == [f"{CELL} A with B=0 liberty: VM = 1.001000 V is not below VIH = 1.000000 V"]
 
 
 def test_missing_dc_fails(tmp_path):
@@ -161,6 +161,44 @@ def test_dc_without_a_field_fails(tmp_path, name):
     write_dc(tmp_path, CELL, {"A": [broken]})
     with pytest.raises(OrderError, match="not a dc result"):
         check_library(Checkout(tmp_path), library)
+
+
+@pytest.mark.parametrize("name", ORDER)
+@pytest.mark.parametrize("value", ["0.6", False, True, None], ids=["quoted number", "false", "true", "null"])
+def test_dc_with_a_level_of_another_type_fails(tmp_path, name, value):
+    print(f"order: dc.json with {name} = {value!r}")
+    library = write_cell_library(tmp_path)
+    write_dc(tmp_path, CELL, {"A": [vector(**{name: value})]})
+    with pytest.raises(OrderError, match=f"not a dc result .{name} is {value!r}, not a finite number"):
+        check_library(Checkout(tmp_path), library)
+
+
+@pytest.mark.parametrize("name", ["vil", "vih", "vol", "voh"])
+@pytest.mark.parametrize("text", ["false", '"0.6"', "nan", "inf"])
+def test_library_with_a_level_that_is_not_a_finite_number_fails(tmp_path, name, text):
+    print(f"order: Liberty with {name} : {text}")
+    library = write_cell_library(tmp_path)
+    written = library.read_text()
+    line = next(line for line in written.splitlines() if line.strip().startswith(f"{name} :"))
+    library.write_text(written.replace(line, f"    {name} : {text};"))
+    write_dc(tmp_path, CELL, {"A": [vector()]})
+    with pytest.raises(OrderError, match=f"{name} is (not a number|{text}, not a finite number)"):
+        check_library(Checkout(tmp_path), library)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("duplicate_cell.lib", r"duplicate_cell.lib: cell inv_test is given more than once"),
+        ("duplicate_pin.lib", r"duplicate_pin.lib: cell inv_test: pin A is given more than once"),
+    ],
+    ids=["cell", "pin"],
+)
+def test_library_with_a_cell_or_pin_given_twice_fails(tmp_path, case, message):
+    print(f"order: {case}")
+    write_dc(tmp_path, CELL, {"A": [vector()]})
+    with pytest.raises(OrderError, match=message):
+        check_library(Checkout(tmp_path), CASES / case)
 
 
 def test_dc_of_another_cell_fails(tmp_path):

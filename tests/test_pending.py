@@ -32,6 +32,8 @@ def test_unbuilt_and_absent_tables_pass(tmp_path):
         ("own-sample:holdout:inv_svt_r2", "holdout"),
         ("own-sample:order", "order"),
         ("hd-sample:timed_paths:path1", "timed_paths"),
+        ("own-sample:rebuilt", "rebuilt"),
+        ("own-sample:rebuilt:samples/tt_025C_1v80/inv_svt_r3.lib", "rebuilt"),
     ],
 )
 def test_gate_keys_are_refused(tmp_path, key, gate):

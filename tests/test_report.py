@@ -163,6 +163,19 @@ def test_summary_takes_the_given_worst(project):
     assert summary_rows(project)[(TT, "inv_svt_r2")][3:6] == ["5.50000", "VM of A", "41.831"]
 
 
+@pytest.mark.parametrize(
+    "change",
+    [("error_mv", 4.99), ("pin", "B"), ("figure", "vih")],
+    ids=["another error", "another pin", "another figure"],
+)
+def test_summary_refuses_a_worst_item_outside_the_items(change):
+    print(f"report: worst item with {change[0]} changed to {change[1]!r}")
+    dc, holdout = case(TT, "inv_svt_r2", "dc"), case(TT, "inv_svt_r2", "holdout")
+    holdout["worst"] = dict(holdout["worst"], **{change[0]: change[1]})
+    with pytest.raises(ReportError, match="not one of its items"):
+        summary_report([(dc, holdout)])
+
+
 @pytest.mark.parametrize("order", ["as written", "reversed"])
 def test_summary_vm_is_the_least_in_either_order(order):
     dc, holdout = case(TT, "a21oi_test", "dc"), case(TT, "a21oi_test", "holdout")
@@ -179,13 +192,14 @@ def test_cell_report_lists_every_side_vector():
     text = cell_report(case(TT, "a21oi_test", "dc"), case(TT, "a21oi_test", "holdout"))
     levels = tables(text)["Levels of each input and side vector"]
     assert [row[:2] for row in levels] == [
-        ["A1", "{'A2': 1, 'B1': 0}"],
-        ["A2", "{'A1': 1, 'B1': 0}"],
-        ["B1", "{'A1': 0, 'A2': 0}"],
-        ["B1", "{'A1': 1, 'A2': 0}"],
+        ["A1", "A2=1 B1=0"],
+        ["A2", "A1=1 B1=0"],
+        ["B1", "A1=0 A2=0"],
+        ["B1", "A1=1 A2=0"],
     ]
     errors = tables(text)["Holdout error of each input and side vector"]
     assert len(errors) == 4 * 3 + 3 * 2
+    assert [row[:3] for row in errors[:3]] == [["A1", "A2=1 B1=0", figure] for figure in ("VM", "VIL", "VIH")]
     assert ["B1", "Liberty value", "VIL", "652.30", "651.30", "1.0000", "32.565", "pass"] in errors
 
 

@@ -3,8 +3,9 @@
 import re
 from pathlib import Path
 
-# Accuracy gates never stand on the list: signoff's kit median and arc checks, and the own gates
-SIGNOFF_GATES = ("reference", "arcs")
+# Accuracy gates never stand on the list: signoff's kit median, arc and rebuilt checks, and the own gates.
+# rebuilt holds a committed Liberty to 1% of a fresh build, which is how a planted model fault is caught.
+SIGNOFF_GATES = ("reference", "arcs", "rebuilt")
 OWN_GATES = ("holdout", "order", "timed_paths")
 
 # The arcs check fails its run item when a library holds no table at all; that absence may be listed

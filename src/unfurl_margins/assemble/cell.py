@@ -1,11 +1,12 @@
 """Cell Liberty assembly"""
 
 import json
-import math
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from ..cells.catalogue import POWER_PINS, CatalogueError
 from ..liberty import Attribute, Complex, Group, read_header, write_file
+from ..results import is_level
 
 # Header attributes taken from the corner's kit header, in this order
 HEADER_SIMPLE = (
@@ -108,7 +109,7 @@ def _check_levels(entries, names):
     for pin, entry in entries.items():
         for name in names:
             value = entry[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not is_level(value):
                 raise ValueError(f"{name} of {pin} is {value!r}, not a finite number")
 
 
@@ -124,6 +125,29 @@ def read_dc(path):
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise AssemblyError(f"{path}: not a dc result ({error})") from error
     return data
+
+
+def conservative(level, value, digits=LEVEL_DIGITS):
+    """Print a noise level rounded towards the narrower margin.
+
+    VIL and VOH round down and VIH and VOL round up, so that rounding never
+    widens NML or NMH. The shortest text of the float is rounded, so that a
+    level of exactly 0.7 V is not taken as 0.69999... V.
+    """
+    direction = {"vil": ROUND_FLOOR, "voh": ROUND_FLOOR, "vih": ROUND_CEILING, "vol": ROUND_CEILING}[level]
+    step = Decimal(1).scaleb(-digits)
+    rounded = Decimal(repr(float(value))).quantize(step, rounding=direction)
+
+    # Drop the sign of a level that rounds to zero from below
+    return str(abs(rounded) if rounded == 0 else rounded)
+
+
+def voltage_group(kind, name, pair, vdd):
+    """Build one input_voltage or output_voltage group from its two levels."""
+    prefix = {"input_voltage": "vi", "output_voltage": "vo"}[kind]
+    items = [Attribute(level, conservative(level, value)) for level, value in pair]
+    items += [Attribute(f"{prefix}min", "0"), Attribute(f"{prefix}max", f"{vdd:g}")]
+    return Group(kind, [quoted(name)], items)
 
 
 def cell_group(cell, corner, dc, library):
@@ -154,18 +178,8 @@ def cell_group(cell, corner, dc, library):
             if levels is None:
                 raise AssemblyError(f"dc result of {cell.name} has no input {pin.name}")
             items.append(Attribute("input_voltage", quoted(voltage_name)))
-            library.items.append(
-                Group(
-                    "input_voltage",
-                    [quoted(voltage_name)],
-                    [
-                        Attribute("vil", number(levels["vil"])),
-                        Attribute("vih", number(levels["vih"])),
-                        Attribute("vimin", "0"),
-                        Attribute("vimax", f"{corner.vdd:g}"),
-                    ],
-                )
-            )
+            pair = (("vil", levels["vil"]), ("vih", levels["vih"]))
+            library.items.append(voltage_group("input_voltage", voltage_name, pair, corner.vdd))
         else:
             levels = dc["outputs"].get(pin.name)
             if levels is None:
@@ -174,18 +188,8 @@ def cell_group(cell, corner, dc, library):
                 raise AssemblyError(f"{cell.name} output {pin.name} has no function")
             items.append(Attribute("function", quoted(pin.function)))
             items.append(Attribute("output_voltage", quoted(voltage_name)))
-            library.items.append(
-                Group(
-                    "output_voltage",
-                    [quoted(voltage_name)],
-                    [
-                        Attribute("vol", number(levels["vol"])),
-                        Attribute("voh", number(levels["voh"])),
-                        Attribute("vomin", "0"),
-                        Attribute("vomax", f"{corner.vdd:g}"),
-                    ],
-                )
-            )
+            pair = (("vol", levels["vol"]), ("voh", levels["voh"]))
+            library.items.append(voltage_group("output_voltage", voltage_name, pair, corner.vdd))
         items.append(Attribute("related_ground_pin", quoted("VGND")))
         items.append(Attribute("related_power_pin", quoted("VPWR")))
         group.items.append(Group("pin", [quoted(pin.name)], items))

@@ -1,12 +1,15 @@
 """Holdout sweep and its gate"""
 
 import json
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ..spice.deck import cell_values, node, read_columns, render
+from ..cells.catalogue import side_text
+from ..results import is_level
+from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
 
 # The holdout keeps its own copy of the method's figures and never imports the fit's
 HOLDOUT_STEP_V = 1e-4
@@ -107,6 +110,8 @@ def direct_levels(vin, vout, vdd):
 def check_sweep(vin, vdd, where):
     """Fail a holdout sweep that misses a rail or strays from the holdout step."""
     vin = np.asarray(vin, dtype=float)
+    if vin.size < 2:
+        raise HoldoutError(f"{where}: holdout sweep holds {vin.size} point(s)")
 
     # Check that the sweep reaches both rails
     if vin[0] > HOLDOUT_STEP_V / 2 or vin[-1] < vdd - HOLDOUT_STEP_V / 2:
@@ -136,7 +141,8 @@ def read_dc(path):
                 if not isinstance(vector["side"], dict):
                     raise HoldoutError(f"{path}: pin {name} has a side vector that is not a table")
                 for figure in FIGURES:
-                    float(vector[figure])
+                    if not is_level(vector[figure]):
+                        raise ValueError(f"{figure} of pin {name} is {vector[figure]!r}, not a finite number")
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise HoldoutError(f"{path}: not a dc result ({error})") from error
     return data
@@ -161,8 +167,13 @@ def read_liberty_levels(path, cell):
             name = pin.get("input_voltage")
             if name is None:
                 raise HoldoutError(f"{path}: pin {pin.name} of {cell} has no input_voltage")
-            voltage = library.group("input_voltage", name.strip('"'))
-            levels[pin.name] = {"vil": float(voltage.attribute("vil")), "vih": float(voltage.attribute("vih"))}
+            if pin.name in levels:
+                raise HoldoutError(f"{path}: pin {pin.name} of {cell} is given more than once")
+            voltage = library.group("input_voltage", unquote(name))
+            levels[pin.name] = {figure: float(voltage.attribute(figure)) for figure in ("vil", "vih")}
+            for figure, value in levels[pin.name].items():
+                if not math.isfinite(value):
+                    raise HoldoutError(f"{path}: {figure} of pin {pin.name} of {cell} is not a finite number")
     except (LibertyError, KeyError, ValueError) as error:
         raise HoldoutError(f"{path}: {error}") from error
     if not levels:
@@ -213,18 +224,13 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
 
         # Sweep each side vector directly
         analyses, files = [], []
-        inputs = []
-        for other in cell.inputs:
-            level = 0.0 if other.name == pin.name else pin.side[0].get(other.name, 0) * vdd
-            inputs.append(f"V{other.name} {node(other.name)} 0 {level:.6g}")
+        inputs = input_sources(cell, pin, pin.side[0], vdd)
         for index, vector in enumerate(pin.side):
-            for other in cell.inputs:
-                if other.name != pin.name:
-                    analyses.append(f"alter V{other.name} dc = {vector[other.name] * vdd:.6g}")
+            analyses += side_alters(cell, pin, vector, vdd)
             analyses.append(f"dc V{pin.name} 0 {vdd + HOLDOUT_STEP_V / 2:.12g} {HOLDOUT_STEP_V:.12g}")
             analyses.append(f"wrdata holdout{index}.txt v({node(outputs[0])})")
             files.append(f"holdout{index}.txt")
-        text = render("dc.sp", pin=pin.name, inputs="\n".join(inputs), analyses="\n".join(analyses), **values)
+        text = render("dc.sp", pin=pin.name, inputs=inputs, analyses="\n".join(analyses), **values)
         result = runner.run(text, Path(run_dir) / pin.name, files, deck_name=f"{pin.name}_holdout.sp")
         core_seconds += result.core_seconds
 
@@ -237,8 +243,8 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
             direct = direct_levels(vin, vout, vdd)
             key = json.dumps(vector, sort_keys=True)
             if key not in fitted_vectors:
-                raise HoldoutError(f"{dc_path}: pin {pin.name} has no result for side vector {vector}")
-            where = f"{pin.name} {vector}" if vector else pin.name
+                raise HoldoutError(f"{dc_path}: pin {pin.name} has no result for side vector {{{side_text(vector)}}}")
+            where = f"{pin.name} {side_text(vector)}" if vector else pin.name
             for figure in FIGURES:
                 pairs.append((where, figure, float(fitted_vectors[key][figure]), direct[figure]))
             direct_vectors.append({"side": vector, **direct})

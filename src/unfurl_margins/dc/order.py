@@ -1,7 +1,12 @@
 """Pin-order check"""
 
 import json
+import math
 from pathlib import Path
+
+from ..cells.catalogue import side_text
+from ..liberty.tree import unquote
+from ..results import is_level
 
 ORDER = ("vol", "vil", "vm", "vih", "voh")
 
@@ -39,15 +44,18 @@ def _number(group, name, where):
     if text is None:
         raise OrderError(f"{where}: no {name}")
     try:
-        return float(text)
+        value = float(text)
     except ValueError as error:
         raise OrderError(f"{where}: {name} is not a number") from error
+    if not math.isfinite(value):
+        raise OrderError(f"{where}: {name} is {text}, not a finite number")
+    return value
 
 
 def _voltage_group(library, kind, name, where):
     """Return the one library group of a kind that a pin names."""
     try:
-        group = library.find(kind, name.strip('"'))
+        group = library.find(kind, unquote(name))
     except KeyError as error:
         raise OrderError(f"{where}: {error.args[0]}") from error
     if group is None:
@@ -55,22 +63,33 @@ def _voltage_group(library, kind, name, where):
     return group
 
 
+def refuse_repeats(where, kind, names):
+    """Fail when a name appears more than once."""
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise OrderError(f"{where}: {kind} {', '.join(repeated)} is given more than once")
+
+
 def check_library(project, library_path):
     """Check every pin of every cell of a written library against its dc.json."""
     from ..liberty import LibertyError, parse_file
-    from ..liberty.tree import unquote
 
     library_path = Path(library_path)
     if not library_path.is_file():
         raise OrderError(f"{library_path} does not exist")
     try:
         library = parse_file(library_path)
-        corner = library.attribute("default_operating_conditions").strip('"')
+        corner = unquote(library.attribute("default_operating_conditions"))
     except (LibertyError, KeyError) as error:
         raise OrderError(f"{library_path}: {error}") from error
     cells = library.groups("cell")
     if not cells:
         raise OrderError(f"{library_path}: no cell")
+
+    # Refuse a cell or pin given twice, which would be judged against one dc.json
+    refuse_repeats(library_path, "cell", [cell.name for cell in cells])
+    for cell in cells:
+        refuse_repeats(f"{library_path}: cell {cell.name}", "pin", [pin.name for pin in cell.groups("pin")])
 
     failures = []
     for cell in cells:
@@ -84,10 +103,12 @@ def check_library(project, library_path):
             # Read every figure of every sweep before judging any
             for entry in pins.values():
                 for vector in entry["vectors"]:
-                    dict(vector["side"])
-                    str(vector["output"])
+                    side_text(vector["side"])
+                    if not isinstance(vector["output"], str):
+                        raise TypeError(f"output {vector['output']!r} is not a pin name")
                     for name in ORDER:
-                        float(vector[name])
+                        if not is_level(vector[name]):
+                            raise ValueError(f"{name} is {vector[name]!r}, not a finite number")
         except (ValueError, KeyError, TypeError, AttributeError) as error:
             raise OrderError(f"{dc_path}: not a dc result ({error})") from error
         if dc.get("cell") != cell.name or dc.get("corner") != corner:
@@ -126,7 +147,7 @@ def check_library(project, library_path):
                 if output not in outputs:
                     raise OrderError(f"{where}: sweep drives {output}, which the Liberty lacks")
                 vol, voh = outputs[output]
-                label = f"{where} {vector['side']}" if vector["side"] else where
+                label = f"{where} with {side_text(vector['side'])}" if vector["side"] else where
                 failures += order_failures(f"{label} liberty", {"vol": vol, "vil": vil, "vm": vector["vm"], "vih": vih, "voh": voh})
                 failures += order_failures(f"{label} sweep", vector)
                 checked += 1

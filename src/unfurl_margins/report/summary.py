@@ -3,6 +3,8 @@
 import json
 from pathlib import Path
 
+from ..cells.catalogue import side_text
+
 LEVELS = ("vm", "vil", "vih", "vol", "voh", "nml", "nmh")
 HELD_OUT = ("vm", "vil", "vih")
 
@@ -37,7 +39,7 @@ def holdout_errors(holdout):
 
 
 def side_label(pin, vector):
-    return f"{pin} {vector}" if vector else pin
+    return f"{pin} {side_text(vector)}" if vector else pin
 
 
 def millivolts(value):
@@ -89,7 +91,7 @@ def _cell_report(dc, holdout):
     for pin, entry in sorted(dc["pins"].items()):
         for vector in entry["vectors"]:
             values = " | ".join(millivolts(vector[name]) for name in LEVELS)
-            lines.append(f"| {pin} | {vector['side'] or 'none'} | {values} |")
+            lines.append(f"| {pin} | {side_text(vector['side']) or 'none'} | {values} |")
 
     # List the holdout error of each fitted level
     lines += ["", "## Holdout error of each input and side vector", ""]
@@ -97,7 +99,7 @@ def _cell_report(dc, holdout):
     lines.append("|---|---|---|---|---|---|---|---|")
     listed = set()
     for pin, entry in sorted(dc["pins"].items()):
-        labels = [(side_label(pin, vector["side"]), vector["side"], HELD_OUT) for vector in entry["vectors"]]
+        labels = [(side_label(pin, vector["side"]), side_text(vector["side"]), HELD_OUT) for vector in entry["vectors"]]
 
         # Judge the Liberty's VIL and VIH only, since the Liberty holds no VM
         labels.append((f"{pin} liberty", "Liberty value", ("vil", "vih")))
@@ -126,6 +128,19 @@ def _cell_report(dc, holdout):
     return "\n".join(lines) + "\n"
 
 
+def worst_item(holdout):
+    """Return the holdout's worst item, failing when it is not one of the holdout's items."""
+    worst = holdout["worst"]
+    for name in ("pin", "figure", "error_mv", "allowed_mv"):
+        worst[name]
+    if worst not in holdout["items"]:
+        raise ReportError(
+            f"holdout of {holdout['cell']} at {holdout['corner']} names {worst['figure']} of {worst['pin']}"
+            " as its worst, which is not one of its items"
+        )
+    return worst
+
+
 def summary_report(rows):
     """Return the Markdown summary of a sample from (dc, holdout) pairs."""
     try:
@@ -144,7 +159,7 @@ def _summary_report(rows):
     lines.append("|---|---|---|---|---|---|---|---|---|")
     versions = set()
     for dc, holdout in rows:
-        worst = holdout["worst"]
+        worst = worst_item(holdout)
         vm = min(vector["vm"] for entry in dc["pins"].values() for vector in entry["vectors"])
         passed = flag(holdout["passed"], f"passed of {dc['cell']} at {dc['corner']}")
 

@@ -1,4 +1,4 @@
-/* Hand-written library of one inverter's noise levels, for the holdout tests */
+/* Library of one inverter's noise levels, for the holdout tests */
 library ("holdout_tt") {
     voltage_unit : "1V";
     default_operating_conditions : "tt_025C_1v80";

@@ -1,4 +1,4 @@
-/* Hand-written library whose pin A lacks its closing brace, for the holdout tests */
+/* Library whose pin A lacks its closing brace, for the holdout tests */
 library ("holdout_tt") {
     voltage_unit : "1V";
     default_operating_conditions : "tt_025C_1v80";

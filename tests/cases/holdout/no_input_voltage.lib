@@ -1,4 +1,4 @@
-/* Hand-written library whose input pin has no input_voltage, for the holdout tests */
+/* Library whose input pin has no input_voltage, for the holdout tests */
 library ("holdout_tt") {
     voltage_unit : "1V";
     default_operating_conditions : "tt_025C_1v80";

@@ -1,4 +1,4 @@
-/* Hand-written library of one made-up cell, for the Liberty toolkit tests */
+/* Library of one made-up cell, for the Liberty toolkit tests */
 library ("unit_tt") {
     define (unit_flag, library, string);
     technology ("cmos");

@@ -1,4 +1,4 @@
-/* Hand-written library of one inverter, whose pin A gives input_voltage twice, for the pin-order tests */
+/* Library of one inverter, whose pin A gives input_voltage twice, for the pin-order tests */
 library ("order_tt") {
     voltage_unit : "1V";
     default_operating_conditions : "tt_025C_1v80";

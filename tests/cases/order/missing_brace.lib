@@ -1,4 +1,4 @@
-/* Hand-written library whose pin A lacks its closing brace, for the pin-order tests */
+/* Library whose pin A lacks its closing brace, for the pin-order tests */
 library ("order_tt") {
     voltage_unit : "1V";
     default_operating_conditions : "tt_025C_1v80";

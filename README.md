@@ -29,7 +29,9 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 
 The committed summary `reports/dc-sample.md` is a copy of `build/report/summary.md` from a named CI run, with that run's core-seconds per stage.
 
-Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. Results are cached under `build/cache/` by the rendered deck, the text of every file that it includes and `ngspice --version`, so an edit to a netlist or a model file reruns only what it touches.
+Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. An edit to `config/corners.toml`, `config/cells.toml`, a deck template or a Python file under `src/unfurl_margins/` reruns every job, and an edit to a netlist or to a model, Liberty header or LEF file of the kit reruns only the jobs that use it. `make` judges by file times, so run `make clean` after you point `PDK_ROOT` at another kit or install another ngspice. ngspice results are cached under `build/cache/` by the rendered deck, the text of every file that it includes and `ngspice --version`, so a rerun simulates only the decks that the edit changed.
+
+The runner starts ngspice with `-n`, so a `.spiceinit` in your HOME folder, in `SPICE_USERINIT_DIR` or in the run folder can't change results behind the cache key. A run fails when ngspice exits with a non-zero status or its log reports an error. The DC deck sets `strict_errorhandling`, so that a sweep that fails to converge ends ngspice with status 1 rather than 0.
 
 ## Cells and corners
 
@@ -54,7 +56,16 @@ Own cells have no layout, so their area is an estimate. The width is (columns + 
 | holdout | A separate direct sweep at 0.1 mV finds VM, VIL and VIH again. The worst error of the fit, and of the Liberty's least VIL and greatest VIH, must be within 5% of the holdout value or 10 mV, whichever is larger. |
 | pin order | Every pin satisfies VOL < VIL < VM < VIH < VOH. |
 
-Both fail the run when missed. Neither may stand on the pending list, and `unfurl pending` refuses a list that holds an accuracy gate.
+Both fail the run when missed. Neither may stand on the pending list. `unfurl pending` refuses a row whose check is one of the accuracy gates below, and CI runs it.
+
+| Key's check | Gate |
+|---|---|
+| `holdout`, `order`, `timed_paths` | the project's own gates |
+| `reference` | signoff's kit median |
+| `arcs` | signoff's comparison of the tables with fresh ngspice runs, on and between grid points |
+| `rebuilt` | signoff's comparison of a committed Liberty with a fresh build, within 1%, which catches the planted model faults |
+
+One row of these may stand. `NAME:arcs:run` says that a library holds no timing table at all, which is a part not built rather than a missed figure. Rows of signoff's other checks, such as `liberty`, may stand with their reason, and so may the project's `unbuilt:KIND:NAME` rows.
 
 ## Sign-off
 
