@@ -89,3 +89,57 @@ Second review
      - A rule that lets any failing signoff item be listed would let a missed accuracy gate stand on the pending list.
      - ``unfurl pending`` refuses a list with a key of the kit median (``reference``), of the arc comparison (``arcs``, except the ``run`` item of a library with no tables at all) or of an own gate, and CI runs it.
      - ``test_pending.py``.
+
+Review of the landed DC method
+------------------------------
+
+A review of the DC method as it landed ran mutants of the code against the full test suite and probed the runner. It found no wrong figure, but every case below needed a change. The mutant rows were run again after the change, each on a copy of the tree with the DC test files (``test_dc_bench.py``, ``test_dc_extract.py``, ``test_dc_holdout.py`` and ``test_dc_sweeps.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - 1
+     - Removing every call that sets the side inputs leaves the suite passing.
+     - The bench and the holdout build their input sources and ``alter`` lines with one pair of functions in ``spice/deck.py``. The stand-in runner now reads each source's level from its element line, as ngspice does.
+     - ``test_each_side_vector_gets_its_own_levels`` (three vectors of a21oi's B1, as listed and reversed) and ``test_each_deck_sets_every_side_input``. With the calls removed, these three fail.
+   * - 2
+     - Keeping the coarse VM, or swapping VOL and VOH of an inverting sweep, leaves the suite passing. A test of NML restated its own definition.
+     - The extraction and bench tests assert VM, VOL, VOH, NML and NMH against the curve's closed form. The bench test's curve is steep enough that the coarse spline misses VM by 14 to 25 uV against 2 uV allowed.
+     - ``test_inverting_curve_matches_closed_form``, ``test_refinement_of_a_still_curve_converges`` and ``test_each_side_vector_gets_its_own_levels``. The coarse-VM mutant fails two tests and the swapped levels fail four.
+   * - 3
+     - A side vector that leaves out an input is read as ground in one place and ends in a bare ``KeyError`` in another.
+     - The catalogue requires each vector to give 0 or 1, not true or false, to exactly the other inputs, once. The bench and the holdout refuse a missing level with an error naming the cell, pin and vector.
+     - ``test_catalogue.py``, ``test_vector_without_a_side_input_fails_naming_it`` and ``test_run_holdout_of_a_vector_without_a_side_input_fails_naming_it``.
+   * - 4
+     - With ``temp`` changed from 25 to 85 in ``config/corners.toml``, ``make -n all`` reran only the rules and the report.
+     - The run rules depend on the corners, the catalogue, the decks, the method's Python files and ngspice. The generated ``build/sample.mk`` adds each process's kit model files, the hd netlist, and the kit header and LEF that assembly reads.
+     - ``test_make_rules.py``, one case for each kind of edit.
+   * - 5
+     - A ``.spiceinit`` with ``option gmin=1e-7`` in HOME moved the coarse Vout of ``inv_svt_r2`` by 11 mV without changing the cache key.
+     - ngspice runs with ``-n``, and the flags are part of the cache key.
+     - ``test_spiceinit_leaves_the_dc_figures_unchanged`` (the file in HOME and in the run folder) and ``test_spiceinit_is_kept_out_of_a_run``.
+   * - 6
+     - Raising the regenerative limit from 1 to 3, or the swing limit from VDD/2 to 0.9 VDD, leaves the suite passing.
+     - No change to the method. Each limit has a case just past it on both sides.
+     - ``test_zero_just_steeper_than_unity_is_regenerative``, ``test_zero_just_flatter_than_unity_is_not_regenerative``, ``test_swing_just_over_half_of_vdd_gives_its_sense`` and ``test_swing_just_under_half_of_vdd_fails``. Each mutant fails two tests.
+   * - 7
+     - The pin-order check and the holdout reader took a quoted number or a boolean in ``dc.json`` as a level.
+     - Both refuse any level that is not a finite number, as the assembler does, in ``dc.json`` and in the Liberty.
+     - ``test_dc_with_a_level_of_another_type_fails``, ``test_library_with_a_level_that_is_not_a_finite_number_fails``, ``test_read_dc_refuses_a_figure_of_another_type`` and ``test_read_liberty_levels_refuses_a_level_that_is_not_a_finite_number``.
+   * - 8
+     - ``unfurl pending`` accepted signoff's ``rebuilt`` key.
+     - ``rebuilt`` is refused with the other accuracy gates, and the README lists every refused key.
+     - ``test_gate_keys_are_refused``.
+   * - 9
+     - A library with a cell or pin given twice was judged against one result. Noise levels were rounded to the nearest microvolt, which can widen a margin. The report took a worst holdout item that none of its items matched. Side vectors were printed as Python dictionaries.
+     - The pin-order check and the holdout reader refuse repeated names. VIL and VOH round down and VIH and VOL round up. The summary refuses a worst item outside the items. Side vectors print as ``A2=1 B1=0``.
+     - ``test_library_with_a_cell_or_pin_given_twice_fails``, ``test_levels_round_towards_the_narrower_margin``, ``test_summary_refuses_a_worst_item_outside_the_items`` and ``test_cell_report_lists_every_side_vector``.
+   * - 10
+     - Which failures ngspice-45 ends with a non-zero status was not known.
+     - The runner judges the status and the log. The DC deck sets ``strict_errorhandling``, which gives status 1 after a sweep that fails to converge or a singular matrix. A garbled element line, an unknown command and a ``wrdata`` of an unknown vector still end with status 0, so the log patterns stay.
+     - ``test_failed_run_fails_naming_the_deck`` (eight kinds, with and without ``strict_errorhandling``), ``test_missing_file_fails_before_and_inside_ngspice`` and ``test_dc_template_ends_a_failed_sweep_with_status_1``.
