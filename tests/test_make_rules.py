@@ -59,7 +59,7 @@ class Copy:
                 path.write_text(text)
 
     def make(self, *arguments):
-        """Run make in the copy with the lead's interpreter and no venv step."""
+        """Run make in the copy with the test's interpreter and no venv step."""
         command = ["make", *arguments, f"PYTHON={sys.executable}", "INSTALLED="]
         if self.kit:
             command.append(f"PDK_ROOT={self.kit}")
@@ -147,89 +147,43 @@ def check_plan(plan, dc, assemble, holdout):
     assert plan["holdout"] == holdout, f"holdout runs {sorted(plan['holdout'])}, expected {sorted(holdout)}"
 
 
-# Issue 9, item 4: a corner's temperature
+# Edits and what make must rerun: dc, assemble and holdout jobs, and whether it rewrites build/sample.mk
+NOTHING = set()
+EDITS = [
+    # The corner case of issue 9 uses the installed kit, as a user's make does
+    pytest.param(False, "config/corners.toml", r"(\[corner\.tt_025C_1v80\][^\[]*?)temp = 25\b", r"\1temp = 85",
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="corner temperature"),
+    pytest.param(True, "config/cells.toml", r"w = 0\.65", "w = 0.70",
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="catalogue"),
+    pytest.param(True, "src/unfurl_margins/dc/extract.py", r"\Z", "\n# An edit of the method\n",
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="method"),
+    pytest.param(True, "decks/dc.sp", r"\.end\s*\Z", "* An edit of the deck\n.end\n",
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, False, id="deck template"),
+    pytest.param(True, "netlists/inv_svt_r2.sp", r"w=0\.65", "w=0.70",
+                 {OWN}, {OWN}, {OWN}, False, id="own netlist"),
+    pytest.param(True, f"{HD_FOLDER}/spice/sky130_fd_sc_hd.spice", r"\.ends", "* An edit of the hd netlist\n.ends",
+                 {HD}, {HD}, {HD}, False, id="hd netlist"),
+    # Both corners of the sample use the tt process and the tt_025C_1v80 header
+    pytest.param(True, MODEL_LIBRARY, r"\Z", "* An edit of the models\n",
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="model library"),
+    pytest.param(True, "libs.tech/combined/corners/tt.spice", r"\Z", "* An edit of the models\n",
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="tt models"),
+    pytest.param(True, "libs.tech/combined/corners/ss.spice", r"\Z", "* An edit of the ss models\n",
+                 NOTHING, NOTHING, NOTHING, False, id="ss models"),
+    pytest.param(True, f"{HD_FOLDER}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", r"\}", "  comment : \"edited\" ;\n}",
+                 NOTHING, EVERY_JOB, EVERY_JOB, False, id="kit header"),
+    pytest.param(True, f"{HD_FOLDER}/lef/sky130_fd_sc_hd.lef", r"\Z", "END LIBRARY\n",
+                 NOTHING, {HD}, {HD}, False, id="hd LEF"),
+]
 
 
-def test_corner_temperature_reruns_the_bench(tmp_path):
-    # Use the installed kit, as a user's make does
-    copy = settled(tmp_path, fake_kit=False)
-    copy.edit("config/corners.toml", r"(\[corner\.tt_025C_1v80\][^\[]*?)temp = 25\b", r"\1temp = 85")
-
-    # Every job reads the whole corners file, so all of them rerun
+@pytest.mark.parametrize("fake_kit, relative, old, new, dc, assemble, holdout, rules", EDITS)
+def test_edit_reruns_what_reads_it(tmp_path, fake_kit, relative, old, new, dc, assemble, holdout, rules):
+    copy = settled(tmp_path, fake_kit=fake_kit)
+    copy.edit(relative, old, new)
     plan = copy.planned()
-    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
-    assert plan["rules"], "make did not rewrite build/sample.mk"
-
-
-# Project files
-
-
-def test_catalogue_edit_reruns_every_job(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit("config/cells.toml", r"w = 0\.65", "w = 0.70")
-    plan = copy.planned()
-    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
-    assert plan["rules"], "make did not rewrite build/sample.mk"
-
-
-def test_method_edit_reruns_every_job(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit("src/unfurl_margins/dc/extract.py", r"\Z", "\n# An edit of the method\n")
-    plan = copy.planned()
-    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
-    assert plan["rules"], "make did not rewrite build/sample.mk"
-
-
-def test_deck_edit_reruns_every_job(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit("decks/dc.sp", r"\.end\s*\Z", "* An edit of the deck\n.end\n")
-    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
-
-
-def test_own_netlist_edit_reruns_its_job(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit("netlists/inv_svt_r2.sp", r"w=0\.65", "w=0.70")
-    check_plan(copy.planned(), {OWN}, {OWN}, {OWN})
-
-
-# Kit files, in the stand-in kit
-
-
-def test_hd_netlist_edit_reruns_the_hd_job(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit(f"{HD_FOLDER}/spice/sky130_fd_sc_hd.spice", r"\.ends", "* An edit of the hd netlist\n.ends")
-    check_plan(copy.planned(), {HD}, {HD}, {HD})
-
-
-@pytest.mark.parametrize("model_file", [MODEL_LIBRARY, "libs.tech/combined/corners/tt.spice"])
-def test_model_edit_of_the_process_reruns_its_jobs(tmp_path, model_file):
-    # Both corners of the sample use the tt process
-    copy = settled(tmp_path)
-    copy.edit(model_file, r"\Z", "* An edit of the models\n")
-    plan = copy.planned()
-    check_plan(plan, EVERY_JOB, EVERY_JOB, EVERY_JOB)
-    assert plan["rules"], "make did not rewrite build/sample.mk"
-
-
-def test_model_edit_of_another_process_reruns_nothing(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit("libs.tech/combined/corners/ss.spice", r"\Z", "* An edit of the ss models\n")
-    plan = copy.planned()
-    check_plan(plan, set(), set(), set())
-    assert not plan["rules"], "make rewrote build/sample.mk"
-
-
-def test_header_edit_reassembles_every_cell(tmp_path):
-    # Both corners of the sample take the tt_025C_1v80 header
-    copy = settled(tmp_path)
-    copy.edit(f"{HD_FOLDER}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", r"\}", "  comment : \"edited\" ;\n}")
-    check_plan(copy.planned(), set(), EVERY_JOB, EVERY_JOB)
-
-
-def test_lef_edit_reassembles_the_hd_cell(tmp_path):
-    copy = settled(tmp_path)
-    copy.edit(f"{HD_FOLDER}/lef/sky130_fd_sc_hd.lef", r"\Z", "END LIBRARY\n")
-    check_plan(copy.planned(), set(), {HD}, {HD})
+    check_plan(plan, dc, assemble, holdout)
+    assert plan["rules"] is rules, f"make {'did not rewrite' if rules else 'rewrote'} build/sample.mk"
 
 
 def test_new_ngspice_reruns_every_run(tmp_path):

@@ -41,10 +41,6 @@ def quoted(text):
     return f'"{text}"'
 
 
-def number(value, digits=LEVEL_DIGITS):
-    return f"{value:.{digits}f}"
-
-
 def library_name(family, corner):
     return f"unfurl_{family}__{corner.name}"
 

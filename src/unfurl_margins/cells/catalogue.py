@@ -210,6 +210,11 @@ def side_text(vector):
     return " ".join(f"{name}={level}" for name, level in sorted(vector.items()))
 
 
+def side_label(pin, vector):
+    """Name one sweep of a pin, such as `B1 A1=0 A2=1`, as the holdout items and reports do."""
+    return f"{pin} {side_text(vector)}" if vector else pin
+
+
 def check_side(cell, pin, inputs):
     """Require each side vector of a pin to give 0 or 1 to exactly the cell's other inputs."""
     others = sorted(inputs - {pin.name})

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..cells.catalogue import side_text
+from ..cells.catalogue import side_label, side_text
 from ..results import is_level
 from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
 
@@ -244,7 +244,7 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
             key = json.dumps(vector, sort_keys=True)
             if key not in fitted_vectors:
                 raise HoldoutError(f"{dc_path}: pin {pin.name} has no result for side vector {{{side_text(vector)}}}")
-            where = f"{pin.name} {side_text(vector)}" if vector else pin.name
+            where = side_label(pin.name, vector)
             for figure in FIGURES:
                 pairs.append((where, figure, float(fitted_vectors[key][figure]), direct[figure]))
             direct_vectors.append({"side": vector, **direct})

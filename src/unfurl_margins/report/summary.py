@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from ..cells.catalogue import side_text
+from ..cells.catalogue import side_label, side_text
 
 LEVELS = ("vm", "vil", "vih", "vol", "voh", "nml", "nmh")
 HELD_OUT = ("vm", "vil", "vih")
@@ -36,10 +36,6 @@ def holdout_errors(holdout):
             raise ReportError(f"holdout of {holdout['cell']} gives {item['figure']} for {item['pin']} twice")
         errors[key] = item
     return errors
-
-
-def side_label(pin, vector):
-    return f"{pin} {side_text(vector)}" if vector else pin
 
 
 def millivolts(value):
