@@ -1,4 +1,5 @@
-* DC transfer sweeps of ${cell} input ${pin} at ${corner}
+* DC transfer circuit of ${cell} input ${pin} at ${corner}
+* The bench loads it into one ngspice session and sends its sweeps as commands.
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
@@ -14,13 +15,4 @@ VNB vnb 0 0
 ${inputs}
 
 XDUT ${nodes} ${cell}
-
-.control
-* Make a sweep that fails to converge end ngspice with status 1
-pre_set strict_errorhandling
-set wr_singlescale
-set numdgt=12
-${analyses}
-quit
-.endc
 .end

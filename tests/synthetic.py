@@ -85,6 +85,70 @@ class FakeRunner:
         return RunResult(Path(run_dir) / deck_name, {name: files[name] for name in outputs}, "", False, 0.0)
 
 
+class FakeSessions:
+    """Answer the bench's session steps from a Python curve, without ngspice.
+
+    The circuit's element lines set each source's level, and an alter holds
+    until the next one moves it, as in an ngspice session. `calls` counts steps.
+    """
+
+    version = "ngspice-fake"
+    version_line = "ngspice-fake"
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.calls = 0
+        self.decks = []
+        self.circuits = []
+
+    def open(self, circuit_text, run_dir, deck_name, settings):
+        self.circuits.append(circuit_text)
+        return FakeSession(self, circuit_text, Path(run_dir), deck_name)
+
+
+class FakeSession:
+    def __init__(self, sessions, circuit_text, run_dir, deck_name):
+        self.sessions = sessions
+        self.run_dir = run_dir
+        self.core_seconds = 0.0
+        self.levels = {}
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / deck_name).write_text(circuit_text)
+        for line in circuit_text.splitlines():
+            words = line.split()
+            if len(words) == 4 and words[0].upper().startswith("V") and words[2] == "0":
+                self.levels[words[0][1:].upper()] = float(words[3])
+
+    def run(self, commands, outputs, label):
+        self.sessions.calls += 1
+        self.sessions.decks.append("\n".join(commands))
+        files = {}
+        sweep = swept = None
+        for line in commands:
+            words = line.split()
+            if words[:1] == ["alter"]:
+                self.levels[words[1][1:].upper()] = float(words[-1])
+            elif words[:1] == ["dc"]:
+                swept = words[1][1:].upper()
+                start, stop, step = (float(word) for word in words[2:5])
+                count = int(math.floor((stop - start) / step + 1e-9)) + 1 if step > 0 else 1
+                sweep = start + step * np.arange(max(count, 1))
+            elif words[:1] == ["wrdata"]:
+                # Hand the curve every other source's level, the swept one left out
+                levels = {name: level for name, level in self.levels.items() if name != swept}
+                vout = self.sessions.curve(sweep, levels, self.sessions.calls)
+                files[words[1]] = "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(sweep, vout)) + "\n"
+        missing = [name for name in outputs if name not in files]
+        assert not missing, f"step wrote no {missing}"
+        return {name: files[name] for name in outputs}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        return False
+
+
 def sample_text(vin, vout):
     return "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(vin, vout)) + "\n"
 

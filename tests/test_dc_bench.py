@@ -10,7 +10,7 @@ import pytest
 
 from scipy.optimize import brentq
 
-from synthetic import VDD, FakeRunner, inverting, unity_points
+from synthetic import VDD, FakeSessions, inverting, unity_points
 from unfurl_margins.cells.catalogue import Cell, Pin, Project
 from unfurl_margins.dc import bench
 from unfurl_margins.dc.bench import BenchError
@@ -184,7 +184,7 @@ def drifting(shift_v):
 @pytest.mark.kit
 def test_refinement_of_a_still_curve_converges(project, tmp_path):
     print("bench: inv_svt_r2 pin A on a still logistic curve")
-    runner = FakeRunner(lambda sweep_inputs, side, calls: inverting(sweep_inputs))
+    runner = FakeSessions(lambda sweep_inputs, side, calls: inverting(sweep_inputs))
     vectors = pin_bench(project, runner, tmp_path).run()
     assert len(vectors) == 1
     vil, vih = unity_points()
@@ -201,7 +201,7 @@ def test_refinement_of_a_still_curve_converges(project, tmp_path):
 @pytest.mark.parametrize("shift_mv", [0.03, -0.03])
 def test_refinement_that_never_converges_fails_after_its_passes(project, tmp_path, shift_mv):
     print(f"bench: curve moving {shift_mv} mV at every run")
-    runner = FakeRunner(drifting(shift_mv * 1e-3))
+    runner = FakeSessions(drifting(shift_mv * 1e-3))
     message = re.escape(f"inv_svt_r2 A at {CORNER}: ") + ".*" + re.escape(
         f"still moved by 0.02 mV or more after {bench.REFINE_PASSES} passes"
     )
@@ -214,7 +214,7 @@ def test_refinement_that_never_converges_fails_after_its_passes(project, tmp_pat
 @pytest.mark.parametrize("shift_mv, converges", [(0.019, True), (0.021, False)])
 def test_refinement_either_side_of_the_limit(project, tmp_path, shift_mv, converges):
     print(f"bench: curve moving {shift_mv} mV at every run")
-    runner = FakeRunner(drifting(shift_mv * 1e-3))
+    runner = FakeSessions(drifting(shift_mv * 1e-3))
     if converges:
         vectors = pin_bench(project, runner, tmp_path).run()
         assert runner.calls == 1 + vectors[0]["passes"] <= 1 + bench.REFINE_PASSES
@@ -227,7 +227,7 @@ def test_refinement_either_side_of_the_limit(project, tmp_path, shift_mv, conver
 @pytest.mark.kit
 def test_root_leaving_its_window_fails_naming_the_pin(project, tmp_path):
     print("bench: curve jumping 50 mV after the coarse sweep")
-    runner = FakeRunner(lambda sweep_inputs, side, calls: inverting(sweep_inputs, centre=0.8 if calls == 1 else 0.85))
+    runner = FakeSessions(lambda sweep_inputs, side, calls: inverting(sweep_inputs, centre=0.8 if calls == 1 else 0.85))
     with pytest.raises(BenchError, match=r"inv_svt_r2 A at tt_025C_1v80: v\w+ pass 1: no"):
         pin_bench(project, runner, tmp_path).run()
     assert runner.calls == 2
@@ -273,7 +273,7 @@ def closed_form(centre):
 def test_each_side_vector_gets_its_own_levels(project, tmp_path, order):
     vectors = B1_VECTORS if order == "as listed" else list(reversed(B1_VECTORS))
     cell = a21oi_b1(vectors)
-    runner = FakeRunner(side_curve)
+    runner = FakeSessions(side_curve)
     found = bench.PinBench(project, runner, cell, project.corner(CORNER), cell.pins["B1"], tmp_path / "B1").run()
     assert [vector["side"] for vector in found] == vectors
     for vector in found:
@@ -294,7 +294,7 @@ def test_each_side_vector_gets_its_own_levels(project, tmp_path, order):
 def test_each_deck_sets_every_side_input(project, tmp_path):
     print("bench: every coarse and refinement deck of B1 sets A1 and A2 for each vector")
     cell = a21oi_b1(B1_VECTORS)
-    runner = FakeRunner(side_curve)
+    runner = FakeSessions(side_curve)
     bench.PinBench(project, runner, cell, project.corner(CORNER), cell.pins["B1"], tmp_path / "B1").run()
     expected = []
     for vector in B1_VECTORS:
@@ -308,7 +308,7 @@ def test_vector_without_a_side_input_fails_naming_it(project, tmp_path):
     print("bench: B1 vector that gives A2 no level")
     cell = a21oi_b1([{"A1": 0}])
     with pytest.raises(DeckError, match=r"sky130_fd_sc_hd__a21oi_1 B1 side vector \{A1=0\} gives no level to A2"):
-        bench.PinBench(project, FakeRunner(side_curve), cell, project.corner(CORNER), cell.pins["B1"], tmp_path).run()
+        bench.PinBench(project, FakeSessions(side_curve), cell, project.corner(CORNER), cell.pins["B1"], tmp_path).run()
 
 
 # Result files

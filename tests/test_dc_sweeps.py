@@ -10,6 +10,7 @@ from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.dc import bench
 from unfurl_margins.spice.deck import DC_OPTIONS, cell_values, node, read_columns, render
 from unfurl_margins.spice.runner import Runner
+from unfurl_margins.spice.session import Sessions
 
 ROOT = Path(__file__).resolve().parents[1]
 FINE_STEP_V = 1e-4
@@ -28,6 +29,11 @@ def project():
 def runner(tmp_path_factory):
     # Start from an empty cache so that every sweep runs ngspice
     return Runner(tmp_path_factory.mktemp("cache"))
+
+
+@pytest.fixture(scope="module")
+def sessions(tmp_path_factory):
+    return Sessions(tmp_path_factory.mktemp("session-cache"))
 
 
 def report(text):
@@ -62,16 +68,17 @@ def check_two_crossings(vin, vout, label):
 
 
 @pytest.mark.parametrize("cell_name, corner_name", JOBS)
-def test_coarse_sweep_crosses_unity_gain_twice(project, runner, tmp_path, cell_name, corner_name):
+def test_coarse_sweep_crosses_unity_gain_twice(project, sessions, tmp_path, cell_name, corner_name):
     cell, corner = project.cell(cell_name), project.corner(corner_name)
     pin = cell.pins["A"]
     report(f"{cell_name} at {corner_name}: coarse sweep at VDD/{bench.COARSE_DIVISIONS}")
-    pin_bench = bench.PinBench(project, runner, cell, corner, pin, tmp_path / "A")
-    levels, step = pin_bench.coarse()
+    pin_bench = bench.PinBench(project, sessions, cell, corner, pin, tmp_path / "A")
+    with pin_bench.open():
+        levels, step = pin_bench.coarse()
     assert step == pytest.approx(corner.vdd / bench.COARSE_DIVISIONS)
 
     # Read the sweep that the bench fitted
-    deck = Path(pin_bench.decks[0]).read_text()
+    deck = pin_bench.deck.read_text()
     assert f"reltol={DC_OPTIONS['reltol']} vntol={DC_OPTIONS['vntol']}" in deck
     vin, vout = read_columns((tmp_path / "A" / "coarse0.txt").read_text(), "coarse0.txt")
     assert len(vin) == bench.COARSE_DIVISIONS
@@ -91,7 +98,7 @@ def test_fine_sweep_crosses_unity_gain_twice(project, runner, tmp_path, cell_nam
     # Render the project's deck at the project's tolerances
     output = node(bench.output_pin(cell).name)
     analyses = [f"dc VA 0 {vdd + FINE_STEP_V / 2:.12g} {FINE_STEP_V:.12g}", f"wrdata fine.txt v({output})"]
-    text = render("dc.sp", pin="A", inputs=f"VA {node('A')} 0 0", analyses="\n".join(analyses), **cell_values(project, cell, corner))
+    text = render("holdout.sp", pin="A", inputs=f"VA {node('A')} 0 0", analyses="\n".join(analyses), **cell_values(project, cell, corner))
     assert float(DC_OPTIONS["reltol"]) <= 1e-6 and float(DC_OPTIONS["vntol"]) <= 1e-9
     result = runner.run(text, tmp_path / "A", ["fine.txt"], deck_name="A_fine.sp")
     assert not result.cached

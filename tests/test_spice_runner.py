@@ -10,7 +10,6 @@ import numpy as np
 import pytest
 
 from unfurl_margins.cells.catalogue import Project
-from unfurl_margins.dc.bench import PinBench
 from unfurl_margins.spice import runner as runner_module
 from unfurl_margins.spice.deck import DC_OPTIONS, cell_values, read_columns, render
 from unfurl_margins.spice.runner import IncludeHasher, Runner, SimulationError, check_log
@@ -119,11 +118,12 @@ def test_runner_holds_ngspice_to_one_thread(tmp_path, include, runner, calls, mo
 
 
 @pytest.mark.kit
-def test_dc_deck_sets_one_thread():
-    print("runner: .options of the rendered DC deck")
+@pytest.mark.parametrize("template", ["dc.sp", "holdout.sp"])
+def test_dc_deck_sets_one_thread(template):
+    print(f"runner: .options of the rendered {template}")
     project = Project.load(ROOT)
     values = cell_values(project, project.cell("inv_svt_r2"), project.corner("tt_025C_1v80"))
-    text = render("dc.sp", pin="A", inputs="VA a 0 0", analyses="op", **values)
+    text = render(template, pin="A", inputs="VA a 0 0", analyses="op", **values)
     options = [line for line in text.splitlines() if line.startswith(".options")]
     assert len(options) == 1
     assert "num_threads=1" in options[0].split()
@@ -418,7 +418,7 @@ def failure_lines(log):
 
 
 def with_strict_errorhandling(deck_text):
-    """Set strict_errorhandling at the head of the control block, as decks/dc.sp does."""
+    """Set strict_errorhandling at the head of the control block, as decks/holdout.sp does."""
     return deck_text.replace(".control\n", ".control\npre_set strict_errorhandling\n", 1)
 
 
@@ -491,8 +491,8 @@ def test_missing_file_fails_before_and_inside_ngspice(tmp_path, runner, calls, m
     assert cache_files(tmp_path / "cache") == []
 
 
-def test_dc_template_ends_a_failed_sweep_with_status_1(tmp_path, runner, calls):
-    print("runner: decks/dc.sp around a stub cell that loses its solution past A = 0.5 V")
+def test_holdout_template_ends_a_failed_sweep_with_status_1(tmp_path, runner, calls):
+    print("runner: decks/holdout.sp around a stub cell that loses its solution past A = 0.5 V")
     stub = CASES / "stub"
     values = {
         "cell": "stub_cell",
@@ -505,7 +505,7 @@ def test_dc_template_ends_a_failed_sweep_with_status_1(tmp_path, runner, calls):
         "nodes": "a vgnd vnb vpb vpwr y",
         **DC_OPTIONS,
     }
-    text = render("dc.sp", pin="A", inputs="VA a 0 0", analyses="dc VA 0 1 0.25\nwrdata coarse0.txt v(y)", **values)
+    text = render("holdout.sp", pin="A", inputs="VA a 0 0", analyses="dc VA 0 1 0.25\nwrdata coarse0.txt v(y)", **values)
     control = text.split(".control\n", 1)[1]
     assert "pre_set strict_errorhandling" in control.splitlines()
 
@@ -598,6 +598,9 @@ def test_spiceinit_leaves_the_dc_figures_unchanged(tmp_path, monkeypatch):
     project = Project.load(ROOT)
     cell, corner = project.cell("inv_svt_r2"), project.corner("tt_025C_1v80")
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    values = cell_values(project, cell, corner)
+    analyses = "dc VA 0.000371 1.8 0.01\nwrdata coarse0.txt v(y)"
+    text = render("holdout.sp", pin="A", inputs="VA a 0 0", analyses=analyses, **values)
 
     def coarse(name, spiceinit):
         home, run_dir = tmp_path / name / "home", tmp_path / name / "A"
@@ -606,17 +609,14 @@ def test_spiceinit_leaves_the_dc_figures_unchanged(tmp_path, monkeypatch):
             if spiceinit:
                 (folder / ".spiceinit").write_text(spiceinit)
         monkeypatch.setenv("HOME", str(home))
-        bench = PinBench(project, Runner(tmp_path / name / "cache"), cell, corner, cell.pins["A"], run_dir)
-        levels, _ = bench.coarse()
-        return levels, run_dir
+        result = Runner(tmp_path / name / "cache").run(text, run_dir, ["coarse0.txt"], deck_name="A_coarse.sp")
+        return result.outputs["coarse0.txt"], run_dir
 
-    print("runner: coarse sweep of inv_svt_r2 at tt_025C_1v80 with a clean HOME and run folder")
-    clean_levels, clean_dir = coarse("clean", "")
+    print("runner: coarse batch sweep of inv_svt_r2 at tt_025C_1v80 with a clean HOME and run folder")
+    clean_text, _ = coarse("clean", "")
     print(f"runner: the same sweep with {GMIN_SPICEINIT.strip()!r} in .spiceinit of HOME and the run folder")
-    spiceinit_levels, spiceinit_dir = coarse("spiceinit", GMIN_SPICEINIT)
-    for name in ("low0.txt", "high0.txt", "coarse0.txt"):
-        assert (spiceinit_dir / name).read_text() == (clean_dir / name).read_text(), name
-    assert spiceinit_levels == clean_levels
+    spiceinit_text, spiceinit_dir = coarse("spiceinit", GMIN_SPICEINIT)
+    assert spiceinit_text == clean_text
 
     # Start the same deck without -n to show that the file moves the sweep
     print("runner: the same deck started without -n")
@@ -625,7 +625,7 @@ def test_spiceinit_leaves_the_dc_figures_unchanged(tmp_path, monkeypatch):
         ["ngspice", "-b", "A_coarse.sp"], cwd=spiceinit_dir, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1")
     )
     check_log(completed.stdout + completed.stderr, spiceinit_dir / "A_coarse.sp", completed.returncode)
-    _, clean_vout = read_columns((clean_dir / "coarse0.txt").read_text(), "clean coarse0.txt")
+    _, clean_vout = read_columns(clean_text, "clean coarse0.txt")
     _, moved_vout = read_columns((spiceinit_dir / "coarse0.txt").read_text(), "moved coarse0.txt")
     move = np.abs(moved_vout - clean_vout).max()
     print(f"runner: without -n the coarse Vout moved by up to {move * 1e3:.2f} mV")

@@ -24,6 +24,12 @@ def _runner(project):
     return Runner(project.root / "build" / "cache")
 
 
+def _sessions(project):
+    from .spice.session import Sessions
+
+    return Sessions(project.root / "build" / "cache")
+
+
 def command_netlist(project, arguments):
     from .cells.netlist import write_netlists
 
@@ -36,7 +42,7 @@ def command_dc(project, arguments):
 
     corner, cell = _job(project, arguments.job)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
-    result = characterise(project, _runner(project), cell, corner, run_dir / "dc")
+    result = characterise(project, _sessions(project), cell, corner, run_dir / "dc")
     write_json(result, run_dir / "dc.json")
     print(f"dc: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from ..cells.catalogue import side_text
 from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
+from ..spice.runner import SimulationError
 from . import extract
 
 # Coarse grid of the fit; the offset keeps fit points off the 0.1 mV holdout grid
@@ -35,6 +36,19 @@ def has_converged(previous, found):
     return abs(found - previous) < CONVERGED_V
 
 
+def settings():
+    """Return the bench's constants, which the session cache key carries."""
+    return {
+        "coarse_divisions": COARSE_DIVISIONS,
+        "coarse_offset": COARSE_OFFSET,
+        "window_steps": WINDOW_STEPS,
+        "refine_factor": REFINE_FACTOR,
+        "refine_passes": REFINE_PASSES,
+        "converged_v": CONVERGED_V,
+        "pass_offsets": list(PASS_OFFSETS),
+    }
+
+
 def _sweep(source, start, stop, step, output, file_name):
     return [
         f"dc {source} {start:.12g} {stop:.12g} {step:.12g}",
@@ -59,39 +73,39 @@ def window_grid(centre, step, offset, vdd):
 
 
 class PinBench:
-    """The sweeps of one input pin under each of its side vectors."""
+    """The sweeps of one input pin under each of its side vectors, in one session."""
 
-    def __init__(self, project, runner, cell, corner, pin, run_dir):
+    def __init__(self, project, sessions, cell, corner, pin, run_dir):
         self.project = project
-        self.runner = runner
+        self.sessions = sessions
         self.cell = cell
         self.corner = corner
         self.pin = pin
         self.run_dir = Path(run_dir)
         self.output = output_pin(cell)
+        self.source = f"v{node(pin.name)}"
+        self.session = None
         self.core_seconds = 0.0
-        self.decks = []
+        self.deck = None
 
-    def _run(self, analyses, outputs, name):
-        vdd = self.corner.vdd
+    def circuit(self):
+        """Render the circuit that the session loads once."""
         values = cell_values(self.project, self.cell, self.corner)
-        text = render(
-            "dc.sp",
-            pin=self.pin.name,
-            inputs=input_sources(self.cell, self.pin, self.pin.side[0], vdd),
-            analyses="\n".join(analyses),
-            **values,
-        )
-        result = self.runner.run(text, self.run_dir, outputs, deck_name=f"{name}.sp")
-        self.core_seconds += result.core_seconds
-        self.decks.append(str(result.deck))
-        return result.outputs
+        inputs = input_sources(self.cell, self.pin, self.pin.side[0], self.corner.vdd)
+        return render("dc.sp", pin=self.pin.name, inputs=inputs, **values)
+
+    def _run(self, commands, outputs, label):
+        """Run one step, naming the cell, input and pass when it fails."""
+        try:
+            return self.session.run(commands, outputs, label)
+        except SimulationError as error:
+            raise BenchError(f"{self.cell.name} {self.pin.name} at {self.corner.name}: {label}: {error}") from error
 
     def coarse(self):
         """Run the rails and the coarse sweep of every side vector."""
         vdd = self.corner.vdd
         step = vdd / COARSE_DIVISIONS
-        source = f"V{self.pin.name}"
+        source = self.source
         analyses, outputs = [], []
         for index, vector in enumerate(self.pin.side):
             analyses += side_alters(self.cell, self.pin, vector, vdd)
@@ -99,7 +113,7 @@ class PinBench:
             analyses += _sweep(source, vdd, vdd, 1.0, self.output.name, f"high{index}.txt")
             analyses += _sweep(source, COARSE_OFFSET * step, vdd, step, self.output.name, f"coarse{index}.txt")
             outputs += [f"low{index}.txt", f"high{index}.txt", f"coarse{index}.txt"]
-        files = self._run(analyses, outputs, f"{self.pin.name}_coarse")
+        files = self._run(analyses, outputs, "coarse")
 
         levels = []
         for index in range(len(self.pin.side)):
@@ -115,7 +129,7 @@ class PinBench:
     def refine(self, levels, step):
         """Refine VIL, VM and VIH of every vector until each moves by less than 0.02 mV."""
         vdd = self.corner.vdd
-        source = f"V{self.pin.name}"
+        source = self.source
         current = [{root: getattr(level, root) for root in ROOTS} for level in levels]
         open_roots = {(index, root) for index in range(len(levels)) for root in ROOTS}
         passes = 0
@@ -136,7 +150,7 @@ class PinBench:
                     analyses += _sweep(source, start, stop, finer, self.output.name, name)
                     outputs.append(name)
                     windows.append((index, root, name))
-            files = self._run(analyses, outputs, f"{self.pin.name}_pass{pass_index + 1}")
+            files = self._run(analyses, outputs, f"pass {pass_index + 1}")
 
             # Move each root to the window's estimate
             for index, root, name in windows:
@@ -171,9 +185,22 @@ class PinBench:
         side = f" with {side_text(vector)}" if vector else ""
         return f"{self.cell.name} {self.pin.name}{side} at {self.corner.name}"
 
+    def open(self):
+        """Open the pin's session, which loads the circuit at its first live step."""
+        deck_name = f"{self.pin.name}.sp"
+        try:
+            self.session = self.sessions.open(self.circuit(), self.run_dir, deck_name, settings())
+        except SimulationError as error:
+            raise BenchError(f"{self.cell.name} {self.pin.name} at {self.corner.name}: load: {error}") from error
+        self.deck = self.run_dir / deck_name
+        return self.session
+
     def run(self):
-        levels, step = self.coarse()
-        refined, passes = self.refine(levels, step)
+        """Run the pin's session and return the levels of each side vector."""
+        with self.open() as session:
+            levels, step = self.coarse()
+            refined, passes = self.refine(levels, step)
+        self.core_seconds = session.core_seconds
         vectors = []
         for vector, level in zip(self.pin.side, refined):
             figures = asdict(level)
@@ -203,25 +230,25 @@ def output_values(pins):
     return outputs
 
 
-def characterise(project, runner, cell, corner, run_dir):
+def characterise(project, sessions, cell, corner, run_dir):
     """Run the DC bench of every input pin of a cell at a corner."""
     pins = {}
     core_seconds = 0.0
     decks = []
     for pin in cell.inputs:
         print(f"dc: {cell.name} {corner.name} pin {pin.name}: {len(pin.side)} side vector(s)", file=sys.stderr)
-        bench = PinBench(project, runner, cell, corner, pin, Path(run_dir) / pin.name)
+        bench = PinBench(project, sessions, cell, corner, pin, Path(run_dir) / pin.name)
         vectors = bench.run()
         pins[pin.name] = {"vectors": vectors, **pin_values(vectors)}
         core_seconds += bench.core_seconds
-        decks += [os.path.relpath(deck, project.root) for deck in bench.decks]
+        decks.append(os.path.relpath(bench.deck, project.root))
     return {
         "cell": cell.name,
         "corner": corner.name,
         "vdd": corner.vdd,
         "temp": corner.temp,
         "process": corner.process,
-        "ngspice": runner.version_line,
+        "ngspice": sessions.version_line,
         "pins": pins,
         "outputs": output_values(pins),
         "core_seconds": round(core_seconds, 2),

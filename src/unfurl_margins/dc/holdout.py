@@ -230,7 +230,7 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
             analyses.append(f"dc V{pin.name} 0 {vdd + HOLDOUT_STEP_V / 2:.12g} {HOLDOUT_STEP_V:.12g}")
             analyses.append(f"wrdata holdout{index}.txt v({node(outputs[0])})")
             files.append(f"holdout{index}.txt")
-        text = render("dc.sp", pin=pin.name, inputs=inputs, analyses="\n".join(analyses), **values)
+        text = render("holdout.sp", pin=pin.name, inputs=inputs, analyses="\n".join(analyses), **values)
         result = runner.run(text, Path(run_dir) / pin.name, files, deck_name=f"{pin.name}_holdout.sp")
         core_seconds += result.core_seconds
 

@@ -1,0 +1,274 @@
+"""ngspice sessions and their cache"""
+
+import hashlib
+import json
+import os
+import select
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .runner import IncludeHasher, SimulationError, check_threads, ngspice_version
+
+# Settings that every session gives ngspice after loading its circuit
+SESSION_SETUP = ("set wr_singlescale", "set numdgt=12")
+
+# Seconds that one step may take before the session is given up as hung
+STEP_TIMEOUT = 1800
+
+SOURCE_ROOT = Path(__file__).resolve().parents[2]
+
+
+def shared_library_path(executable="ngspice"):
+    """Return the libngspice installed beside the ngspice executable."""
+    found = shutil.which(executable)
+    if found is None:
+        raise SimulationError(f"{executable} is not on PATH")
+    path = Path(found).resolve().parent.parent / "lib" / "libngspice.so.0"
+    if not path.is_file():
+        raise SimulationError(f"no shared ngspice library beside {found}: {path} does not exist")
+    return path
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+class LiveSession:
+    """One worker process that holds one libngspice session.
+
+    The worker starts in a fresh empty folder with HOME set to another, because
+    libngspice reads a .spiceinit in its working folder and in HOME. Results
+    come back as text and are copied to the run folder by the caller.
+    """
+
+    def __init__(self, library, where):
+        self.where = where
+        self.root = Path(tempfile.mkdtemp(prefix="ngspice-session-"))
+        work, home = self.root / "work", self.root / "home"
+        work.mkdir()
+        home.mkdir()
+        environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+        environment.pop("SPICE_USERINIT_DIR", None)
+        environment["PYTHONPATH"] = os.pathsep.join(
+            [str(SOURCE_ROOT), *filter(None, [os.environ.get("PYTHONPATH")])]
+        )
+        self.errors = open(self.root / "worker.err", "w+")
+        self.before = os.times()
+        self.process = subprocess.Popen(
+            [sys.executable, "-m", "unfurl_margins.spice.worker", str(library)],
+            cwd=work,
+            env=environment,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=self.errors,
+            text=True,
+        )
+        self.core_seconds = 0.0
+        self.log = []
+        self._answer()
+
+    def _answer(self):
+        """Read one reply, failing on a crash, a time-out or a refusal."""
+        ready, _, _ = select.select([self.process.stdout], [], [], STEP_TIMEOUT)
+        if not ready:
+            self.close()
+            raise SimulationError(f"{self.where}: ngspice session gave no answer in {STEP_TIMEOUT} s")
+        line = self.process.stdout.readline()
+        if not line:
+            status = self.process.wait()
+            self.close()
+            raise SimulationError(f"{self.where}: ngspice session ended with status {status}\n{self.stderr_tail()}")
+        answer = json.loads(line)
+        self.log.append(answer["log"])
+        if not answer["ok"]:
+            self.close()
+            raise SimulationError(answer["error"])
+        return answer
+
+    def stderr_tail(self):
+        self.errors.flush()
+        return "\n".join((self.root / "worker.err").read_text(errors="replace").strip().splitlines()[-8:])
+
+    def step(self, commands, outputs, where):
+        """Run commands in the session and return the files named in outputs."""
+        request = {"op": "run", "commands": list(commands), "outputs": list(outputs), "where": where}
+        self.process.stdin.write(json.dumps(request) + "\n")
+        self.process.stdin.flush()
+        return self._answer().get("outputs", {})
+
+    def close(self):
+        """End the worker, count its core-seconds and remove its folders."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(json.dumps({"op": "quit"}) + "\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        after = os.times()
+        self.core_seconds = (
+            after.children_user - self.before.children_user + after.children_system - self.before.children_system
+        )
+        for stream in (self.process.stdin, self.process.stdout):
+            if stream is not None and not stream.closed:
+                try:
+                    stream.close()
+                except OSError:
+                    pass
+        self.errors.close()
+        shutil.rmtree(self.root, ignore_errors=True)
+
+
+class PinSession:
+    """Steps of one circuit in one session, answered from the cache where it can.
+
+    A cache entry holds every step of an earlier session in order. A step is
+    answered from it only while this session has asked for the same steps in
+    the same order. At the first other step a live session starts, runs the
+    steps taken so far again, so that its state matches, and goes on.
+    """
+
+    def __init__(self, sessions, circuit_text, run_dir, deck_name, settings):
+        self.sessions = sessions
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.deck = self.run_dir / deck_name
+        if any(character.isspace() for character in str(self.deck)):
+            raise SimulationError(f"{self.deck}: ngspice's source command takes no path with spaces")
+        self.deck.write_text(circuit_text)
+        check_threads(circuit_text, self.deck)
+        try:
+            self.key = sessions.key(circuit_text, self.run_dir, settings)
+        except (SimulationError, OSError) as error:
+            raise SimulationError(f"{self.deck}: {error}") from error
+        self.entry = sessions.cache_dir / self.key[:2] / self.key
+        self.cached = self._read_entry()
+        self.steps = []
+        self.live = None
+        self.core_seconds = 0.0
+        self.log_path = self.run_dir / "ngspice.log"
+        self.log_path.write_text("")
+
+    def _read_entry(self):
+        try:
+            return json.loads((self.entry / "steps.json").read_text())["steps"]
+        except (OSError, ValueError, KeyError):
+            return None
+
+    def _setup(self):
+        return [f"source {self.deck}", *SESSION_SETUP]
+
+    def _go_live(self, label):
+        """Start a live session and run again the steps taken so far."""
+        self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}")
+        start = len(self.live.log)
+        try:
+            self.live.step(self._setup(), [], f"{self.deck}: load")
+        finally:
+            self._write_log("load", "\n".join(self.live.log[start:]))
+        for step in self.steps:
+            self.live.step(step["commands"], list(step["outputs"]), f"{self.deck}: {step['label']}")
+
+    def run(self, commands, outputs, label):
+        """Run one step and copy its files to the run folder."""
+        commands, outputs = list(commands), list(outputs)
+        index = len(self.steps)
+        entry = None
+        if self.live is None and self.cached is not None and index < len(self.cached):
+            entry = self.cached[index]
+            if entry["commands"] != commands or sorted(entry["outputs"]) != sorted(outputs):
+                entry = None
+        if entry is not None:
+            files, log = {name: entry["outputs"][name] for name in outputs}, entry["log"]
+        else:
+            if self.live is None:
+                self._go_live(label)
+            start = len(self.live.log)
+            try:
+                files = self.live.step(commands, outputs, f"{self.deck}: {label}")
+            except SimulationError:
+                self._write_log(label, "\n".join(self.live.log[start:]))
+                raise
+            log = "\n".join(self.live.log[start:])
+
+        self.steps.append({"label": label, "commands": commands, "outputs": files, "log": log})
+        for name, text in files.items():
+            (self.run_dir / name).write_text(text)
+        self._write_log(label, log)
+        return files
+
+    def _write_log(self, label, log):
+        with self.log_path.open("a") as stream:
+            stream.write(f"* step {label}\n{log}\n")
+
+    def close(self, keep):
+        """End the live session, and store its steps when keep is true."""
+        if self.live is None:
+            return
+        self.live.close()
+        self.core_seconds = self.live.core_seconds
+        if keep:
+            self._store()
+
+    def _store(self):
+        """Write the entry under a temporary name, then rename it."""
+        self.entry.parent.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=".partial-", dir=self.entry.parent))
+        try:
+            (staging / "steps.json").write_text(json.dumps({"steps": self.steps}, indent=1) + "\n")
+            (staging / "deck.sp").write_text(self.deck.read_text())
+        except BaseException:
+            shutil.rmtree(staging, ignore_errors=True)
+            raise
+
+        # Keep an entry that another worker renamed into place first
+        try:
+            staging.rename(self.entry)
+        except OSError:
+            shutil.rmtree(staging, ignore_errors=True)
+            if not self.entry.is_dir():
+                raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        self.close(keep=kind is None)
+        return False
+
+
+class Sessions:
+    """Open cached ngspice sessions, one worker process each."""
+
+    def __init__(self, cache_dir, executable="ngspice", library=None):
+        self.cache_dir = Path(cache_dir)
+        self.version = ngspice_version(executable)
+        self.version_line = next(
+            (line.strip("* ").strip() for line in self.version.splitlines() if "ngspice-" in line), self.version
+        )
+        self.library = Path(library) if library is not None else shared_library_path(executable)
+        if not self.library.is_file():
+            raise SimulationError(f"shared ngspice library {self.library} does not exist")
+        self.library_digest = file_digest(self.library)
+        self.hasher = IncludeHasher()
+
+    def key(self, circuit_text, base, settings):
+        """Return the cache key of a circuit, its settings and this ngspice."""
+        material = json.dumps(
+            {
+                "version": self.version,
+                "library": self.library_digest,
+                "setup": SESSION_SETUP,
+                "settings": settings,
+            },
+            sort_keys=True,
+        )
+        return self.hasher.digest(circuit_text, base, material)
+
+    def open(self, circuit_text, run_dir, deck_name, settings):
+        """Return a session of one circuit whose cache key carries settings."""
+        return PinSession(self, circuit_text, run_dir, deck_name, settings)

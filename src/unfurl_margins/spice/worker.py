@@ -1,0 +1,71 @@
+"""ngspice session worker"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+from .runner import SimulationError
+from .shared import Ngspice
+
+
+def reply(stream, **fields):
+    stream.write(json.dumps(fields) + "\n")
+    stream.flush()
+
+
+def run_step(ngspice, request):
+    """Run one step's commands and return the files that it must write."""
+    outputs = request["outputs"]
+    for name in outputs:
+        Path(name).unlink(missing_ok=True)
+    logs = []
+    for command in request["commands"]:
+        logs.append(f"> {command}")
+        logs.append(ngspice.command(command, request["where"]))
+
+    # Refuse a step that left a file out
+    files = {}
+    for name in outputs:
+        path = Path(name)
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{request['where']}: ngspice wrote no {name}\n" + "\n".join(logs))
+        files[name] = path.read_text()
+        path.unlink()
+    return "\n".join(logs), files
+
+
+def serve(library, requests, replies):
+    """Answer requests, one JSON line each, until quit or the end of input."""
+    try:
+        ngspice = Ngspice(library)
+    except SimulationError as error:
+        reply(replies, ok=False, error=str(error), log="")
+        return 1
+    reply(replies, ok=True, log="\n".join(ngspice.lines))
+
+    for line in requests:
+        request = json.loads(line)
+        if request["op"] == "quit":
+            reply(replies, ok=True, log="")
+            return 0
+        try:
+            log, files = run_step(ngspice, request)
+        except SimulationError as error:
+            reply(replies, ok=False, error=str(error), log="\n".join(ngspice.lines))
+            return 1
+        reply(replies, ok=True, log=log, outputs=files)
+    return 0
+
+
+def main():
+    # Keep replies on their own descriptor, because ngspice prints some lines
+    # straight to stdout
+    replies = os.fdopen(os.dup(1), "w")
+    os.dup2(2, 1)
+    sys.stdout = sys.stderr
+    return serve(sys.argv[1], sys.stdin, replies)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
