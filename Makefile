@@ -14,6 +14,7 @@ CONFIG := config/corners.toml config/cells.toml
 DECKS := $(wildcard decks/*.sp)
 METHOD := $(shell find src/unfurl_margins -type f -name '*.py' -o -type f -name '*.lark')
 NGSPICE := $(shell command -v ngspice)
+NGSPICE_LIBRARY := $(wildcard $(dir $(realpath $(NGSPICE)))../lib/libngspice.so.0)
 
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -51,9 +52,10 @@ netlists: | $(INSTALLED)
 # does not see a file that a netlist includes, the Python packages in .venv, a
 # change of PDK_ROOT, or a kit or ngspice installed with file times older than
 # the results. After such a change, run make clean and make. The runner's cache
-# is keyed by the text of every file that a deck includes and by ngspice
-# --version, so ngspice runs again only for the decks that the change touched.
-build/runs/%/dc.json: $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
+# is keyed by the text of every file that a deck includes, by ngspice --version
+# and by the content of libngspice, so ngspice runs again only for the decks
+# that the change touched.
+build/runs/%/dc.json: $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) $(NGSPICE_LIBRARY) | $(INSTALLED)
 	$(UNFURL) dc $*
 
 build/cells/%.lib: build/runs/%/dc.json $(CONFIG) $(METHOD) | $(INSTALLED)

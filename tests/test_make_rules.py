@@ -45,6 +45,7 @@ class Copy:
         self.root = tmp_path / "project"
         self.kit = tmp_path / "pdk" if fake_kit else None
         self.ngspice = None
+        self.ngspice_library = None
         self.root.mkdir()
         for part in PROJECT_PARTS:
             source = ROOT / part
@@ -65,6 +66,8 @@ class Copy:
             command.append(f"PDK_ROOT={self.kit}")
         if self.ngspice:
             command.append(f"NGSPICE={self.ngspice}")
+        if self.ngspice_library:
+            command.append(f"NGSPICE_LIBRARY={self.ngspice_library}")
         environment = dict(os.environ, PYTHONPATH=str(self.root / "src"))
         completed = subprocess.run(
             command, cwd=self.root, capture_output=True, text=True, env=environment, timeout=300
@@ -198,4 +201,19 @@ def test_new_ngspice_reruns_every_run(tmp_path):
     # Install it afresh
     copy.ngspice.write_text("a newer build\n")
     print("make rules: replaced the stand-in ngspice")
+    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
+
+
+def test_new_shared_ngspice_reruns_every_run(tmp_path):
+    # Stand in for libngspice, which only the bench loads, through NGSPICE_LIBRARY
+    copy = Copy(tmp_path, fake_kit=True)
+    copy.ngspice_library = copy.root / "build" / "libngspice.so.0"
+    copy.ngspice_library.parent.mkdir(parents=True)
+    copy.ngspice_library.write_text("")
+    copy.settle()
+    assert not copy.planned()["dc"]
+
+    # Install it afresh
+    copy.ngspice_library.write_text("a newer build\n")
+    print("make rules: replaced the stand-in libngspice")
     check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
