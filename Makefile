@@ -18,7 +18,7 @@ NGSPICE_LIBRARY := $(wildcard $(dir $(realpath $(NGSPICE)))../lib/libngspice.so.
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all sample netlists check report test clean
+.PHONY: all sample netlists check report test clean bench-dc
 
 all: sample
 
@@ -70,6 +70,10 @@ check: $(JOBS:%=build/runs/%/holdout.json) $(LIBRARIES)
 
 test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
+
+# Time each pin's DC bench against a batch run that only loads its deck
+bench-dc: | $(INSTALLED)
+	$(UNFURL) bench-dc --sample $(SAMPLE)
 
 clean:
 	rm -rf build/runs build/cells build/lib build/report $(JOBS_FILE)

@@ -100,6 +100,16 @@ def command_report(project, arguments):
         print(f"report: {path}")
 
 
+def command_bench_dc(project, arguments):
+    from .dc.benchmark import BenchmarkError, run_benchmark
+
+    sample = arguments.sample or "config/sample.toml"
+    try:
+        run_benchmark(project, arguments.sample, f"unfurl bench-dc --sample {sample}")
+    except BenchmarkError as error:
+        raise SystemExit(f"bench-dc: FAIL {error}")
+
+
 def command_pending(project, arguments):
     from .pending import check_pending
 
@@ -147,6 +157,10 @@ def build_parser():
     report = commands.add_parser("report", help="write the cell reports and the summary")
     report.add_argument("--sample", default=None)
     report.set_defaults(handler=command_report)
+
+    bench_dc = commands.add_parser("bench-dc", help="time each pin's DC bench against a load-only ngspice run")
+    bench_dc.add_argument("--sample", default=None)
+    bench_dc.set_defaults(handler=command_bench_dc)
 
     pending = commands.add_parser("pending", help="print the pending list and refuse a listed accuracy gate")
     pending.add_argument("--file", default="signoff/pending")

@@ -45,7 +45,6 @@ class LiveSession:
     """
 
     def __init__(self, library, where):
-        self.where = where
         self.root = Path(tempfile.mkdtemp(prefix="ngspice-session-"))
         work, home = self.root / "work", self.root / "home"
         work.mkdir()
@@ -68,19 +67,20 @@ class LiveSession:
         )
         self.core_seconds = 0.0
         self.log = []
-        self._answer()
+        self._answer(where)
 
-    def _answer(self):
+    def _answer(self, where):
         """Read one reply, failing on a crash, a time-out or a refusal."""
         ready, _, _ = select.select([self.process.stdout], [], [], STEP_TIMEOUT)
         if not ready:
-            self.close()
-            raise SimulationError(f"{self.where}: ngspice session gave no answer in {STEP_TIMEOUT} s")
+            self.close(kill=True)
+            raise SimulationError(f"{where}: ngspice session gave no answer in {STEP_TIMEOUT} s")
         line = self.process.stdout.readline()
         if not line:
             status = self.process.wait()
+            tail = self.stderr_tail()
             self.close()
-            raise SimulationError(f"{self.where}: ngspice session ended with status {status}\n{self.stderr_tail()}")
+            raise SimulationError(f"{where}: ngspice session ended with status {status}\n{tail}")
         answer = json.loads(line)
         self.log.append(answer["log"])
         if not answer["ok"]:
@@ -95,12 +95,20 @@ class LiveSession:
     def step(self, commands, outputs, where):
         """Run commands in the session and return the files named in outputs."""
         request = {"op": "run", "commands": list(commands), "outputs": list(outputs), "where": where}
-        self.process.stdin.write(json.dumps(request) + "\n")
-        self.process.stdin.flush()
-        return self._answer().get("outputs", {})
 
-    def close(self):
+        # Let a worker that has died be found by its exit status below
+        try:
+            self.process.stdin.write(json.dumps(request) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        return self._answer(where).get("outputs", {})
+
+    def close(self, kill=False):
         """End the worker, count its core-seconds and remove its folders."""
+        if kill and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
         if self.process.poll() is None:
             try:
                 self.process.stdin.write(json.dumps({"op": "quit"}) + "\n")
@@ -129,7 +137,8 @@ class PinSession:
     A cache entry holds every step of an earlier session in order. A step is
     answered from it only while this session has asked for the same steps in
     the same order. At the first other step a live session starts, runs the
-    steps taken so far again, so that its state matches, and goes on.
+    steps taken so far again, so that its state matches, and goes on. Its
+    steps then replace the entry.
     """
 
     def __init__(self, sessions, circuit_text, run_dir, deck_name, settings):
@@ -145,7 +154,7 @@ class PinSession:
             self.key = sessions.key(circuit_text, self.run_dir, settings)
         except (SimulationError, OSError) as error:
             raise SimulationError(f"{self.deck}: {error}") from error
-        self.entry = sessions.cache_dir / self.key[:2] / self.key
+        self.entry = sessions.cache_dir / self.key[:2] / f"{self.key}.json"
         self.cached = self._read_entry()
         self.steps = []
         self.live = None
@@ -154,10 +163,24 @@ class PinSession:
         self.log_path.write_text("")
 
     def _read_entry(self):
-        try:
-            return json.loads((self.entry / "steps.json").read_text())["steps"]
-        except (OSError, ValueError, KeyError):
+        """Return the steps of a cache entry, or None when there is none to use."""
+        if not self.entry.is_file():
             return None
+        try:
+            steps = json.loads(self.entry.read_text())["steps"]
+            for step in steps:
+                if not (
+                    isinstance(step["commands"], list)
+                    and isinstance(step["outputs"], dict)
+                    and all(isinstance(text, str) for text in step["outputs"].values())
+                    and isinstance(step["log"], str)
+                ):
+                    raise ValueError("a step of the wrong shape")
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            # Run afresh, and let the new entry replace the unreadable one
+            print(f"session: cache entry {self.entry} is unreadable ({error}), running ngspice", file=sys.stderr)
+            return None
+        return steps
 
     def _setup(self):
         return [f"source {self.deck}", *SESSION_SETUP]
@@ -171,7 +194,11 @@ class PinSession:
         finally:
             self._write_log("load", "\n".join(self.live.log[start:]))
         for step in self.steps:
-            self.live.step(step["commands"], list(step["outputs"]), f"{self.deck}: {step['label']}")
+            start = len(self.live.log)
+            try:
+                self.live.step(step["commands"], list(step["outputs"]), f"{self.deck}: {step['label']}")
+            finally:
+                self._write_log(f"{step['label']} again", "\n".join(self.live.log[start:]))
 
     def run(self, commands, outputs, label):
         """Run one step and copy its files to the run folder."""
@@ -215,23 +242,21 @@ class PinSession:
             self._store()
 
     def _store(self):
-        """Write the entry under a temporary name, then rename it."""
-        self.entry.parent.mkdir(parents=True, exist_ok=True)
-        staging = Path(tempfile.mkdtemp(prefix=".partial-", dir=self.entry.parent))
-        try:
-            (staging / "steps.json").write_text(json.dumps({"steps": self.steps}, indent=1) + "\n")
-            (staging / "deck.sp").write_text(self.deck.read_text())
-        except BaseException:
-            shutil.rmtree(staging, ignore_errors=True)
-            raise
+        """Write the entry under a temporary name, then rename it over any older one.
 
-        # Keep an entry that another worker renamed into place first
+        An older entry of the same key holds steps that this session did not
+        take, so the newer one replaces it.
+        """
+        self.entry.parent.mkdir(parents=True, exist_ok=True)
+        text = json.dumps({"deck": self.deck.read_text(), "steps": self.steps}, indent=1) + "\n"
+        handle, staging = tempfile.mkstemp(prefix=".partial-", dir=self.entry.parent)
         try:
-            staging.rename(self.entry)
-        except OSError:
-            shutil.rmtree(staging, ignore_errors=True)
-            if not self.entry.is_dir():
-                raise
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            os.replace(staging, self.entry)
+        except BaseException:
+            Path(staging).unlink(missing_ok=True)
+            raise
 
     def __enter__(self):
         return self

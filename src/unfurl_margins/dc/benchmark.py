@@ -1,0 +1,271 @@
+"""DC bench benchmark"""
+
+import os
+import shutil
+import statistics
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..spice.runner import NGSPICE_FLAGS, SimulationError, check_log, check_threads, ngspice_version
+from ..spice.session import Sessions
+from .bench import PinBench
+
+# Fixed count of alternating bench and load-only runs per pin
+REPEATS = 3
+
+# Greatest allowed ratio of bench to load-only core-seconds
+RATIO_LIMIT = 1.5
+
+# Seconds after which a load-only run is given up as hung
+LOAD_TIMEOUT = 1800
+
+# The only command of a load-only run, so that batch ngspice parses the
+# circuit and leaves with status 0 instead of "no simulations run"
+QUIT_BLOCK = (".control", "quit", ".endc")
+
+
+class BenchmarkError(RuntimeError):
+    """A benchmark that could not run, or a pin over the limit."""
+
+
+@dataclass
+class PinTiming:
+    """The core-seconds samples of one input pin at one corner."""
+
+    corner: str
+    cell: str
+    pin: str
+    bench: list = field(default_factory=list)
+    load: list = field(default_factory=list)
+
+    @property
+    def bench_median(self):
+        return median(self.bench)
+
+    @property
+    def load_median(self):
+        return median(self.load)
+
+    @property
+    def ratio(self):
+        if self.load_median <= 0.0:
+            raise BenchmarkError(f"{self.label}: the load-only runs measured {self.load_median} core-seconds")
+        return self.bench_median / self.load_median
+
+    @property
+    def passed(self):
+        return within_limit(self.ratio)
+
+    @property
+    def label(self):
+        return f"{self.corner} {self.cell} {self.pin}"
+
+
+def announce(text):
+    """Print a progress line at once, also when make pipes the output."""
+    print(text, flush=True)
+
+
+def median(samples):
+    """Return the median of the samples, in whatever order they came."""
+    if not samples:
+        raise BenchmarkError("no samples to take the median of")
+    return statistics.median(samples)
+
+
+def within_limit(ratio):
+    """Tell whether a bench to load-only ratio is 1.5 or less."""
+    return ratio <= RATIO_LIMIT
+
+
+def fresh_folder(path):
+    """Return path as an empty folder, removing what it held."""
+    path = Path(path)
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    return path
+
+
+def load_only_deck(circuit_text, where):
+    """Return the circuit with a control block of only quit before its final .end line."""
+    lines = circuit_text.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise BenchmarkError(f"{where}: the circuit does not end with a .end line")
+    return "\n".join([*lines[:-1], *QUIT_BLOCK, lines[-1]]) + "\n"
+
+
+def load_only(circuit_text, run_dir, executable="ngspice"):
+    """Run batch ngspice on a deck that only loads the circuit, and return its core-seconds.
+
+    The deck goes into run_dir, which is emptied first, and HOME points to
+    another empty folder, so that no .spiceinit reaches the run.
+    """
+    run_dir = fresh_folder(run_dir)
+    deck = run_dir / "deck.sp"
+    deck.write_text(load_only_deck(circuit_text, deck))
+    check_threads(deck.read_text(), deck)
+
+    # Run ngspice with one thread and an empty HOME
+    home = Path(tempfile.mkdtemp(prefix="bench-dc-home-"))
+    environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    before = os.times()
+    try:
+        completed = subprocess.run(
+            [executable, *NGSPICE_FLAGS, deck.name],
+            cwd=run_dir,
+            capture_output=True,
+            text=True,
+            timeout=LOAD_TIMEOUT,
+            env=environment,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice ran past {LOAD_TIMEOUT} s") from error
+    except OSError as error:
+        raise SimulationError(f"{deck}: {executable} could not be started: {error}") from error
+    finally:
+        shutil.rmtree(home, ignore_errors=True)
+    after = os.times()
+
+    # Judge the log as the runner does
+    log = completed.stdout + completed.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    check_log(log, deck, completed.returncode)
+    return after.children_user - before.children_user + after.children_system - before.children_system
+
+
+def bench_once(project, cell, corner, pin, run_dir):
+    """Run the pin's bench with an empty cache and return its core-seconds and the bench.
+
+    The worker's CPU is counted when it ends. The extraction runs in this
+    process, so the CPU spent here inside run() is added to it.
+    """
+    run_dir = fresh_folder(run_dir)
+    cache = Path(tempfile.mkdtemp(prefix="bench-dc-cache-"))
+    try:
+        bench = PinBench(project, Sessions(cache), cell, corner, pin, run_dir)
+        start = time.process_time()
+        bench.run()
+        parent_seconds = time.process_time() - start
+    finally:
+        shutil.rmtree(cache, ignore_errors=True)
+
+    # Refuse a run that no live session made
+    if bench.session is None or bench.session.live is None:
+        raise BenchmarkError(f"{cell.name} {pin.name} at {corner.name}: the bench ran no live session")
+    return bench.core_seconds + parent_seconds, bench
+
+
+def time_pin(project, corner, cell, pin, run_dir, say=announce):
+    """Alternate bench and load-only runs of one pin and return their samples."""
+    timing = PinTiming(corner.name, cell.name, pin.name)
+    circuit = PinBench(project, None, cell, corner, pin, run_dir).circuit()
+    for index in range(1, REPEATS + 1):
+        seconds, bench = bench_once(project, cell, corner, pin, Path(run_dir) / f"bench{index}")
+        if bench.deck.read_text() != circuit:
+            raise BenchmarkError(f"{timing.label}: the bench loaded another circuit than {bench.deck}")
+        timing.bench.append(seconds)
+        say(f"bench-dc: {timing.label}: bench run {index} of {REPEATS} took {seconds:.2f} core-seconds")
+
+        seconds = load_only(circuit, Path(run_dir) / f"load{index}")
+        timing.load.append(seconds)
+        say(f"bench-dc: {timing.label}: load-only run {index} of {REPEATS} took {seconds:.2f} core-seconds")
+    return timing
+
+
+def simulator_line(executable="ngspice"):
+    """Return the version line of ngspice that the report names."""
+    version = ngspice_version(executable)
+    return next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line), version)
+
+
+def commit_text(root):
+    """Return the short commit of the checkout, noting uncommitted changes."""
+    try:
+        commit = subprocess.run(
+            ["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True
+        ).stdout.strip()
+        status = subprocess.run(
+            ["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True, check=True
+        ).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchmarkError(f"{root}: git could not name the commit: {error}") from error
+    if not commit:
+        raise BenchmarkError(f"{root}: git rev-parse printed no commit")
+    if status:
+        return f"commit {commit} with uncommitted changes in the tree"
+    return f"commit {commit} on a clean tree"
+
+
+def report_text(timings, command, commit, simulator):
+    """Return the Markdown report of every pin's timing."""
+    lines = [
+        "# DC bench benchmark",
+        "",
+        f"`{command}` wrote this report at {commit}.",
+        "",
+        "Each row is one input pin of the CI sample. The bench is the pin's whole DC bench in one libngspice session"
+        " with an empty cache, counted as the worker's core-seconds and the extraction's in the calling process."
+        " The load-only run is batch `ngspice -b -n` on the same circuit with a control block of only `quit`."
+        f" Each was run {REPEATS} times, alternating, and the ratio is the median bench over the median load-only"
+        f" run. A pin passes when its ratio is {RATIO_LIMIT} or less.",
+        "",
+        "| Corner | Cell | Pin | Bench core-s (median) | Load-only core-s (median) | Ratio | Result |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for timing in timings:
+        result = "pass" if timing.passed else "FAIL"
+        lines.append(
+            f"| {timing.corner} | {timing.cell} | {timing.pin} | {timing.bench_median:.2f}"
+            f" | {timing.load_median:.2f} | {timing.ratio:.2f} | {result} |"
+        )
+
+    # List every sample in the order taken
+    lines += [
+        "",
+        "These are the samples in the order they were taken.",
+        "",
+        "| Corner | Cell | Pin | Run | Bench core-s | Load-only core-s |",
+        "|---|---|---|---|---|---|",
+    ]
+    for timing in timings:
+        for index, (bench, load) in enumerate(zip(timing.bench, timing.load), start=1):
+            lines.append(f"| {timing.corner} | {timing.cell} | {timing.pin} | {index} | {bench:.2f} | {load:.2f} |")
+    lines += ["", f"Simulator: {simulator}.", ""]
+    return "\n".join(lines)
+
+
+def run_benchmark(project, sample_path=None, command="unfurl bench-dc", say=announce):
+    """Time every input pin of the sample, write the report and return the pins' timings."""
+    jobs = project.sample(sample_path)
+    commit = commit_text(project.root)
+    simulator = simulator_line()
+    output = project.root / "build" / "bench-dc"
+    runs = fresh_folder(output / "runs")
+
+    timings = []
+    for corner, cell in jobs:
+        for pin in cell.inputs:
+            say(f"bench-dc: {corner.name} {cell.name} {pin.name}: {REPEATS} bench and {REPEATS} load-only runs")
+            timing = time_pin(project, corner, cell, pin, runs / corner.name / cell.name / pin.name, say=say)
+            say(
+                f"bench-dc: {timing.label}: median bench {timing.bench_median:.2f}, median load-only"
+                f" {timing.load_median:.2f}, ratio {timing.ratio:.2f}"
+            )
+            timings.append(timing)
+
+    # Write and print the report before judging
+    text = report_text(timings, command, commit, simulator)
+    report = output / "report.md"
+    report.write_text(text)
+    say(f"bench-dc: wrote {report.relative_to(project.root)}")
+    say(text)
+    over = [timing for timing in timings if not timing.passed]
+    if over:
+        names = ", ".join(f"{timing.label} ({timing.ratio:.2f})" for timing in over)
+        raise BenchmarkError(f"bench to load-only ratio above {RATIO_LIMIT} on {names}")
+    return timings
