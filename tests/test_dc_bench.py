@@ -198,6 +198,17 @@ def test_refinement_of_a_still_curve_converges(project, tmp_path):
 
 
 @pytest.mark.kit
+def test_session_loads_a_circuit_without_sweeps(project, tmp_path):
+    print("bench: the circuit that the session of inv_svt_r2 A loads")
+    sessions = FakeSessions(lambda sweep_inputs, side, calls: inverting(sweep_inputs))
+    pin_bench(project, sessions, tmp_path).run()
+    (circuit,) = sessions.circuits
+    assert circuit.startswith("* DC transfer circuit of inv_svt_r2 input A")
+    assert not any(line.split()[:1] in (["dc"], ["wrdata"], [".control"]) for line in circuit.splitlines())
+    assert (tmp_path / "A" / "A.sp").read_text() == circuit
+
+
+@pytest.mark.kit
 @pytest.mark.parametrize("shift_mv", [0.03, -0.03])
 def test_refinement_that_never_converges_fails_after_its_passes(project, tmp_path, shift_mv):
     print(f"bench: curve moving {shift_mv} mV at every run")

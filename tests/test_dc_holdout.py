@@ -465,6 +465,10 @@ def test_run_holdout_passes_when_the_fit_is_the_curve(project, tmp_path):
     assert "dc VA 0 1.80005 0.0001" in runner.decks[0]
     assert result["holdout"]["A"][0]["sense"] == "inverting"
 
+    # Expect a batch run of the holdout's own deck
+    assert runner.decks[0].startswith("* DC holdout sweeps of inv_svt_r2 input A")
+    assert "pre_set strict_errorhandling" in runner.decks[0]
+
 
 @pytest.mark.kit
 @pytest.mark.parametrize("sign", [1.0, -1.0])

@@ -12,7 +12,7 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 | Tool | Used for |
 |---|---|
 | Python 3.11 or newer | the `unfurl` command and its tests |
-| ngspice 45 | every DC sweep |
+| ngspice 45 and its shared library `libngspice.so.0`, installed beside it | every DC sweep |
 | the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models, the hd cells' SPICE, LEF and Liberty headers |
 | `signoff` | the project's sign-off of the written libraries |
 | GNU make | job control |
@@ -29,9 +29,33 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 
 The committed summary `reports/dc-sample.md` is a copy of `build/report/summary.md` from a named CI run, with that run's core-seconds per stage.
 
-Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. An edit to `config/corners.toml`, `config/cells.toml`, a deck template or a Python file under `src/unfurl_margins/` reruns every job, and an edit to a netlist or to a model, Liberty header or LEF file of the kit reruns only the jobs that use it. `make` judges by file times, so run `make clean` after you point `PDK_ROOT` at another kit or install another ngspice. ngspice results are cached under `build/cache/` by the rendered deck, the text of every file that it includes and `ngspice --version`, so a rerun simulates only the decks that the edit changed.
+Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. An edit to `config/corners.toml`, `config/cells.toml`, a deck template or a Python file under `src/unfurl_margins/` reruns every job, and an edit to a netlist or to a model, Liberty header or LEF file of the kit reruns only the jobs that use it. `make` judges by file times, so run `make clean` after you point `PDK_ROOT` at another kit or install another ngspice. ngspice results are cached under `build/cache/`, so a rerun simulates only the decks that the edit changed. A new ngspice or libngspice reruns every job.
 
-The runner starts ngspice with `-n`, so a `.spiceinit` in your HOME folder, in `SPICE_USERINIT_DIR` or in the run folder can't change results behind the cache key. A run fails when ngspice exits with a non-zero status or its log reports an error. The DC deck sets `strict_errorhandling`, so that a sweep that fails to converge ends ngspice with status 1 rather than 0.
+## How ngspice runs
+
+The DC bench runs every sweep of one cell input in one ngspice session. The session loads the circuit of `decks/dc.sp` once, then takes the rails, the coarse sweep of each side vector and every refinement pass as commands. Loading the sky130 models costs seconds, while a refinement window costs milliseconds, so a fresh batch run for each pass made the bench dearer than the 18,000-point holdout sweep. The holdout is a separate batch run of `decks/holdout.sp` and shares no session with the bench.
+
+| Part | Runs | Started with |
+|---|---|---|
+| DC bench, one session per cell, corner and input | libngspice in a worker process | a fresh empty folder, HOME set to an empty folder |
+| holdout, one run per cell, corner and input | batch `ngspice` | `-b -n` in the run folder |
+
+The session drives libngspice through a thin ctypes binding of the project's own (`src/unfurl_margins/spice/shared.py`). It needs two calls of `sharedspice.h`, `ngSpice_Init` and `ngSpice_Command`, and adds no dependency. PySpice's shared-library class works with ngspice-45 but warns that the version is unsupported, and the project would carry that package and its warning for those two calls. libngspice keeps its state in globals, so each session is a worker process of its own (`python -m unfurl_margins.spice.worker`), with one ngspice thread. Each file that a step writes is copied to the run folder, and the run folder's `ngspice.log` holds the log of every step.
+
+ngspice reads no `.spiceinit` in either part. Batch runs use `-n`. libngspice reads a `.spiceinit` in its working folder and in HOME, and `ngSpice_nospiceinit()`, which its header says to call before `ngSpice_Init()`, crashes ngspice-45. So the worker starts in a fresh empty folder, with HOME set to another empty folder and `SPICE_USERINIT_DIR` removed, and never makes that call.
+
+A step or a run fails when its log reports an error. A batch run also fails on a non-zero exit status, and `decks/holdout.sp` sets `strict_errorhandling`, so that a sweep that fails to converge ends ngspice with status 1 rather than 0. libngspice returns no status for a failed sweep, so the session judges the log of each command by the same patterns, and also fails when the worker dies, asks to exit, leaves a file unwritten or gives no answer within 1800 s. The bench's error names the cell, the input and the step (`coarse` or `pass N`), and no `dc.json` and no cache entry are written.
+
+| Cache of | Keyed by |
+|---|---|
+| a batch run | the rendered deck, the text of every file that it includes, `ngspice --version` and the ngspice flags |
+| a session | the rendered circuit, the text of every file that it includes, `ngspice --version`, the content of libngspice, the session's set-up commands and the bench's refinement constants |
+
+A session's entry holds its steps in order. A later session is answered from the entry only while it asks for the same steps in the same order. At the first other step it starts ngspice, runs the earlier steps again so that the state matches, and replaces the entry when it ends. Entries are written under a temporary name and renamed into place.
+
+## Bench cost
+
+`make bench-dc` measures, for each pin of `config/sample.toml`, the core-seconds of the bench with an empty cache and of a batch ngspice run that only loads the same circuit, and prints their ratio. Each figure is the median of three runs, and every pin must come out at 1.5 or less. It is a benchmark and not part of `make test` or CI, and `reports/bench-dc.md` holds the output of the run named in it.
 
 ## Cells and corners
 
