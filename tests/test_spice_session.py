@@ -119,6 +119,14 @@ def test_session_starts_in_an_empty_folder_with_an_empty_home(tmp_path, include,
     assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["divider.sp", "ngspice.log", "out.txt"]
 
 
+def test_relative_run_folder_is_taken_from_the_working_folder(tmp_path, include, sessions, monkeypatch):
+    print("session: a run folder given relative to the working folder")
+    monkeypatch.chdir(tmp_path)
+    found, _ = run_levels(sessions, include, Path("build") / "run", [1.0])
+    assert found == pytest.approx([0.5], abs=1e-9)
+    assert (tmp_path / "build" / "run" / "out.txt").is_file()
+
+
 SPICEINIT_MARKER = "session tests read this spiceinit"
 
 

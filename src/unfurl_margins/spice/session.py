@@ -143,7 +143,9 @@ class PinSession:
 
     def __init__(self, sessions, circuit_text, run_dir, deck_name, settings):
         self.sessions = sessions
-        self.run_dir = Path(run_dir)
+
+        # Resolve the folder, because the worker sources the deck from a folder of its own
+        self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.deck = self.run_dir / deck_name
         if any(character.isspace() for character in str(self.deck)):
