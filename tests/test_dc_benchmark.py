@@ -88,8 +88,8 @@ def test_pin_over_the_limit_fails_the_run_by_name(tmp_path, project, monkeypatch
     assert "inv_svt_r2" not in message and "inv_hv_r2" not in message
 
     report = (tmp_path / "build" / "bench-dc" / "report.md").read_text()
-    assert "| tt_025C_1v80 | inv_svt_r2 | A | 1.50 | 1.00 | 1.50 | pass |" in report
-    assert "| tt_025C_1v80 | sky130_fd_sc_hd__inv_2 | A | 1.52 | 1.00 | 1.52 | FAIL |" in report
+    assert "| tt_025C_1v80 | inv_svt_r2 | A | 1.50 | 1.00 | 1.500 | pass |" in report
+    assert "| tt_025C_1v80 | sky130_fd_sc_hd__inv_2 | A | 1.52 | 1.00 | 1.520 | FAIL |" in report
     assert report in capsys.readouterr().out
 
 

@@ -103,9 +103,10 @@ def command_report(project, arguments):
 def command_bench_dc(project, arguments):
     from .dc.benchmark import BenchmarkError, run_benchmark
 
-    sample = arguments.sample or "config/sample.toml"
+    root = "" if arguments.root == "." else f"--root {arguments.root} "
+    command = f"unfurl {root}bench-dc --sample {arguments.sample or 'config/sample.toml'}"
     try:
-        run_benchmark(project, arguments.sample, f"unfurl bench-dc --sample {sample}")
+        run_benchmark(project, arguments.sample, command)
     except BenchmarkError as error:
         raise SystemExit(f"bench-dc: FAIL {error}")
 

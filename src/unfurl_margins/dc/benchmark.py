@@ -4,7 +4,6 @@ import os
 import shutil
 import statistics
 import subprocess
-import sys
 import tempfile
 import time
 from dataclasses import dataclass, field
@@ -208,11 +207,12 @@ def report_text(timings, command, commit, simulator):
         "",
         f"`{command}` wrote this report at {commit}.",
         "",
-        "Each row is one input pin of the CI sample. The bench is the pin's whole DC bench in one libngspice session"
-        " with an empty cache, counted as the worker's core-seconds and the extraction's in the calling process."
-        " The load-only run is batch `ngspice -b -n` on the same circuit with a control block of only `quit`."
-        f" Each was run {REPEATS} times, alternating, and the ratio is the median bench over the median load-only"
-        f" run. A pin passes when its ratio is {RATIO_LIMIT} or less.",
+        "Each row is one input pin of the sample. The bench is the pin's whole DC bench in one libngspice session"
+        " with an empty cache. Its core-seconds are those of the session's worker process and those that the"
+        " calling process spent in the bench, where the extraction runs. The load-only run is batch"
+        " `ngspice -b -n` on the same circuit with a control block that holds only `quit`."
+        f" Each ran {REPEATS} times, the two taking turns, and the ratio is the median bench over the median"
+        f" load-only run. A pin passes when its ratio is {RATIO_LIMIT} or less.",
         "",
         "| Corner | Cell | Pin | Bench core-s (median) | Load-only core-s (median) | Ratio | Result |",
         "|---|---|---|---|---|---|---|",
@@ -221,7 +221,7 @@ def report_text(timings, command, commit, simulator):
         result = "pass" if timing.passed else "FAIL"
         lines.append(
             f"| {timing.corner} | {timing.cell} | {timing.pin} | {timing.bench_median:.2f}"
-            f" | {timing.load_median:.2f} | {timing.ratio:.2f} | {result} |"
+            f" | {timing.load_median:.2f} | {timing.ratio:.3f} | {result} |"
         )
 
     # List every sample in the order taken
@@ -235,7 +235,13 @@ def report_text(timings, command, commit, simulator):
     for timing in timings:
         for index, (bench, load) in enumerate(zip(timing.bench, timing.load), start=1):
             lines.append(f"| {timing.corner} | {timing.cell} | {timing.pin} | {index} | {bench:.2f} | {load:.2f} |")
-    lines += ["", f"Simulator: {simulator}.", ""]
+    lines += [
+        "",
+        "You find the deck and log of each run under `build/bench-dc/runs`, in one folder per corner, cell and pin.",
+        "",
+        f"Simulator: {simulator}.",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -254,7 +260,7 @@ def run_benchmark(project, sample_path=None, command="unfurl bench-dc", say=anno
             timing = time_pin(project, corner, cell, pin, runs / corner.name / cell.name / pin.name, say=say)
             say(
                 f"bench-dc: {timing.label}: median bench {timing.bench_median:.2f}, median load-only"
-                f" {timing.load_median:.2f}, ratio {timing.ratio:.2f}"
+                f" {timing.load_median:.2f}, ratio {timing.ratio:.3f}"
             )
             timings.append(timing)
 
@@ -266,6 +272,6 @@ def run_benchmark(project, sample_path=None, command="unfurl bench-dc", say=anno
     say(text)
     over = [timing for timing in timings if not timing.passed]
     if over:
-        names = ", ".join(f"{timing.label} ({timing.ratio:.2f})" for timing in over)
+        names = ", ".join(f"{timing.label} ({timing.ratio:.3f})" for timing in over)
         raise BenchmarkError(f"bench to load-only ratio above {RATIO_LIMIT} on {names}")
     return timings
