@@ -122,7 +122,7 @@ A review of the DC method as it landed ran mutants of the code against the full 
    * - 5
      - A ``.spiceinit`` with ``option gmin=1e-7`` in HOME moved the coarse Vout of ``inv_svt_r2`` by 11 mV without changing the cache key.
      - ngspice runs with ``-n``, and the flags are part of the cache key.
-     - ``test_spiceinit_leaves_the_dc_figures_unchanged`` (the file in HOME and in the run folder) and ``test_spiceinit_is_kept_out_of_a_run``.
+     - ``test_spiceinit_leaves_the_dc_figures_unchanged`` (a batch sweep of the holdout deck, the file in HOME and in the run folder) and ``test_spiceinit_is_kept_out_of_a_run``. The bench's sessions are row F5 of the third review.
    * - 6
      - Raising the regenerative limit from 1 to 3, or the swing limit from VDD/2 to 0.9 VDD, leaves the suite passing.
      - No change to the method. Each limit has a case just past it on both sides.
@@ -141,5 +141,23 @@ A review of the DC method as it landed ran mutants of the code against the full 
      - ``test_library_with_a_cell_or_pin_given_twice_fails``, ``test_levels_round_towards_the_narrower_margin``, ``test_summary_refuses_a_worst_item_outside_the_items`` and ``test_cell_report_lists_every_side_vector``.
    * - 10
      - Which failures ngspice-45 ends with a non-zero status was not known.
-     - The runner judges the status and the log. The DC deck sets ``strict_errorhandling``, which gives status 1 after a sweep that fails to converge or a singular matrix. A garbled element line, an unknown command and a ``wrdata`` of an unknown vector still end with status 0, so the log patterns stay.
-     - ``test_failed_run_fails_naming_the_deck`` (eight kinds, with and without ``strict_errorhandling``), ``test_missing_file_fails_before_and_inside_ngspice`` and ``test_dc_template_ends_a_failed_sweep_with_status_1``.
+     - The runner judges the status and the log. The batch deck, now ``decks/holdout.sp``, sets ``strict_errorhandling``, which gives status 1 after a sweep that fails to converge or a singular matrix. A garbled element line, an unknown command and a ``wrdata`` of an unknown vector still end with status 0, so the log patterns stay.
+     - ``test_failed_run_fails_naming_the_deck`` (eight kinds, with and without ``strict_errorhandling``), ``test_missing_file_fails_before_and_inside_ngspice`` and ``test_holdout_template_ends_a_failed_sweep_with_status_1``.
+
+Third review
+------------
+
+Rows of the third review are added here with the part that each concerns. F1 to F4 belong to the transient bench and to the ebufn_2 and mux2i_1 cells, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - F5
+     - The shared library reads a ``.spiceinit`` in its working folder, and ``ngSpice_nospiceinit()``, called before ``ngSpice_Init()`` as its header asks, crashes ngspice-45 with a segmentation fault. When the bench landed in one session per input, a probe found that libngspice-45 reads no ``.spiceinit`` in HOME. When its working folder holds none, it reads the one in the home folder that the account database names, whatever HOME says. With ``option gmin=1e-7`` there, the bench of ``inv_svt_r2`` moved VIL by 0.89 mV and VOH by 0.57 mV under the same cache key.
+     - The call is never made, and batch runs use ``-n``. Each session's worker starts in a fresh folder that holds only an empty ``.spiceinit``, with HOME set to an empty folder and ``SPICE_USERINIT_DIR`` removed. ngspice then reads the empty file and stops looking.
+     - ``test_dc_bench_session.py``: ``test_spiceinit_leaves_the_bench_figures_unchanged`` (the file in the run folder, HOME, ``SPICE_USERINIT_DIR`` and the caller's working folder) and ``test_spiceinit_of_the_account_home_leaves_the_bench_figures_unchanged``, which runs the bench in a user namespace whose account database names a home holding the file. Without the empty file the second test fails with the figures above. ``test_worker_started_by_hand_reads_spiceinit`` shows where libngspice-45 looks, and ``test_session_reads_no_spiceinit`` in ``test_spice_session.py`` covers the divider.

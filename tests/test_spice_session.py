@@ -68,6 +68,8 @@ def starts(monkeypatch):
     def recording_popen(command, **options):
         cwd = Path(options["cwd"])
         recorded.append({"command": command, "cwd": cwd, "env": options["env"], "listing": sorted(os.listdir(cwd))})
+        if (cwd / ".spiceinit").is_file():
+            recorded[-1]["spiceinit"] = (cwd / ".spiceinit").read_text()
         recorded[-1]["process"] = real_popen(command, **options)
         return recorded[-1]["process"]
 
@@ -101,14 +103,15 @@ def test_every_step_runs_in_one_process(tmp_path, include, sessions, starts):
     assert output_voltage((tmp_path / "run" / "out.txt").read_text()) == pytest.approx(0.25, abs=1e-9)
 
 
-def test_session_starts_in_an_empty_folder_with_an_empty_home(tmp_path, include, sessions, starts, monkeypatch):
+def test_session_starts_in_a_fresh_folder_with_an_empty_home(tmp_path, include, sessions, starts, monkeypatch):
     print("session: the worker's folder and environment")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     monkeypatch.setenv("OMP_NUM_THREADS", "8")
     run_levels(sessions, include, tmp_path / "run", [1.0])
     start = starts[0]
     home = Path(start["env"]["HOME"])
-    assert start["listing"] == []
+    assert start["listing"] == [".spiceinit"] and start["spiceinit"] == ""
+    assert start["cwd"].parent.name.startswith("ngspice-session-")
     assert start["cwd"] != tmp_path / "run" and home != Path(os.environ["HOME"])
     assert home.parent == start["cwd"].parent
     assert "SPICE_USERINIT_DIR" not in start["env"]

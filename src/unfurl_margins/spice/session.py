@@ -39,8 +39,7 @@ def file_digest(path):
 class LiveSession:
     """One worker process that holds one libngspice session.
 
-    The worker starts in a fresh empty folder with HOME set to another, because
-    libngspice reads a .spiceinit in its working folder and in HOME. Results
+    The worker starts in a fresh folder with HOME set to an empty one. Results
     come back as text and are copied to the run folder by the caller.
     """
 
@@ -49,6 +48,11 @@ class LiveSession:
         work, home = self.root / "work", self.root / "home"
         work.mkdir()
         home.mkdir()
+
+        # Give the worker an empty .spiceinit. libngspice-45 reads the one in its
+        # working folder, or failing that the one in the home folder of the
+        # account database, whatever HOME says.
+        (work / ".spiceinit").write_text("")
         environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
         environment.pop("SPICE_USERINIT_DIR", None)
         environment["PYTHONPATH"] = os.pathsep.join(
@@ -190,6 +194,7 @@ class PinSession:
     def _go_live(self, label):
         """Start a live session and run again the steps taken so far."""
         self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}")
+        self._write_log("start-up", "\n".join(self.live.log))
         start = len(self.live.log)
         try:
             self.live.step(self._setup(), [], f"{self.deck}: load")

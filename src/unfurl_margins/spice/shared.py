@@ -19,10 +19,10 @@ class Ngspice:
     """The ngspice shared library, loaded once into this process.
 
     libngspice keeps its state in globals, so a process holds one session.
-    ngSpice_nospiceinit() is never called: it crashes ngspice-45 when called
-    before ngSpice_Init() as its header asks (design review, third round, F5).
-    The caller keeps .spiceinit out by the folder and HOME that it gives the
-    process instead.
+    ngSpice_nospiceinit() is never called, because it crashes ngspice-45 when
+    called before ngSpice_Init() as its header asks (design review, third
+    round, F5). The caller keeps any other .spiceinit out by starting the
+    process in a folder that holds an empty one.
     """
 
     def __init__(self, library):

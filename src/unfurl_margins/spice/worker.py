@@ -22,14 +22,21 @@ def run_step(ngspice, request):
     logs = []
     for command in request["commands"]:
         logs.append(f"> {command}")
-        logs.append(ngspice.command(command, request["where"]))
+        start = len(ngspice.lines)
+        try:
+            logs.append(ngspice.command(command, request["where"]))
+        except SimulationError as error:
+            error.log = "\n".join([*logs, *ngspice.lines[start:]])
+            raise
 
     # Refuse a step that left a file out
     files = {}
     for name in outputs:
         path = Path(name)
         if not path.is_file() or path.stat().st_size == 0:
-            raise SimulationError(f"{request['where']}: ngspice wrote no {name}\n" + "\n".join(logs))
+            error = SimulationError(f"{request['where']}: ngspice wrote no {name}")
+            error.log = "\n".join(logs)
+            raise error
         files[name] = path.read_text()
         path.unlink()
     return "\n".join(logs), files
@@ -52,7 +59,7 @@ def serve(library, requests, replies):
         try:
             log, files = run_step(ngspice, request)
         except SimulationError as error:
-            reply(replies, ok=False, error=str(error), log="\n".join(ngspice.lines))
+            reply(replies, ok=False, error=str(error), log=getattr(error, "log", ""))
             return 1
         reply(replies, ok=True, log=log, outputs=files)
     return 0

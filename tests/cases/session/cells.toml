@@ -1,0 +1,9 @@
+# Cell list of the session tests' own project root
+[cell.stub_inverter]
+family = "own"
+kind = "inv"
+supply = "1v8"
+nfet = { model = "sky130_fd_pr__nfet_01v8", w = 0.65, l = 0.15 }
+pfet = { model = "sky130_fd_pr__pfet_01v8_hvt", w = 1.30, l = 0.15 }
+pins.A = { direction = "input", side = [{}] }
+pins.Y = { direction = "output", function = "!A" }

@@ -1,0 +1,3 @@
+* Model library of the session stubs
+.lib typical
+.endl

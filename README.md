@@ -42,7 +42,7 @@ The DC bench runs every sweep of one cell input in one ngspice session. The sess
 
 The session drives libngspice through a thin ctypes binding of the project's own (`src/unfurl_margins/spice/shared.py`). It needs two calls of `sharedspice.h`, `ngSpice_Init` and `ngSpice_Command`, and adds no dependency. PySpice's shared-library class works with ngspice-45 but warns that the version is unsupported, and the project would carry that package and its warning for those two calls. libngspice keeps its state in globals, so each session is a worker process of its own (`python -m unfurl_margins.spice.worker`), with one ngspice thread. Each file that a step writes is copied to the run folder, and the run folder's `ngspice.log` holds the log of every step.
 
-ngspice reads no `.spiceinit` in either part. Batch runs use `-n`. libngspice reads a `.spiceinit` in its working folder and in HOME, and `ngSpice_nospiceinit()`, which its header says to call before `ngSpice_Init()`, crashes ngspice-45. So the worker starts in a fresh empty folder, with HOME set to another empty folder and `SPICE_USERINIT_DIR` removed, and never makes that call.
+ngspice reads no `.spiceinit` of yours in either part. Batch runs use `-n`. libngspice-45 reads the `.spiceinit` in its working folder, or when there is none, the one in your home folder as the account database names it, whatever HOME says. `ngSpice_nospiceinit()`, which its header says to call before `ngSpice_Init()`, crashes ngspice-45, so the worker never makes that call. It starts instead in a fresh folder that holds only an empty `.spiceinit`, with HOME set to an empty folder and `SPICE_USERINIT_DIR` removed.
 
 A step or a run fails when its log reports an error. A batch run also fails on a non-zero exit status, and `decks/holdout.sp` sets `strict_errorhandling`, so that a sweep that fails to converge ends ngspice with status 1 rather than 0. libngspice returns no status for a failed sweep, so the session judges the log of each command by the same patterns, and also fails when the worker dies, asks to exit, leaves a file unwritten or gives no answer within 1800 s. The bench's error names the cell, the input and the step (`coarse` or `pass N`), and no `dc.json` and no cache entry are written.
 
