@@ -331,6 +331,21 @@ def test_worker_killed_between_steps_fails(tmp_path, include, sessions, starts):
     assert entries(tmp_path / "cache") == []
 
 
+@pytest.mark.parametrize("answer", ["not json", '{"ok": true}', "[1, 2]"])
+def test_unreadable_answer_fails(tmp_path, include, sessions, monkeypatch, answer):
+    print(f"session: a worker that answers {answer!r}")
+    real_popen = subprocess.Popen
+
+    def garbling_popen(command, **options):
+        return real_popen(["sh", "-c", f"echo '{answer}'; sleep 20"], **options)
+
+    monkeypatch.setattr(session_module.subprocess, "Popen", garbling_popen)
+    with pytest.raises(SimulationError, match="gave an unreadable answer"):
+        with sessions.open(DIVIDER.format(include=include), tmp_path / "run", "divider.sp", SETTINGS) as session:
+            session.run(divider_step(1.0), ["out.txt"], "pass 1")
+    assert entries(tmp_path / "cache") == []
+
+
 def test_hung_step_fails_after_its_limit(tmp_path, include, sessions, monkeypatch):
     print("session: a step that outlasts a 1 s limit")
     monkeypatch.setattr(session_module, "STEP_TIMEOUT", 1)

@@ -70,6 +70,7 @@ class LiveSession:
             text=True,
         )
         self.core_seconds = 0.0
+        self.closed = False
         self.log = []
         self._answer(where)
 
@@ -85,11 +86,15 @@ class LiveSession:
             tail = self.stderr_tail()
             self.close()
             raise SimulationError(f"{where}: ngspice session ended with status {status}\n{tail}")
-        answer = json.loads(line)
-        self.log.append(answer["log"])
-        if not answer["ok"]:
+        try:
+            answer = json.loads(line)
+            self.log.append(str(answer["log"]))
+        except (ValueError, KeyError, TypeError) as error:
+            self.close(kill=True)
+            raise SimulationError(f"{where}: ngspice session gave an unreadable answer ({error}): {line.strip()[:200]}")
+        if not answer.get("ok"):
             self.close()
-            raise SimulationError(answer["error"])
+            raise SimulationError(str(answer.get("error", f"{where}: ngspice session failed without a message")))
         return answer
 
     def stderr_tail(self):
@@ -110,6 +115,9 @@ class LiveSession:
 
     def close(self, kill=False):
         """End the worker, count its core-seconds and remove its folders."""
+        if self.closed:
+            return
+        self.closed = True
         if kill and self.process.poll() is None:
             self.process.kill()
             self.process.wait()
