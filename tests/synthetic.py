@@ -42,8 +42,35 @@ def buffer_meeting_rails(vin, centre=0.807, width=0.05, vdd=VDD):
     return vdd * (raw - low) / (high - low)
 
 
+def answer_lines(lines, levels, curve, calls):
+    """Answer dc and wrdata lines from a curve, as ngspice would, and return the files.
+
+    Each source's level comes from its element line, as ngspice does, until an
+    alter moves it. levels maps upper-case source names to volts and is updated.
+    """
+    files = {}
+    sweep = swept = None
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("V") and words[2] == "0":
+            levels[words[0][1:].upper()] = float(words[3])
+        elif words[:1] == ["alter"]:
+            levels[words[1][1:].upper()] = float(words[-1])
+        elif words[:1] == ["dc"]:
+            swept = words[1][1:].upper()
+            start, stop, step = (float(word) for word in words[2:5])
+            count = int(math.floor((stop - start) / step + 1e-9)) + 1 if step > 0 else 1
+            sweep = start + step * np.arange(max(count, 1))
+        elif words[:1] == ["wrdata"]:
+            # Hand the curve every other source's level, the swept one left out
+            side = {name: level for name, level in levels.items() if name != swept}
+            vout = curve(sweep, side, calls)
+            files[words[1]] = "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(sweep, vout)) + "\n"
+    return files
+
+
 class FakeRunner:
-    """Answer the bench's dc and wrdata lines from a Python curve, without ngspice."""
+    """Answer the holdout's batch decks from a Python curve, without ngspice."""
 
     version = "ngspice-fake"
     version_line = "ngspice-fake"
@@ -58,27 +85,7 @@ class FakeRunner:
 
         self.calls += 1
         self.decks.append(deck_text)
-        side = {}
-        files = {}
-        sweep = swept = None
-        for line in deck_text.splitlines():
-            words = line.split()
-
-            # Take each source's level from its element line, as ngspice does, until an alter moves it
-            if len(words) == 4 and words[0].upper().startswith("V") and words[2] == "0":
-                side[words[0][1:]] = float(words[3])
-            elif words[:1] == ["alter"]:
-                side[words[1][1:]] = float(words[-1])
-            elif words[:1] == ["dc"]:
-                swept = words[1][1:]
-                start, stop, step = (float(word) for word in words[2:5])
-                count = int(math.floor((stop - start) / step + 1e-9)) + 1 if step > 0 else 1
-                sweep = start + step * np.arange(max(count, 1))
-            elif words[:1] == ["wrdata"]:
-                # Hand the curve every other source's level, the swept one left out
-                levels = {name: level for name, level in side.items() if name != swept}
-                vout = self.curve(sweep, levels, self.calls)
-                files[words[1]] = "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(sweep, vout)) + "\n"
+        files = answer_lines(deck_text.splitlines(), {}, self.curve, self.calls)
         missing = [name for name in outputs if name not in files]
         assert not missing, f"deck wrote no {missing}"
         Path(run_dir).mkdir(parents=True, exist_ok=True)
@@ -114,30 +121,12 @@ class FakeSession:
         self.levels = {}
         run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / deck_name).write_text(circuit_text)
-        for line in circuit_text.splitlines():
-            words = line.split()
-            if len(words) == 4 and words[0].upper().startswith("V") and words[2] == "0":
-                self.levels[words[0][1:].upper()] = float(words[3])
+        answer_lines(circuit_text.splitlines(), self.levels, sessions.curve, sessions.calls)
 
     def run(self, commands, outputs, label):
         self.sessions.calls += 1
         self.sessions.decks.append("\n".join(commands))
-        files = {}
-        sweep = swept = None
-        for line in commands:
-            words = line.split()
-            if words[:1] == ["alter"]:
-                self.levels[words[1][1:].upper()] = float(words[-1])
-            elif words[:1] == ["dc"]:
-                swept = words[1][1:].upper()
-                start, stop, step = (float(word) for word in words[2:5])
-                count = int(math.floor((stop - start) / step + 1e-9)) + 1 if step > 0 else 1
-                sweep = start + step * np.arange(max(count, 1))
-            elif words[:1] == ["wrdata"]:
-                # Hand the curve every other source's level, the swept one left out
-                levels = {name: level for name, level in self.levels.items() if name != swept}
-                vout = self.sessions.curve(sweep, levels, self.sessions.calls)
-                files[words[1]] = "\n".join(f"{x:.12e} {y:.12e}" for x, y in zip(sweep, vout)) + "\n"
+        files = answer_lines(commands, self.levels, self.sessions.curve, self.sessions.calls)
         missing = [name for name in outputs if name not in files]
         assert not missing, f"step wrote no {missing}"
         return {name: files[name] for name in outputs}

@@ -13,6 +13,8 @@ from unfurl_margins.dc import benchmark
 from unfurl_margins.dc.benchmark import BenchmarkError, PinTiming
 from unfurl_margins.spice.runner import SimulationError
 
+from synthetic import FakeSessions, inverting
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "benchmark"
 DIVIDER_INCLUDE = Path(__file__).resolve().parent / "cases" / "runner" / "divider.inc"
@@ -175,6 +177,45 @@ def test_load_only_core_seconds_agree_with_rusage(tmp_path):
     # Require a load long enough for a factor of 2 to show
     assert measured >= LEAST_MEASURED_SECONDS
     assert seconds == pytest.approx(measured, rel=0.2, abs=0.02)
+
+
+# Bench runs that can't be timed
+
+
+class TimedSessions(FakeSessions):
+    """Stand-in sessions that report a live worker and its core-seconds."""
+
+    def __init__(self, worker_seconds, live=True):
+        super().__init__(lambda sweep_inputs, side, calls: inverting(sweep_inputs))
+        self.worker_seconds = worker_seconds
+        self.live = live
+
+    def open(self, circuit_text, run_dir, deck_name, settings):
+        session = super().open(circuit_text, run_dir, deck_name, settings)
+        session.live = object() if self.live else None
+        session.core_seconds = self.worker_seconds
+        return session
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize(
+    "worker_seconds, live, refusal",
+    [
+        pytest.param(0.5, True, None, id="timed_worker"),
+        pytest.param(0.0, True, "the session's worker measured 0.0 core-seconds", id="untimed_worker"),
+        pytest.param(0.5, False, "the bench ran no live session", id="no_live_session"),
+    ],
+)
+def test_bench_run_is_refused_unless_a_timed_worker_ran(tmp_path, project, monkeypatch, worker_seconds, live, refusal):
+    print(f"benchmark: bench of inv_svt_r2 A with a worker of {worker_seconds} core-seconds, live {live}")
+    monkeypatch.setattr(benchmark, "Sessions", lambda cache: TimedSessions(worker_seconds, live))
+    cell, corner = project.cell("inv_svt_r2"), project.corner("tt_025C_1v80")
+    if refusal is None:
+        seconds, _ = benchmark.bench_once(project, cell, corner, cell.pins["A"], tmp_path / "bench")
+        assert seconds >= worker_seconds
+    else:
+        with pytest.raises(BenchmarkError, match=refusal):
+            benchmark.bench_once(project, cell, corner, cell.pins["A"], tmp_path / "bench")
 
 
 # Samples that can't be used

@@ -189,31 +189,18 @@ def test_edit_reruns_what_reads_it(tmp_path, fake_kit, relative, old, new, dc, a
     assert plan["rules"] is rules, f"make {'did not rewrite' if rules else 'rewrote'} build/sample.mk"
 
 
-def test_new_ngspice_reruns_every_run(tmp_path):
-    # Stand in for the binary through the NGSPICE variable
+# Stand in for ngspice and for libngspice, which only the bench loads
+@pytest.mark.parametrize("attribute, name", [("ngspice", "ngspice"), ("ngspice_library", "libngspice.so.0")])
+def test_new_ngspice_reruns_every_run(tmp_path, attribute, name):
     copy = Copy(tmp_path, fake_kit=True)
-    copy.ngspice = copy.root / "build" / "ngspice"
-    copy.ngspice.parent.mkdir(parents=True)
-    copy.ngspice.write_text("")
+    stand_in = copy.root / "build" / name
+    setattr(copy, attribute, stand_in)
+    stand_in.parent.mkdir(parents=True)
+    stand_in.write_text("")
     copy.settle()
     assert not copy.planned()["dc"]
 
     # Install it afresh
-    copy.ngspice.write_text("a newer build\n")
-    print("make rules: replaced the stand-in ngspice")
-    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
-
-
-def test_new_shared_ngspice_reruns_every_run(tmp_path):
-    # Stand in for libngspice, which only the bench loads, through NGSPICE_LIBRARY
-    copy = Copy(tmp_path, fake_kit=True)
-    copy.ngspice_library = copy.root / "build" / "libngspice.so.0"
-    copy.ngspice_library.parent.mkdir(parents=True)
-    copy.ngspice_library.write_text("")
-    copy.settle()
-    assert not copy.planned()["dc"]
-
-    # Install it afresh
-    copy.ngspice_library.write_text("a newer build\n")
-    print("make rules: replaced the stand-in libngspice")
+    stand_in.write_text("a newer build\n")
+    print(f"make rules: replaced the stand-in {name}")
     check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)

@@ -49,15 +49,6 @@ quit
 
 
 @pytest.fixture
-def include(tmp_path):
-    """Copy the divider's lower resistor into tmp_path."""
-    path = tmp_path / "models" / "divider.inc"
-    path.parent.mkdir()
-    shutil.copy(CASES / "divider.inc", path)
-    return path
-
-
-@pytest.fixture
 def runner(tmp_path):
     return Runner(tmp_path / "cache")
 

@@ -14,7 +14,6 @@ from unfurl_margins.spice import session as session_module
 from unfurl_margins.spice.runner import SimulationError
 from unfurl_margins.spice.session import Sessions, shared_library_path
 
-CASES = Path(__file__).resolve().parent / "cases" / "runner"
 
 pytestmark = pytest.mark.ngspice
 
@@ -44,14 +43,6 @@ def output_voltage(text):
     words = text.split()
     assert len(words) == 2, text
     return float(words[1])
-
-
-@pytest.fixture
-def include(tmp_path):
-    path = tmp_path / "models" / "divider.inc"
-    path.parent.mkdir()
-    shutil.copy(CASES / "divider.inc", path)
-    return path
 
 
 @pytest.fixture

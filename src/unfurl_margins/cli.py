@@ -103,8 +103,9 @@ def command_report(project, arguments):
 def command_bench_dc(project, arguments):
     from .dc.benchmark import BenchmarkError, run_benchmark
 
-    root = "" if arguments.root == "." else f"--root {arguments.root} "
-    command = f"unfurl {root}bench-dc --sample {arguments.sample or 'config/sample.toml'}"
+    root = "" if arguments.root == "." else f" --root {arguments.root}"
+    sample = f" --sample {arguments.sample}" if arguments.sample else ""
+    command = f"unfurl{root} bench-dc{sample}"
     try:
         run_benchmark(project, arguments.sample, command)
     except BenchmarkError as error:

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..spice.runner import NGSPICE_FLAGS, SimulationError, check_log, check_threads, ngspice_version
+from ..spice.runner import check_threads, ngspice_version, run_batch, version_line
 from ..spice.session import Sessions
 from .bench import PinBench
 
@@ -101,40 +101,22 @@ def load_only(circuit_text, run_dir, executable="ngspice"):
     """Run batch ngspice on a deck that only loads the circuit, and return its core-seconds.
 
     The deck goes into run_dir, which is emptied first, and HOME points to
-    another empty folder, so that no .spiceinit reaches the run.
+    another empty folder.
     """
     run_dir = fresh_folder(run_dir)
     deck = run_dir / "deck.sp"
     deck.write_text(load_only_deck(circuit_text, deck))
     check_threads(deck.read_text(), deck)
 
-    # Run ngspice with one thread and an empty HOME
+    # Run ngspice with an empty HOME, as the bench's worker has
     home = Path(tempfile.mkdtemp(prefix="bench-dc-home-"))
-    environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, HOME=str(home))
     environment.pop("SPICE_USERINIT_DIR", None)
-    before = os.times()
     try:
-        completed = subprocess.run(
-            [executable, *NGSPICE_FLAGS, deck.name],
-            cwd=run_dir,
-            capture_output=True,
-            text=True,
-            timeout=LOAD_TIMEOUT,
-            env=environment,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: ngspice ran past {LOAD_TIMEOUT} s") from error
-    except OSError as error:
-        raise SimulationError(f"{deck}: {executable} could not be started: {error}") from error
+        _, core_seconds = run_batch(executable, deck, LOAD_TIMEOUT, environment)
     finally:
         shutil.rmtree(home, ignore_errors=True)
-    after = os.times()
-
-    # Judge the log as the runner does
-    log = completed.stdout + completed.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    check_log(log, deck, completed.returncode)
-    return after.children_user - before.children_user + after.children_system - before.children_system
+    return core_seconds
 
 
 def bench_once(project, cell, corner, pin, run_dir):
@@ -153,9 +135,13 @@ def bench_once(project, cell, corner, pin, run_dir):
     finally:
         shutil.rmtree(cache, ignore_errors=True)
 
-    # Refuse a run that no live session made
+    # Refuse a run that no live session made, or whose worker was not timed
     if bench.session is None or bench.session.live is None:
         raise BenchmarkError(f"{cell.name} {pin.name} at {corner.name}: the bench ran no live session")
+    if bench.core_seconds <= 0.0:
+        raise BenchmarkError(
+            f"{cell.name} {pin.name} at {corner.name}: the session's worker measured {bench.core_seconds} core-seconds"
+        )
     return bench.core_seconds + parent_seconds, bench
 
 
@@ -178,8 +164,7 @@ def time_pin(project, corner, cell, pin, run_dir, say=announce):
 
 def simulator_line(executable="ngspice"):
     """Return the version line of ngspice that the report names."""
-    version = ngspice_version(executable)
-    return next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line), version)
+    return version_line(ngspice_version(executable))
 
 
 def commit_text(root):

@@ -57,6 +57,58 @@ class RunResult:
     key: str = field(default="")
 
 
+def file_digest(path):
+    """Return the sha256 of a file's content.
+
+    Every file is hashed afresh. A digest remembered by modification time and
+    size would miss an edit that keeps the size within one tick of the file clock.
+    """
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def version_line(version):
+    """Return the line of ngspice's version text that names its release."""
+    return next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line), version)
+
+
+def run_batch(executable, deck, timeout, environment=None):
+    """Run batch ngspice on a deck in its own folder and return its log and core-seconds.
+
+    The log is written beside the deck as ngspice.log and judged with the exit
+    status, so a failed run raises SimulationError naming the deck.
+    """
+    deck = Path(deck)
+    environment = dict(os.environ if environment is None else environment, OMP_NUM_THREADS="1")
+    children_before = os.times()
+
+    # The -n flag keeps out a .spiceinit in HOME, in SPICE_USERINIT_DIR or in
+    # the run folder, whose options would move results under the same key.
+    try:
+        completed = subprocess.run(
+            [executable, *NGSPICE_FLAGS, deck.name],
+            cwd=deck.parent,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+            env=environment,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from error
+    except OSError as error:
+        raise SimulationError(f"{deck}: {executable} could not be started: {error}") from error
+    children_after = os.times()
+    core_seconds = (
+        children_after.children_user - children_before.children_user
+        + children_after.children_system - children_before.children_system
+    )
+    log = completed.stdout + completed.stderr
+    (deck.parent / "ngspice.log").write_text(log)
+
+    # Reject failed or silent runs
+    check_log(log, deck, completed.returncode)
+    return log, core_seconds
+
+
 def ngspice_version(executable="ngspice"):
     """Return the version text that the cache key carries."""
     if shutil.which(executable) is None:
@@ -98,11 +150,6 @@ def _library_section(lines, section, path):
 class IncludeHasher:
     """Hash decks together with every file that they include."""
 
-    # Hash every file afresh. A digest remembered by modification time and size
-    # would miss an edit that keeps the size within one tick of the file clock.
-    def _file_digest(self, path):
-        return hashlib.sha256(path.read_bytes()).hexdigest()
-
     def included_files(self, lines, base, seen=None):
         """List every file that the lines include, depth first."""
         seen = {} if seen is None else seen
@@ -135,7 +182,7 @@ class IncludeHasher:
         files = self.included_files(deck_text.splitlines(), base)
         for path in sorted({str(path) for path in files.values()}):
             hasher.update(b"\0file\0" + path.encode() + b"\0")
-            hasher.update(self._file_digest(Path(path)).encode())
+            hasher.update(file_digest(path).encode())
         return hasher.hexdigest()
 
 
@@ -147,9 +194,7 @@ class Runner:
         self.executable = executable
         self.timeout = timeout
         self.version = ngspice_version(executable)
-        self.version_line = next(
-            (line.strip("* ").strip() for line in self.version.splitlines() if "ngspice-" in line), self.version
-        )
+        self.version_line = version_line(self.version)
         self.hasher = IncludeHasher()
 
     def run(self, deck_text, run_dir, outputs, deck_name="deck.sp"):
@@ -180,34 +225,7 @@ class Runner:
         # Run ngspice with one thread
         for name in outputs:
             (run_dir / name).unlink(missing_ok=True)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        children_before = os.times()
-
-        # The -n flag keeps out a .spiceinit in HOME, in SPICE_USERINIT_DIR or in
-        # the run folder, whose options would move results under the same key.
-        try:
-            completed = subprocess.run(
-                [self.executable, *NGSPICE_FLAGS, deck.name],
-                cwd=run_dir,
-                capture_output=True,
-                text=True,
-                timeout=self.timeout,
-                env=environment,
-            )
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{deck}: ngspice ran past {self.timeout} s") from error
-        except OSError as error:
-            raise SimulationError(f"{deck}: {self.executable} could not be started: {error}") from error
-        children_after = os.times()
-        core_seconds = (
-            children_after.children_user - children_before.children_user
-            + children_after.children_system - children_before.children_system
-        )
-        log = completed.stdout + completed.stderr
-        (run_dir / "ngspice.log").write_text(log)
-
-        # Reject failed or silent runs
-        check_log(log, deck, completed.returncode)
+        log, core_seconds = run_batch(self.executable, deck, self.timeout)
         results = {}
         for name in outputs:
             path = run_dir / name

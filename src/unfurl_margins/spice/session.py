@@ -1,6 +1,5 @@
 """ngspice sessions and their cache"""
 
-import hashlib
 import json
 import os
 import select
@@ -10,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .runner import IncludeHasher, SimulationError, check_threads, ngspice_version
+from .runner import IncludeHasher, SimulationError, check_threads, file_digest, ngspice_version, version_line
 
 # Settings that every session gives ngspice after loading its circuit
 SESSION_SETUP = ("set wr_singlescale", "set numdgt=12")
@@ -30,10 +29,6 @@ def shared_library_path(executable="ngspice"):
     if not path.is_file():
         raise SimulationError(f"no shared ngspice library beside {found}: {path} does not exist")
     return path
-
-
-def file_digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 class LiveSession:
@@ -203,17 +198,19 @@ class PinSession:
         """Start a live session and run again the steps taken so far."""
         self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}")
         self._write_log("start-up", "\n".join(self.live.log))
+        self._live_step(self._setup(), [], "load", "load")
+        for step in self.steps:
+            self._live_step(step["commands"], list(step["outputs"]), step["label"], f"{step['label']} again")
+
+    def _live_step(self, commands, outputs, label, log_label):
+        """Run one step live and log it, also when it fails."""
         start = len(self.live.log)
         try:
-            self.live.step(self._setup(), [], f"{self.deck}: load")
+            files = self.live.step(commands, outputs, f"{self.deck}: {label}")
         finally:
-            self._write_log("load", "\n".join(self.live.log[start:]))
-        for step in self.steps:
-            start = len(self.live.log)
-            try:
-                self.live.step(step["commands"], list(step["outputs"]), f"{self.deck}: {step['label']}")
-            finally:
-                self._write_log(f"{step['label']} again", "\n".join(self.live.log[start:]))
+            log = "\n".join(self.live.log[start:])
+            self._write_log(log_label, log)
+        return files, log
 
     def run(self, commands, outputs, label):
         """Run one step and copy its files to the run folder."""
@@ -226,21 +223,15 @@ class PinSession:
                 entry = None
         if entry is not None:
             files, log = {name: entry["outputs"][name] for name in outputs}, entry["log"]
+            self._write_log(label, log)
         else:
             if self.live is None:
                 self._go_live(label)
-            start = len(self.live.log)
-            try:
-                files = self.live.step(commands, outputs, f"{self.deck}: {label}")
-            except SimulationError:
-                self._write_log(label, "\n".join(self.live.log[start:]))
-                raise
-            log = "\n".join(self.live.log[start:])
+            files, log = self._live_step(commands, outputs, label, label)
 
         self.steps.append({"label": label, "commands": commands, "outputs": files, "log": log})
         for name, text in files.items():
             (self.run_dir / name).write_text(text)
-        self._write_log(label, log)
         return files
 
     def _write_log(self, label, log):
@@ -287,9 +278,7 @@ class Sessions:
     def __init__(self, cache_dir, executable="ngspice", library=None):
         self.cache_dir = Path(cache_dir)
         self.version = ngspice_version(executable)
-        self.version_line = next(
-            (line.strip("* ").strip() for line in self.version.splitlines() if "ngspice-" in line), self.version
-        )
+        self.version_line = version_line(self.version)
         self.library = Path(library) if library is not None else shared_library_path(executable)
         if not self.library.is_file():
             raise SimulationError(f"shared ngspice library {self.library} does not exist")
