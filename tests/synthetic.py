@@ -258,3 +258,42 @@ def write_library(path, corner, vdd, cells, quote_direction=True):
         library.items.append(cell)
     write_file(library, path)
     return Path(path)
+
+
+def square_law_inverter(vin, devices):
+    """Return the square-law transfer curve of an inverter, channel-length modulation ignored.
+
+    Each output solves the equality of the two device currents in their regions.
+    At VM both devices are saturated over a range of outputs, so the curve is
+    vertical there and a sample exactly on VM is refused.
+    """
+    from scipy.optimize import brentq
+
+    from unfurl_margins.analytic.squarelaw import vm
+
+    kn, kp, vtn, vtp, vdd = devices.kn, devices.kp, devices.vtn, devices.vtp, devices.vdd
+
+    def pull_down(level, vout):
+        drive = level - vtn
+        if drive <= 0.0:
+            return 0.0
+        return kn * (drive * vout - vout**2 / 2.0) if vout < drive else kn / 2.0 * drive**2
+
+    def pull_up(level, vout):
+        drive, drop = vdd - level - vtp, vdd - vout
+        if drive <= 0.0:
+            return 0.0
+        return kp * (drive * drop - drop**2 / 2.0) if drop < drive else kp / 2.0 * drive**2
+
+    outputs = []
+    for level in np.atleast_1d(np.asarray(vin, dtype=float)):
+        if level <= vtn:
+            outputs.append(vdd)
+        elif level >= vdd - vtp:
+            outputs.append(0.0)
+        else:
+            if level == vm(devices):
+                raise ValueError(f"{level!r} V lies on VM, where the square-law curve is vertical")
+            balance = lambda vout: pull_down(level, vout) - pull_up(level, vout)
+            outputs.append(brentq(balance, 0.0, vdd, xtol=1e-15, rtol=4 * np.finfo(float).eps))
+    return np.array(outputs)

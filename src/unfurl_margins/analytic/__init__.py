@@ -1,0 +1,1 @@
+"""Square-law cross-check"""
