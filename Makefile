@@ -40,7 +40,7 @@ $(JOBS_FILE): $(SAMPLE) $(CONFIG) $(METHOD) | $(INSTALLED)
 	$(UNFURL) rules --sample $(SAMPLE) > $@.partial && mv $@.partial $@
 
 # Characterise and write the libraries and reports
-sample: $(LIBRARIES) $(JOBS:%=build/runs/%/holdout.json) | $(INSTALLED)
+sample: $(LIBRARIES) $(JOBS:%=build/runs/%/holdout.json) $(ESTIMATES) | $(INSTALLED)
 	$(UNFURL) report --sample $(SAMPLE)
 
 netlists: | $(INSTALLED)
@@ -63,6 +63,10 @@ build/cells/%.lib: build/runs/%/dc.json $(CONFIG) $(METHOD) | $(INSTALLED)
 
 build/runs/%/holdout.json: build/cells/%.lib build/runs/%/dc.json $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
 	$(UNFURL) holdout $*
+
+# Estimate an own cell's levels by the square law, a figure for reading beside the bench's
+build/runs/%/squarelaw.json: $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
+	$(UNFURL) squarelaw $*
 
 # Own gates: the holdout and the pin order
 check: $(JOBS:%=build/runs/%/holdout.json) $(LIBRARIES)

@@ -439,6 +439,15 @@ def test_make_rules_of_the_sample():
         "build/runs/tt_025C_5v00/inv_hv_r2/dc.json": ["netlists/inv_hv_r2.sp"],
     }
 
+    # Estimate own cells, and only those, by the square law
+    estimates = [
+        "build/runs/tt_025C_1v80/inv_svt_r2/squarelaw.json",
+        "build/runs/tt_025C_5v00/inv_hv_r2/squarelaw.json",
+    ]
+    assert variables["ESTIMATES"] == estimates
+    for estimate in estimates:
+        assert rules[estimate]["prerequisites"] == [f"netlists/{estimate.split('/')[3]}.sp"]
+
 
 def test_make_rules_merge_two_cells_of_one_family(project, tmp_path):
     sample = tmp_path / "two.toml"

@@ -13,12 +13,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT_PARTS = ["Makefile", "config", "decks", "src", "netlists", "pyproject.toml"]
 JOBS_FILE = "build/sample.mk"
-STAGES = ("dc", "assemble", "holdout")
+STAGES = ("dc", "assemble", "holdout", "squarelaw")
 
 OWN = "tt_025C_1v80/inv_svt_r2"
 HD = "tt_025C_1v80/sky130_fd_sc_hd__inv_2"
 HV = "tt_025C_5v00/inv_hv_r2"
 EVERY_JOB = {OWN, HD, HV}
+
+# Only own cells have a square-law estimate
+OWN_JOBS = {OWN, HV}
 
 # A small stand-in for the kit tree, read by make and never by a deck
 HD_FOLDER = "libs.ref/sky130_fd_sc_hd"
@@ -93,8 +96,10 @@ class Copy:
         assert set(jobs) == EVERY_JOB
 
         # Fake the outputs in the order that make writes them
+        estimates = re.search(r"^ESTIMATES := (.*)$", rules, re.MULTILINE).group(1).split()
+        assert set(estimates) == {f"build/runs/{job}/squarelaw.json" for job in OWN_JOBS}
         for age, targets in (
-            (900, [f"build/runs/{job}/dc.json" for job in jobs]),
+            (900, [f"build/runs/{job}/dc.json" for job in jobs] + estimates),
             (800, [f"build/cells/{job}.lib" for job in jobs]),
             (700, [f"build/runs/{job}/holdout.json" for job in jobs]),
             (600, libraries),
@@ -144,54 +149,58 @@ def settled(tmp_path, fake_kit=True):
     return copy
 
 
-def check_plan(plan, dc, assemble, holdout):
+def check_plan(plan, dc, assemble, holdout, squarelaw):
     assert plan["dc"] == dc, f"dc runs {sorted(plan['dc'])}, expected {sorted(dc)}"
     assert plan["assemble"] == assemble, f"assemble runs {sorted(plan['assemble'])}, expected {sorted(assemble)}"
     assert plan["holdout"] == holdout, f"holdout runs {sorted(plan['holdout'])}, expected {sorted(holdout)}"
+    assert plan["squarelaw"] == squarelaw, f"squarelaw runs {sorted(plan['squarelaw'])}, expected {sorted(squarelaw)}"
 
 
-# Edits and what make must rerun: dc, assemble and holdout jobs, and whether it rewrites build/sample.mk
+# Edits and what make must rerun: dc, assemble, holdout and squarelaw jobs, and whether it rewrites build/sample.mk
 NOTHING = set()
 EDITS = [
     # The corner case of issue 9 uses the installed kit, as a user's make does
     pytest.param(False, "config/corners.toml", r"(\[corner\.tt_025C_1v80\][^\[]*?)temp = 25\b", r"\1temp = 85",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="corner temperature"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="corner temperature"),
     pytest.param(True, "config/cells.toml", r"w = 0\.65", "w = 0.70",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="catalogue"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="catalogue"),
     pytest.param(True, "src/unfurl_margins/dc/extract.py", r"\Z", "\n# An edit of the method\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="method"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="method"),
     pytest.param(True, "decks/dc.sp", r"\.end\s*\Z", "* An edit of the deck\n.end\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, False, id="deck template"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, False, id="deck template"),
     pytest.param(True, "netlists/inv_svt_r2.sp", r"w=0\.65", "w=0.70",
-                 {OWN}, {OWN}, {OWN}, False, id="own netlist"),
+                 {OWN}, {OWN}, {OWN}, {OWN}, False, id="own netlist"),
     pytest.param(True, f"{HD_FOLDER}/spice/sky130_fd_sc_hd.spice", r"\.ends", "* An edit of the hd netlist\n.ends",
-                 {HD}, {HD}, {HD}, False, id="hd netlist"),
+                 {HD}, {HD}, {HD}, NOTHING, False, id="hd netlist"),
     # Both corners of the sample use the tt process and the tt_025C_1v80 header
     pytest.param(True, MODEL_LIBRARY, r"\Z", "* An edit of the models\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="model library"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="model library"),
     pytest.param(True, "libs.tech/combined/corners/tt.spice", r"\Z", "* An edit of the models\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, True, id="tt models"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="tt models"),
     pytest.param(True, "libs.tech/combined/corners/ss.spice", r"\Z", "* An edit of the ss models\n",
-                 NOTHING, NOTHING, NOTHING, False, id="ss models"),
+                 NOTHING, NOTHING, NOTHING, NOTHING, False, id="ss models"),
     pytest.param(True, f"{HD_FOLDER}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", r"\}", "  comment : \"edited\" ;\n}",
-                 NOTHING, EVERY_JOB, EVERY_JOB, False, id="kit header"),
+                 NOTHING, EVERY_JOB, EVERY_JOB, NOTHING, False, id="kit header"),
     pytest.param(True, f"{HD_FOLDER}/lef/sky130_fd_sc_hd.lef", r"\Z", "END LIBRARY\n",
-                 NOTHING, {HD}, {HD}, False, id="hd LEF"),
+                 NOTHING, {HD}, {HD}, NOTHING, False, id="hd LEF"),
 ]
 
 
-@pytest.mark.parametrize("fake_kit, relative, old, new, dc, assemble, holdout, rules", EDITS)
-def test_edit_reruns_what_reads_it(tmp_path, fake_kit, relative, old, new, dc, assemble, holdout, rules):
+@pytest.mark.parametrize("fake_kit, relative, old, new, dc, assemble, holdout, squarelaw, rules", EDITS)
+def test_edit_reruns_what_reads_it(tmp_path, fake_kit, relative, old, new, dc, assemble, holdout, squarelaw, rules):
     copy = settled(tmp_path, fake_kit=fake_kit)
     copy.edit(relative, old, new)
     plan = copy.planned()
-    check_plan(plan, dc, assemble, holdout)
+    check_plan(plan, dc, assemble, holdout, squarelaw)
     assert plan["rules"] is rules, f"make {'did not rewrite' if rules else 'rewrote'} build/sample.mk"
 
 
 # Stand in for ngspice and for libngspice, which only the bench loads
-@pytest.mark.parametrize("attribute, name", [("ngspice", "ngspice"), ("ngspice_library", "libngspice.so.0")])
-def test_new_ngspice_reruns_every_run(tmp_path, attribute, name):
+@pytest.mark.parametrize(
+    "attribute, name, squarelaw",
+    [("ngspice", "ngspice", OWN_JOBS), ("ngspice_library", "libngspice.so.0", NOTHING)],
+)
+def test_new_ngspice_reruns_the_runs_that_use_it(tmp_path, attribute, name, squarelaw):
     copy = Copy(tmp_path, fake_kit=True)
     stand_in = copy.root / "build" / name
     setattr(copy, attribute, stand_in)
@@ -203,4 +212,4 @@ def test_new_ngspice_reruns_every_run(tmp_path, attribute, name):
     # Install it afresh
     stand_in.write_text("a newer build\n")
     print(f"make rules: replaced the stand-in {name}")
-    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB)
+    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB, squarelaw)

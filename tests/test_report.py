@@ -386,3 +386,108 @@ def test_empty_sample_fails(project):
     with pytest.raises(ReportError, match="no job"):
         write_reports(project, [])
     assert nothing_written(project)
+
+
+# Square-law estimate of the own cells
+
+
+def test_square_law_tables_by_hand(project):
+    write_reports(project, project.sample())
+    found = tables(report_of(project, TT, "inv_svt_r2"))
+    assert found["Square-law estimate"][0] == ["A", "none", "341.0", "483.00", "307.0", "-731.00"]
+
+    # The estimate lies 40, 10 and 50 mV below the bench's 842.12, 712.34 and 963.48 mV
+    assert found["Square-law estimate"][2:] == [
+        ["A", "none", "VM", "842.12", "802.12", "-40.00"],
+        ["A", "none", "VIL", "712.34", "702.34", "-10.00"],
+        ["A", "none", "VIH", "963.48", "913.48", "-50.00"],
+    ]
+
+
+def test_square_law_without_levels_says_why(project):
+    write_reports(project, project.sample())
+    text = report_of(project, HV, "inv_hv_r2")
+    assert tables(text)["Square-law estimate"][2] == ["A", "none", "VM", "2310.47", "none", "none"]
+    assert "A without side inputs has no estimate, because the square law does not hold at these drives" in text
+
+
+def test_hd_cell_report_has_no_square_law_section(project):
+    write_reports(project, project.sample())
+    assert "Square-law estimate" not in report_of(project, TT, "sky130_fd_sc_hd__inv_2")
+
+
+def test_square_law_lines_are_printed(project, capsys):
+    write_reports(project, project.sample())
+    printed = capsys.readouterr().out
+    assert (
+        "report: square law of inv_svt_r2 A at tt_025C_1v80: VM 802.12 mV against 842.12 mV (-40.00),"
+        " VIL 702.34 mV against 712.34 mV (-10.00), VIH 913.48 mV against 963.48 mV (-50.00)"
+    ) in printed
+    assert "report: square law of inv_hv_r2 A at tt_025C_5v00: no estimate, the square law does not hold" in printed
+
+
+@pytest.mark.parametrize("corner, cell", [(TT, "inv_svt_r2"), (HV, "inv_hv_r2")])
+def test_missing_square_law_estimate_fails(project, corner, cell):
+    run_file(project, corner, cell, "squarelaw").unlink()
+    expect_failure(project, "squarelaw.json does not exist")
+
+
+def test_garbled_square_law_estimate_fails(project):
+    shutil.copy(CASES / "garbled.json", run_file(project, TT, "inv_svt_r2", "squarelaw"))
+    expect_failure(project, "garbled result")
+
+
+ESTIMATE_PATHS = [
+    ("cell",),
+    ("drive_fractions",),
+    ("pins",),
+    ("pins", "A"),
+    ("pins", "A", "vectors", 0, "side"),
+    ("pins", "A", "vectors", 0, "levels"),
+    ("pins", "A", "vectors", 0, "levels", "vih"),
+    ("pins", "A", "vectors", 0, "pull_up", "k"),
+]
+
+
+@pytest.mark.parametrize("path", ESTIMATE_PATHS, ids=lambda value: "-".join(map(str, value)))
+def test_square_law_estimate_without_a_key_fails(project, path):
+    file = run_file(project, TT, "inv_svt_r2", "squarelaw")
+    data = json.loads(file.read_text())
+    drop(data, path)
+    file.write_text(json.dumps(data))
+    expect_failure(project, "garbled")
+
+
+def test_square_law_estimate_without_its_reason_fails(project):
+    file = run_file(project, HV, "inv_hv_r2", "squarelaw")
+    data = json.loads(file.read_text())
+    del data["pins"]["A"]["vectors"][0]["reason"]
+    file.write_text(json.dumps(data))
+    expect_failure(project, "garbled")
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda data: data.update(cell="inv_hv_r2"), "meets square-law estimate of inv_hv_r2"),
+        (lambda data: data["pins"]["A"]["vectors"][0].update(side={"B": 1}), "other side vectors"),
+        (lambda data: data["pins"]["A"]["vectors"].append(data["pins"]["A"]["vectors"][0]), "other side vectors"),
+        (lambda data: data["pins"].update(B=data["pins"]["A"]), "other pins"),
+    ],
+    ids=["other cell", "other vector", "vector twice", "extra pin"],
+)
+def test_square_law_estimate_of_other_vectors_fails(project, change, message):
+    file = run_file(project, TT, "inv_svt_r2", "squarelaw")
+    data = json.loads(file.read_text())
+    change(data)
+    file.write_text(json.dumps(data))
+    expect_failure(project, message)
+
+
+def test_summary_lists_each_own_cell_estimate(project):
+    write_reports(project, project.sample())
+    text = (Path(project.root) / "build" / "report" / "summary.md").read_text()
+    assert tables(text)["Square-law estimate of the own cells"] == [
+        [TT, "inv_svt_r2", "A", "none", "-40.00", "-10.00", "-50.00"],
+        [HV, "inv_hv_r2", "A", "none", "none", "none", "none"],
+    ]

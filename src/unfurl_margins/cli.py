@@ -65,6 +65,19 @@ def command_holdout(project, arguments):
         raise SystemExit(f"holdout: {corner.name}/{cell.name} misses its allowance")
 
 
+def command_squarelaw(project, arguments):
+    from .analytic.estimate import estimate, summary_lines
+    from .dc.bench import write_json
+
+    corner, cell = _job(project, arguments.job)
+    run_dir = project.root / "build" / "runs" / corner.name / cell.name
+    result = estimate(project, _runner(project), cell, corner, run_dir / "squarelaw")
+    write_json(result, run_dir / "squarelaw.json")
+    for line in summary_lines(result):
+        print(f"squarelaw: {line}")
+    print(f"squarelaw: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
+
+
 def command_assemble(project, arguments):
     from .assemble.cell import assemble_cell
 
@@ -140,6 +153,7 @@ def build_parser():
     for name, handler, text in (
         ("dc", command_dc, "run the DC bench of one cell at one corner"),
         ("holdout", command_holdout, "run the 0.1 mV holdout sweep and judge the fit"),
+        ("squarelaw", command_squarelaw, "estimate an own cell's levels by the square law from device currents"),
         ("assemble", command_assemble, "write the cell's Liberty"),
     ):
         sub = commands.add_parser(name, help=text)
@@ -176,6 +190,8 @@ def build_parser():
 
 def project_errors():
     """Return the error classes that stop a command with a message."""
+    from .analytic.estimate import EstimateError
+    from .analytic.squarelaw import AnalyticError
     from .assemble.cell import AssemblyError
     from .dc.bench import BenchError
     from .dc.extract import ExtractionError
@@ -188,7 +204,8 @@ def project_errors():
     from .spice.runner import SimulationError
 
     errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
-    errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, OSError]
+    errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, EstimateError, AnalyticError]
+    errors += [OSError]
     return tuple(errors)
 
 

@@ -54,9 +54,17 @@ def make_rules(project, sample):
 
     # Tie each own cell's results to its netlist
     lines += ["", "# Own netlists"]
+    estimates = []
     for corner, cell in sample:
         if cell.is_own:
-            lines.append(f"build/runs/{corner.name}/{cell.name}/dc.json: netlists/{cell.name}.sp")
+            run = f"build/runs/{corner.name}/{cell.name}"
+            lines.append(f"{run}/dc.json: netlists/{cell.name}.sp")
+            lines.append(f"{run}/squarelaw.json: netlists/{cell.name}.sp")
+            estimates.append(f"{run}/squarelaw.json")
+
+    # List the square-law estimates, which only own cells have
+    lines += ["", "# Square-law estimates of the own cells"]
+    lines.append(f"ESTIMATES := {' '.join(estimates)}")
 
     # Tie each job to the kit files that it reads
     lines += ["", "# Kit files of each job's ngspice runs and of its Liberty"]
@@ -67,7 +75,8 @@ def make_rules(project, sample):
         if not cell.is_own:
             run_inputs.append(str(cell.netlist_path(project.root).resolve()))
             liberty_inputs.append(str(hd_file("lef", "sky130_fd_sc_hd.lef").resolve()))
-        lines.append(f"{run}/dc.json {run}/holdout.json: {' '.join(run_inputs)}")
+        runs = f"{run}/dc.json {run}/holdout.json" + (f" {run}/squarelaw.json" if cell.is_own else "")
+        lines.append(f"{runs}: {' '.join(run_inputs)}")
         lines.append(f"build/cells/{corner.name}/{cell.name}.lib: {' '.join(liberty_inputs)}")
 
     # Merge each family of a corner

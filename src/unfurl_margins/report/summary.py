@@ -49,10 +49,13 @@ def flag(value, where):
     return value
 
 
-def cell_report(dc, holdout):
-    """Return the Markdown report of one cell at one corner."""
+def cell_report(dc, holdout, estimate=None):
+    """Return the Markdown report of one cell at one corner, with an own cell's square-law estimate."""
     try:
-        return _cell_report(dc, holdout)
+        text = _cell_report(dc, holdout)
+        if estimate is not None:
+            text += estimate_section(dc, estimate)
+        return text
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ReportError(f"garbled result of {_job_name(dc)} ({error!r})") from error
 
@@ -124,6 +127,105 @@ def _cell_report(dc, holdout):
     return "\n".join(lines) + "\n"
 
 
+def estimate_rows(dc, estimate):
+    """Pair each side vector's bench levels with its square-law estimate.
+
+    Return (pin, vector, estimate entry, bench vector) for every vector of the
+    dc result, failing when the two results do not hold the same vectors.
+    """
+    if (dc["cell"], dc["corner"]) != (estimate["cell"], estimate["corner"]):
+        raise ReportError(
+            f"dc result of {dc['cell']} at {dc['corner']} meets square-law estimate of"
+            f" {estimate['cell']} at {estimate['corner']}"
+        )
+    rows = []
+    for pin, entry in sorted(dc["pins"].items()):
+        estimated = {json.dumps(vector["side"], sort_keys=True): vector for vector in estimate["pins"][pin]["vectors"]}
+        bench = [json.dumps(vector["side"], sort_keys=True) for vector in entry["vectors"]]
+        if sorted(estimated) != sorted(bench) or len(bench) != len(estimate["pins"][pin]["vectors"]):
+            raise ReportError(f"square-law estimate of {dc['cell']} pin {pin} holds other side vectors than its dc result")
+        for vector in entry["vectors"]:
+            rows.append((pin, vector["side"], estimated[json.dumps(vector["side"], sort_keys=True)], vector))
+    if sorted(estimate["pins"]) != sorted(dc["pins"]):
+        raise ReportError(f"square-law estimate of {dc['cell']} holds other pins than its dc result")
+    return rows
+
+
+def estimate_section(dc, estimate):
+    """Return the report section of the square-law estimate beside the bench's levels."""
+    drives = " and ".join(f"{fraction * estimate['vdd']:g} V" for fraction in estimate["drive_fractions"])
+    lines = ["", "## Square-law estimate", ""]
+    lines.append(
+        "The square law of Digital Integrated Circuits, chapter 3, section 3.3.2, was fitted to the current of"
+        f" each network at gate drives of {drives}, with the output held at the far rail, in {estimate['ngspice']}."
+        " It is a second figure for reading beside the bench's, not a gate."
+    )
+    lines.append("VTp is given with its sign, below zero for a pfet that is off at zero gate drive.")
+    lines += ["", "| Input | Side vector | kn (uA/V^2) | VTn (mV) | kp (uA/V^2) | VTp (mV) |", "|---|---|---|---|---|---|"]
+    rows = estimate_rows(dc, estimate)
+    for pin, side, entry, _ in rows:
+        down, up = entry["pull_down"], entry["pull_up"]
+        lines.append(
+            f"| {pin} | {side_text(side) or 'none'} | {down['k'] * 1e6:.1f} | {millivolts(down['vt'])}"
+            f" | {up['k'] * 1e6:.1f} | {millivolts(-up['vt'])} |"
+        )
+
+    # Compare each level, or say why there is none
+    lines += ["", "| Input | Side vector | Figure | Bench (mV) | Square law (mV) | Square law less bench (mV) |"]
+    lines.append("|---|---|---|---|---|---|")
+    reasons = []
+    for pin, side, entry, vector in rows:
+        for figure in HELD_OUT:
+            if entry["levels"] is None:
+                lines.append(f"| {pin} | {side_text(side) or 'none'} | {figure.upper()} | {millivolts(vector[figure])} | none | none |")
+                continue
+            value = entry["levels"][figure]
+            lines.append(
+                f"| {pin} | {side_text(side) or 'none'} | {figure.upper()} | {millivolts(vector[figure])}"
+                f" | {millivolts(value)} | {millivolts(value - vector[figure])} |"
+            )
+        if entry["levels"] is None:
+            reasons.append(f"{pin} {side_text(side) or 'without side inputs'} has no estimate, because {entry['reason']}.")
+    if reasons:
+        lines += [""] + reasons
+    return "\n".join(lines) + "\n"
+
+
+def estimate_lines(dc, estimate):
+    """Return one printed line for each vector, the estimate against the bench."""
+    lines = []
+    for pin, side, entry, vector in estimate_rows(dc, estimate):
+        where = f"{dc['cell']} {pin}{' with ' + side_text(side) if side else ''} at {dc['corner']}"
+        if entry["levels"] is None:
+            lines.append(f"square law of {where}: no estimate, {entry['reason']}")
+            continue
+        figures = ", ".join(
+            f"{figure.upper()} {millivolts(entry['levels'][figure])} mV against {millivolts(vector[figure])} mV"
+            f" ({entry['levels'][figure] * 1e3 - vector[figure] * 1e3:+.2f})"
+            for figure in HELD_OUT
+        )
+        lines.append(f"square law of {where}: {figures}")
+    return lines
+
+
+def estimate_summary(estimates):
+    """Return the summary's table of the square-law estimates less the bench's levels."""
+    lines = ["", "## Square-law estimate of the own cells", ""]
+    lines.append(
+        "Each row gives the square-law estimate less the bench's level, a figure for reading and not a gate."
+        " The cell reports give the device figures and the reason where there is no estimate."
+    )
+    lines += ["", "| Corner | Cell | Input | Side vector | VM (mV) | VIL (mV) | VIH (mV) |", "|---|---|---|---|---|---|---|"]
+    for dc, estimate in estimates:
+        for pin, side, entry, vector in estimate_rows(dc, estimate):
+            if entry["levels"] is None:
+                differences = ["none"] * len(HELD_OUT)
+            else:
+                differences = [millivolts(entry["levels"][figure] - vector[figure]) for figure in HELD_OUT]
+            lines.append(f"| {dc['corner']} | {dc['cell']} | {pin} | {side_text(side) or 'none'} | {' | '.join(differences)} |")
+    return "\n".join(lines) + "\n"
+
+
 def worst_item(holdout):
     """Return the holdout's worst item, failing when it is not one of the holdout's items."""
     worst = holdout["worst"]
@@ -137,10 +239,13 @@ def worst_item(holdout):
     return worst
 
 
-def summary_report(rows):
-    """Return the Markdown summary of a sample from (dc, holdout) pairs."""
+def summary_report(rows, estimates=()):
+    """Return the Markdown summary of a sample from (dc, holdout) pairs and own cells' (dc, estimate) pairs."""
     try:
-        return _summary_report(rows)
+        text = _summary_report(rows)
+        if estimates:
+            text += estimate_summary(estimates)
+        return text
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ReportError(f"garbled result in the summary ({error!r})") from error
 
@@ -174,9 +279,12 @@ def _summary_report(rows):
 
 
 def write_reports(project, sample):
-    """Write build/report/CORNER/CELL.md for each job and build/report/summary.md."""
+    """Write build/report/CORNER/CELL.md for each job and build/report/summary.md.
+
+    Print each own cell's square-law estimate against the bench's levels.
+    """
     root = Path(project.root)
-    reports, rows = {}, []
+    reports, rows, estimates, printed = {}, [], [], []
     for corner, cell in sample:
         run_dir = root / "build" / "runs" / corner.name / cell.name
         dc = read_result(run_dir / "dc.json", ("cell", "corner", "vdd", "temp", "ngspice", "pins", "outputs", "core_seconds"))
@@ -185,18 +293,29 @@ def write_reports(project, sample):
         # Refuse a result of another job
         if (dc["cell"], dc["corner"]) != (cell.name, corner.name):
             raise ReportError(f"{run_dir / 'dc.json'} holds {dc['cell']} at {dc['corner']}, not {cell.name} at {corner.name}")
+        # Read the square-law estimate, which only own cells have
+        estimate = None
+        if cell.is_own:
+            estimate = read_result(run_dir / "squarelaw.json", ("cell", "corner", "vdd", "ngspice", "drive_fractions", "pins"))
         try:
-            reports[Path("build") / "report" / corner.name / f"{cell.name}.md"] = cell_report(dc, holdout)
+            reports[Path("build") / "report" / corner.name / f"{cell.name}.md"] = cell_report(dc, holdout, estimate)
+            if estimate is not None:
+                printed += estimate_lines(dc, estimate)
+                estimates.append((dc, estimate))
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise ReportError(f"{run_dir}: garbled square-law estimate ({error!r})") from error
         except ReportError as error:
             raise ReportError(f"{run_dir}: {error}") from error
         rows.append((dc, holdout))
     if not rows:
         raise ReportError("the sample holds no job")
-    reports[Path("build") / "report" / "summary.md"] = summary_report(rows)
+    reports[Path("build") / "report" / "summary.md"] = summary_report(rows, estimates)
 
     # Write the reports once every job has read
     for path, text in reports.items():
         output = root / path
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(text)
+    for line in printed:
+        print(f"report: {line}")
     return list(reports)
