@@ -68,11 +68,15 @@ def test_estimate_recovers_square_law_devices(project, tmp_path):
         assert vector["levels"][name] == pytest.approx(expected[name], abs=1e-9)
 
 
-@pytest.mark.parametrize("network, signs", [("pull_down0_0", (1.0, 1.0)), ("pull_up0_0", (-1.0, -1.0))])
+@pytest.mark.parametrize(
+    "network, signs",
+    [("pull_down0_0", (1.0, 1.0)), ("pull_up0_0", (-1.0, -1.0)), ("pull_down0_0", (0.0, 1.0)), ("pull_up0_0", (-1.0, 0.0))],
+    ids=["pull-down reversed", "pull-up reversed", "pull-down zero", "pull-up zero"],
+)
 def test_current_of_the_wrong_sign_fails(project, tmp_path, network, signs):
     devices = Devices(341e-6, 307e-6, 0.483, 0.731, 1.8)
     runner = FakeRunner(held_current(devices, *signs))
-    with pytest.raises(EstimateError, match=f"inv_svt_r2 A at {TT}: {network}.txt gives -.* A into the network"):
+    with pytest.raises(EstimateError, match=f"inv_svt_r2 A at {TT}: {network}.txt gives -?[0-9.e-]+ A into the network"):
         run_pin(project, runner, tmp_path)
 
 
@@ -91,9 +95,21 @@ def test_depletion_fit_gives_no_levels_and_says_why(project, tmp_path):
     (vector,) = run_pin(project, FakeRunner(shifted), tmp_path, "inv_hv_r2", HV)
     assert vector["pull_down"]["vt"] == pytest.approx(-0.2, abs=1e-9)
     assert vector["levels"] is None
-    assert vector["reason"] == "the square law does not hold at these drives: vtn is -0.2, not above zero"
+    reason = "the square law of an enhancement device does not hold at these drives, as VTn fits to -200.0 mV"
+    assert vector["reason"] == reason
     lines = summary_lines({"cell": "inv_hv_r2", "corner": HV, "pins": {"A": {"vectors": [vector]}}})
-    assert lines[0].endswith("; no estimate, the square law does not hold at these drives: vtn is -0.2, not above zero")
+    assert lines[0].endswith(f"; no estimate, {reason}")
+
+
+def test_depletion_fit_of_both_devices_names_both(project, tmp_path):
+    devices = Devices(92e-6, 61e-6, 1.0, 1.0, 5.0)
+    curve = held_current(devices)
+
+    # Shift both networks so that each fitted threshold lies below zero
+    shifted = lambda sweep_inputs, side, calls: curve(sweep_inputs + (1.5 if side["Y"] else -1.5), side, calls)
+    (vector,) = run_pin(project, FakeRunner(shifted), tmp_path, "inv_hv_r2", HV)
+    assert vector["levels"] is None
+    assert vector["reason"].endswith("as VTn fits to -500.0 mV and VTp fits to +500.0 mV")
 
 
 def test_hd_cell_is_refused(project, tmp_path):

@@ -408,7 +408,7 @@ def test_square_law_without_levels_says_why(project):
     write_reports(project, project.sample())
     text = report_of(project, HV, "inv_hv_r2")
     assert tables(text)["Square-law estimate"][2] == ["A", "none", "VM", "2310.47", "none", "none"]
-    assert "A without side inputs has no estimate, because the square law does not hold at these drives" in text
+    assert "A without side inputs has no estimate, because the square law of an enhancement device does not hold at these drives, as VTn fits to -1317.0 mV." in text
 
 
 def test_hd_cell_report_has_no_square_law_section(project):
@@ -423,7 +423,7 @@ def test_square_law_lines_are_printed(project, capsys):
         "report: square law of inv_svt_r2 A at tt_025C_1v80: VM 802.12 mV against 842.12 mV (-40.00),"
         " VIL 702.34 mV against 712.34 mV (-10.00), VIH 913.48 mV against 963.48 mV (-50.00)"
     ) in printed
-    assert "report: square law of inv_hv_r2 A at tt_025C_5v00: no estimate, the square law does not hold" in printed
+    assert "report: square law of inv_hv_r2 A at tt_025C_5v00: no estimate, the square law of an enhancement device does not hold" in printed
 
 
 @pytest.mark.parametrize("corner, cell", [(TT, "inv_svt_r2"), (HV, "inv_hv_r2")])

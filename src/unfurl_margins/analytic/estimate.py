@@ -115,6 +115,17 @@ class PinEstimate:
 
             # Solve the square-law levels, or say why the square law has none
             entry = {"side": vector, "output": self.output.name, **networks}
+            magnitudes = (("VTn", networks["pull_down"]["vt"], 1.0), ("VTp", networks["pull_up"]["vt"], -1.0))
+            depletion = [
+                f"{name} fits to {sign * magnitude * 1e3:+.1f} mV" for name, magnitude, sign in magnitudes if not magnitude > 0.0
+            ]
+            if depletion:
+                entry["levels"] = None
+                entry["reason"] = (
+                    f"the square law of an enhancement device does not hold at these drives, as {' and '.join(depletion)}"
+                )
+                vectors.append(entry)
+                continue
             try:
                 devices = squarelaw.Devices(
                     networks["pull_down"]["k"], networks["pull_up"]["k"],

@@ -75,7 +75,7 @@ def cell_values(project, cell, corner):
 
 
 def read_columns(text, source, columns=2):
-    """Read a wrdata file of one scale and one vector into numpy columns."""
+    """Read a wrdata file of one scale and its vectors into numpy columns."""
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
