@@ -35,7 +35,6 @@ class PinEstimate:
         self.output = output_pin(cell)
         self.held = f"v{node(self.output.name)}"
         self.core_seconds = 0.0
-        self.deck = None
 
     def drives(self):
         """Return the gate drives of the two points in volts."""
@@ -94,7 +93,6 @@ class PinEstimate:
         deck_name = f"{self.pin.name}_squarelaw.sp"
         result = self.runner.run(self.render(), self.run_dir, files, deck_name=deck_name)
         self.core_seconds = result.core_seconds
-        self.deck = result.deck
         vdd = self.corner.vdd
 
         vectors = []
