@@ -156,7 +156,7 @@ def level1_project(tmp_path, monkeypatch):
     (root / "netlists").mkdir()
     shutil.copy(ROOT / "config" / "corners.toml", root / "config")
     shutil.copy(CASES / "squarelaw" / "cells.toml", root / "config")
-    for name in ("level1_inverter", "level1_strong_pfet"):
+    for name in ("level1_inverter", "level1_strong_pfet", "level1_nand2"):
         shutil.copy(CASES / "squarelaw" / f"{name}.sp", root / "netlists")
 
     # Read the empty model library of the session stubs in place of the kit's
@@ -198,3 +198,35 @@ def test_level1_strong_pfet_raises_vm(level1_project, tmp_path):
     # VM = (0.75 + sqrt(2) 4.25) / (1 + sqrt(2)) for kp = 2 kn
     assert vector["levels"]["vm"] == pytest.approx((0.75 + 2**0.5 * 4.25) / (1 + 2**0.5), abs=1e-5)
     assert vector["levels"]["vm"] > 2.5
+
+
+@pytest.mark.ngspice
+def test_level1_nand2_holds_each_side_input(level1_project, tmp_path):
+    from scipy.optimize import brentq
+
+    cell, corner = level1_project.cell("level1_nand2"), level1_project.corner(HV)
+    result = estimate(level1_project, Runner(tmp_path / "cache"), cell, corner, tmp_path / "run")
+    for line in summary_lines(result):
+        print(f"estimate: {line}")
+    assert [vector["side"] for vector in result["pins"]["A"]["vectors"]] == [{"B": 1}]
+    assert [vector["side"] for vector in result["pins"]["B"]["vectors"]] == [{"A": 1}]
+    (vector,) = result["pins"]["A"]["vectors"]
+
+    # With B at 5 V, the pfet of B is off, so the pull-up is the pfet of A alone
+    assert vector["pull_up"]["k"] == pytest.approx(40e-6, rel=1e-6)
+    assert vector["pull_up"]["vt"] == pytest.approx(0.75, abs=1e-6)
+
+    # The pull-down is A's nfet saturated over B's nfet in its linear region,
+    # which carry k/2 (drive - Vmid - VT)^2 = k ((5 - VT) Vmid - Vmid^2 / 2)
+    k, vt = 40e-6, 0.75
+    for drive, current in vector["pull_down"]["points"]:
+        middle = brentq(lambda vmid: (drive - vmid - vt) ** 2 / 2 - ((5.0 - vt) * vmid - vmid**2 / 2), 0.0, drive - vt)
+        assert current == pytest.approx(k / 2 * (drive - middle - vt) ** 2, rel=1e-6), drive
+
+    # A series stack is not one square-law device. Seen from B, the lower nfet,
+    # the stack's current grows so slowly with drive that the fit gives a
+    # threshold below zero, so B has no estimate even with ideal devices.
+    (lower,) = result["pins"]["B"]["vectors"]
+    assert lower["levels"] is None
+    assert lower["pull_down"]["vt"] < 0.0
+    assert "as VTn fits to" in lower["reason"]

@@ -21,3 +21,13 @@ nfet = { model = "sky130_fd_pr__nfet_g5v0d10v5", w = 1.0, l = 1.0 }
 pfet = { model = "sky130_fd_pr__pfet_g5v0d10v5", w = 2.0, l = 1.0 }
 pins.A = { direction = "input", side = [{}] }
 pins.Y = { direction = "output", function = "!A" }
+
+[cell.level1_nand2]
+family = "hv"
+kind = "nand2"
+supply = "5v0"
+nfet = { model = "sky130_fd_pr__nfet_g5v0d10v5", w = 1.0, l = 1.0 }
+pfet = { model = "sky130_fd_pr__pfet_g5v0d10v5", w = 1.0, l = 1.0 }
+pins.A = { direction = "input", side = [{ B = 1 }] }
+pins.B = { direction = "input", side = [{ A = 1 }] }
+pins.Y = { direction = "output", function = "!(A&B)" }
