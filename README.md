@@ -106,7 +106,7 @@ For each own cell and corner, `unfurl squarelaw CORNER/CELL`, which `make` runs,
 | kp, VTp | the pull-up current at the same gate drives, with the output held at 0 V |
 | VM, VIL, VIH | the solver, given those four figures |
 
-The cell report lists these beside the bench's levels with their difference, and the summary lists the differences. They are figures for reading and not a gate. Where a fit gives a threshold of the wrong sign, the square law of an enhancement device does not describe that network at these drives, and the report gives that reason in place of the levels. This holds for `inv_hv_r2` at tt_025C_5v00, whose current grows far less between half and full drive than the square law allows, and `signoff/pending` lists it.
+The cell report lists these beside the bench's levels with their difference, and the summary lists the differences. They are figures for reading and not a gate. Where a fit gives a threshold of the wrong sign, the square law of an enhancement device does not describe that network at these drives, and the report gives that reason in place of the levels. This holds for `inv_hv_r2` at tt_025C_5v00, whose current grows far less between half and full drive than the square law allows, and `signoff/pending` lists it. A series stack is not one square-law device either. On a NAND2 of ideal level 1 devices in the tests, the fit for the lower input B gives a threshold below zero, so that input has no estimate.
 
 The DC bench's extraction is tested on the square-law curve of the symmetric inverter, and refined from its coarse estimates it finds VIL and VIH within 1 mV of the closed form. That test also catches the planted fault of a halved gain target. The whole bench, coarse stage included, fails on that curve, because the curve steps at VM between two coarse samples and the coarse spline rings beside the step. That test is a listed miss until the coarse stage brackets its roots on the samples themselves.
 
