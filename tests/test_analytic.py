@@ -132,6 +132,11 @@ def test_devices_refuse_a_figure_that_is_not_a_positive_number(field, value):
         Devices(**figures)
 
 
+def test_devices_name_every_figure_at_or_below_zero():
+    with pytest.raises(AnalyticError, match=r"^vtn is -0\.2 and vtp is 0, not above zero$"):
+        Devices(K, K, -0.2, 0.0, VDD)
+
+
 @pytest.mark.parametrize("margin, accepted", [(1e-3, True), (0.0, False), (-1e-9, False)])
 def test_devices_that_are_never_on_together_are_refused(margin, accepted):
     vtp = VDD - VT - margin

@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from synthetic import FakeRunner
-from unfurl_margins.analytic import estimate as estimate_module
 from unfurl_margins.analytic import squarelaw
 from unfurl_margins.analytic.estimate import EstimateError, PinEstimate, estimate, summary_lines
 from unfurl_margins.analytic.squarelaw import Devices
 from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.spice import deck as deck_module
 from unfurl_margins.spice.deck import DeckError, cell_values
 from unfurl_margins.spice.runner import RunResult, Runner
 
@@ -95,7 +95,7 @@ def test_depletion_fit_gives_no_levels_and_says_why(project, tmp_path):
     (vector,) = run_pin(project, FakeRunner(shifted), tmp_path, "inv_hv_r2", HV)
     assert vector["pull_down"]["vt"] == pytest.approx(-0.2, abs=1e-9)
     assert vector["levels"] is None
-    reason = "the square law of an enhancement device does not hold at these drives, as VTn fits to -200.0 mV"
+    reason = "the square law of an enhancement device does not hold at these drives, as vtn is -0.2, not above zero"
     assert vector["reason"] == reason
     lines = summary_lines({"cell": "inv_hv_r2", "corner": HV, "pins": {"A": {"vectors": [vector]}}})
     assert lines[0].endswith(f"; no estimate, {reason}")
@@ -109,7 +109,7 @@ def test_depletion_fit_of_both_devices_names_both(project, tmp_path):
     shifted = lambda sweep_inputs, side, calls: curve(sweep_inputs + (1.5 if side["Y"] else -1.5), side, calls)
     (vector,) = run_pin(project, FakeRunner(shifted), tmp_path, "inv_hv_r2", HV)
     assert vector["levels"] is None
-    assert vector["reason"].endswith("as VTn fits to -500.0 mV and VTp fits to +500.0 mV")
+    assert vector["reason"].endswith("as vtn is -0.5 and vtp is -0.5, not above zero")
 
 
 def test_hd_cell_is_refused(project, tmp_path):
@@ -163,7 +163,7 @@ def level1_project(tmp_path, monkeypatch):
     def stub_values(*arguments):
         return {**cell_values(*arguments), "models": str(CASES / "session" / "models.lib"), "process": "typical"}
 
-    monkeypatch.setattr(estimate_module, "cell_values", stub_values)
+    monkeypatch.setattr(deck_module, "cell_values", stub_values)
     return Project.load(root)
 
 
@@ -229,4 +229,15 @@ def test_level1_nand2_holds_each_side_input(level1_project, tmp_path):
     (lower,) = result["pins"]["B"]["vectors"]
     assert lower["levels"] is None
     assert lower["pull_down"]["vt"] < 0.0
-    assert "as VTn fits to" in lower["reason"]
+    assert "as vtn is -0.985" in lower["reason"]
+
+
+def test_devices_that_the_solver_can_not_solve_stop_the_estimate(project, tmp_path, monkeypatch):
+    # Make the solver fail on devices that it takes, as a fault of its own would
+    def failing(devices):
+        raise squarelaw.AnalyticError("VIH: expected one root between 0 and VDD = 1.8 V, found none")
+
+    monkeypatch.setattr(squarelaw, "levels", failing)
+    devices = Devices(341e-6, 307e-6, 0.483, 0.731, 1.8)
+    with pytest.raises(EstimateError, match=f"^inv_svt_r2 A at {TT}: VIH: expected one root"):
+        run_pin(project, FakeRunner(held_current(devices)), tmp_path)

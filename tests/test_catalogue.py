@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from unfurl_margins.cells.catalogue import CatalogueError, load_cells, side_text
+from unfurl_margins.cells.catalogue import CatalogueError, load_cells, side_phrase, side_text
 
 # A nand2 of own devices, with each input's side list filled in by the test
 NAND2 = """
@@ -65,3 +65,12 @@ def test_input_without_a_side_list_fails(tmp_path):
 )
 def test_side_text_lists_levels_by_name(vector, text):
     assert side_text(vector) == text
+
+
+@pytest.mark.parametrize(
+    "vector, phrase",
+    [({}, ""), ({"B1": 0, "A1": 1}, " with A1=1 B1=0")],
+    ids=["no side inputs", "two side inputs"],
+)
+def test_side_phrase_names_the_levels_in_order(vector, phrase):
+    assert side_phrase(vector) == phrase

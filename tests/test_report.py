@@ -408,7 +408,7 @@ def test_square_law_without_levels_says_why(project):
     write_reports(project, project.sample())
     text = report_of(project, HV, "inv_hv_r2")
     assert tables(text)["Square-law estimate"][2] == ["A", "none", "VM", "2310.47", "none", "none"]
-    assert "A without side inputs has no estimate, because the square law of an enhancement device does not hold at these drives, as VTn fits to -1317.0 mV." in text
+    assert "A without side inputs has no estimate, because the square law of an enhancement device does not hold at these drives, as vtn is -1.317, not above zero." in text
 
 
 def test_hd_cell_report_has_no_square_law_section(project):

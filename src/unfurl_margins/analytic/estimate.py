@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
-from ..cells.catalogue import side_text
+from ..cells.catalogue import side_phrase
 from ..dc.bench import output_pin
-from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
+from ..spice.deck import node, read_columns, render_pin, side_alters
 from . import squarelaw
 
 # Gate drives of the two points of each network, as shares of VDD
@@ -65,15 +65,14 @@ class PinEstimate:
 
     def render(self):
         """Render the pin's deck."""
-        values = cell_values(self.project, self.cell, self.corner)
-        inputs = input_sources(self.cell, self.pin, self.pin.side[0], self.corner.vdd)
         held = f"V{self.output.name} {node(self.output.name)} 0 {self.corner.vdd:.6g}"
         analyses, _ = self.analyses()
-        return render("squarelaw.sp", pin=self.pin.name, inputs=inputs, held=held, analyses="\n".join(analyses), **values)
+        return render_pin(
+            "squarelaw.sp", self.project, self.cell, self.corner, self.pin, held=held, analyses="\n".join(analyses)
+        )
 
     def _where(self, vector):
-        side = f" with {side_text(vector)}" if vector else ""
-        return f"{self.cell.name} {self.pin.name}{side} at {self.corner.name}"
+        return f"{self.cell.name} {self.pin.name}{side_phrase(vector)} at {self.corner.name}"
 
     def _current(self, text, name, expected_input, sign, vector):
         # Read one point and turn the held source's current into the network's
@@ -113,26 +112,20 @@ class PinEstimate:
 
             # Solve the square-law levels, or say why the square law has none
             entry = {"side": vector, "output": self.output.name, **networks}
-            magnitudes = (("VTn", networks["pull_down"]["vt"], 1.0), ("VTp", networks["pull_up"]["vt"], -1.0))
-            depletion = [
-                f"{name} fits to {sign * magnitude * 1e3:+.1f} mV" for name, magnitude, sign in magnitudes if not magnitude > 0.0
-            ]
-            if depletion:
-                entry["levels"] = None
-                entry["reason"] = (
-                    f"the square law of an enhancement device does not hold at these drives, as {' and '.join(depletion)}"
-                )
-                vectors.append(entry)
-                continue
             try:
                 devices = squarelaw.Devices(
                     networks["pull_down"]["k"], networks["pull_up"]["k"],
                     networks["pull_down"]["vt"], networks["pull_up"]["vt"], vdd,
                 )
-                entry["levels"] = squarelaw.levels(devices)
             except squarelaw.AnalyticError as error:
                 entry["levels"] = None
-                entry["reason"] = f"the square law does not hold at these drives: {error}"
+                entry["reason"] = f"the square law of an enhancement device does not hold at these drives, as {error}"
+            else:
+                # Fail on devices that the solver takes but can't solve, which would be its own fault
+                try:
+                    entry["levels"] = squarelaw.levels(devices)
+                except squarelaw.AnalyticError as error:
+                    raise EstimateError(f"{self._where(vector)}: {error}") from error
             vectors.append(entry)
         return vectors
 
@@ -164,7 +157,7 @@ def summary_lines(result):
     lines = []
     for pin, entry in result["pins"].items():
         for vector in entry["vectors"]:
-            side = f" with {side_text(vector['side'])}" if vector["side"] else ""
+            side = side_phrase(vector["side"])
             down, up = vector["pull_down"], vector["pull_up"]
             devices = (
                 f"kn {down['k'] * 1e6:.1f} uA/V^2, VTn {down['vt'] * 1e3:.1f} mV,"

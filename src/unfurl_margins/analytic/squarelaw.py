@@ -34,8 +34,11 @@ class Devices:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise AnalyticError(f"{name} is {value!r}, not a finite number")
-            if value <= 0:
-                raise AnalyticError(f"{name} is {value:g}, not above zero")
+
+        # Name every figure at or below zero, so that a fit learns all that failed
+        low = [f"{name} is {getattr(self, name):g}" for name in ("kn", "kp", "vtn", "vtp", "vdd") if getattr(self, name) <= 0]
+        if low:
+            raise AnalyticError(f"{' and '.join(low)}, not above zero")
         if self.vtn + self.vtp >= self.vdd:
             raise AnalyticError(
                 f"VTn + |VTp| = {self.vtn + self.vtp:g} V is not below VDD = {self.vdd:g} V,"

@@ -210,6 +210,11 @@ def side_text(vector):
     return " ".join(f"{name}={level}" for name, level in sorted(vector.items()))
 
 
+def side_phrase(vector):
+    """Print a side vector for a message, such as ` with A1=0 A2=1`, or nothing for none."""
+    return f" with {side_text(vector)}" if vector else ""
+
+
 def side_label(pin, vector):
     """Name one sweep of a pin, such as `B1 A1=0 A2=1`, as the holdout items and reports do."""
     return f"{pin} {side_text(vector)}" if vector else pin

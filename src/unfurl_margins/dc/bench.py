@@ -6,8 +6,8 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from ..cells.catalogue import side_text
-from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
+from ..cells.catalogue import side_phrase
+from ..spice.deck import node, read_columns, render_pin, side_alters
 from ..spice.runner import SimulationError
 from . import extract
 
@@ -90,9 +90,7 @@ class PinBench:
 
     def circuit(self):
         """Render the circuit that the session loads once."""
-        values = cell_values(self.project, self.cell, self.corner)
-        inputs = input_sources(self.cell, self.pin, self.pin.side[0], self.corner.vdd)
-        return render("dc.sp", pin=self.pin.name, inputs=inputs, **values)
+        return render_pin("dc.sp", self.project, self.cell, self.corner, self.pin)
 
     def _run(self, commands, outputs, label):
         """Run one step, naming the cell, input and pass when it fails."""
@@ -181,9 +179,7 @@ class PinBench:
         return refined, passes
 
     def _where(self, index):
-        vector = self.pin.side[index]
-        side = f" with {side_text(vector)}" if vector else ""
-        return f"{self.cell.name} {self.pin.name}{side} at {self.corner.name}"
+        return f"{self.cell.name} {self.pin.name}{side_phrase(self.pin.side[index])} at {self.corner.name}"
 
     def open(self):
         """Open the pin's session, which loads the circuit at its first live step."""

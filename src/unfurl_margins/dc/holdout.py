@@ -9,7 +9,7 @@ import numpy as np
 
 from ..cells.catalogue import side_label, side_text
 from ..results import is_level
-from ..spice.deck import cell_values, input_sources, node, read_columns, render, side_alters
+from ..spice.deck import node, read_columns, render_pin, side_alters
 
 # The holdout keeps its own copy of the method's figures and never imports the fit's
 HOLDOUT_STEP_V = 1e-4
@@ -211,7 +211,6 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
         raise HoldoutError(f"{dc_path} holds {dc.get('cell')} at {dc.get('corner')}, not {cell.name} at {corner.name}")
     liberty = read_liberty_levels(liberty_path, cell.name)
     vdd = corner.vdd
-    values = cell_values(project, cell, corner)
     pairs, direct_by_pin, core_seconds = [], {}, 0.0
 
     for pin in cell.inputs:
@@ -224,13 +223,12 @@ def run_holdout(project, runner, cell, corner, dc_path, liberty_path, run_dir):
 
         # Sweep each side vector directly
         analyses, files = [], []
-        inputs = input_sources(cell, pin, pin.side[0], vdd)
         for index, vector in enumerate(pin.side):
             analyses += side_alters(cell, pin, vector, vdd)
             analyses.append(f"dc V{pin.name} 0 {vdd + HOLDOUT_STEP_V / 2:.12g} {HOLDOUT_STEP_V:.12g}")
             analyses.append(f"wrdata holdout{index}.txt v({node(outputs[0])})")
             files.append(f"holdout{index}.txt")
-        text = render("holdout.sp", pin=pin.name, inputs=inputs, analyses="\n".join(analyses), **values)
+        text = render_pin("holdout.sp", project, cell, corner, pin, analyses="\n".join(analyses))
         result = runner.run(text, Path(run_dir) / pin.name, files, deck_name=f"{pin.name}_holdout.sp")
         core_seconds += result.core_seconds
 

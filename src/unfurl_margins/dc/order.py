@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from ..cells.catalogue import side_text
+from ..cells.catalogue import side_phrase, side_text
 from ..liberty.tree import unquote
 from ..results import is_level
 
@@ -147,7 +147,7 @@ def check_library(project, library_path):
                 if output not in outputs:
                     raise OrderError(f"{where}: sweep drives {output}, which the Liberty lacks")
                 vol, voh = outputs[output]
-                label = f"{where} with {side_text(vector['side'])}" if vector["side"] else where
+                label = f"{where}{side_phrase(vector['side'])}"
                 failures += order_failures(f"{label} liberty", {"vol": vol, "vil": vil, "vm": vector["vm"], "vih": vih, "voh": voh})
                 failures += order_failures(f"{label} sweep", vector)
                 checked += 1

@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from ..cells.catalogue import side_label, side_text
+from ..cells.catalogue import side_label, side_phrase, side_text
 
 LEVELS = ("vm", "vil", "vih", "vol", "voh", "nml", "nmh")
 HELD_OUT = ("vm", "vil", "vih")
@@ -195,7 +195,7 @@ def estimate_lines(dc, estimate):
     """Return one printed line for each vector, the estimate against the bench."""
     lines = []
     for pin, side, entry, vector in estimate_rows(dc, estimate):
-        where = f"{dc['cell']} {pin}{' with ' + side_text(side) if side else ''} at {dc['corner']}"
+        where = f"{dc['cell']} {pin}{side_phrase(side)} at {dc['corner']}"
         if entry["levels"] is None:
             lines.append(f"square law of {where}: no estimate, {entry['reason']}")
             continue

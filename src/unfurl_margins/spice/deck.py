@@ -74,6 +74,16 @@ def cell_values(project, cell, corner):
     }
 
 
+def render_pin(template_name, project, cell, corner, pin, **values):
+    """Render a deck template that places one cell at a corner with its inputs at the pin's first vector.
+
+    The swept pin starts at 0 V and every other input at the level that the
+    pin's first side vector gives it.
+    """
+    inputs = input_sources(cell, pin, pin.side[0], corner.vdd)
+    return render(template_name, pin=pin.name, inputs=inputs, **cell_values(project, cell, corner), **values)
+
+
 def read_columns(text, source, columns=2):
     """Read a wrdata file of one scale and its vectors into numpy columns."""
     rows = []
