@@ -16,9 +16,12 @@ METHOD := $(shell find src/unfurl_margins -type f -name '*.py' -o -type f -name 
 NGSPICE := $(shell command -v ngspice)
 NGSPICE_LIBRARY := $(wildcard $(dir $(realpath $(NGSPICE)))../lib/libngspice.so.0)
 
+# Inputs of each transient arc, whose rules build/sample.mk lists
+TRAN_INPUTS := $(CONFIG) config/grids.toml $(DECKS) $(METHOD) $(NGSPICE) $(NGSPICE_LIBRARY)
+
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all sample netlists check report test clean bench-dc
+.PHONY: all sample netlists check report test clean bench-dc grids
 
 all: sample
 
@@ -46,6 +49,10 @@ sample: $(LIBRARIES) $(JOBS:%=build/runs/%/holdout.json) $(ESTIMATES) | $(INSTAL
 netlists: | $(INSTALLED)
 	$(UNFURL) netlist
 
+# Commit the final grids of the built arcs, so that the next run simulates them first
+grids: $(LIBRARIES) | $(INSTALLED)
+	$(UNFURL) grids
+
 # Run the bench, write the cell's Liberty and run the holdout
 #
 # Make compares the times of the files named here and in build/sample.mk. It
@@ -63,6 +70,10 @@ build/cells/%.lib: build/runs/%/dc.json $(CONFIG) $(METHOD) | $(INSTALLED)
 
 build/runs/%/holdout.json: build/cells/%.lib build/runs/%/dc.json $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
 	$(UNFURL) holdout $*
+
+# Measure the pin capacitance
+build/runs/%/cap.json: $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)
+	$(UNFURL) cap $*
 
 # Estimate an own cell's levels by the square law, a figure for reading beside the bench's
 build/runs/%/squarelaw.json: $(CONFIG) $(DECKS) $(METHOD) $(NGSPICE) | $(INSTALLED)

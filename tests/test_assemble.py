@@ -330,6 +330,16 @@ def test_written_file_parses_again(project, corner, cell):
     assert read_liberty_levels(path, cell) == {"A": {"vil": dc["pins"]["A"]["vil"], "vih": dc["pins"]["A"]["vih"]}}
 
 
+@pytest.mark.kit
+@pytest.mark.parametrize("corner, cell", [(TT, "inv_svt_r2"), (HV, "inv_hv_r2"), (TT, "sky130_fd_sc_hd__inv_2")])
+def test_file_without_timing_is_unchanged(project, corner, cell):
+    # The expected files were written before the assembler learnt timing and pin capacitance
+    assemble(project, corner, cell)
+    expected = CASES / "expected" / corner / f"{cell}.lib"
+    print(f"assemble: comparing {corner}/{cell}.lib with {expected.relative_to(ROOT)}")
+    assert output_of(project, corner, cell).read_bytes() == expected.read_bytes()
+
+
 # Broken results
 
 

@@ -1,8 +1,10 @@
 """Pending list tests"""
 
+import json
+
 import pytest
 
-from unfurl_margins.pending import PendingError, check_pending, gate_of, read_pending
+from unfurl_margins.pending import PendingError, check_misses, check_pending, gate_of, read_pending
 
 
 def write(tmp_path, text):
@@ -66,3 +68,54 @@ def test_garbled_rows_fail(tmp_path, text, message):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(PendingError, match="does not exist"):
         read_pending(tmp_path / "absent")
+
+
+# Miss rows against the built arcs
+
+
+def write_arc(runs, corner, cell, arc, status):
+    pin, output = arc.split("_")
+    path = runs / corner / cell / f"tran_{arc}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corner": corner, "cell": cell, "pin": pin, "output": output, "status": status}))
+    return path
+
+
+def test_each_missed_arc_has_its_row_and_each_row_a_missed_arc(tmp_path):
+    runs = tmp_path / "runs"
+    write_arc(runs, "tt_025C_1v80", "inv_svt_r2", "A_Y", "miss")
+    write_arc(runs, "tt_025C_1v80", "sky130_fd_sc_hd__inv_2", "A_Y", "pass")
+    rows = check_pending(write(tmp_path, "miss:arc:tt_025C_1v80/inv_svt_r2/A_Y   cell_fall misses by 1.5 ps\n"))
+    statuses = check_misses(rows, runs)
+    print(f"pending: {statuses}")
+    assert statuses["miss:arc:tt_025C_1v80/inv_svt_r2/A_Y"][0] == "miss"
+
+
+@pytest.mark.parametrize(
+    "status, text, message",
+    [
+        ("miss", "", "has no row miss:arc:tt_025C_1v80/inv_svt_r2/A_Y"),
+        ("pass", "miss:arc:tt_025C_1v80/inv_svt_r2/A_Y   cell_fall misses by 1.5 ps\n", "passes now, so remove the row"),
+        ("pass", "miss:arc:tt_025C_1v80/inv_lvt_r2/A_Y   cell_fall misses by 1.5 ps\n", "can't be judged"),
+    ],
+)
+def test_unlisted_misses_and_stale_rows_fail(tmp_path, status, text, message):
+    runs = tmp_path / "runs"
+    write_arc(runs, "tt_025C_1v80", "inv_svt_r2", "A_Y", status)
+    rows = check_pending(write(tmp_path, text or "unbuilt:cell:x   not in the catalogue\n"))
+    with pytest.raises(PendingError, match=message):
+        check_misses(rows, runs)
+
+
+def test_garbled_arc_result_fails(tmp_path):
+    path = tmp_path / "runs" / "tt_025C_1v80" / "inv_svt_r2" / "tran_A_Y.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"corner": "tt_025C_1v80"')
+    with pytest.raises(PendingError, match="not a tran result"):
+        check_misses([], tmp_path / "runs")
+
+
+@pytest.mark.parametrize("key", ["miss:arc", "miss:cell:inv_svt_r2", "miss:arc:a:b"])
+def test_garbled_miss_keys_fail(tmp_path, key):
+    with pytest.raises(PendingError, match="miss:KIND:NAME"):
+        check_pending(write(tmp_path, f"{key}   misses by 1.5 ps\n"))

@@ -78,13 +78,60 @@ def command_squarelaw(project, arguments):
     print(f"squarelaw: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
 
 
+def command_tran(project, arguments):
+    from .dc.bench import write_json
+    from .tran.bench import arc_name, characterise_arc, find_pins
+
+    corner, cell = _job(project, arguments.job)
+    pin, output = find_pins(cell, arguments.pin, arguments.output)
+    run_dir = project.root / "build" / "runs" / corner.name / cell.name
+    name = arc_name(pin.name, output.name)
+    result = characterise_arc(project, _sessions(project), cell, corner, pin, output, run_dir / "tran" / name)
+    write_json(result, run_dir / f"tran_{name}.json")
+    worst = result["midpoints"]["worst"]
+    print(
+        f"tran: {corner.name}/{cell.name} {pin.name} to {output.name} {result['status']}:"
+        f" {len(result['index_1'])} x {len(result['index_2'])} grid after {result['grid']['passes']} pass(es),"
+        f" worst midpoint {worst['table']} {worst['error'] * 1e12:.3f} ps against {worst['allowed'] * 1e12:.3f} ps,"
+        f" {result['runs']} runs in {result['core_seconds']:.1f} core-seconds"
+    )
+
+
+def command_cap(project, arguments):
+    from .dc.bench import write_json
+    from .tran.capacitance import measure_capacitance
+
+    corner, cell = _job(project, arguments.job)
+    run_dir = project.root / "build" / "runs" / corner.name / cell.name
+    result = measure_capacitance(project, _runner(project), cell, corner, run_dir / "cap")
+    write_json(result, run_dir / "cap.json")
+    for pin, figures in result["pins"].items():
+        print(
+            f"cap: {corner.name}/{cell.name} {pin}: rise {figures['rise_capacitance'] * 1e15:.4f} fF,"
+            f" fall {figures['fall_capacitance'] * 1e15:.4f} fF"
+        )
+    print(f"cap: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
+
+
+def command_grids(project, arguments):
+    from .tran.bench import write_grids
+
+    results = sorted((project.root / "build" / "runs").glob("*/*/tran_*.json"))
+    if not results:
+        raise SystemExit("grids: no build/runs/*/*/tran_*.json to take grids from; run make first")
+    path = write_grids(project, results)
+    print(f"grids: {path.relative_to(project.root)} holds the final grids of {len(results)} arcs")
+
+
 def command_assemble(project, arguments):
     from .assemble.cell import assemble_cell
+    from .tran.bench import arc_name, arcs
 
     corner, cell = _job(project, arguments.job)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
     output = project.root / "build" / "cells" / corner.name / f"{cell.name}.lib"
-    assemble_cell(project, cell, corner, run_dir / "dc.json", output)
+    tran_paths = [run_dir / f"tran_{arc_name(pin, out)}.json" for pin, out in arcs(cell)]
+    assemble_cell(project, cell, corner, run_dir / "dc.json", output, tran_paths=tran_paths, cap_path=run_dir / "cap.json")
     print(f"assemble: {output.relative_to(project.root)}")
 
 
@@ -126,13 +173,17 @@ def command_bench_dc(project, arguments):
 
 
 def command_pending(project, arguments):
-    from .pending import check_pending
+    from .pending import check_misses, check_pending
 
     rows = check_pending(project.root / arguments.file)
     for number, key, reason in rows:
         print(f"{key:44s} {reason}")
     unbuilt = sum(1 for row in rows if row[1].startswith("unbuilt:"))
     print(f"pending: {len(rows)} rows, {unbuilt} of them unbuilt parts, no accuracy gate listed")
+    if arguments.results:
+        arcs = check_misses(rows, project.root / arguments.results)
+        missed = sum(1 for status, _ in arcs.values() if status == "miss")
+        print(f"pending: {len(arcs)} built arcs under {arguments.results}, each of the {missed} that missed has its row")
 
 
 def command_rules(project, arguments):
@@ -154,11 +205,21 @@ def build_parser():
         ("dc", command_dc, "run the DC bench of one cell at one corner"),
         ("holdout", command_holdout, "run the 0.1 mV holdout sweep and judge the fit"),
         ("squarelaw", command_squarelaw, "estimate an own cell's levels by the square law from device currents"),
+        ("cap", command_cap, "measure the pin capacitance of one cell at one corner"),
         ("assemble", command_assemble, "write the cell's Liberty"),
     ):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("job", help="CORNER/CELL")
         sub.set_defaults(handler=handler)
+
+    tran = commands.add_parser("tran", help="simulate the delay and transition tables of one arc")
+    tran.add_argument("job", help="CORNER/CELL")
+    tran.add_argument("pin", help="input pin")
+    tran.add_argument("output", help="output pin")
+    tran.set_defaults(handler=command_tran)
+
+    grids = commands.add_parser("grids", help="write the final grids of the built arcs to config/grids.toml")
+    grids.set_defaults(handler=command_grids)
 
     merge = commands.add_parser("merge", help="merge a corner's cell files into one library")
     merge.add_argument("corner")
@@ -180,6 +241,7 @@ def build_parser():
 
     pending = commands.add_parser("pending", help="print the pending list and refuse a listed accuracy gate")
     pending.add_argument("--file", default="signoff/pending")
+    pending.add_argument("--results", help="also match the miss rows with the arc results under this folder, such as build/runs")
     pending.set_defaults(handler=command_pending)
 
     rules = commands.add_parser("rules", help="print the make rules of a sample")
@@ -201,11 +263,15 @@ def project_errors():
     from .pending import PendingError
     from .report.summary import ReportError
     from .spice.deck import DeckError
+    from .spice.measure import MeasureError
     from .spice.runner import SimulationError
+    from .tran.bench import TranError
+    from .tran.capacitance import CapacitanceError
+    from .tran.grid import GridError
 
     errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
     errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, EstimateError, AnalyticError]
-    errors += [OSError]
+    errors += [TranError, CapacitanceError, GridError, MeasureError, OSError]
     return tuple(errors)
 
 

@@ -1,5 +1,6 @@
 """Pending list"""
 
+import json
 import re
 from pathlib import Path
 
@@ -13,6 +14,9 @@ ABSENCE_ITEMS = {"arcs": ("run",)}
 
 KEY = re.compile(r"^[A-Za-z0-9_.*/-]+(:[A-Za-z0-9_.*/=-]+)+$")
 UNBUILT_KINDS = ("cell", "corner", "arc", "part", "check", "config", "fault")
+
+# Parts left out of the written library because their model misses, such as miss:arc:CORNER/CELL/PIN_OUTPUT
+MISS_KINDS = ("arc",)
 
 
 class PendingError(ValueError):
@@ -50,6 +54,10 @@ def gate_of(key):
         if len(fields) != 3 or fields[1] not in UNBUILT_KINDS:
             raise PendingError(f"{key}: an unbuilt row is unbuilt:KIND:NAME with KIND one of {', '.join(UNBUILT_KINDS)}")
         return None
+    if fields[0] == "miss":
+        if len(fields) != 3 or fields[1] not in MISS_KINDS:
+            raise PendingError(f"{key}: a miss row is miss:KIND:NAME with KIND one of {', '.join(MISS_KINDS)}")
+        return None
     check = fields[1]
     item = ":".join(fields[2:])
     if check in OWN_GATES:
@@ -72,3 +80,37 @@ def check_pending(path):
     if listed:
         raise PendingError("\n".join(listed))
     return rows
+
+
+def arc_results(runs_dir):
+    """Return the status of every built arc, keyed as its miss row names it."""
+    statuses = {}
+    for path in sorted(Path(runs_dir).glob("*/*/tran_*.json")):
+        try:
+            data = json.loads(path.read_text())
+            key = f"miss:arc:{data['corner']}/{data['cell']}/{data['pin']}_{data['output']}"
+            statuses[key] = (data["status"], path)
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise PendingError(f"{path}: not a tran result ({error})") from error
+    return statuses
+
+
+def check_misses(rows, runs_dir):
+    """Require a miss row for every built arc that missed, and a missed arc under every miss row.
+
+    A row whose arc was not built this run can't be judged, so it fails too.
+    """
+    statuses = arc_results(runs_dir)
+    listed = {key for _, key, _ in rows if key.startswith("miss:arc:")}
+    problems = []
+    for key, (status, path) in statuses.items():
+        if status == "miss" and key not in listed:
+            problems.append(f"{path} missed its midpoint rule, but the pending list has no row {key}")
+    for key in sorted(listed):
+        if key not in statuses:
+            problems.append(f"{key}: no such arc was built under {runs_dir}, so the row can't be judged")
+        elif statuses[key][0] != "miss":
+            problems.append(f"{key}: {statuses[key][1]} passes now, so remove the row")
+    if problems:
+        raise PendingError("\n".join(problems))
+    return statuses

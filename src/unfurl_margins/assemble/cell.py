@@ -5,8 +5,19 @@ from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from ..cells.catalogue import POWER_PINS, CatalogueError
-from ..liberty import Attribute, Complex, Group, read_header, write_file
+from ..liberty import Attribute, Complex, Group, LibertyError, read_header, write_file
+from ..liberty.header import header_of
 from ..results import is_level
+from .timing import (
+    LibraryUnits,
+    TimingError,
+    capacitance_attributes,
+    max_capacitance,
+    read_arcs,
+    read_cap,
+    templates,
+    timing_group,
+)
 
 # Header attributes taken from the corner's kit header, in this order
 HEADER_SIMPLE = (
@@ -146,8 +157,13 @@ def voltage_group(kind, name, pair, vdd):
     return Group(kind, [quoted(name)], items)
 
 
-def cell_group(cell, corner, dc, library):
-    """Build the cell group and add its voltage groups to the library."""
+def cell_group(cell, corner, dc, library, arcs=(), capacitances=None, units=None):
+    """Build the cell group and add its voltage groups to the library.
+
+    The arcs add timing groups and max_capacitance to their outputs, and the
+    capacitances, each input's rise and fall value in farads, add pin
+    capacitance. Both are written in the library units that units gives.
+    """
     if dc.get("cell") != cell.name or dc.get("corner") != corner.name:
         raise AssemblyError(f"dc result holds {dc.get('cell')} at {dc.get('corner')}, not {cell.name} at {corner.name}")
 
@@ -169,10 +185,13 @@ def cell_group(cell, corner, dc, library):
     for pin in sorted(cell.pins.values(), key=lambda pin: pin.name):
         voltage_name = f"{cell.name}__{pin.name}"
         items = [Attribute("direction", quoted(pin.direction))]
+        driven = []
         if pin.direction == "input":
             levels = dc["pins"].get(pin.name)
             if levels is None:
                 raise AssemblyError(f"dc result of {cell.name} has no input {pin.name}")
+            if capacitances is not None:
+                items += capacitance_attributes(capacitances[pin.name], units)
             items.append(Attribute("input_voltage", quoted(voltage_name)))
             pair = (("vil", levels["vil"]), ("vih", levels["vih"]))
             library.items.append(voltage_group("input_voltage", voltage_name, pair, corner.vdd))
@@ -183,17 +202,37 @@ def cell_group(cell, corner, dc, library):
             if not pin.function:
                 raise AssemblyError(f"{cell.name} output {pin.name} has no function")
             items.append(Attribute("function", quoted(pin.function)))
+            driven = [arc for arc in arcs if arc.output == pin.name]
+            if driven:
+                items.append(max_capacitance(driven, units))
             items.append(Attribute("output_voltage", quoted(voltage_name)))
             pair = (("vol", levels["vol"]), ("voh", levels["voh"]))
             library.items.append(voltage_group("output_voltage", voltage_name, pair, corner.vdd))
         items.append(Attribute("related_ground_pin", quoted("VGND")))
         items.append(Attribute("related_power_pin", quoted("VPWR")))
+
+        # Add an output's arcs, by related pin
+        items += [timing_group(arc, units) for arc in driven]
         group.items.append(Group("pin", [quoted(pin.name)], items))
     return group
 
 
-def assemble_cell(project, cell, corner, dc_path, output):
-    """Write build/cells/CORNER/CELL.lib from the cell's results."""
+def library_units(library, corner):
+    """Read the time and capacitance units of the header being written."""
+    try:
+        header = header_of(library, corner.header_path())
+        return LibraryUnits.from_header(header, corner.header_path())
+    except (LibertyError, TimingError) as error:
+        raise AssemblyError(str(error)) from error
+
+
+def assemble_cell(project, cell, corner, dc_path, output, tran_paths=(), cap_path=None):
+    """Write build/cells/CORNER/CELL.lib from the cell's results.
+
+    tran_paths name the cell's arc files, tran_PIN_OUTPUT.json, and cap_path
+    its cap.json. Without them the cell carries its noise levels only, and
+    the file is the same as before timing was written.
+    """
     try:
         supply = corner.supply
     except CatalogueError as error:
@@ -201,11 +240,23 @@ def assemble_cell(project, cell, corner, dc_path, output):
     if cell.supply != supply:
         raise AssemblyError(f"cell {cell.name} ({cell.supply}) can't be assembled at {corner.name} ({supply})")
     dc = read_dc(dc_path)
+
+    # Read the arcs and the pin capacitance
+    try:
+        arcs = read_arcs(tran_paths, cell, corner)
+        capacitances = None if cap_path is None else read_cap(cap_path, cell, corner)
+    except TimingError as error:
+        raise AssemblyError(str(error)) from error
+
     try:
         library = header_group(cell.family, corner)
     except CatalogueError as error:
         raise AssemblyError(str(error)) from error
-    library.items.append(cell_group(cell, corner, dc, library))
+    units = library_units(library, corner) if arcs or capacitances is not None else None
+
+    # Place the templates before the cell's voltage groups
+    library.items += templates(arcs)
+    library.items.append(cell_group(cell, corner, dc, library, arcs, capacitances, units))
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     write_file(library, output)
     return output

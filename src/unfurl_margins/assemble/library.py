@@ -6,6 +6,7 @@ from pathlib import Path
 from ..cells.catalogue import hd_file, model_library
 from ..liberty import merge, parse_file, write_file
 from ..spice.runner import IncludeHasher
+from ..tran.bench import arc_name, arcs
 from .cell import library_name
 
 
@@ -33,6 +34,13 @@ def model_files(process):
     line = f'.lib "{model_library()}" {process}'
     files = IncludeHasher().included_files([line], Path.cwd())
     return sorted({str(path) for path in files.values()})
+
+
+def _netlist(project, cell):
+    """Return the netlist prerequisite of a cell's runs, with a leading space."""
+    if cell.is_own:
+        return f" netlists/{cell.name}.sp"
+    return f" {cell.netlist_path(project.root).resolve()}"
 
 
 def make_rules(project, sample):
@@ -78,6 +86,19 @@ def make_rules(project, sample):
         runs = f"{run}/dc.json {run}/holdout.json" + (f" {run}/squarelaw.json" if cell.is_own else "")
         lines.append(f"{runs}: {' '.join(run_inputs)}")
         lines.append(f"build/cells/{corner.name}/{cell.name}.lib: {' '.join(liberty_inputs)}")
+
+    # Run each arc as a job of its own, so that make spreads a cell's arcs over the cores
+    lines += ["", "# Transient arcs and pin capacitance"]
+    for corner, cell in sample:
+        run = f"build/runs/{corner.name}/{cell.name}"
+        results = []
+        for pin, output in arcs(cell):
+            result = f"{run}/tran_{arc_name(pin, output)}.json"
+            results.append(result)
+            lines.append(f"{result}: $(TRAN_INPUTS) $(MODELS_{corner.process}){_netlist(project, cell)} | $(INSTALLED)")
+            lines.append(f"\t$(UNFURL) tran {corner.name}/{cell.name} {pin} {output}")
+        lines.append(f"{run}/cap.json: $(MODELS_{corner.process}){_netlist(project, cell)}")
+        lines.append(f"build/cells/{corner.name}/{cell.name}.lib: {' '.join(results)} {run}/cap.json")
 
     # Merge each family of a corner
     lines += ["", "# Corner libraries"]

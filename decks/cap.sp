@@ -1,0 +1,32 @@
+* Pin capacitance ramps of ${cell} at ${corner}
+* Each run sets the input levels and the ramp time by alterparam and reset,
+* so that the models load once for every pin and edge of the cell.
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temp}
+.options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1
+
+* Ramp and input levels
+.param ramp_lead=${ramp_lead} ramp_time=${ramp_time}
+${levels}
+
+* Supplies and wells
+VPWR vpwr 0 ${vdd}
+VPB vpb 0 ${vdd}
+VGND vgnd 0 0
+VNB vnb 0 0
+
+* Inputs, with the output left unloaded
+${inputs}
+
+XDUT ${nodes} ${cell}
+
+.control
+* Make a run that fails to converge end ngspice with status 1
+pre_set strict_errorhandling
+set wr_singlescale
+set numdgt=12
+${analyses}
+quit
+.endc
+.end

@@ -1,0 +1,149 @@
+"""Liberty function strings"""
+
+import re
+
+# Tokens of a Liberty Boolean expression
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])|(?P<operator>[!'&*|+^()]))")
+
+
+class FunctionError(ValueError):
+    """A function string that can't be read or evaluated."""
+
+
+def tokens(expression):
+    """Split a function string into names, constants and operators.
+
+    Juxtaposed operands, such as `A B`, are an AND in Liberty, so an explicit
+    `&` is put between them.
+    """
+    found = []
+    position = 0
+    text = expression.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None or match.end() == position:
+            raise FunctionError(f"function {expression!r}: can't read {text[position:]!r}")
+        position = match.end()
+        kind = match.lastgroup
+        token = (kind, match.group(kind))
+
+        # Insert the implied AND between two operands
+        if found and _ends_operand(found[-1]) and _starts_operand(token):
+            found.append(("operator", "&"))
+        found.append(token)
+    if not found:
+        raise FunctionError(f"function {expression!r} is empty")
+    return found
+
+
+def _ends_operand(token):
+    kind, text = token
+    return kind in ("name", "constant") or text in (")", "'")
+
+
+def _starts_operand(token):
+    kind, text = token
+    return kind in ("name", "constant") or text in ("(", "!")
+
+
+class _Parser:
+    """Recursive descent over OR, XOR, AND and NOT, in rising precedence."""
+
+    def __init__(self, expression, levels):
+        self.expression = expression
+        self.levels = levels
+        self.tokens = tokens(expression)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position][1] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.tokens[self.position]
+        self.position += 1
+        return token
+
+    def parse(self):
+        value = self.either()
+        if self.position != len(self.tokens):
+            raise FunctionError(f"function {self.expression!r}: unexpected {self.peek()!r}")
+        return value
+
+    def either(self):
+        value = self.exclusive()
+        while self.peek() in ("|", "+"):
+            self.take()
+            value = self.exclusive() | value
+        return value
+
+    def exclusive(self):
+        value = self.both()
+        while self.peek() == "^":
+            self.take()
+            value = value ^ self.both()
+        return value
+
+    def both(self):
+        value = self.negation()
+        while self.peek() in ("&", "*"):
+            self.take()
+            value = self.negation() & value
+        return value
+
+    def negation(self):
+        if self.peek() == "!":
+            self.take()
+            return 1 - self.negation()
+        value = self.operand()
+        while self.peek() == "'":
+            self.take()
+            value = 1 - value
+        return value
+
+    def operand(self):
+        if self.position >= len(self.tokens):
+            raise FunctionError(f"function {self.expression!r} ends early")
+        kind, text = self.take()
+        if text == "(":
+            value = self.either()
+            if self.peek() != ")":
+                raise FunctionError(f"function {self.expression!r}: a bracket is not closed")
+            self.take()
+            return value
+        if kind == "constant":
+            return int(text)
+        if kind == "name":
+            if text not in self.levels:
+                raise FunctionError(f"function {self.expression!r}: no level for {text}")
+            return self.levels[text]
+        raise FunctionError(f"function {self.expression!r}: unexpected {text!r}")
+
+
+def evaluate(expression, levels):
+    """Return 0 or 1, the value of a function string at the given input levels."""
+    for name, level in levels.items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise FunctionError(f"function {expression!r}: level of {name} is {level!r}, not 0 or 1")
+    return _Parser(expression, levels).parse()
+
+
+def names(expression):
+    """Return the input names that a function string reads, in order of first use."""
+    found = []
+    for kind, text in tokens(expression):
+        if kind == "name" and text not in found:
+            found.append(text)
+    return found
+
+
+def timing_sense(expression, pin, vector):
+    """Return the Liberty timing sense of pin under one side vector.
+
+    The output must follow the pin under that vector, or the vector does not
+    sensitise it and is an error.
+    """
+    low = evaluate(expression, {**vector, pin: 0})
+    high = evaluate(expression, {**vector, pin: 1})
+    if low == high:
+        raise FunctionError(f"function {expression!r} does not follow {pin} with {vector}")
+    return "positive_unate" if high > low else "negative_unate"

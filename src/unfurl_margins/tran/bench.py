@@ -1,0 +1,467 @@
+"""Transient arc bench"""
+
+import json
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..cells.catalogue import side_text
+from ..cells.function import FunctionError, timing_sense
+from ..liberty import read_header
+from ..spice.deck import cell_values, node, read_columns, render
+from ..spice.measure import EDGES, MeasureError, Thresholds, delay, transition
+from ..spice.runner import SimulationError
+from . import grid
+
+# Largest time step of every run; a step of slew/50 moved small delays by up to 1 ps
+TIME_STEP = 1e-12
+
+# Time that the input rests at its first level before the ramp
+RAMP_START = 20e-12
+
+# The output must end within this share of the supply of its rail
+SETTLE_SHARE = 0.01
+
+# Repeats of a run that did not settle, each with twice the stop time
+SETTLE_REPEATS = 3
+
+# Time after the ramp, in expected output transitions, and its floor
+TAIL_TRANSITIONS = 6
+TAIL_FLOOR = 50e-12
+
+# Expected output transition where no earlier point tells
+FIRST_TRANSITION = 100e-12
+
+# The hd cell whose kit grid an own cell of each kind starts from
+GRID_CELL = {
+    "inv": "sky130_fd_sc_hd__inv_2",
+    "nand2": "sky130_fd_sc_hd__nand2_1",
+    "nor2": "sky130_fd_sc_hd__nor2_1",
+}
+
+# Tables of each output edge
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+GRIDS_FILE = Path("config") / "grids.toml"
+
+
+class TranError(RuntimeError):
+    """An arc whose tables the bench could not simulate."""
+
+
+def settings():
+    """Return the bench's constants, which the session cache key carries."""
+    return {
+        "time_step": TIME_STEP,
+        "ramp_start": RAMP_START,
+        "settle_share": SETTLE_SHARE,
+        "settle_repeats": SETTLE_REPEATS,
+        "tail_transitions": TAIL_TRANSITIONS,
+        "tail_floor": TAIL_FLOOR,
+        "first_transition": FIRST_TRANSITION,
+    }
+
+
+def ramp_time(thresholds, edge, slew):
+    """Return the 0 to 100% time of a ramp whose slew thresholds lie the slew times the derate apart."""
+    lower, upper = thresholds.slew(edge)
+    return slew * thresholds.derate / (upper - lower)
+
+
+def arc_name(pin, output):
+    """Name an arc as its result file does, such as `A_Y`."""
+    return f"{pin}_{output}"
+
+
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def output_edge(sense, input_edge):
+    """Return the output edge that an input edge gives under a timing sense."""
+    return input_edge if sense == "positive_unate" else other_edge(input_edge)
+
+
+def arc_sense(cell, pin, output):
+    """Return the timing sense of an arc from the function, the same under every side vector."""
+    senses = set()
+    for vector in pin.side:
+        try:
+            senses.add(timing_sense(output.function, pin.name, vector))
+        except FunctionError as error:
+            raise TranError(f"{cell.name} {pin.name} to {output.name}: {error}") from error
+    if len(senses) != 1:
+        raise TranError(
+            f"{cell.name} {pin.name} to {output.name}: senses {sorted(senses)} under its side vectors;"
+            " non-unate arcs are not built"
+        )
+    return senses.pop()
+
+
+@dataclass(frozen=True)
+class Point:
+    """One run of the bench: an input edge under a side vector at a slew and a load."""
+
+    edge: str
+    side: str
+    slew: float
+    load: float
+
+
+# Grid sources
+
+
+def _key(corner, cell, pin, output):
+    return f"{corner.name}/{cell.name}/{pin}/{output}"
+
+
+def committed_grid(project, corner, cell, pin, output):
+    """Return the committed index values of an arc from config/grids.toml, or None."""
+    path = Path(project.root) / GRIDS_FILE
+    if not path.is_file():
+        return None
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle).get("grid", {})
+    except tomllib.TOMLDecodeError as error:
+        raise TranError(f"{path}: {error}") from error
+    entry = table.get(_key(corner, cell, pin, output))
+    if entry is None:
+        return None
+    where = f"{path}: grid {_key(corner, cell, pin, output)}"
+    try:
+        index_1 = [float(value) for value in entry["index_1"]]
+        index_2 = [float(value) for value in entry["index_2"]]
+        for axis, values in (("index_1", index_1), ("index_2", index_2)):
+            grid.check_axis(values, axis, where)
+            if len(values) > grid.MAX_INDEX_VALUES:
+                raise TranError(f"{where}: {axis} holds {len(values)} values, more than {grid.MAX_INDEX_VALUES}")
+    except (KeyError, TypeError, ValueError) as error:
+        raise TranError(f"{where}: needs two lists of increasing numbers, index_1 and index_2 ({error})") from error
+    return index_1, index_2
+
+
+def starting_grid(project, corner, cell, pin, output):
+    """Return the arc's first index values and where they came from.
+
+    The committed grid of a finished refinement comes first. Otherwise the grid
+    is the kit's, of the same hd cell or of the hd cell of the same kind, read
+    from the Liberty file that gives the corner its header.
+    """
+    committed = committed_grid(project, corner, cell, pin, output)
+    if committed is not None:
+        return committed, f"{GRIDS_FILE}"
+    source = cell.name if not cell.is_own else GRID_CELL[cell.kind]
+    path = corner.header_path()
+    try:
+        index_1, index_2 = grid.kit_grid(path, source, pin, output)
+    except grid.GridError as error:
+        raise TranError(f"{cell.name} {pin} to {output}: {error}") from error
+    return (index_1, index_2), f"kit {source} {pin} to {output} in {path.name}"
+
+
+def read_final_grid(path):
+    """Read the job, arc and final index values of a tran_PIN_OUTPUT.json."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        key = f"{data['corner']}/{data['cell']}/{data['pin']}/{data['output']}"
+        axes = {axis: [float(value) for value in data[axis]] for axis in ("index_1", "index_2")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TranError(f"{path}: not a tran result ({error})") from error
+    return key, axes
+
+
+def write_grids(project, result_paths, path=None):
+    """Rewrite config/grids.toml with the final grid of each arc result, keeping other entries."""
+    path = Path(path) if path else Path(project.root) / GRIDS_FILE
+    entries = {}
+    if path.is_file():
+        with open(path, "rb") as handle:
+            entries = dict(tomllib.load(handle).get("grid", {}))
+    for result in result_paths:
+        key, axes = read_final_grid(result)
+        entries[key] = axes
+    lines = [
+        "# Final index grids of the transient arcs, in seconds and farads",
+        "#",
+        "# Generated by unfurl grids (make grids) from build/runs/*/*/tran_*.json.",
+        "# The transient bench starts each arc from its entry here, so that a run",
+        "# simulates the final grid and refines only where it still misses.",
+    ]
+    for key in sorted(entries):
+        lines += ["", f'[grid."{key}"]']
+        for axis in ("index_1", "index_2"):
+            lines.append(f"{axis} = [{', '.join(repr(float(value)) for value in entries[key][axis])}]")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Bench
+
+
+class ArcBench:
+    """Every run of one arc in one ngspice session."""
+
+    def __init__(self, project, sessions, cell, corner, pin, output, run_dir):
+        self.project = project
+        self.sessions = sessions
+        self.cell = cell
+        self.corner = corner
+        self.pin = pin
+        self.output = output
+        self.run_dir = Path(run_dir)
+        self.header = read_header(corner.header_path())
+        self.thresholds = Thresholds.from_header(self.header)
+        self.sense = arc_sense(cell, pin, output)
+        self.sides = {side_text(vector): vector for vector in pin.side}
+        self.measured = {}
+        self.session = None
+        self.deck = None
+        self.core_seconds = 0.0
+        self.runs = 0
+        self.repeats = 0
+
+    def where(self, point=None):
+        text = f"{self.cell.name} {self.pin.name} to {self.output.name} at {self.corner.name}"
+        if point is None:
+            return text
+        return f"{text}: {self.label(point)}"
+
+    def label(self, point):
+        side = f" {point.side}" if point.side else ""
+        return f"input {point.edge}{side} slew {point.slew * 1e12:.6g} ps load {point.load * 1e15:.6g} fF"
+
+    def circuit(self):
+        """Render the circuit that the session loads once."""
+        values = cell_values(self.project, self.cell, self.corner)
+        parameters, inputs = [], []
+        for other in self.cell.inputs:
+            name = node(other.name)
+            if other.name == self.pin.name:
+                ramp = "pwl(0 {start_level} {ramp_start} {start_level} {ramp_start+ramp_time} {end_level})"
+                inputs.append(f"V{other.name} {name} 0 {ramp}")
+            else:
+                level = self.pin.side[0][other.name] * self.corner.vdd
+                parameters.append(f".param side_{name}={level:.6g}")
+                inputs.append(f"V{other.name} {name} 0 {{side_{name}}}")
+        return render(
+            "tran.sp",
+            pin=self.pin.name,
+            output=self.output.name,
+            output_node=node(self.output.name),
+            ramp_start=f"{RAMP_START:.6g}",
+            side_parameters="\n".join(parameters),
+            inputs="\n".join(inputs),
+            **values,
+        )
+
+    def open(self):
+        """Open the arc's session, which loads the circuit at its first live step."""
+        deck_name = f"{arc_name(self.pin.name, self.output.name)}.sp"
+        try:
+            self.session = self.sessions.open(self.circuit(), self.run_dir, deck_name, settings())
+        except SimulationError as error:
+            raise TranError(f"{self.where()}: load: {error}") from error
+        self.deck = self.run_dir / deck_name
+        return self.session
+
+    def ramp_time(self, point):
+        """Return the 0 to 100% time of a point's input ramp."""
+        return ramp_time(self.thresholds, point.edge, point.slew)
+
+    def expected_transition(self, point):
+        """Guess the output transition from the nearest measured point of the same edge and side.
+
+        A larger load than that point's scales the guess up in proportion.
+        """
+        known = [(key, figures) for key, figures in self.measured.items() if (key.edge, key.side) == (point.edge, point.side)]
+        if not known:
+            return FIRST_TRANSITION
+        key, figures = min(known, key=lambda item: (abs(item[0].load - point.load), abs(item[0].slew - point.slew)))
+        return figures["transition"] * max(1.0, point.load / key.load)
+
+    def commands(self, point, stop, file_name):
+        """Return the step that sets a point's parameters and runs it."""
+        vdd = self.corner.vdd
+        start_level, end_level = (0.0, vdd) if point.edge == "rise" else (vdd, 0.0)
+        lines = [
+            f"alterparam start_level={start_level:.6g}",
+            f"alterparam end_level={end_level:.6g}",
+            f"alterparam ramp_time={self.ramp_time(point):.12g}",
+            f"alterparam load={point.load:.12g}",
+        ]
+        vector = self.sides[point.side]
+        for other in self.cell.inputs:
+            if other.name != self.pin.name:
+                lines.append(f"alterparam side_{node(other.name)}={vector[other.name] * vdd:.6g}")
+        lines += [
+            "reset",
+            f"tran {TIME_STEP:.6g} {stop:.12g} 0 {TIME_STEP:.6g}",
+            f"wrdata {file_name} v({node(self.pin.name)}) v({node(self.output.name)})",
+        ]
+        return lines
+
+    def file_name(self, point):
+        side = f"_{point.side.replace(' ', '_')}" if point.side else ""
+        return f"{self.pin.name}_{point.edge}{side}_slew{point.slew * 1e12:.6g}ps_load{point.load * 1e15:.6g}fF.txt"
+
+    def run_point(self, point):
+        """Simulate one point until its output settles, and measure it."""
+        if point in self.measured:
+            return self.measured[point]
+        vdd = self.corner.vdd
+        out_edge = output_edge(self.sense, point.edge)
+        rail = vdd if out_edge == "rise" else 0.0
+        stop = RAMP_START + self.ramp_time(point) + max(TAIL_FLOOR, TAIL_TRANSITIONS * self.expected_transition(point))
+        name = self.file_name(point)
+        for attempt in range(SETTLE_REPEATS + 1):
+            label = self.label(point) + (f" repeat {attempt}" if attempt else "")
+            try:
+                files = self.session.run(self.commands(point, stop, name), [name], label)
+                time, vin, vout = read_columns(files[name], name, columns=3)
+            except SimulationError as error:
+                raise TranError(f"{self.where(point)}: {error}") from error
+            self.runs += 1
+            if abs(vout[-1] - rail) <= SETTLE_SHARE * vdd:
+                break
+            if attempt == SETTLE_REPEATS:
+                raise TranError(
+                    f"{self.where(point)}: {self.deck}: the output ends at {vout[-1]:.6g} V after {stop * 1e9:.6g} ns,"
+                    f" not within {SETTLE_SHARE:.0%} of the supply of {rail:g} V after {SETTLE_REPEATS} repeats"
+                )
+            self.repeats += 1
+            stop *= 2
+
+        # Measure at the header's thresholds between the rails
+        try:
+            figures = {
+                "delay": delay(time, vin, vout, point.edge, out_edge, self.thresholds, 0.0, vdd, self.where(point)),
+                "transition": transition(time, vout, out_edge, self.thresholds, 0.0, vdd, self.where(point)),
+            }
+        except MeasureError as error:
+            raise TranError(f"{error} ({self.deck})") from error
+        self.measured[point] = figures
+        return figures
+
+    def entries(self, slew, load):
+        """Return each table's slowest entry over the side vectors at one point, with its side."""
+        found = {}
+        for edge in EDGES:
+            delay_table, transition_table = TABLES[output_edge(self.sense, edge)]
+            runs = [(side, self.run_point(Point(edge, side, slew, load))) for side in self.sides]
+            for table, figure in ((delay_table, "delay"), (transition_table, "transition")):
+                try:
+                    found[table] = grid.slowest([(side, figures[figure]) for side, figures in runs], self.where())
+                except grid.GridError as error:
+                    raise TranError(f"{self.where()}: {table}: {error}") from error
+        return found
+
+    def tables(self, index_1, index_2):
+        """Simulate every grid point and return the tables with the side of each entry."""
+        tables = {name: {"values": [], "side": []} for name in TABLE_NAMES}
+        for slew in index_1:
+            rows = {name: ([], []) for name in TABLE_NAMES}
+            for load in index_2:
+                for name, (side, value) in self.entries(slew, load).items():
+                    rows[name][0].append(value)
+                    rows[name][1].append(side)
+            for name, (values, sides) in rows.items():
+                tables[name]["values"].append(values)
+                tables[name]["side"].append(sides)
+        return tables
+
+    def midpoints(self, index_1, index_2):
+        """Simulate the midpoint of every grid edge and return each table's slowest value there."""
+        found = {}
+        for midpoint in grid.edge_midpoints(index_1, index_2, self.where()):
+            found[midpoint] = {name: value for name, (_, value) in self.entries(midpoint.x, midpoint.y).items()}
+        return found
+
+
+def characterise_arc(project, sessions, cell, corner, pin, output, run_dir):
+    """Simulate an arc on its grid, refine the grid by edge midpoints, and return its result."""
+    bench = ArcBench(project, sessions, cell, corner, pin, output, run_dir)
+    (index_1, index_2), source = starting_grid(project, corner, cell, pin.name, output.name)
+    where = bench.where()
+    passes = 0
+    with bench.open() as session:
+        while True:
+            passes += 1
+            tables = bench.tables(index_1, index_2)
+            simulated = bench.midpoints(index_1, index_2)
+            values = {name: table["values"] for name, table in tables.items()}
+            try:
+                misses = grid.midpoint_misses(index_1, index_2, values, simulated, where)
+                worst = grid.worst_midpoint(index_1, index_2, values, simulated, where)
+                refined = grid.refine(index_1, index_2, misses, where=where) if misses else None
+            except grid.GridError as error:
+                raise TranError(str(error)) from error
+            print(
+                f"tran: {where} pass {passes}: {len(index_1)} x {len(index_2)} grid,"
+                f" {len(simulated)} midpoints, {len(misses)} missed, {bench.runs} runs",
+                file=sys.stderr,
+            )
+            # Stop when nothing missed, or when every missed axis is full
+            if not misses or (list(refined.index_1), list(refined.index_2)) == (list(index_1), list(index_2)):
+                break
+            index_1, index_2 = refined.index_1, refined.index_2
+    status = "miss" if misses else "pass"
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "pin": pin.name,
+        "output": output.name,
+        "timing_sense": bench.sense,
+        "timing_type": "combinational",
+        "index_1": list(index_1),
+        "index_2": list(index_2),
+        "tables": tables,
+        "status": status,
+        "midpoints": {
+            "checked": len(simulated),
+            "missed": [_miss_entry(miss) for miss in misses],
+            "worst": _miss_entry(worst),
+        },
+        "grid": {"source": source, "passes": passes},
+        "runs": bench.runs,
+        "repeats": bench.repeats,
+        "ngspice": sessions.version_line,
+        "core_seconds": round(session.core_seconds, 2),
+        "decks": [os.path.relpath(bench.deck, project.root)],
+    }
+
+
+def _miss_entry(miss):
+    """Print a midpoint comparison for the result file."""
+    return {
+        "table": miss.table,
+        "axis": miss.midpoint.axis,
+        "slew": miss.midpoint.x,
+        "load": miss.midpoint.y,
+        "interpolated": miss.interpolated,
+        "simulated": miss.simulated,
+        "error": miss.error,
+        "allowed": miss.allowed,
+    }
+
+
+def find_pins(cell, pin_name, output_name):
+    """Return the input and output pins of an arc, refusing names that the cell lacks."""
+    pin = cell.pins.get(pin_name)
+    output = cell.pins.get(output_name)
+    if pin is None or pin.direction != "input":
+        raise TranError(f"{cell.name} has no input {pin_name}")
+    if output is None or output.direction != "output":
+        raise TranError(f"{cell.name} has no output {output_name}")
+    return pin, output
+
+
+def arcs(cell):
+    """List the (input, output) pin names of every arc of a cell."""
+    return [(pin.name, output.name) for output in cell.outputs for pin in cell.inputs]
+

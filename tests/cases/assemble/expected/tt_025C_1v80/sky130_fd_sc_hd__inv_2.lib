@@ -1,0 +1,81 @@
+library ("unfurl_hd__tt_025C_1v80") {
+    technology ("cmos");
+    capacitive_load_unit (1.0000000000, "pf");
+    delay_model : "table_lookup" ;
+    time_unit : "1ns" ;
+    voltage_unit : "1V" ;
+    leakage_power_unit : "1nW" ;
+    current_unit : "1mA" ;
+    pulling_resistance_unit : "1kohm" ;
+    input_threshold_pct_fall : 50.000000000 ;
+    input_threshold_pct_rise : 50.000000000 ;
+    output_threshold_pct_fall : 50.000000000 ;
+    output_threshold_pct_rise : 50.000000000 ;
+    slew_derate_from_library : 1.0000000000 ;
+    slew_lower_threshold_pct_fall : 20.000000000 ;
+    slew_lower_threshold_pct_rise : 20.000000000 ;
+    slew_upper_threshold_pct_fall : 80.00000000 ;
+    slew_upper_threshold_pct_rise : 80.00000000 ;
+    nom_process : 1.0000000000 ;
+    nom_voltage : 1.8000000000 ;
+    nom_temperature : 25.000000000 ;
+    default_operating_conditions : "tt_025C_1v80" ;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000 ;
+        process : 1.0000000000 ;
+        temperature : 25.000000000 ;
+        tree_type : "balanced_tree" ;
+    }
+    voltage_map ("VGND", 0);
+    voltage_map ("VNB", 0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VPWR", 1.8);
+    input_voltage ("sky130_fd_sc_hd__inv_2__A") {
+        vil : 0.741155 ;
+        vih : 0.978263 ;
+        vimin : 0 ;
+        vimax : 1.8 ;
+    }
+    output_voltage ("sky130_fd_sc_hd__inv_2__Y") {
+        vol : 0.000003 ;
+        voh : 1.799996 ;
+        vomin : 0 ;
+        vomax : 1.8 ;
+    }
+    cell ("sky130_fd_sc_hd__inv_2") {
+        area : 3.7536 ;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : "input" ;
+            input_voltage : "sky130_fd_sc_hd__inv_2__A" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("Y") {
+            direction : "output" ;
+            function : "!A" ;
+            output_voltage : "sky130_fd_sc_hd__inv_2__Y" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+}

@@ -1,0 +1,3 @@
+* Model library of the transient stubs
+.lib typical
+.endl

@@ -1,0 +1,292 @@
+"""Transient arc bench"""
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.spice.deck import cell_values, read_columns, render
+from unfurl_margins.spice.measure import transition
+from unfurl_margins.spice.session import Sessions
+from unfurl_margins.tran import bench, grid
+from unfurl_margins.tran.bench import ArcBench, Point, TranError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "tran"
+CORNER = "tt_025C_1v80"
+
+# Resistor of the stubs and the load of the hand calculation
+RESISTANCE = 10e3
+LOAD = 50e-15
+
+# Largest relative error of a hand-calculated figure; the 1 ps step and the
+# source's 4 mV switching band lie well inside it
+TOLERANCE = 0.01
+
+
+@pytest.fixture
+def stub_project(tmp_path):
+    """Make a project root whose cells are the behavioural stubs."""
+    root = tmp_path / "project"
+    (root / "config").mkdir(parents=True)
+    (root / "netlists").mkdir()
+    shutil.copy(ROOT / "config" / "corners.toml", root / "config")
+    shutil.copy(CASES / "cells.toml", root / "config")
+    for name in ("stub_rc.sp", "stub_nand.sp"):
+        shutil.copy(CASES / name, root / "netlists")
+    return Project.load(root)
+
+
+class StubBench(ArcBench):
+    """The bench around a stub netlist, with the stub model library in place of the kit's."""
+
+    def circuit(self):
+        text = super().circuit()
+        return text.replace(f'.lib "{cell_values(self.project, self.cell, self.corner)["models"]}" tt', f'.lib "{CASES / "models.lib"}" typical')
+
+
+def stub_bench(project, cell_name, pin, tmp_path):
+    cell, corner = project.cell(cell_name), project.corner(CORNER)
+    arc = StubBench(project, Sessions(tmp_path / "cache"), cell, corner, cell.pins[pin], cell.pins["Y"], tmp_path / "run")
+    return arc
+
+
+# Hand calculations on the RC stub
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rc_stub_gives_the_hand_calculated_delay_and_transition(stub_project, tmp_path, edge):
+    arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
+    tau = RESISTANCE * LOAD
+    with arc.open():
+        figures = arc.run_point(Point(edge, "", 10e-12, LOAD))
+    print(
+        f"tran bench: stub_rc input {edge}: delay {figures['delay'] * 1e12:.3f} ps against {tau * math.log(2) * 1e12:.3f},"
+        f" transition {figures['transition'] * 1e12:.3f} ps against {tau * math.log(4) * 1e12:.3f}"
+    )
+    assert figures["delay"] == pytest.approx(tau * math.log(2), rel=TOLERANCE)
+    assert figures["transition"] == pytest.approx(tau * math.log(4), rel=TOLERANCE)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_ramp_spans_the_slew_between_the_header_thresholds(stub_project, tmp_path, edge):
+    arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
+    slew = 300e-12
+    point = Point(edge, "", slew, LOAD)
+    with arc.open():
+        arc.run_point(point)
+    time, vin, _ = read_columns((arc.run_dir / arc.file_name(point)).read_text(), "ramp", columns=3)
+    measured = transition(time, vin, edge, arc.thresholds, 0.0, arc.corner.vdd)
+    print(f"tran bench: input {edge} ramp measures {measured * 1e12:.4f} ps for a slew of {slew * 1e12:g} ps")
+    assert measured == pytest.approx(slew, rel=1e-3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_side_input_is_held_at_its_vector(stub_project, tmp_path):
+    arc = stub_bench(stub_project, "stub_nand", "A", tmp_path)
+    tau = RESISTANCE * LOAD
+    with arc.open():
+        figures = arc.run_point(Point("rise", "B=1", 10e-12, LOAD))
+    commands = arc.commands(Point("rise", "B=1", 10e-12, LOAD), 1e-9, "x.txt")
+    print(f"tran bench: stub_nand A rise with B=1: delay {figures['delay'] * 1e12:.3f} ps")
+    assert "alterparam side_b=1.8" in commands
+    assert figures["delay"] == pytest.approx(tau * math.log(2), rel=TOLERANCE)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_a_run_that_has_not_settled_repeats_with_twice_the_stop_time(stub_project, tmp_path):
+    # A 1 ns time constant needs about 5 ns, and the first guess gives 0.6 ns
+    arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
+    load = 100e-15
+    with arc.open():
+        figures = arc.run_point(Point("rise", "", 10e-12, load))
+    print(f"tran bench: stub_rc at 100 fF settled after {arc.repeats} repeats")
+    assert arc.repeats == 3
+    assert arc.runs == 4
+    assert figures["transition"] == pytest.approx(RESISTANCE * load * math.log(4), rel=TOLERANCE)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_a_run_that_never_settles_names_the_deck_and_point(stub_project, tmp_path):
+    arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
+    with arc.open():
+        with pytest.raises(TranError) as caught:
+            arc.run_point(Point("fall", "", 10e-12, 500e-15))
+    message = str(caught.value)
+    print(f"tran bench: {message}")
+    assert "stub_rc A to Y at tt_025C_1v80: input fall slew 10 ps load 500 fF" in message
+    assert str(arc.deck) in message
+    assert "after 3 repeats" in message
+    assert arc.runs == 4
+
+
+# Slowest side vector of each entry
+
+
+class FixedBench(ArcBench):
+    """A bench whose runs give fixed figures for each side vector, without ngspice."""
+
+    figures = {}
+
+    def run_point(self, point):
+        return self.figures[point.side][point.edge]
+
+
+@pytest.mark.parametrize("order", ["first slower", "second slower"])
+def test_each_table_takes_the_slowest_side_vector(stub_project, tmp_path, order):
+    cell = stub_project.cell("stub_nand")
+    cell.pins["A"].side = [{"B": 1}, {"B": 1}]
+    arc = FixedBench(stub_project, None, cell, stub_project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+    arc.sides = {"first": {"B": 1}, "second": {"B": 1}}
+    slow = {"delay": 30e-12, "transition": 20e-12}
+    fast = {"delay": 10e-12, "transition": 40e-12}
+    first, second = (slow, fast) if order == "first slower" else (fast, slow)
+    arc.figures = {"first": {"rise": first, "fall": fast}, "second": {"rise": second, "fall": slow}}
+    entries = arc.entries(10e-12, 1e-15)
+    print(f"tran bench: {order}: {entries}")
+
+    # Take the input rise of a NAND input as the output fall
+    slower = "first" if order == "first slower" else "second"
+    assert entries["cell_fall"] == (slower, 30e-12)
+    assert entries["fall_transition"] == ("second" if order == "first slower" else "first", 40e-12)
+    assert entries["cell_rise"] == ("second", 30e-12)
+    assert entries["rise_transition"] == ("first", 40e-12)
+
+
+# Refinement loop on analytic tables
+
+
+class KinkedBench(ArcBench):
+    """A bench whose figures come from a surface with one kink in load, without ngspice.
+
+    Both figures are flat in load up to the kink and rise by 100 ps a femtofarad
+    past it, so only the grid edge that holds the kink misses its midpoint.
+    Slew enters linearly and never misses.
+    """
+
+    kink = 2e-15
+
+    def open(self):
+        self.deck = self.run_dir / "A_Y.sp"
+        self.session = FakeSession()
+        return self.session
+
+    def run_point(self, point):
+        self.runs += 1
+        bend = 100e-12 * max(0.0, point.load - self.kink) / 1e-15
+        return {"delay": 5e-12 + 0.1 * point.slew + bend, "transition": 8e-12 + 0.2 * point.slew + bend}
+
+
+class FakeSession:
+    core_seconds = 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+def committed_project(project, index_1, index_2):
+    """Commit a grid for stub_rc A to Y in the stub project."""
+    entry = f'[grid."{CORNER}/stub_rc/A/Y"]\nindex_1 = {index_1!r}\nindex_2 = {index_2!r}\n'
+    (project.root / "config" / "grids.toml").write_text(entry)
+
+
+def test_refinement_adds_the_missed_midpoint_and_passes(stub_project, tmp_path, monkeypatch):
+    # The kink at 2 fF is the midpoint of the edge from 1 to 3 fF
+    committed_project(stub_project, [1e-11, 1e-10], [1e-15, 3e-15, 9e-15])
+    monkeypatch.setattr(bench, "ArcBench", KinkedBench)
+    cell = stub_project.cell("stub_rc")
+    result = bench.characterise_arc(stub_project, FakeSessions(), cell, stub_project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+    print(f"tran bench: refined to {len(result['index_1'])} x {len(result['index_2'])} after {result['grid']['passes']} passes")
+    assert result["status"] == "pass"
+    assert result["index_1"] == [1e-11, 1e-10]
+    assert result["index_2"] == [1e-15, 2e-15, 3e-15, 9e-15]
+    assert result["grid"] == {"source": "config/grids.toml", "passes": 2}
+    assert result["midpoints"]["worst"]["error"] <= result["midpoints"]["worst"]["allowed"]
+    assert not result["midpoints"]["missed"]
+
+
+def test_an_arc_that_still_misses_with_full_axes_is_a_miss(stub_project, tmp_path, monkeypatch):
+    # Twelve loads of 1 to 12 fF leave the kink at 5.5 fF inside an edge
+    loads = [1e-15 * step for step in range(1, 13)]
+    committed_project(stub_project, [1e-11, 1e-10], loads)
+    monkeypatch.setattr(KinkedBench, "kink", 5.5e-15)
+    monkeypatch.setattr(bench, "ArcBench", KinkedBench)
+    cell = stub_project.cell("stub_rc")
+    result = bench.characterise_arc(stub_project, FakeSessions(), cell, stub_project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+    worst = result["midpoints"]["worst"]
+    print(f"tran bench: full axis, worst {worst['table']} {worst['error'] * 1e12:.3f} ps against {worst['allowed'] * 1e12:.3f} ps")
+    assert result["status"] == "miss"
+    assert result["grid"]["passes"] == 1
+    assert result["index_2"] == loads
+    assert result["midpoints"]["missed"] and worst["error"] > worst["allowed"]
+
+
+class FakeSessions:
+    version_line = "no ngspice"
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11]\nindex_2 = [1e-15, 2e-15]\n', "index_1"),
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [2e-11, 1e-11]\nindex_2 = [1e-15, 2e-15]\n', "index_1"),
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\n', "index_2"),
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\nindex_2 = [1e-15, "x"]\n', "index_2"),
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\nindex_2 = [' + ", ".join(f"{n}e-15" for n in range(1, 14)) + "]\n", "more than 12"),
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"\nindex_1 = [1e-11]\n', "grids.toml"),
+    ],
+)
+def test_garbled_committed_grids_are_refused(stub_project, text, message):
+    (stub_project.root / "config" / "grids.toml").write_text(text)
+    cell = stub_project.cell("stub_rc")
+    with pytest.raises(TranError, match=message):
+        bench.starting_grid(stub_project, stub_project.corner(CORNER), cell, "A", "Y")
+
+
+@pytest.mark.kit
+def test_own_cells_start_from_the_kit_grid_of_their_kind(stub_project):
+    cell = stub_project.cell("stub_rc")
+    (index_1, index_2), source = bench.starting_grid(stub_project, stub_project.corner(CORNER), cell, "A", "Y")
+    print(f"tran bench: {source}")
+    assert source == "kit sky130_fd_sc_hd__inv_2 A to Y in sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert (index_1[0], index_1[-1], index_2[0], index_2[-1]) == (1e-11, 1.5e-9, 5e-16, 3.31431e-13)
+
+
+def test_grids_are_written_and_read_back(stub_project, tmp_path):
+    result = tmp_path / "tran_A_Y.json"
+    result.write_text(json.dumps({"corner": CORNER, "cell": "stub_rc", "pin": "A", "output": "Y", "index_1": [1e-11, 1.65253e-11], "index_2": [5e-16, 9.882e-16]}))
+    path = bench.write_grids(stub_project, [result])
+    text = path.read_text()
+    print(text)
+    assert text.startswith("# Final index grids")
+    cell = stub_project.cell("stub_rc")
+    assert bench.starting_grid(stub_project, stub_project.corner(CORNER), cell, "A", "Y") == (([1e-11, 1.65253e-11], [5e-16, 9.882e-16]), "config/grids.toml")
+
+
+def test_a_garbled_result_is_refused_when_grids_are_written(stub_project, tmp_path):
+    result = tmp_path / "tran_A_Y.json"
+    result.write_text('{"corner": "tt_025C_1v80"}')
+    with pytest.raises(TranError, match="not a tran result"):
+        bench.write_grids(stub_project, [result])
+
+
+def test_a_non_unate_arc_is_refused(stub_project):
+    cell = stub_project.cell("stub_nand")
+    cell.pins["Y"].function = "A ^ B"
+    cell.pins["A"].side = [{"B": 0}, {"B": 1}]
+    with pytest.raises(TranError, match="non-unate arcs are not built"):
+        bench.arc_sense(cell, cell.pins["A"], cell.pins["Y"])
