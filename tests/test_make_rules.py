@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT_PARTS = ["Makefile", "config", "decks", "src", "netlists", "pyproject.toml"]
 JOBS_FILE = "build/sample.mk"
-STAGES = ("dc", "assemble", "holdout", "squarelaw")
+STAGES = ("dc", "assemble", "holdout", "squarelaw", "tran", "cap")
 
 OWN = "tt_025C_1v80/inv_svt_r2"
 HD = "tt_025C_1v80/sky130_fd_sc_hd__inv_2"
@@ -98,8 +98,9 @@ class Copy:
         # Fake the outputs in the order that make writes them
         estimates = re.search(r"^ESTIMATES := (.*)$", rules, re.MULTILINE).group(1).split()
         assert set(estimates) == {f"build/runs/{job}/squarelaw.json" for job in OWN_JOBS}
+        arcs = [f"build/runs/{job}/tran_A_Y.json" for job in jobs] + [f"build/runs/{job}/cap.json" for job in jobs]
         for age, targets in (
-            (900, [f"build/runs/{job}/dc.json" for job in jobs] + estimates),
+            (900, [f"build/runs/{job}/dc.json" for job in jobs] + estimates + arcs),
             (800, [f"build/cells/{job}.lib" for job in jobs]),
             (700, [f"build/runs/{job}/holdout.json" for job in jobs]),
             (600, libraries),
@@ -149,58 +150,60 @@ def settled(tmp_path, fake_kit=True):
     return copy
 
 
-def check_plan(plan, dc, assemble, holdout, squarelaw):
-    assert plan["dc"] == dc, f"dc runs {sorted(plan['dc'])}, expected {sorted(dc)}"
-    assert plan["assemble"] == assemble, f"assemble runs {sorted(plan['assemble'])}, expected {sorted(assemble)}"
-    assert plan["holdout"] == holdout, f"holdout runs {sorted(plan['holdout'])}, expected {sorted(holdout)}"
-    assert plan["squarelaw"] == squarelaw, f"squarelaw runs {sorted(plan['squarelaw'])}, expected {sorted(squarelaw)}"
+def check_plan(plan, dc, assemble, holdout, squarelaw, tran, cap):
+    expected = {"dc": dc, "assemble": assemble, "holdout": holdout, "squarelaw": squarelaw, "tran": tran, "cap": cap}
+    for stage, jobs in expected.items():
+        assert plan[stage] == jobs, f"{stage} runs {sorted(plan[stage])}, expected {sorted(jobs)}"
 
 
-# Edits and what make must rerun: dc, assemble, holdout and squarelaw jobs, and whether it rewrites build/sample.mk
+# Edits and what make must rerun: dc, assemble, holdout, squarelaw, tran and cap jobs, and whether it rewrites build/sample.mk
 NOTHING = set()
 EDITS = [
     # The corner case of issue 9 uses the installed kit, as a user's make does
     pytest.param(False, "config/corners.toml", r"(\[corner\.tt_025C_1v80\][^\[]*?)temp = 25\b", r"\1temp = 85",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="corner temperature"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, EVERY_JOB, EVERY_JOB, True, id="corner temperature"),
     pytest.param(True, "config/cells.toml", r"w = 0\.65", "w = 0.70",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="catalogue"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, EVERY_JOB, EVERY_JOB, True, id="catalogue"),
     pytest.param(True, "src/unfurl_margins/dc/extract.py", r"\Z", "\n# An edit of the method\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="method"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, EVERY_JOB, EVERY_JOB, True, id="method"),
     pytest.param(True, "decks/dc.sp", r"\.end\s*\Z", "* An edit of the deck\n.end\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, False, id="deck template"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, EVERY_JOB, EVERY_JOB, False, id="deck template"),
     pytest.param(True, "netlists/inv_svt_r2.sp", r"w=0\.65", "w=0.70",
-                 {OWN}, {OWN}, {OWN}, {OWN}, False, id="own netlist"),
+                 {OWN}, {OWN}, {OWN}, {OWN}, {OWN}, {OWN}, False, id="own netlist"),
     pytest.param(True, f"{HD_FOLDER}/spice/sky130_fd_sc_hd.spice", r"\.ends", "* An edit of the hd netlist\n.ends",
-                 {HD}, {HD}, {HD}, NOTHING, False, id="hd netlist"),
+                 {HD}, {HD}, {HD}, NOTHING, {HD}, {HD}, False, id="hd netlist"),
     # Both corners of the sample use the tt process and the tt_025C_1v80 header
     pytest.param(True, MODEL_LIBRARY, r"\Z", "* An edit of the models\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="model library"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, EVERY_JOB, EVERY_JOB, True, id="model library"),
     pytest.param(True, "libs.tech/combined/corners/tt.spice", r"\Z", "* An edit of the models\n",
-                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, True, id="tt models"),
+                 EVERY_JOB, EVERY_JOB, EVERY_JOB, OWN_JOBS, EVERY_JOB, EVERY_JOB, True, id="tt models"),
     pytest.param(True, "libs.tech/combined/corners/ss.spice", r"\Z", "* An edit of the ss models\n",
-                 NOTHING, NOTHING, NOTHING, NOTHING, False, id="ss models"),
+                 NOTHING, NOTHING, NOTHING, NOTHING, NOTHING, NOTHING, False, id="ss models"),
     pytest.param(True, f"{HD_FOLDER}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", r"\}", "  comment : \"edited\" ;\n}",
-                 NOTHING, EVERY_JOB, EVERY_JOB, NOTHING, False, id="kit header"),
+                 NOTHING, EVERY_JOB, EVERY_JOB, NOTHING, EVERY_JOB, EVERY_JOB, False, id="kit header"),
+    # Grids are read by the transient arcs alone
+    pytest.param(True, "config/grids.toml", r"\Z", "# An edit of the grids\n",
+                 NOTHING, EVERY_JOB, EVERY_JOB, NOTHING, EVERY_JOB, NOTHING, False, id="grids"),
     pytest.param(True, f"{HD_FOLDER}/lef/sky130_fd_sc_hd.lef", r"\Z", "END LIBRARY\n",
-                 NOTHING, {HD}, {HD}, NOTHING, False, id="hd LEF"),
+                 NOTHING, {HD}, {HD}, NOTHING, NOTHING, NOTHING, False, id="hd LEF"),
 ]
 
 
-@pytest.mark.parametrize("fake_kit, relative, old, new, dc, assemble, holdout, squarelaw, rules", EDITS)
-def test_edit_reruns_what_reads_it(tmp_path, fake_kit, relative, old, new, dc, assemble, holdout, squarelaw, rules):
+@pytest.mark.parametrize("fake_kit, relative, old, new, dc, assemble, holdout, squarelaw, tran, cap, rules", EDITS)
+def test_edit_reruns_what_reads_it(tmp_path, fake_kit, relative, old, new, dc, assemble, holdout, squarelaw, tran, cap, rules):
     copy = settled(tmp_path, fake_kit=fake_kit)
     copy.edit(relative, old, new)
     plan = copy.planned()
-    check_plan(plan, dc, assemble, holdout, squarelaw)
+    check_plan(plan, dc, assemble, holdout, squarelaw, tran, cap)
     assert plan["rules"] is rules, f"make {'did not rewrite' if rules else 'rewrote'} build/sample.mk"
 
 
 # Stand in for ngspice and for libngspice, which only the bench loads
 @pytest.mark.parametrize(
-    "attribute, name, squarelaw",
-    [("ngspice", "ngspice", OWN_JOBS), ("ngspice_library", "libngspice.so.0", NOTHING)],
+    "attribute, name, squarelaw, cap",
+    [("ngspice", "ngspice", OWN_JOBS, EVERY_JOB), ("ngspice_library", "libngspice.so.0", NOTHING, NOTHING)],
 )
-def test_new_ngspice_reruns_the_runs_that_use_it(tmp_path, attribute, name, squarelaw):
+def test_new_ngspice_reruns_the_runs_that_use_it(tmp_path, attribute, name, squarelaw, cap):
     copy = Copy(tmp_path, fake_kit=True)
     stand_in = copy.root / "build" / name
     setattr(copy, attribute, stand_in)
@@ -212,4 +215,4 @@ def test_new_ngspice_reruns_the_runs_that_use_it(tmp_path, attribute, name, squa
     # Install it afresh
     stand_in.write_text("a newer build\n")
     print(f"make rules: replaced the stand-in {name}")
-    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB, squarelaw)
+    check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB, squarelaw, EVERY_JOB, cap)

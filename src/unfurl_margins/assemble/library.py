@@ -88,16 +88,17 @@ def make_rules(project, sample):
         lines.append(f"build/cells/{corner.name}/{cell.name}.lib: {' '.join(liberty_inputs)}")
 
     # Run each arc as a job of its own, so that make spreads a cell's arcs over the cores
-    lines += ["", "# Transient arcs and pin capacitance"]
+    lines += ["", "# Transient arcs and pin capacitance, which read the thresholds and grids of the kit header"]
     for corner, cell in sample:
         run = f"build/runs/{corner.name}/{cell.name}"
+        inputs = f"$(MODELS_{corner.process}){_netlist(project, cell)} {corner.header_path().resolve()}"
         results = []
         for pin, output in arcs(cell):
             result = f"{run}/tran_{arc_name(pin, output)}.json"
             results.append(result)
-            lines.append(f"{result}: $(TRAN_INPUTS) $(MODELS_{corner.process}){_netlist(project, cell)} | $(INSTALLED)")
+            lines.append(f"{result}: $(TRAN_INPUTS) {inputs} | $(INSTALLED)")
             lines.append(f"\t$(UNFURL) tran {corner.name}/{cell.name} {pin} {output}")
-        lines.append(f"{run}/cap.json: $(MODELS_{corner.process}){_netlist(project, cell)}")
+        lines.append(f"{run}/cap.json: {inputs}")
         lines.append(f"build/cells/{corner.name}/{cell.name}.lib: {' '.join(results)} {run}/cap.json")
 
     # Merge each family of a corner

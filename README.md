@@ -1,6 +1,6 @@
 # unfurl-margins
 
-unfurl-margins characterises CMOS cells in ngspice and writes Liberty that OpenSTA and Yosys read. For each input pin it sweeps the voltage transfer curve and finds the switching threshold VM and the unity-gain points VIL and VIH. The rails give VOL and VOH, and the noise margins follow as NML = VIL - VOL and NMH = VOH - VIH. These figures go into Liberty `input_voltage` and `output_voltage` groups beside the cell's area, power pins and function. Every number in a written library comes from the project's own ngspice runs with the sky130A device models.
+unfurl-margins characterises CMOS cells in ngspice and writes Liberty that OpenSTA and Yosys read. For each input pin it sweeps the voltage transfer curve and finds the switching threshold VM and the unity-gain points VIL and VIH. The rails give VOL and VOH, and the noise margins follow as NML = VIL - VOL and NMH = VOH - VIH. These figures go into Liberty `input_voltage` and `output_voltage` groups beside the cell's area, power pins, function, NLDM delay and transition tables and pin capacitance. Every number in a written library comes from the project's own ngspice runs with the sky130A device models.
 
 ## Set-up and the main job
 
@@ -24,6 +24,8 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 | `build/runs/CORNER/CELL/dc.json` | VM, VIL, VIH, VOL, VOH, NML and NMH of each pin and side vector |
 | `build/runs/CORNER/CELL/holdout.json` | the 0.1 mV direct sweep's figures and the error of each fitted figure |
 | `build/runs/CORNER/CELL/squarelaw.json` | an own cell's square-law device figures and its estimate of VM, VIL and VIH |
+| `build/runs/CORNER/CELL/tran_PIN_OUTPUT.json` | one arc's delay and transition tables, the side vector behind each entry, its final grid and its midpoint errors |
+| `build/runs/CORNER/CELL/cap.json` | the rise and fall capacitance of each input |
 | `build/cells/CORNER/CELL.lib` | the cell's Liberty |
 | `build/lib/CORNER/unfurl_FAMILY__CORNER.lib` | one merged library for each family (own, hv, hd) and corner |
 | `build/report/CORNER/CELL.md`, `build/report/summary.md` | the cell reports and the summary of the run |
@@ -57,6 +59,41 @@ A session's entry holds its steps in order. A later session is answered from the
 ## Bench cost
 
 `make bench-dc` measures, for each pin of `config/sample.toml`, the core-seconds of the bench with an empty cache and of a batch ngspice run that only loads the same circuit, and prints their ratio. Each figure is the median of three runs, and every pin must come out at 1.5 or less. It is a benchmark and not part of `make test` or CI, and `reports/bench-dc.md` holds the output of the run named in it.
+
+## Transient bench
+
+`unfurl tran CORNER/CELL PIN OUTPUT` simulates one arc in one ngspice session. The session loads the circuit of `decks/tran.sp` once and sets each grid point by `alterparam` and `reset`, so that the models load once for the whole arc. make runs each arc as a job of its own.
+
+| Figure | Measured as |
+|---|---|
+| input ramp | a straight ramp whose time between the header's slew thresholds is the index value times `slew_derate_from_library` |
+| load | the index value as a capacitor on the output, with nothing subtracted |
+| delay | from the input's `input_threshold_pct_*` crossing to the output's `output_threshold_pct_*` crossing |
+| transition | the time between `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*`, divided by the derate |
+
+Every threshold comes from the corner's kit header, and the measurement is `unfurl_margins.spice.measure`. The time step is at most 1 ps. A run stops a few expected output transitions after its ramp ends, guessed from the nearest point already measured. Its output must end within 1% of the supply of its rail. A run that does not is repeated with twice the stop time, at most three times, and then stops the job with an error that names the deck and the point. Each arc is simulated under every side vector of its input, and each table entry is the slowest of them. The arc file records the side vector behind each entry.
+
+### Index grids
+
+An arc starts from its entry in `config/grids.toml`, or, where it has none, from the kit's grid of the same hd cell or of the hd cell of the same kind (`sky130_fd_sc_hd__inv_2` for the inverters). After the grid is simulated, the bench simulates the midpoint of every edge between neighbouring grid points. Where bilinear interpolation misses a midpoint by more than half the arc bound, the larger of 2.5% and 1 ps, the midpoint becomes an index value on that edge's axis, and the pass repeats. An axis keeps at most 12 values. An arc that still misses then has the status `miss`. The assembler leaves it out of the library, and `signoff/pending` must name it in a row `miss:arc:CORNER/CELL/PIN_OUTPUT` with its measured error. `unfurl pending --results build/runs`, which CI runs, fails when a missed arc has no such row or a row names an arc that passes.
+
+`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. The committed grids were made by `make grids` after the `make all` of the commit that added them.
+
+| Arc | Corner | Final grid (slews x loads) | Passes from the kit grid | Worst midpoint error | Status |
+|---|---|---|---|---|---|
+| `inv_hv_r2` A to Y | tt_025C_5v00 | 11 x 11 | 3 | 0.961 ps against 1.000 ps (rise_transition) | pass |
+| `inv_svt_r2` A to Y | tt_025C_1v80 | 11 x 12 | 3 | 1.548 ps against 1.000 ps (cell_fall) | miss |
+| `sky130_fd_sc_hd__inv_2` A to Y | tt_025C_1v80 | 11 x 12 | 3 | 2.309 ps against 1.001 ps (cell_fall) | miss |
+
+Both misses lie on the load axis at the slowest input slews, where the delay bends sharply below about 10 fF. A probe that lifted the limit of 12 values met the rule with 15 load values for `inv_svt_r2` and 14 for `sky130_fd_sc_hd__inv_2`.
+
+### Pin capacitance
+
+`unfurl cap CORNER/CELL` runs one batch deck, `decks/cap.sp`, per cell and corner. For each input it holds the other inputs at the pin's first side vector, leaves the output unloaded and drives the pin with a straight ramp of 100 ps between the slew thresholds, up and then down. The charge that the pin's source delivers until the output has settled, divided by the supply, gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. A test compares the figure of `inv_svt_r2` with a hand calculation from the gate areas and overlap capacitances of its two devices in the kit's models.
+
+### Timing in the Liberty
+
+Each output pin carries one `timing ()` group per arc that passed, with `related_pin`, `timing_sense`, `timing_type` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`, and `max_capacitance` at the largest load index. The timing sense comes from the pin's function under each side vector. The tables use the project's templates `unfurl_delay_R_C`, named by their size, whose placeholder indices each table replaces with its own.
 
 ## Cells and corners
 
@@ -124,6 +161,8 @@ The project needs the installed `signoff` command, which judges the written libr
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. That file also lists every cell, corner, arc type, check and fault of the specification that is not built yet, under keys of the form `unbuilt:KIND:NAME`. No release is cut while it holds a row.
 
+Each CI configuration has a `[[rebuilt]]` entry that compares the committed Liberty of its sample cell, under `samples/`, with the fresh build. `make samples` writes those files from `build/cells/`, with a first line that names their generator. Run it after a change that moves a figure on purpose, and commit the result.
+
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, characterises the sample afresh with two jobs, runs `make check` and the three signoff configurations, and prints the pending list. It prints the core-seconds of each stage at the end.
+`.ci/run` installs what it needs, runs `make test`, characterises the sample afresh with two jobs, runs `make check` and the three signoff configurations, and prints the pending list, matched with the built arcs. It prints the core-seconds of each stage at the end.
