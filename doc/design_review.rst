@@ -83,8 +83,8 @@ Second review
      - ``unbuilt:part:liberty_subset``.
    * - 2
      - Refining the index grids in CI multiplies the transient work and takes CI past 60 minutes.
-     - The transient bench is not built yet. Its pending row carries the rule that refined index values are committed and CI simulates only the final grids.
-     - ``unbuilt:part:tran_bench``.
+     - ``make grids`` writes the final grid of every built arc to ``config/grids.toml``, which is committed. Each arc starts from its entry there, so CI simulates the final grid and its midpoints once and refines only where a midpoint still misses.
+     - ``test_tran_bench.py``: ``test_grids_are_written_and_read_back`` and ``test_refinement_adds_the_missed_midpoint_and_passes``. In the CI run of commit e603578 every arc ended after one pass.
    * - 3
      - A rule that lets any failing signoff item be listed would let a missed accuracy gate stand on the pending list.
      - ``unfurl pending`` refuses a list with a key of the kit median (``reference``), of the arc comparison (``arcs``, except the ``run`` item of a library with no tables at all) or of an own gate, and CI runs it.

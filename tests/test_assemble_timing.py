@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from test_assemble import EXTRA_CELL
 from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
 from unfurl_margins.assemble.library import merge_corner
 from unfurl_margins.assemble.timing import (
@@ -37,16 +38,7 @@ PICOFARAD = 1e-12
 RELATIVE = 1e-9
 
 # Own cells beside the catalogue's, whose cases sit under tests/cases/assemble/timing
-EXTRA_CELLS = """
-[cell.inv_lvt_r2]
-family = "own"
-kind = "inv"
-supply = "1v8"
-nfet = { model = "sky130_fd_pr__nfet_01v8_lvt", w = 0.65, l = 0.15 }
-pfet = { model = "sky130_fd_pr__pfet_01v8_lvt", w = 1.30, l = 0.35 }
-pins.A = { direction = "input", side = [{}] }
-pins.Y = { direction = "output", function = "!A" }
-
+EXTRA_CELLS = EXTRA_CELL + """
 [cell.nand2_svt_r2]
 family = "own"
 kind = "nand2"

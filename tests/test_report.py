@@ -491,3 +491,61 @@ def test_summary_lists_each_own_cell_estimate(project):
         [TT, "inv_svt_r2", "A", "none", "-40.00", "-10.00", "-50.00"],
         [HV, "inv_hv_r2", "A", "none", "none", "none", "none"],
     ]
+
+
+# Transient arcs and pin capacitance in the summary
+
+
+def test_summary_lists_each_arc_and_pin_capacitance(project):
+    write_reports(project, project.sample())
+    found = tables((Path(project.root) / "build" / "report" / "summary.md").read_text())
+    arcs, capacitances = found["Transient arcs"], found["Pin capacitance"]
+    print(f"report: {len(arcs)} arcs, {len(capacitances)} pins")
+    for corner, cell in JOBS:
+        arc = case(corner, cell, "tran_A_Y")
+        worst = arc["midpoints"]["worst"]
+        row = next(row for row in arcs if row[:2] == [corner, cell])
+        assert row[2:] == [
+            "A to Y",
+            f"{len(arc['index_1'])} x {len(arc['index_2'])}",
+            str(arc["grid"]["passes"]),
+            worst["table"],
+            f"{worst['error'] * 1e12:.3f}",
+            f"{worst['allowed'] * 1e12:.3f}",
+            arc["status"],
+            str(arc["runs"]),
+            f"{arc['core_seconds']:.1f}",
+        ]
+        cap = case(corner, cell, "cap")["pins"]["A"]
+        row = next(row for row in capacitances if row[:2] == [corner, cell])
+        assert row[3:5] == [f"{cap['rise_capacitance'] * 1e15:.4f}", f"{cap['fall_capacitance'] * 1e15:.4f}"]
+
+
+def test_error_in_picoseconds_by_hand(project):
+    # The hv inverter's worst midpoint error is 9.614608571291958e-13 s in its case file
+    write_reports(project, project.sample())
+    arcs = tables((Path(project.root) / "build" / "report" / "summary.md").read_text())["Transient arcs"]
+    assert next(row for row in arcs if row[1] == "inv_hv_r2")[6] == "0.961"
+
+
+@pytest.mark.parametrize("name", ["tran_A_Y", "cap"])
+def test_missing_transient_result_fails(project, name):
+    run_file(project, TT, "inv_svt_r2", name).unlink()
+    expect_failure(project, f"{name}.json does not exist")
+
+
+@pytest.mark.parametrize(
+    "name, change, match",
+    [
+        ("tran_A_Y", lambda data: data.update(status="maybe"), "status 'maybe'"),
+        ("tran_A_Y", lambda data: data["midpoints"].pop("worst"), "garbled transient"),
+        ("tran_A_Y", lambda data: data.pop("runs"), "garbled result"),
+        ("cap", lambda data: data["pins"]["A"].pop("fall_capacitance"), "garbled transient"),
+    ],
+)
+def test_garbled_transient_result_fails(project, name, change, match):
+    path = run_file(project, HV, "inv_hv_r2", name)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    expect_failure(project, match)

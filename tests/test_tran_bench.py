@@ -119,16 +119,25 @@ def test_a_run_that_has_not_settled_repeats_with_twice_the_stop_time(stub_projec
 @pytest.mark.ngspice
 @pytest.mark.kit
 def test_a_run_that_never_settles_names_the_deck_and_point(stub_project, tmp_path):
+    # A 2 ns time constant needs 9.2 ns to come within 1%, one doubling past the last repeat's 5.1 ns
     arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
     with arc.open():
         with pytest.raises(TranError) as caught:
-            arc.run_point(Point("fall", "", 10e-12, 500e-15))
+            arc.run_point(Point("fall", "", 10e-12, 200e-15))
     message = str(caught.value)
     print(f"tran bench: {message}")
-    assert "stub_rc A to Y at tt_025C_1v80: input fall slew 10 ps load 500 fF" in message
+    assert "stub_rc A to Y at tt_025C_1v80: input fall slew 10 ps load 200 fF" in message
     assert str(arc.deck) in message
     assert "after 3 repeats" in message
     assert arc.runs == 4
+
+
+@pytest.mark.parametrize(
+    "final, rail, expected",
+    [(1.8 - 0.0179, 1.8, True), (1.8 - 0.0181, 1.8, False), (0.0179, 0.0, True), (0.0181, 0.0, False)],
+)
+def test_settling_is_judged_at_1_percent_of_the_supply(final, rail, expected):
+    assert bench.settled(final, rail, 1.8) is expected
 
 
 # Slowest side vector of each entry

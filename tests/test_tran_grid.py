@@ -1,7 +1,6 @@
 """NLDM index grids and their refinement"""
 
 import math
-import os
 import re
 import time
 from decimal import Decimal
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from test_liberty_header import kit_liberty
 from unfurl_margins.tran import grid
 from unfurl_margins.tran.grid import (
     ABSOLUTE_ALLOWANCE,
@@ -38,15 +38,6 @@ PICOSECOND = 1e-12
 
 def picoseconds(*values):
     return [value * PICOSECOND for value in values]
-
-
-def kit_liberty(name):
-    """Return the path of a shipped hd Liberty file, failing when it is absent."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 # Bilinear interpolation

@@ -13,6 +13,7 @@ from .timing import (
     TimingError,
     capacitance_attributes,
     max_capacitance,
+    quoted,
     read_arcs,
     read_cap,
     templates,
@@ -46,10 +47,6 @@ RELATED_BIAS = {"VGND": "VNB", "VPWR": "VPB"}
 
 class AssemblyError(RuntimeError):
     """A cell whose Liberty can't be written from its results."""
-
-
-def quoted(text):
-    return f'"{text}"'
 
 
 def library_name(family, corner):

@@ -32,7 +32,7 @@ class TimingError(ValueError):
     """A tran or cap result that can't be written as Liberty."""
 
 
-def _quoted(text):
+def quoted(text):
     return f'"{text}"'
 
 
@@ -87,7 +87,7 @@ def number_text(value):
 
 def _row(values, scale):
     # Print one index or table row as a quoted list
-    return _quoted(", ".join(number_text(in_units(value, scale)) for value in values))
+    return quoted(", ".join(number_text(in_units(value, scale)) for value in values))
 
 
 # Result files
@@ -300,11 +300,11 @@ def template_name(size):
 
 def template_group(size):
     """Build the lu_table_template of a table size, with placeholder indices as the kit writes them."""
-    items = [Attribute(f"variable_{number}", _quoted(variable)) for number, variable in enumerate(VARIABLES, 1)]
+    items = [Attribute(f"variable_{number}", quoted(variable)) for number, variable in enumerate(VARIABLES, 1)]
     for number, count in enumerate(size, 1):
         placeholders = ", ".join(str(position) for position in range(1, count + 1))
-        items.append(Complex(f"index_{number}", [_quoted(placeholders)]))
-    return Group("lu_table_template", [_quoted(template_name(size))], items)
+        items.append(Complex(f"index_{number}", [quoted(placeholders)]))
+    return Group("lu_table_template", [quoted(template_name(size))], items)
 
 
 def templates(arcs):
@@ -318,14 +318,14 @@ def timing_group(arc, units):
         "timing",
         [],
         [
-            Attribute("related_pin", _quoted(arc.pin)),
-            Attribute("timing_sense", _quoted(arc.timing_sense)),
-            Attribute("timing_type", _quoted(arc.timing_type)),
+            Attribute("related_pin", quoted(arc.pin)),
+            Attribute("timing_sense", quoted(arc.timing_sense)),
+            Attribute("timing_type", quoted(arc.timing_type)),
         ],
     )
 
     # Add each table on its own indices
-    template = _quoted(template_name(arc.size))
+    template = quoted(template_name(arc.size))
     for name in TABLES:
         items = [
             Complex("index_1", [_row(arc.index_1, units.time)]),

@@ -278,13 +278,50 @@ def _summary_report(rows):
     return "\n".join(lines) + "\n"
 
 
+def picoseconds(value):
+    return f"{value * 1e12:.3f}"
+
+
+def transient_summary(arcs, capacitances):
+    """Return the summary's tables of the transient arcs and the pin capacitance."""
+    lines = ["", "## Transient arcs", ""]
+    lines.append(
+        "Each row is one arc. The worst midpoint is the simulated edge midpoint nearest its allowance, half the arc"
+        " bound. An arc of status miss is left out of the written library and named in `signoff/pending`."
+    )
+    lines += ["", "| Corner | Cell | Arc | Grid | Passes | Worst midpoint | Error (ps) | Allowed (ps) | Status | Runs | Core-s |"]
+    lines.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    for arc in arcs:
+        worst = arc["midpoints"]["worst"]
+        if arc["status"] not in ("pass", "miss"):
+            raise ReportError(f"arc {arc['pin']} to {arc['output']} of {arc['cell']} has status {arc['status']!r}")
+        lines.append(
+            f"| {arc['corner']} | {arc['cell']} | {arc['pin']} to {arc['output']} |"
+            f" {len(arc['index_1'])} x {len(arc['index_2'])} | {arc['grid']['passes']} | {worst['table']} |"
+            f" {picoseconds(worst['error'])} | {picoseconds(worst['allowed'])} | {arc['status']} | {arc['runs']} |"
+            f" {arc['core_seconds']:.1f} |"
+        )
+    lines += ["", "## Pin capacitance", ""]
+    lines += ["| Corner | Cell | Pin | Rise (fF) | Fall (fF) | Core-s |", "|---|---|---|---|---|---|"]
+    for cap in capacitances:
+        for pin, figures in cap["pins"].items():
+            lines.append(
+                f"| {cap['corner']} | {cap['cell']} | {pin} | {figures['rise_capacitance'] * 1e15:.4f} |"
+                f" {figures['fall_capacitance'] * 1e15:.4f} | {cap['core_seconds']:.1f} |"
+            )
+    return "\n".join(lines) + "\n"
+
+
 def write_reports(project, sample):
     """Write build/report/CORNER/CELL.md for each job and build/report/summary.md.
 
     Print each own cell's square-law estimate against the bench's levels.
     """
+    from ..tran.bench import arc_name, arcs
+
     root = Path(project.root)
     reports, rows, estimates, printed = {}, [], [], []
+    transients, capacitances = [], []
     for corner, cell in sample:
         run_dir = root / "build" / "runs" / corner.name / cell.name
         dc = read_result(run_dir / "dc.json", ("cell", "corner", "vdd", "temp", "ngspice", "pins", "outputs", "core_seconds"))
@@ -307,9 +344,19 @@ def write_reports(project, sample):
         except ReportError as error:
             raise ReportError(f"{run_dir}: {error}") from error
         rows.append((dc, holdout))
+
+        # Read the arcs and the pin capacitance
+        for pin, output in arcs(cell):
+            keys = ("cell", "corner", "pin", "output", "index_1", "index_2", "grid", "midpoints", "status", "runs", "core_seconds")
+            transients.append(read_result(run_dir / f"tran_{arc_name(pin, output)}.json", keys))
+        capacitances.append(read_result(run_dir / "cap.json", ("cell", "corner", "pins", "core_seconds")))
     if not rows:
         raise ReportError("the sample holds no job")
-    reports[Path("build") / "report" / "summary.md"] = summary_report(rows, estimates)
+    try:
+        summary = summary_report(rows, estimates) + transient_summary(transients, capacitances)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ReportError(f"garbled transient or capacitance result in the summary ({error!r})") from error
+    reports[Path("build") / "report" / "summary.md"] = summary
 
     # Write the reports once every job has read
     for path, text in reports.items():

@@ -71,6 +71,11 @@ def ramp_time(thresholds, edge, slew):
     return slew * thresholds.derate / (upper - lower)
 
 
+def settled(final, rail, vdd):
+    """Tell whether an output's last sample lies within SETTLE_SHARE of the supply of its rail."""
+    return abs(final - rail) <= SETTLE_SHARE * vdd
+
+
 def arc_name(pin, output):
     """Name an arc as its result file does, such as `A_Y`."""
     return f"{pin}_{output}"
@@ -326,7 +331,7 @@ class ArcBench:
             except SimulationError as error:
                 raise TranError(f"{self.where(point)}: {error}") from error
             self.runs += 1
-            if abs(vout[-1] - rail) <= SETTLE_SHARE * vdd:
+            if settled(vout[-1], rail, vdd):
                 break
             if attempt == SETTLE_REPEATS:
                 raise TranError(

@@ -17,7 +17,7 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 | `signoff` | the project's sign-off of the written libraries |
 | GNU make | job control |
 
-`make` runs one job for each cell and corner of `config/sample.toml` and writes these files.
+`make` runs one job for each cell and corner of `config/sample.toml`, and one more for each of its arcs, and writes these files.
 
 | File | Holds |
 |---|---|
@@ -28,7 +28,7 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 | `build/runs/CORNER/CELL/cap.json` | the rise and fall capacitance of each input |
 | `build/cells/CORNER/CELL.lib` | the cell's Liberty |
 | `build/lib/CORNER/unfurl_FAMILY__CORNER.lib` | one merged library for each family (own, hv, hd) and corner |
-| `build/report/CORNER/CELL.md`, `build/report/summary.md` | the cell reports and the summary of the run |
+| `build/report/CORNER/CELL.md`, `build/report/summary.md` | the cell reports and the summary of the run, with each arc's grid, worst midpoint and status and each pin's capacitance |
 
 The committed summary `reports/dc-sample.md` is a copy of `build/report/summary.md` from a named CI run, with that run's core-seconds per stage.
 
@@ -77,7 +77,7 @@ Every threshold comes from the corner's kit header, and the measurement is `unfu
 
 An arc starts from its entry in `config/grids.toml`, or, where it has none, from the kit's grid of the same hd cell or of the hd cell of the same kind (`sky130_fd_sc_hd__inv_2` for the inverters). After the grid is simulated, the bench simulates the midpoint of every edge between neighbouring grid points. Where bilinear interpolation misses a midpoint by more than half the arc bound, the larger of 2.5% and 1 ps, the midpoint becomes an index value on that edge's axis, and the pass repeats. An axis keeps at most 12 values. An arc that still misses then has the status `miss`. The assembler leaves it out of the library, and `signoff/pending` must name it in a row `miss:arc:CORNER/CELL/PIN_OUTPUT` with its measured error. `unfurl pending --results build/runs`, which CI runs, fails when a missed arc has no such row or a row names an arc that passes.
 
-`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. The committed grids were made by `make grids` after the `make all` of the commit that added them.
+`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. The table below gives the `make all` run on the tree of commit 1544c94, which started from the kit grid. `make grids` then wrote the committed grids, and the `make all` run of commit e603578 simulated them in one pass with the same worst errors.
 
 | Arc | Corner | Final grid (slews x loads) | Passes from the kit grid | Worst midpoint error | Status |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ An arc starts from its entry in `config/grids.toml`, or, where it has none, from
 | `inv_svt_r2` A to Y | tt_025C_1v80 | 11 x 12 | 3 | 1.548 ps against 1.000 ps (cell_fall) | miss |
 | `sky130_fd_sc_hd__inv_2` A to Y | tt_025C_1v80 | 11 x 12 | 3 | 2.309 ps against 1.001 ps (cell_fall) | miss |
 
-Both misses lie on the load axis at the slowest input slews, where the delay bends sharply below about 10 fF. A probe that lifted the limit of 12 values met the rule with 15 load values for `inv_svt_r2` and 14 for `sky130_fd_sc_hd__inv_2`.
+Both misses lie on the load axis at the slowest input slews, where the delay bends sharply below about 10 fF. A probe that lifted the limit of 12 values, run on the tree that became commit 1544c94, met the rule with 15 load values for `inv_svt_r2` and 14 for `sky130_fd_sc_hd__inv_2`.
 
 ### Pin capacitance
 
@@ -127,7 +127,7 @@ Both fail the run when missed. Neither may stand on the pending list. `unfurl pe
 | `arcs` | signoff's comparison of the tables with fresh ngspice runs, on and between grid points |
 | `rebuilt` | signoff's comparison of a committed Liberty with a fresh build, within 1%, which catches the planted model faults |
 
-One row of these may stand. `NAME:arcs:run` says that a library holds no timing table at all, which is a part not built rather than a missed figure. Rows of signoff's other checks, such as `liberty`, may stand with their reason, and so may the project's `unbuilt:KIND:NAME` rows.
+One row of these may stand. `NAME:arcs:run` says that a library holds no timing table at all, which is a part not built rather than a missed figure. Rows of signoff's other checks, such as `liberty`, may stand with their reason, and so may the project's `unbuilt:KIND:NAME` rows and its `miss:arc:CORNER/CELL/PIN_OUTPUT` rows of arcs that the assembler left out.
 
 A test that shows a known weakness of the method stays in the suite as a strict expected failure, so that it can neither fail CI nor pass unnoticed, and `signoff/pending` names it beside the part that will mend it.
 
@@ -159,7 +159,17 @@ The project needs the installed `signoff` command, which judges the written libr
     signoff run signoff/hv-sample.toml
     signoff run signoff/hd-sample.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. That file also lists every cell, corner, arc type, check and fault of the specification that is not built yet, under keys of the form `unbuilt:KIND:NAME`. No release is cut while it holds a row.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. signoff judges only what a library holds, so an arc that the assembler left out does not fail it. Such an arc stands in `signoff/pending` as a `miss:arc` row, and a configuration can end in SIGNOFF PASS while the list still keeps the release back. That file also lists every cell, corner, arc type, check and fault of the specification that is not built yet, under keys of the form `unbuilt:KIND:NAME`. No release is cut while it holds a row.
+
+The CI configurations plant these faults, each a patch under `tests/faults/` that signoff applies to a copy of the project.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| VIL and VIH swapped in the Liberty | `vil_vih_swapped.patch` | the holdout and the pin-order check of `inv_svt_r2` |
+| gain target of the fit halved | `gain_target_half.patch` | the holdout of `inv_hv_r2` and the extraction test on the square-law curve |
+| input ramp spread over the whole swing | `ramp_full_swing.patch` | signoff's arcs check of `inv_hv_r2` |
+| pin capacitance over twice the swing | `capacitance_half.patch` | signoff's arcs check of `inv_svt_r2` and the hand calculation of its capacitance |
+| midpoint allowance of the whole arc bound | `midpoint_allowance_whole_bound.patch` | the allowance tests of `tests/test_tran_grid.py` |
 
 Each CI configuration has a `[[rebuilt]]` entry that compares the committed Liberty of its sample cell, under `samples/`, with the fresh build. `make samples` writes those files from `build/cells/`, with a first line that names their generator. Run it after a change that moves a figure on purpose, and commit the result.
 
