@@ -1,6 +1,7 @@
 """Synthetic transfer curves and a stand-in runner"""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -297,3 +298,15 @@ def square_law_inverter(vin, devices):
             balance = lambda vout: pull_down(level, vout) - pull_up(level, vout)
             outputs.append(brentq(balance, 0.0, vdd, xtol=1e-15, rtol=4 * np.finfo(float).eps))
     return np.array(outputs)
+
+
+def stub_root(tmp_path, cases, netlists):
+    """Make a project root with the checkout's corners, a case cell list and stub netlists."""
+    root = tmp_path / "project"
+    (root / "config").mkdir(parents=True)
+    (root / "netlists").mkdir()
+    shutil.copy(Path(__file__).resolve().parents[1] / "config" / "corners.toml", root / "config")
+    shutil.copy(Path(cases) / "cells.toml", root / "config")
+    for name in netlists:
+        shutil.copy(Path(cases) / name, root / "netlists")
+    return root

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from synthetic import stub_root
 from test_spice_runner import GMIN_SPICEINIT
 from unfurl_margins import cli
 from unfurl_margins.cells.catalogue import Project
@@ -262,13 +263,7 @@ def test_spiceinit_of_the_account_home_leaves_the_bench_figures_unchanged(clean_
 @pytest.fixture
 def stub_project(tmp_path):
     """Make a project root whose one cell is the behavioural inverter."""
-    root = tmp_path / "project"
-    (root / "config").mkdir(parents=True)
-    (root / "netlists").mkdir()
-    shutil.copy(ROOT / "config" / "corners.toml", root / "config")
-    shutil.copy(CASES / "cells.toml", root / "config")
-    shutil.copy(CASES / "stub_inverter.sp", root / "netlists")
-    return Project.load(root)
+    return Project.load(stub_root(tmp_path, CASES, ["stub_inverter.sp"]))
 
 
 def stub_circuit(bench_run, netlist):

@@ -2,20 +2,18 @@
 
 import json
 import math
-import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
+from synthetic import stub_root
 from unfurl_margins.cells.catalogue import Project
-from unfurl_margins.spice.deck import cell_values, read_columns, render
+from unfurl_margins.spice.deck import cell_values, read_columns
 from unfurl_margins.spice.measure import transition
 from unfurl_margins.spice.session import Sessions
-from unfurl_margins.tran import bench, grid
+from unfurl_margins.tran import bench
 from unfurl_margins.tran.bench import ArcBench, Point, TranError
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "tran"
 CORNER = "tt_025C_1v80"
 
@@ -31,14 +29,7 @@ TOLERANCE = 0.01
 @pytest.fixture
 def stub_project(tmp_path):
     """Make a project root whose cells are the behavioural stubs."""
-    root = tmp_path / "project"
-    (root / "config").mkdir(parents=True)
-    (root / "netlists").mkdir()
-    shutil.copy(ROOT / "config" / "corners.toml", root / "config")
-    shutil.copy(CASES / "cells.toml", root / "config")
-    for name in ("stub_rc.sp", "stub_nand.sp"):
-        shutil.copy(CASES / name, root / "netlists")
-    return Project.load(root)
+    return Project.load(stub_root(tmp_path, CASES, ["stub_rc.sp", "stub_nand.sp"]))
 
 
 class StubBench(ArcBench):
