@@ -77,7 +77,7 @@ Every threshold comes from the corner's kit header, and the measurement is `unfu
 
 An arc starts from its entry in `config/grids.toml`, or, where it has none, from the kit's grid of the same hd cell or of the hd cell of the same kind (`sky130_fd_sc_hd__inv_2` for the inverters). After the grid is simulated, the bench simulates the midpoint of every edge between neighbouring grid points. Where bilinear interpolation misses a midpoint by more than half the arc bound, the larger of 2.5% and 1 ps, the midpoint becomes an index value on that edge's axis, and the pass repeats. An axis keeps at most 12 values. An arc that still misses then has the status `miss`. The assembler leaves it out of the library, and `signoff/pending` must name it in a row `miss:arc:CORNER/CELL/PIN_OUTPUT` with its measured error. `unfurl pending --results build/runs`, which CI runs, fails when a missed arc has no such row or a row names an arc that passes.
 
-`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. The table below gives the `make all` run on the tree of commit 1544c94, which started from the kit grid. `make grids` then wrote the committed grids, and the `make all` run of commit e603578 simulated them in one pass with the same worst errors.
+`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. The table below gives the `make all` run on the tree of commit 1544c94, which started from the kit grid. `make grids` then wrote the committed grids, and the CI runs of commits e603578 and 3c7c09a simulated them in one pass with the same worst errors.
 
 | Arc | Corner | Final grid (slews x loads) | Passes from the kit grid | Worst midpoint error | Status |
 |---|---|---|---|---|---|
