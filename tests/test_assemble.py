@@ -57,13 +57,18 @@ def kit_header(name="sky130_fd_sc_hd__tt_025C_1v80"):
     return read_header(path)
 
 
+def project_with(tmp_path, cells):
+    """Make a project root in tmp_path with the checkout's config and more cells."""
+    shutil.copytree(ROOT / "config", tmp_path / "config")
+    with open(tmp_path / "config" / "cells.toml", "a") as handle:
+        handle.write(cells)
+    return Project.load(tmp_path)
+
+
 @pytest.fixture
 def project(tmp_path):
     """A project root in tmp_path with the checkout's config and a second own cell."""
-    shutil.copytree(ROOT / "config", tmp_path / "config")
-    with open(tmp_path / "config" / "cells.toml", "a") as handle:
-        handle.write(EXTRA_CELL)
-    return Project.load(tmp_path)
+    return project_with(tmp_path, EXTRA_CELL)
 
 
 def place(project, corner, cell, case):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from test_assemble import EXTRA_CELL
+from test_assemble import EXTRA_CELL, project_with
 from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
 from unfurl_margins.assemble.library import merge_corner
 from unfurl_margins.assemble.timing import (
@@ -22,7 +22,6 @@ from unfurl_margins.assemble.timing import (
     read_tran,
     timing_group,
 )
-from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.liberty import LibertyError, merge, parse_file, parse_text, write
 from unfurl_margins.liberty.tree import Complex, Group, unquote
 
@@ -54,10 +53,7 @@ pins.Y = { direction = "output", function = "!(A&B)" }
 @pytest.fixture
 def project(tmp_path):
     """A project root in tmp_path with the checkout's config and two more own cells."""
-    shutil.copytree(ROOT / "config", tmp_path / "config")
-    with open(tmp_path / "config" / "cells.toml", "a") as handle:
-        handle.write(EXTRA_CELLS)
-    return Project.load(tmp_path)
+    return project_with(tmp_path, EXTRA_CELLS)
 
 
 def run_folder(project, cell):
@@ -447,17 +443,6 @@ TRAN_REFUSALS = {
 }
 
 
-@pytest.mark.parametrize("change, message", TRAN_REFUSALS.values(), ids=TRAN_REFUSALS.keys())
-def test_broken_tran_fails_and_writes_nothing(project, change, message):
-    run = place(project, "inv_svt_r2")
-    path = run / "tran_A_Y.json"
-    edit(path, change)
-    with pytest.raises(AssemblyError, match=f"^{re.escape(str(path))}: .*{re.escape(message)}") as caught:
-        assemble(project, "inv_svt_r2")
-    print(f"assemble: refused with {caught.value}")
-    assert written_nothing(project)
-
-
 # Each broken cap file, with the end of its message
 CAP_REFUSALS = {
     "another cell": (lambda data: data.update(cell="inv_lvt_r2"), "holds inv_lvt_r2 at tt_025C_1v80, not inv_svt_r2"),
@@ -478,10 +463,18 @@ CAP_REFUSALS = {
 }
 
 
-@pytest.mark.parametrize("change, message", CAP_REFUSALS.values(), ids=CAP_REFUSALS.keys())
-def test_broken_cap_fails_and_writes_nothing(project, change, message):
+# Each broken result file, by the file that it breaks
+REFUSALS = [
+    pytest.param(name, change, message, id=f"{name} {case}")
+    for name, cases in (("tran_A_Y.json", TRAN_REFUSALS), ("cap.json", CAP_REFUSALS))
+    for case, (change, message) in cases.items()
+]
+
+
+@pytest.mark.parametrize("name, change, message", REFUSALS)
+def test_broken_result_fails_and_writes_nothing(project, name, change, message):
     run = place(project, "inv_svt_r2")
-    path = run / "cap.json"
+    path = run / name
     edit(path, change)
     with pytest.raises(AssemblyError, match=f"^{re.escape(str(path))}: .*{re.escape(message)}") as caught:
         assemble(project, "inv_svt_r2")

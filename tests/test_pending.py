@@ -119,3 +119,9 @@ def test_garbled_arc_result_fails(tmp_path):
 def test_garbled_miss_keys_fail(tmp_path, key):
     with pytest.raises(PendingError, match="miss:KIND:NAME"):
         check_pending(write(tmp_path, f"{key}   misses by 1.5 ps\n"))
+
+
+def test_a_folder_without_arc_results_fails(tmp_path):
+    (tmp_path / "runs").mkdir()
+    with pytest.raises(PendingError, match="no arc result"):
+        check_misses([], tmp_path / "runs")

@@ -98,9 +98,12 @@ def arc_results(runs_dir):
 def check_misses(rows, runs_dir):
     """Require a miss row for every built arc that missed, and a missed arc under every miss row.
 
-    A row whose arc was not built this run can't be judged, so it fails too.
+    A row whose arc was not built this run can't be judged, so it fails too, and
+    so does a folder that holds no arc result at all.
     """
     statuses = arc_results(runs_dir)
+    if not statuses:
+        raise PendingError(f"no arc result tran_*.json under {runs_dir}, so no miss row can be judged; run make first")
     listed = {key for _, key, _ in rows if key.startswith("miss:arc:")}
     problems = []
     for key, (status, path) in statuses.items():
