@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from unfurl_margins.assemble.cell import AssemblyError, assemble_cell, conservative
-from unfurl_margins.assemble.library import make_rules, merge_corner
+from unfurl_margins.assemble.library import make_rules
+from unfurl_margins.cli import main
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.dc.holdout import read_liberty_levels
 from unfurl_margins.liberty import LibertyError, parse_file, parse_text, read_header, write
@@ -445,7 +446,8 @@ def test_make_rules_of_the_sample():
     for library, (family, cells) in expected.items():
         corner = library.split("/")[2]
         assert rules[library]["prerequisites"] == [f"build/cells/{corner}/{cell}.lib" for cell in cells]
-        assert rules[library]["recipe"] == [f"$(UNFURL) merge {corner} {family} $^"]
+        name = library.split("/")[3].removesuffix(".lib")
+        assert rules[library]["recipe"] == ["@mkdir -p $(@D)", f"$(UNFURL) lib merge --name {name} -o $@ $^"]
 
     # Tie own cells, and only those, to their netlists
     netlist_rules = {target: rule["prerequisites"] for target, rule in rules.items() if target.endswith("dc.json")}
@@ -476,14 +478,25 @@ def test_make_rules_merge_two_cells_of_one_family(project, tmp_path):
     ]
 
 
+def merge_cells(project, family, files):
+    """Merge cell files as make does, with unfurl lib merge, and return the output path."""
+    corner = project.corner(TT)
+    name = f"unfurl_{family}__{corner.name}"
+    output = Path(project.root) / "build" / "lib" / corner.name / f"{name}.lib"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    status = main(["lib", "merge", "--name", name, "-o", str(output), *map(str, files)])
+    return status, output
+
+
 @pytest.mark.kit
-def test_merge_corner_joins_two_cell_files(project):
+def test_merge_of_two_cell_files(project):
     assemble(project, TT, "inv_svt_r2")
     assemble(project, TT, "inv_lvt_r2")
     files = [output_of(project, TT, "inv_svt_r2"), output_of(project, TT, "inv_lvt_r2")]
-    relative = merge_corner(project, TT, "own", files)
-    assert relative == Path("build/lib/tt_025C_1v80/unfurl_own__tt_025C_1v80.lib")
-    merged = parse_file(Path(project.root) / relative)
+    status, output = merge_cells(project, "own", files)
+    assert status == 0
+    assert output == Path(project.root) / "build/lib/tt_025C_1v80/unfurl_own__tt_025C_1v80.lib"
+    merged = parse_file(output)
 
     # Keep the header once and both cells with their own levels
     assert merged.name == "unfurl_own__tt_025C_1v80"
@@ -500,10 +513,13 @@ def test_merge_corner_joins_two_cell_files(project):
 
 
 @pytest.mark.kit
-def test_merge_corner_of_two_supplies_fails(project):
+def test_merge_of_two_supplies_fails_and_writes_nothing(project, capsys):
     assemble(project, TT, "inv_svt_r2")
     assemble(project, HV, "inv_hv_r2")
     files = [output_of(project, TT, "inv_svt_r2"), output_of(project, HV, "inv_hv_r2")]
-    with pytest.raises(LibertyError, match="nom_voltage"):
-        merge_corner(project, TT, "own", files)
-    assert not (Path(project.root) / "build" / "lib").exists()
+    status, output = merge_cells(project, "own", files)
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 2
+    assert message.startswith("unfurl lib merge: ") and "nom_voltage is 1.8" in message
+    assert list(output.parent.iterdir()) == []

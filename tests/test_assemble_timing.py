@@ -10,9 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from test_assemble import EXTRA_CELL, project_with
+from test_assemble import EXTRA_CELL, merge_cells, project_with
 from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
-from unfurl_margins.assemble.library import merge_corner
 from unfurl_margins.assemble.timing import (
     TABLES,
     LibraryUnits,
@@ -329,7 +328,9 @@ def test_merge_keeps_one_template_of_two_cells(project):
         place(project, cell)
         assemble(project, cell)
     files = [output_of(project, "inv_svt_r2"), output_of(project, "inv_lvt_r2")]
-    merged = parse_file(Path(project.root) / merge_corner(project, TT, "own", files))
+    status, output = merge_cells(project, "own", files)
+    assert status == 0
+    merged = parse_file(output)
     assert [group.name for group in merged.groups("lu_table_template")] == ["unfurl_delay_2_3"]
     assert [cell.name for cell in merged.groups("cell")] == ["inv_svt_r2", "inv_lvt_r2"]
     for cell in ("inv_svt_r2", "inv_lvt_r2"):

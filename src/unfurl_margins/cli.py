@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells.catalogue import CatalogueError, Project
+from .liberty.command import add_commands as add_lib_commands
 
 
 def _job(project, target):
@@ -135,13 +136,6 @@ def command_assemble(project, arguments):
     print(f"assemble: {output.relative_to(project.root)}")
 
 
-def command_merge(project, arguments):
-    from .assemble.library import merge_corner
-
-    path = merge_corner(project, arguments.corner, arguments.family, [Path(item) for item in arguments.cells])
-    print(f"merge: {path}")
-
-
 def command_order(project, arguments):
     from .dc.order import check_library
 
@@ -221,11 +215,7 @@ def build_parser():
     grids = commands.add_parser("grids", help="write the final grids of the built arcs to config/grids.toml")
     grids.set_defaults(handler=command_grids)
 
-    merge = commands.add_parser("merge", help="merge a corner's cell files into one library")
-    merge.add_argument("corner")
-    merge.add_argument("family")
-    merge.add_argument("cells", nargs="+", help="cell Liberty files")
-    merge.set_defaults(handler=command_merge)
+    add_lib_commands(commands)
 
     order = commands.add_parser("order", help="check VOL < VIL < VM < VIH < VOH on every pin of a library")
     order.add_argument("library")
@@ -278,10 +268,15 @@ def project_errors():
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
-        project = Project.load(Path(arguments.root))
-        arguments.handler(project, arguments)
+        # Run the Liberty toolkit without a project
+        if arguments.command == "lib":
+            arguments.handler(arguments)
+        else:
+            project = Project.load(Path(arguments.root))
+            arguments.handler(project, arguments)
     except project_errors() as error:
-        print(f"unfurl {arguments.command}: {error}", file=sys.stderr)
+        command = f"lib {arguments.operation}" if arguments.command == "lib" else arguments.command
+        print(f"unfurl {command}: {error}", file=sys.stderr)
         return 2
     return 0
 

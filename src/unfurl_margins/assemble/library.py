@@ -4,21 +4,9 @@ from collections import defaultdict
 from pathlib import Path
 
 from ..cells.catalogue import hd_file, model_library
-from ..liberty import merge, parse_file, write_file
 from ..spice.runner import IncludeHasher
 from ..tran.bench import arc_name, arcs
 from .cell import library_name
-
-
-def merge_corner(project, corner_name, family, cell_files):
-    """Merge one family's cell files of a corner into build/lib/CORNER/."""
-    corner = project.corner(corner_name)
-    libraries = [parse_file(path) for path in cell_files]
-    merged = merge(libraries, library_name(family, corner))
-    output = Path(project.root) / "build" / "lib" / corner.name / f"{library_name(family, corner)}.lib"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    write_file(merged, output)
-    return output.relative_to(project.root)
 
 
 def families(sample):
@@ -108,6 +96,7 @@ def make_rules(project, sample):
         libraries.append(library)
         parts = " ".join(f"build/cells/{corner.name}/{cell.name}.lib" for cell in cells)
         lines.append(f"{library}: {parts}")
-        lines.append(f"\t$(UNFURL) merge {corner.name} {family} $^")
+        lines.append("\t@mkdir -p $(@D)")
+        lines.append(f"\t$(UNFURL) lib merge --name {library_name(family, corner)} -o $@ $^")
     lines.append(f"LIBRARIES := {' '.join(libraries)}")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,119 @@
+"""unfurl lib command tests"""
+
+from pathlib import Path
+
+import pytest
+
+from unfurl_margins.cli import main
+from unfurl_margins.liberty import parse_file, parse_text, write
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+BASE = (CASES / "cell_library.lib").read_text()
+
+
+def run(capsys, *arguments):
+    """Run unfurl lib and return its status, output and error text."""
+    status = main(["lib", *map(str, arguments)])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return status, captured.out, captured.err
+
+
+def case(tmp_path, cell, file=None, **replacements):
+    """Write the case library for one cell, with texts replaced."""
+    text = BASE.replace("CELL", cell)
+    for old, new in replacements.items():
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / f"{file or cell}.lib"
+    path.write_text(text)
+    return path
+
+
+# Round trip
+
+
+def test_check_passes_on_a_case_file(capsys):
+    status, out, _ = run(capsys, "check", CASES / "cell_library.lib")
+    assert status == 0
+    assert "round trip holds (1 cells" in out
+    assert "the round trip holds on all 1 files" in out
+
+
+@pytest.mark.parametrize("name", ["truncated.lib", "unterminated_string.lib", "stray_character.lib"])
+def test_check_fails_on_a_garbled_file(capsys, name):
+    path = CASES / name
+    with pytest.raises(SystemExit, match="FAIL 1 of 2 files"):
+        run(capsys, "check", CASES / "cell_library.lib", path)
+    out = capsys.readouterr().out
+    assert f"lib check: FAIL {path}:" in out
+
+
+def test_check_of_a_missing_file_fails(capsys, tmp_path):
+    status, _, err = run(capsys, "check", tmp_path / "absent.lib")
+    assert status == 2
+    assert "unfurl lib check: " in err and "absent.lib" in err
+
+
+# Merge
+
+
+def test_merge_writes_one_library(capsys, tmp_path):
+    inverter = case(tmp_path, "INV")
+    buffer = case(tmp_path, "BUF")
+    output = tmp_path / "out" / "unit.lib"
+    output.parent.mkdir()
+    status, out, _ = run(capsys, "merge", "--name", "unit_tt", "-o", output, inverter, buffer)
+    assert status == 0
+    assert f"lib: wrote {output} (2 cells)" in out
+
+    # Hold both cells under the new name
+    merged = parse_file(output)
+    assert merged.name == "unit_tt"
+    assert [cell.name for cell in merged.groups("cell")] == ["INV", "BUF"]
+    assert write(parse_text(output.read_text())) == output.read_text()
+
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_merge_takes_the_least_vil(capsys, tmp_path, order):
+    low = case(tmp_path, "INV", "low", **{"vil : 0.70": "vil : 0.68"})
+    high = case(tmp_path, "INV", "high", **{"vil : 0.70": "vil : 0.72"})
+    paths = [low, high] if order == "low first" else [high, low]
+    output = tmp_path / "merged.lib"
+    status, _, _ = run(capsys, "merge", "--name", "unit_tt", "-o", output, *paths)
+    assert status == 0
+    assert parse_file(output).group("input_voltage", "INV__A").attribute("vil") == "0.68"
+
+
+@pytest.mark.parametrize(
+    "old, new, named",
+    [
+        ('time_unit : "1ns"', 'time_unit : "1ps"', 'time_unit is "1ns" in input 1'),
+        ("nom_voltage : 1.8", "nom_voltage : 1.6", "nom_voltage is 1.8 in input 1"),
+        ("slew_derate_from_library : 1.0", "slew_derate_from_library : 0.5", "slew_derate_from_library is 1.0"),
+        ("input_threshold_pct_rise : 50.0", "input_threshold_pct_rise : 40.0", "input_threshold_pct_rise is 50.0"),
+    ],
+)
+def test_merge_refusal_writes_nothing(capsys, tmp_path, old, new, named):
+    first = case(tmp_path, "INV")
+    second = case(tmp_path, "BUF", **{old: new})
+    output = tmp_path / "out" / "unit.lib"
+    output.parent.mkdir()
+    status, _, err = run(capsys, "merge", "--name", "unit_tt", "-o", output, first, second)
+    assert status == 2
+    assert err.startswith("unfurl lib merge: ") and named in err
+    assert list(output.parent.iterdir()) == []
+
+
+def test_merge_of_a_garbled_input_writes_nothing(capsys, tmp_path):
+    output = tmp_path / "unit.lib"
+    status, _, err = run(capsys, "merge", "--name", "unit_tt", "-o", output, case(tmp_path, "INV"), CASES / "truncated.lib")
+    assert status == 2
+    assert f"{CASES / 'truncated.lib'}:68:45: " in err
+    assert not output.exists()
+
+
+def test_merge_into_a_missing_folder_fails(capsys, tmp_path):
+    status, _, err = run(capsys, "merge", "--name", "unit_tt", "-o", tmp_path / "absent" / "unit.lib", case(tmp_path, "INV"))
+    assert status == 2
+    assert "does not exist" in err
