@@ -117,3 +117,62 @@ def test_merge_into_a_missing_folder_fails(capsys, tmp_path):
     status, _, err = run(capsys, "merge", "--name", "unit_tt", "-o", tmp_path / "absent" / "unit.lib", case(tmp_path, "INV"))
     assert status == 2
     assert "does not exist" in err
+
+
+# Edit
+
+
+def test_edit_applies_every_edit_in_order(capsys, tmp_path):
+    output = tmp_path / "edited.lib"
+    status, out, _ = run(
+        capsys,
+        "edit", CASES / "cell_library.lib", "-o", output,
+        "--set", "cell(CELL)/area", "2.5",
+        "--remove", "cell(CELL)/pin(A)/capacitance",
+        "--set", "cell(CELL)/pin(A)/capacitance", "0.004",
+    )
+    assert status == 0
+    assert out.index("set cell(CELL)/area") < out.index("removed cell(CELL)/pin(A)/capacitance")
+    cell = parse_file(output).group("cell", "CELL")
+    assert cell.attribute("area") == "2.5"
+    assert cell.group("pin", "A").attribute("capacitance") == "0.004"
+
+
+@pytest.mark.parametrize(
+    "edits, reason",
+    [
+        (["--set", "cell(ABSENT)/area", "2.5"], "holds no group cell (ABSENT)"),
+        (["--set", "cell(CELL)/area", "1 ; b"], "area"),
+        (["--remove", "cell(CELL)/leakage"], "leakage"),
+        (["--set", "cell(CELL/area", "2.5"], "cell(CELL/area"),
+        ([], "at least one --set or --remove"),
+    ],
+)
+def test_edit_refusal_writes_nothing(capsys, tmp_path, edits, reason):
+    output = tmp_path / "edited.lib"
+
+    # Lead with a good edit, which must not reach the file either
+    edits = ["--set", "cell(CELL)/area", "3.5"] + edits if edits else edits
+    status, _, err = run(capsys, "edit", CASES / "cell_library.lib", "-o", output, *edits)
+    assert status == 2
+    assert err.startswith("unfurl lib edit: ") and reason in err
+    assert not output.exists()
+
+
+# Subset
+
+
+def test_subset_keeps_the_named_cell(capsys, tmp_path):
+    output = tmp_path / "subset.lib"
+    status, out, _ = run(capsys, "subset", CASES / "subset_library.lib", "INV", "-o", output)
+    assert status == 0
+    assert "kept 1 cells and 2 templates (delay_2x2, waveform_2x2)" in out
+    assert [cell.name for cell in parse_file(output).groups("cell")] == ["INV"]
+
+
+def test_subset_of_an_absent_cell_writes_nothing(capsys, tmp_path):
+    output = tmp_path / "subset.lib"
+    status, _, err = run(capsys, "subset", CASES / "subset_library.lib", "INV", "ABSENT", "-o", output)
+    assert status == 2
+    assert err.startswith("unfurl lib subset: ") and "ABSENT" in err
+    assert not output.exists()
