@@ -21,7 +21,7 @@ TRAN_INPUTS := $(CONFIG) config/grids.toml $(DECKS) $(METHOD) $(NGSPICE) $(NGSPI
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all sample netlists check report test clean bench-dc grids samples
+.PHONY: all sample netlists check report test clean bench-dc bench-liberty grids samples
 
 all: sample
 
@@ -29,7 +29,7 @@ all: sample
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,bench]'
 	touch $@
 
 # Per-job rules come from build/sample.mk, which `unfurl rules` writes with
@@ -96,6 +96,10 @@ test: | $(INSTALLED)
 # Time each pin's DC bench against a batch run that only loads its deck
 bench-dc: | $(INSTALLED)
 	$(UNFURL) bench-dc --sample $(SAMPLE)
+
+# Time the Liberty parser against liberty-parser on the hd tt file, in one process
+bench-liberty: | $(INSTALLED)
+	$(PYTHON) -m unfurl_margins.liberty.benchmark --report reports/bench-liberty.md
 
 clean:
 	rm -rf build/runs build/cells build/lib build/report $(JOBS_FILE)

@@ -1,7 +1,6 @@
 """Liberty writer and round trip tests"""
 
 import os
-import time
 from pathlib import Path
 
 import pytest
@@ -9,15 +8,6 @@ import pytest
 from unfurl_margins.liberty import Attribute, Complex, Group, LibertyError, parse_file, parse_text, write, write_file
 
 CASES = Path(__file__).parent / "cases" / "liberty"
-
-
-def kit_liberty(name):
-    """Return the path of a shipped hd Liberty file, failing when it is absent."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 def test_canonical_format():
@@ -123,30 +113,3 @@ def test_write_file_refusal_writes_nothing(tmp_path):
         write_file(Group("library", ['"x"'], [Attribute("a", "1 ; b")]), path)
     assert list(tmp_path.iterdir()) == []
 
-
-@pytest.mark.kit
-def test_kit_tt_round_trip():
-    path = kit_liberty("sky130_fd_sc_hd__tt_025C_1v80.lib")
-    print(f"\nround trip of {path.name} ({path.stat().st_size / 1e6:.1f} MB)")
-
-    # Parse the kit file in place
-    start = time.perf_counter()
-    tree = parse_file(path)
-    print(f"  parse  {time.perf_counter() - start:.2f} s, {len(tree.groups('cell'))} cells")
-    assert len(tree.groups("cell")) > 0
-
-    # Write it
-    start = time.perf_counter()
-    first = write(tree)
-    print(f"  write  {time.perf_counter() - start:.2f} s, {len(first) / 1e6:.1f} MB")
-
-    # Parse the output and write it again
-    start = time.perf_counter()
-    again = parse_text(first, "first write")
-    print(f"  parse of the output  {time.perf_counter() - start:.2f} s")
-    assert again == tree
-
-    start = time.perf_counter()
-    second = write(again)
-    print(f"  second write  {time.perf_counter() - start:.2f} s")
-    assert second == first
