@@ -48,8 +48,8 @@ Probe and first review
    * - R5
      - Blending two temperature tables entry by entry is wrong where their load grids differ.
      - medium
-     - Not built yet.
-     - ``unbuilt:part:liberty_scale``.
+     - ``unfurl lib scale --pair`` brings each table of the second input onto the first input's grid by bilinear interpolation and then interpolates each entry linearly in temperature. A point outside either grid, or a target outside -40 to 125 C or outside the pair's span, is listed by the command and marked in the header attribute ``unfurl_extrapolated``.
+     - ``test_liberty_scale.py`` on the kit's ss pair of ``sky130_fd_sc_hd__inv_2`` at 30 C, with one entry worked by hand and the last load column reported as extrapolated when ``ss_100C_1v60`` comes first. ``test_derated_own_tables_meet_the_arc_bound_at_30_c`` derates the project's own ngspice tables of inv_2 at -40 C and 100 C to 30 C and holds the result to the arc bound against ngspice at 30 C. Its worst entry was rise_transition, 2.299 ps above ngspice against 2.545 ps allowed. The same comparison on the kit's pair is a listed miss (``miss:test:test_derated_inv_2_agrees_with_ngspice_at_30_c``), because the kit's own ss cell_fall already lies 22.7% and 27.8% above ngspice at the two ends.
    * - R6
      - OpenSTA adds Z's own pin capacitance of ebufn_2 to the net load.
      - medium
@@ -79,8 +79,8 @@ Second review
      - Covered by
    * - 1
      - A subset that keeps only the cells, the header and the templates loses the library-level ``input_voltage``, ``output_voltage`` and ``voltage_map`` groups that the kept pins refer to.
-     - Subset is not built yet. Its pending row carries the rule that every group a kept cell refers to is kept.
-     - ``unbuilt:part:liberty_subset``.
+     - ``unfurl lib subset`` keeps the whole header, ``voltage_map`` included, and keeps each template and each ``input_voltage`` or ``output_voltage`` group that a kept cell or header group names. A name that the library does not define is an error.
+     - ``test_liberty_subset.py``, on a case library for each choice of its three cells, and on ``sky130_fd_sc_hd__inv_2`` and ``sky130_fd_sc_hd__nand3_1`` of the kit's tt file, whose subset OpenSTA reads with no warning.
    * - 2
      - Refining the index grids in CI multiplies the transient work and takes CI past 60 minutes.
      - ``make grids`` writes the final grid of every built arc to ``config/grids.toml``, which is committed. Each arc starts from its entry there, so CI simulates the final grid and its midpoints once and refines only where a midpoint still misses.

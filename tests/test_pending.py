@@ -24,6 +24,11 @@ def test_unbuilt_and_absent_tables_pass(tmp_path):
     assert [key for _, key, _ in check_pending(path)] == ["unbuilt:cell:nand2_hv_r3", "own-sample:arcs:run"]
 
 
+def test_a_listed_miss_test_passes(tmp_path):
+    path = write(tmp_path, "miss:test:test_derated_inv_2_agrees_with_ngspice_at_30_c   cell_fall 25.08% against 25%\n")
+    assert [key for _, key, _ in check_pending(path)] == ["miss:test:test_derated_inv_2_agrees_with_ngspice_at_30_c"]
+
+
 @pytest.mark.parametrize(
     "key, gate",
     [

@@ -15,8 +15,9 @@ ABSENCE_ITEMS = {"arcs": ("run",)}
 KEY = re.compile(r"^[A-Za-z0-9_.*/-]+(:[A-Za-z0-9_.*/=-]+)+$")
 UNBUILT_KINDS = ("cell", "corner", "arc", "part", "check", "config", "fault")
 
-# Parts left out of the written library because their model misses, such as miss:arc:CORNER/CELL/PIN_OUTPUT
-MISS_KINDS = ("arc",)
+# Parts left out of the written library because their model misses, such as miss:arc:CORNER/CELL/PIN_OUTPUT,
+# and test cases that fail and stay in the suite as strict expected failures, such as miss:test:TEST_NAME
+MISS_KINDS = ("arc", "test")
 
 
 class PendingError(ValueError):

@@ -95,6 +95,27 @@ Both misses lie on the load axis at the slowest input slews, where the delay ben
 
 Each output pin carries one `timing ()` group per arc that passed, with `related_pin`, `timing_sense`, `timing_type` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`, and `max_capacitance` at the largest load index. The timing sense comes from the pin's function under each side vector. The tables use the project's templates `unfurl_delay_R_C`, named by their size, whose placeholder indices each table replaces with its own.
 
+## Liberty toolkit
+
+`unfurl lib` reads, changes and writes Liberty files without a project checkout. It parses with a lark LALR grammar into a tree of groups, attributes and `define` statements, and writes one canonical format in which every number keeps its source text. Each operation reads all of its inputs and does all of its work before it writes, so a refusal prints one line naming the file, line and column or the item at fault, exits with status 2 and leaves the output untouched.
+
+| Command | Does |
+|---|---|
+| `unfurl lib check FILE...` | parses and writes each file twice, and fails unless the second text equals the first and the first parses back into the same tree |
+| `unfurl lib edit IN -o OUT --set PATH VALUE --remove PATH` | sets or removes attributes and groups by path, in the order given |
+| `unfurl lib subset IN CELL... -o OUT` | keeps the named cells with the whole header, and only the templates and noise groups that the kept cells use |
+| `unfurl lib merge IN... --name NAME -o OUT` | joins the libraries of one corner, which is how make writes `build/lib/CORNER/unfurl_FAMILY__CORNER.lib` |
+| `unfurl lib scale IN -o OUT --time-unit 1ps --capacitive-load-unit 1,ff` | converts units exactly in decimal arithmetic |
+| `unfurl lib scale IN --pair OTHER --temperature T --name NAME -o OUT` | derates to another temperature between two libraries of one process and voltage |
+
+A path names groups by kind and arguments, such as `cell(sky130_fd_sc_hd__inv_2)/pin(A)/capacitance`. A group with no arguments is written `timing()`, and `[N]` picks the N-th of several matches, such as `pin(Y)/timing()[2]`. A last step without parentheses is an attribute. A value that starts with `(` sets a complex attribute, and the value of a group is its body.
+
+`merge` refuses inputs whose units, thresholds, slew derate or `nom_voltage` differ, and names the attribute and both values. A cell given twice must agree. A library-level `input_voltage` or `output_voltage` group given twice takes the conservative bound of each value, the least `vil`, the greatest `vih`, the greatest `vol` and the least `voh`.
+
+Unit conversion rewrites every time and capacitance figure that the converter knows, and refuses a library that holds a number whose unit it does not know, such as the current tables of the ccsnoise files. Converting ns to ps and back gives the same text. Derating takes the first input's header, grids and texts. Each table of the second input is brought onto the first input's grid by bilinear interpolation, and then each entry is interpolated linearly in temperature. A target outside -40 to 125 C or outside the pair's span, or a grid point outside the second input's grid, is extrapolated. The command lists every such point, and the output's header says so in `unfurl_extrapolated`. The kit's load grids differ between temperatures, so take the input with the smaller grid first where you can. Derating `sky130_fd_sc_hd__inv_2` to 30 C with `ss_100C_1v60` first extrapolates the last load column from the `ss_n40C_1v60` table, whose last load is 0.546 pF against 0.705 pF.
+
+The round trip is tested on all 18 shipped hd files under `$PDK_ROOT`, the two ccsnoise files among them. The files are read in place and never copied into the repository. `make bench-liberty` parses and writes the hd tt file with the project's parser and with liberty-parser in one process and prints both times and their ratio. It fails unless the project's parser is the faster. `reports/bench-liberty.md` holds the run named in it.
+
 ## Cells and corners
 
 The cells are listed in `config/cells.toml` and the corners in `config/corners.toml`. Own cells are named `KIND_FLAVOUR_rRATIO` and use the hd pin names. Their netlists under `netlists/` are written by `unfurl netlist`, which the header line of each file names. The hd cells are simulated from the kit's SPICE netlist as it is.
@@ -170,6 +191,7 @@ The CI configurations plant these faults, each a patch under `tests/faults/` tha
 | input ramp spread over the whole swing | `ramp_full_swing.patch` | signoff's arcs check of `inv_hv_r2` |
 | pin capacitance over twice the swing | `capacitance_half.patch` | signoff's arcs check of `inv_svt_r2` and the hand calculation of its capacitance |
 | midpoint allowance of the whole arc bound | `midpoint_allowance_whole_bound.patch` | the allowance tests of `tests/test_tran_grid.py` |
+| merge takes the greatest `vil` | `merge_greatest.patch` | the merge tests of unequal values in both orders, on the value |
 
 Each CI configuration has a `[[rebuilt]]` entry that compares the committed Liberty of its sample cell, under `samples/`, with the fresh build. `make samples` writes those files from `build/cells/`, with a first line that names their generator. Run it after a change that moves a figure on purpose, and commit the result.
 
