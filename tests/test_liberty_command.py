@@ -176,3 +176,48 @@ def test_subset_of_an_absent_cell_writes_nothing(capsys, tmp_path):
     assert status == 2
     assert err.startswith("unfurl lib subset: ") and "ABSENT" in err
     assert not output.exists()
+
+
+# Scale
+
+
+def test_scale_converts_units_and_back(capsys, tmp_path):
+    picoseconds = tmp_path / "ps.lib"
+    back = tmp_path / "ns.lib"
+    status, _, _ = run(capsys, "scale", CASES / "scale_units.lib", "--time-unit", "1ps", "--capacitive-load-unit", "1,ff", "-o", picoseconds)
+    assert status == 0
+    assert parse_file(picoseconds).attribute("time_unit") == '"1ps"'
+    status, _, _ = run(capsys, "scale", picoseconds, "--time-unit", "1ns", "--capacitive-load-unit", "1,pf", "-o", back)
+    assert status == 0
+    assert back.read_text() == write(parse_file(CASES / "scale_units.lib"))
+
+
+def test_scale_derates_and_reports_the_extrapolation(capsys, tmp_path):
+    output = tmp_path / "derated.lib"
+    status, out, _ = run(
+        capsys, "scale", CASES / "scale_hot.lib", "--pair", CASES / "scale_cold.lib",
+        "--temperature", "130", "--name", "unit_130", "-o", output,
+    )
+    assert status == 0
+    assert "lib scale: EXTRAPOLATED target 130 C is outside -40 to 125 C" in out
+    derated = parse_file(output)
+    assert derated.attribute("nom_temperature") == "130.0"
+    assert "target 130 C is outside -40 to 125 C" in derated.attribute("unfurl_extrapolated")
+
+
+@pytest.mark.parametrize(
+    "options, reason",
+    [
+        ([], "needs --time-unit"),
+        (["--temperature", "30"], "needs --temperature, --pair and --name together"),
+        (["--time-unit", "2ns"], "2ns"),
+        (["--capacitive-load-unit", "ff"], "SCALE,UNIT"),
+        (["--pair", str(CASES / "scale_hot.lib"), "--temperature", "30", "--name", "unit_30"], "nothing to derate"),
+    ],
+)
+def test_scale_refusal_writes_nothing(capsys, tmp_path, options, reason):
+    output = tmp_path / "scaled.lib"
+    status, _, err = run(capsys, "scale", CASES / "scale_hot.lib", "-o", output, *options)
+    assert status == 2
+    assert err.startswith("unfurl lib scale: ") and reason in err
+    assert not output.exists()

@@ -117,8 +117,13 @@ def command_scale(arguments):
     if derating:
         other = _read(arguments.pair)
         library, report = derate(library, other, arguments.temperature, arguments.name, arguments.cells or None)
-        for line in report.lines():
-            print(f"lib scale: {line}")
+        print(f"lib scale: derated {len(library.groups('cell'))} cells to {arguments.temperature:g} C")
+        for point in report.points:
+            print(f"lib scale: extrapolated {point}")
+        for text in report.one_sided:
+            print(f"lib scale: kept as the first input has it, {text}")
+        if report.extrapolated:
+            print(f"lib scale: EXTRAPOLATED {report.summary()}")
 
     # Convert the units
     if converting:

@@ -112,7 +112,7 @@ A path names groups by kind and arguments, such as `cell(sky130_fd_sc_hd__inv_2)
 
 `merge` refuses inputs whose units, thresholds, slew derate or `nom_voltage` differ, and names the attribute and both values. A cell given twice must agree. A library-level `input_voltage` or `output_voltage` group given twice takes the conservative bound of each value, the least `vil`, the greatest `vih`, the greatest `vol` and the least `voh`.
 
-Unit conversion rewrites every time and capacitance figure that the converter knows, and refuses a library that holds a number whose unit it does not know, such as the current tables of the ccsnoise files. Converting ns to ps and back gives the same text. Derating takes the first input's header, grids and texts. Each table of the second input is brought onto the first input's grid by bilinear interpolation, and then each entry is interpolated linearly in temperature. A target outside -40 to 125 C or outside the pair's span, or a grid point outside the second input's grid, is extrapolated. The command lists every such point, and the output's header says so in `unfurl_extrapolated`. The kit's load grids differ between temperatures, so take the input with the smaller grid first where you can. Derating `sky130_fd_sc_hd__inv_2` to 30 C with `ss_100C_1v60` first extrapolates the last load column from the `ss_n40C_1v60` table, whose last load is 0.546 pF against 0.705 pF.
+Unit conversion rewrites every time and capacitance figure that the converter knows, and refuses a library that holds a number whose unit it does not know, such as the current tables of the ccsnoise files. Converting ns to ps and back gives the same text. Derating takes the first input's header, grids and texts. The two inputs must agree in process, voltage, units, thresholds and slew derate, and in every text that both hold. The kit's ss files do not hold the same attributes on every pin, so a text that stands in one input only is kept as the first input has it, and the command lists it. Pin capacitance, transition and capacitance limits and leakage are interpolated in temperature like the tables, and any other number that differs is refused. Each table of the second input is brought onto the first input's grid by bilinear interpolation, and then each entry is interpolated linearly in temperature. A target outside -40 to 125 C or outside the pair's span, or a grid point outside the second input's grid, is extrapolated. The command lists every such point, and the output's header says so in `unfurl_extrapolated`. The kit's load grids differ between temperatures, so take the input with the smaller grid first where you can. Derating `sky130_fd_sc_hd__inv_2` to 30 C with `ss_100C_1v60` first extrapolates the last load column from the `ss_n40C_1v60` table, whose last load is 0.546 pF against 0.705 pF.
 
 The round trip is tested on all 18 shipped hd files under `$PDK_ROOT`, the two ccsnoise files among them. The files are read in place and never copied into the repository. `make bench-liberty` parses and writes the hd tt file with the project's parser and with liberty-parser in one process and prints both times and their ratio. It fails unless the project's parser is the faster. `reports/bench-liberty.md` holds the run named in it.
 
