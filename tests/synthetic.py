@@ -1,6 +1,7 @@
 """Synthetic transfer curves and a stand-in runner"""
 
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -310,3 +311,12 @@ def stub_root(tmp_path, cases, netlists):
     for name in netlists:
         shutil.copy(Path(cases) / name, root / "netlists")
     return root
+
+
+def kit_liberty(name):
+    """Return the path of a shipped hd Liberty file, failing when it is absent."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
+    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
+    assert path.is_file(), f"{path} is missing"
+    return path

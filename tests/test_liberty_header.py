@@ -1,26 +1,17 @@
 """Liberty header tests"""
 
-import os
 import re
 import time
 from pathlib import Path
 
 import pytest
 
+from synthetic import kit_liberty
 from unfurl_margins.liberty import LibertyError, read_header
 from unfurl_margins.liberty.header import THRESHOLDS
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BASE = (CASES / "cell_library.lib").read_text()
-
-
-def kit_liberty(name):
-    """Return the path of a shipped hd Liberty file, failing when it is absent."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 def edited(tmp_path, name, value):

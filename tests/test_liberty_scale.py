@@ -1,13 +1,13 @@
 """Liberty unit conversion and derating tests"""
 
 import math
-import os
 import time
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
+from synthetic import kit_liberty
 from unfurl_margins.liberty.parse import parse_file, parse_text
 from unfurl_margins.liberty.scale import Factor, conditions_name, convert_units, derate, scale_number
 from unfurl_margins.liberty.tree import Complex, Group, LibertyError, unquote
@@ -19,15 +19,6 @@ HOT = (CASES / "scale_hot.lib").read_text()
 COLD = (CASES / "scale_cold.lib").read_text()
 
 INV_2 = "sky130_fd_sc_hd__inv_2"
-
-
-def kit_liberty(name):
-    """Return the path of a shipped hd Liberty file, failing when it is absent."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 def edited(text, *replacements):

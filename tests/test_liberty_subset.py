@@ -1,6 +1,5 @@
 """Liberty subset tests"""
 
-import os
 import re
 import shutil
 import subprocess
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from synthetic import kit_liberty
 from unfurl_margins.liberty.header import THRESHOLDS, UNITS
 from unfurl_margins.liberty.parse import parse_file, parse_text
 from unfurl_margins.liberty.subset import subset
@@ -159,15 +159,6 @@ def test_undefined_noise_group_is_refused(old, new, group):
 
 
 # Kit
-
-
-def kit_liberty(name):
-    """Return the path of a shipped hd Liberty file, failing when it is absent."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's Liberty files cannot be read"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 def opensta_output(path, cells, folder):

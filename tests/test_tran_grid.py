@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from test_liberty_header import kit_liberty
+from synthetic import kit_liberty
 from unfurl_margins.tran import grid
 from unfurl_margins.tran.grid import (
     ABSOLUTE_ALLOWANCE,

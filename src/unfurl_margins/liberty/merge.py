@@ -2,7 +2,7 @@
 
 from .header import THRESHOLDS, UNITS
 from .parse import is_argument
-from .tree import Attribute, Complex, Group, LibertyError, decimal, unquote
+from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, unquote
 
 # Header attributes that every input must carry with one value
 REQUIRED = UNITS + THRESHOLDS + ("slew_derate_from_library", "nom_voltage")
@@ -88,17 +88,6 @@ def _difference(left, right, where):
     return None
 
 
-def _copy(item):
-    # Copy a node so that the inputs are never changed
-    if type(item) is Group:
-        return Group(item.kind, list(item.args), [_copy(child) for child in item.items])
-    if type(item) is Complex:
-        return Complex(item.name, list(item.args))
-    if type(item) is Attribute:
-        return Attribute(item.name, item.value)
-    raise LibertyError(f"{type(item).__name__} item {item!r} is not a Liberty statement")
-
-
 def _key(item):
     # Key one library-level statement
     if type(item) is Attribute:
@@ -179,7 +168,7 @@ def merge(libraries, name):
 
             # Keep the first statement under each key
             if key not in kept:
-                copy = _copy(item)
+                copy = copy_node(item)
                 kept[key] = (copy, source)
                 (cells if key[:2] == ("group", "cell") else header).append(copy)
                 continue

@@ -10,7 +10,7 @@ from fractions import Fraction
 from .header import THRESHOLDS, UNITS
 from .parse import is_argument
 from .table import SCALAR, TEMPLATE_KINDS, interpolate, read_table, read_templates, variables_of
-from .tree import Attribute, Complex, Group, LibertyError, decimal, unquote
+from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, unquote
 
 TIME = "time"
 CAPACITANCE = "capacitance"
@@ -614,17 +614,6 @@ def _cells(library, source):
     return cells
 
 
-def _copy(item):
-    # Copy a node so that the inputs are never changed
-    if type(item) is Group:
-        return Group(item.kind, list(item.args), [_copy(child) for child in item.items])
-    if type(item) is Complex:
-        return Complex(item.name, list(item.args))
-    if type(item) is Attribute:
-        return Attribute(item.name, item.value)
-    raise LibertyError(f"{type(item).__name__} item {item!r} is not a Liberty statement")
-
-
 def _number_text(value):
     # Round a blended value for the output
     return f"{value:.{SIGNIFICANT_DIGITS}g}"
@@ -912,7 +901,7 @@ def derate(first, second, temperature, name, cells=None):
     for item in first.items:
         if type(item) is Group and item.kind == "cell":
             continue
-        copy = _copy(item)
+        copy = copy_node(item)
         if item is conditions:
             copy.args = [_quoted_like(item.args[0], renamed)] if item.args else [f'"{renamed}"']
             copy.set("temperature", target_text)

@@ -143,3 +143,14 @@ class Group:
         if len(indices) > 1:
             raise KeyError(f"attribute {name} is given {len(indices)} times in {self.label()}")
         return indices[0] if indices else None
+
+
+def copy_node(item):
+    """Copy a node and everything in it, so that a new tree never shares a list with its source."""
+    if type(item) is Group:
+        return Group(item.kind, list(item.args), [copy_node(child) for child in item.items])
+    if type(item) is Complex:
+        return Complex(item.name, list(item.args))
+    if type(item) is Attribute:
+        return Attribute(item.name, item.value)
+    raise LibertyError(f"{type(item).__name__} item {item!r} is not a Liberty statement")
