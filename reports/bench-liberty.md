@@ -13,13 +13,13 @@ It parsed the file below and wrote it back as text, first with the project's par
 | unfurl_margins.liberty | unfurl-margins 0.1.0, lark 1.3.1 |
 | liberty-parser | 0.0.29 |
 | Cores | 8 |
-| Load average at the start | 0.38 |
+| Load average at the start | 0.72 |
 | Threads of the process at the start | 1 |
 
 | Step | unfurl_margins.liberty s | liberty-parser s | Ratio | unfurl_margins.liberty CPU s | liberty-parser CPU s |
 |---|---|---|---|---|---|
-| parse | 3.083 | 4.936 | 1.601 | 3.083 | 4.936 |
-| write | 0.455 | 0.233 | 0.512 | 0.455 | 0.233 |
-| total | 3.538 | 5.169 | 1.461 | 3.538 | 5.169 |
+| parse | 3.246 | 5.392 | 1.661 | 3.246 | 5.391 |
+| write | 0.451 | 0.246 | 0.544 | 0.451 | 0.246 |
+| total | 3.697 | 5.638 | 1.525 | 3.697 | 5.637 |
 
 The ratio is liberty-parser's wall seconds over the project's. The budget asks that the project's parser be the faster on the same file in one run, so the total ratio must be above 1. This run passes.
