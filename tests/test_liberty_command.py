@@ -184,8 +184,9 @@ def test_subset_of_an_absent_cell_writes_nothing(capsys, tmp_path):
 def test_scale_converts_units_and_back(capsys, tmp_path):
     picoseconds = tmp_path / "ps.lib"
     back = tmp_path / "ns.lib"
-    status, _, _ = run(capsys, "scale", CASES / "scale_units.lib", "--time-unit", "1ps", "--capacitive-load-unit", "1,ff", "-o", picoseconds)
+    status, out, _ = run(capsys, "scale", CASES / "scale_units.lib", "--time-unit", "1ps", "--capacitive-load-unit", "1,ff", "-o", picoseconds)
     assert status == 0
+    assert 'lib scale: time_unit is "1ps", capacitive_load_unit (1.0, "ff")' in out
     assert parse_file(picoseconds).attribute("time_unit") == '"1ps"'
     status, _, _ = run(capsys, "scale", picoseconds, "--time-unit", "1ns", "--capacitive-load-unit", "1,pf", "-o", back)
     assert status == 0
@@ -201,7 +202,7 @@ def test_scale_derates_and_reports_the_extrapolation(capsys, tmp_path):
     assert status == 0
     assert "lib scale: EXTRAPOLATED target 130 C is outside -40 to 125 C" in out
     derated = parse_file(output)
-    assert derated.attribute("nom_temperature") == "130.0"
+    assert derated.attribute("nom_temperature") == "130"
     assert "target 130 C is outside -40 to 125 C" in derated.attribute("unfurl_extrapolated")
 
 
@@ -220,4 +221,15 @@ def test_scale_refusal_writes_nothing(capsys, tmp_path, options, reason):
     status, _, err = run(capsys, "scale", CASES / "scale_hot.lib", "-o", output, *options)
     assert status == 2
     assert err.startswith("unfurl lib scale: ") and reason in err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("temperature", ["warm", "nan", "inf"])
+def test_scale_refuses_a_temperature_that_is_not_a_number(capsys, tmp_path, temperature):
+    output = tmp_path / "scaled.lib"
+    arguments = ["--pair", CASES / "scale_cold.lib", "--temperature", temperature, "--name", "unit_30"]
+    with pytest.raises(SystemExit) as caught:
+        run(capsys, "scale", CASES / "scale_hot.lib", "-o", output, *arguments)
+    assert caught.value.code == 2
+    assert "temperature" in capsys.readouterr().err
     assert not output.exists()

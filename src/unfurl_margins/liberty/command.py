@@ -2,10 +2,11 @@
 
 import argparse
 import time
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from .parse import parse_file, parse_text
-from .tree import LibertyError
+from .tree import Group, LibertyError
 from .write import write, write_file
 
 
@@ -81,7 +82,7 @@ def command_subset(arguments):
 
     library = _read(arguments.input)
     kept = subset(library, arguments.cells)
-    templates = [group.name for group in kept.items if getattr(group, "kind", "").endswith("_template")]
+    templates = [item.name for item in kept.items if type(item) is Group and item.kind.endswith("_template")]
     print(f"lib subset: kept {len(kept.groups('cell'))} cells and {len(templates)} templates ({', '.join(templates)})")
     _write(kept, arguments.output)
 
@@ -129,7 +130,8 @@ def command_scale(arguments):
     if converting:
         load_unit = _load_unit(arguments.capacitive_load_unit) if arguments.capacitive_load_unit else None
         library = convert_units(library, time_unit=arguments.time_unit, capacitive_load_unit=load_unit)
-        print(f"lib scale: converted to time unit {library.get('time_unit')}")
+        units = [item for item in library.items if type(item) is not Group and item.name == "capacitive_load_unit"]
+        print(f"lib scale: time_unit is {library.get('time_unit')}, capacitive_load_unit ({', '.join(units[0].args)})")
     _write(library, arguments.output)
 
 
@@ -140,6 +142,17 @@ class _Edit(argparse.Action):
         edits = getattr(namespace, self.dest) or []
         edits.append((self.const, *values))
         setattr(namespace, self.dest, edits)
+
+
+def _temperature(text):
+    # Keep the temperature's text exact, so that 30 is written as 30
+    try:
+        value = Decimal(text)
+    except InvalidOperation:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a temperature in C") from None
+    if not value.is_finite():
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite temperature")
+    return value
 
 
 def add_commands(commands):
@@ -175,7 +188,7 @@ def add_commands(commands):
     scale.add_argument("-o", "--output", required=True)
     scale.add_argument("--time-unit", help="1ps, 10ps, 100ps or 1ns")
     scale.add_argument("--capacitive-load-unit", help="SCALE,UNIT such as 1,ff")
-    scale.add_argument("--temperature", type=float, help="target temperature in C")
+    scale.add_argument("--temperature", type=_temperature, help="target temperature in C")
     scale.add_argument("--pair", help="library of the same process and voltage at another temperature")
     scale.add_argument("--name", help="library name of the derated output")
     scale.add_argument("--cell", action="append", dest="cells", help="derate only this cell (repeatable)")
