@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from unfurl_margins.cli import main
-from unfurl_margins.liberty import parse_file, parse_text, write
+from unfurl_margins.liberty import command, parse_file, parse_text, write
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BASE = (CASES / "cell_library.lib").read_text()
@@ -47,6 +47,27 @@ def test_check_fails_on_a_garbled_file(capsys, name):
         run(capsys, "check", CASES / "cell_library.lib", path)
     out = capsys.readouterr().out
     assert f"lib check: FAIL {path}:" in out
+
+
+def test_check_fails_when_the_written_text_parses_into_another_tree(capsys, monkeypatch):
+    monkeypatch.setattr(command, "parse_text", lambda text, name: parse_text(text.replace("1.25", "1.5"), name))
+    with pytest.raises(SystemExit, match="FAIL 1 of 1 files"):
+        run(capsys, "check", CASES / "cell_library.lib")
+    assert "parses into another tree" in capsys.readouterr().out
+
+
+def test_check_fails_when_the_second_write_differs(capsys, monkeypatch):
+    writes = []
+
+    # Add a blank line to the second write only
+    def drifting(tree):
+        writes.append(tree)
+        return write(tree) + ("\n" if len(writes) == 2 else "")
+
+    monkeypatch.setattr(command, "write", drifting)
+    with pytest.raises(SystemExit, match="FAIL 1 of 1 files"):
+        run(capsys, "check", CASES / "cell_library.lib")
+    assert "the second write differs from the first" in capsys.readouterr().out
 
 
 def test_check_of_a_missing_file_fails(capsys, tmp_path):
