@@ -57,7 +57,10 @@ def test_derated_inv_2_agrees_with_ngspice_at_30_c(tmp_path):
     cold, hot = kit_cell(COLD), kit_cell(HOT)
     derated, report = derate(cold, hot, TARGET, "ss_030C_1v60", cells=[CELL])
     print(f"derate: {report.summary() or 'nothing extrapolated'}")
-    assert not report.extrapolated
+
+    # Fail outright on a broken premise, so that only the limit below can give the expected failure
+    if report.extrapolated:
+        pytest.fail(f"the cold-first derating extrapolated: {report.summary()}")
 
     # Simulate the kit netlist at the target temperature, at the third slew and load of the grid
     project = Project.load(ROOT)
@@ -73,7 +76,8 @@ def test_derated_inv_2_agrees_with_ngspice_at_30_c(tmp_path):
                 # Compare the derated entry with the simulated figure in ns
                 name = TABLES[(edge, figure)]
                 table_slew, table_load, entry = table_entry(derated, name, 2, 2)
-                assert (table_slew, table_load) == (slew_ns, load_pf)
+                if (table_slew, table_load) != (slew_ns, load_pf):
+                    pytest.fail(f"{name} has ({table_slew}, {table_load}) at the third slew and load, not ({slew_ns}, {load_pf})")
                 errors[name] = entry / (value * 1e9) - 1
                 print(f"derate: {name} at {slew_ns:g} ns, {load_pf:g} pF: derated {entry:.6g} ns, ngspice {value * 1e9:.6g} ns, error {errors[name]:+.2%}")
 
