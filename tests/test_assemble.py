@@ -44,7 +44,7 @@ kind = "inv"
 supply = "1v8"
 nfet = { model = "sky130_fd_pr__nfet_01v8_lvt", w = 0.65, l = 0.15 }
 pfet = { model = "sky130_fd_pr__pfet_01v8_lvt", w = 1.30, l = 0.35 }
-pins.A = { direction = "input", side = [{}] }
+pins.A = { direction = "input" }
 pins.Y = { direction = "output", function = "!A" }
 """
 
@@ -432,6 +432,9 @@ def test_make_rules_of_the_sample():
     assert variables["JOBS"] == [
         "tt_025C_1v80/inv_svt_r2",
         "tt_025C_1v80/sky130_fd_sc_hd__inv_2",
+        "tt_025C_1v80/sky130_fd_sc_hd__nand3_1",
+        "tt_025C_1v80/sky130_fd_sc_hd__a21oi_2",
+        "tt_025C_1v80/sky130_fd_sc_hd__o22ai_4",
         "tt_025C_5v00/inv_hv_r2",
     ]
     assert {f"{corner.name}/{cell.name}" for corner, cell in sample} == set(variables["JOBS"])
@@ -439,7 +442,10 @@ def test_make_rules_of_the_sample():
     # Name every library with its cell files and merge recipe
     expected = {
         "build/lib/tt_025C_1v80/unfurl_own__tt_025C_1v80.lib": ("own", ["inv_svt_r2"]),
-        "build/lib/tt_025C_1v80/unfurl_hd__tt_025C_1v80.lib": ("hd", ["sky130_fd_sc_hd__inv_2"]),
+        "build/lib/tt_025C_1v80/unfurl_hd__tt_025C_1v80.lib": (
+            "hd",
+            ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__o22ai_4"],
+        ),
         "build/lib/tt_025C_5v00/unfurl_hv__tt_025C_5v00.lib": ("hv", ["inv_hv_r2"]),
     }
     assert sorted(variables["LIBRARIES"]) == sorted(expected)

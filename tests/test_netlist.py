@@ -129,7 +129,7 @@ kind = "{kind}"
 supply = "1v8"
 nfet = {nfet}
 pfet = {{ model = "sky130_fd_pr__pfet_01v8_hvt", w = 1.30, l = 0.15 }}
-pins.A = {{ direction = "input", side = [{{}}] }}
+pins.A = {{ direction = "input" }}
 pins.Y = {{ direction = "output", function = "!A" }}
 """
 GOOD_NFET = '{ model = "sky130_fd_pr__nfet_01v8", w = 0.65, l = 0.15 }'
@@ -138,7 +138,7 @@ GOOD_NFET = '{ model = "sky130_fd_pr__nfet_01v8", w = 0.65, l = 0.15 }'
 @pytest.mark.parametrize(
     "kind, nfet, message",
     [
-        ("xor2", GOOD_NFET, "kind 'xor2' is not one of"),
+        ("xor2", GOOD_NFET, "kind 'xor2' is not one of the own family's ['inv', 'nand2', 'nor2']"),
         ("inv", '{ model = "sky130_fd_pr__nfet_01v8", l = 0.15 }', "nfet needs model, w and l"),
         ("inv", '{ model = "sky130_fd_pr__nfet_01v8", w = "wide", l = 0.15 }', "nfet needs model, w and l"),
         ("inv", '{ model = "sky130_fd_pr__nfet_01v8", w = -0.65, l = 0.15 }', "nfet has a size that is not positive"),

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .function import FunctionError, evaluate, names, side_vectors
+
 
 class CatalogueError(ValueError):
     """A cell, corner or sample list that can't be used."""
@@ -15,6 +17,7 @@ KIT_NAME = "sky130A"
 HD_PREFIX = "sky130_fd_sc_hd__"
 SUPPLY_OF_CORNER_VOLTAGE = {"1v8": (1.0, 2.5), "5v0": (2.5, 6.0)}
 KINDS = {"inv", "nand2", "nor2"}
+HD_KINDS = {"inv", "nand3", "a21oi", "o22ai", "mux2i", "ebufn"}
 FAMILIES = {"own", "hv", "hd"}
 POWER_PINS = {
     "VPWR": ("primary_power", "VPWR"),
@@ -89,6 +92,7 @@ class Pin:
     direction: str
     side: list = field(default_factory=list)
     function: str = ""
+    three_state: str = ""
 
 
 @dataclass
@@ -220,27 +224,35 @@ def side_label(pin, vector):
     return f"{pin} {side_text(vector)}" if vector else pin
 
 
-def check_side(cell, pin, inputs):
-    """Require each side vector of a pin to give 0 or 1 to exactly the cell's other inputs."""
-    others = sorted(inputs - {pin.name})
-    seen = set()
-    for vector in pin.side:
-        where = f"cell {cell} pin {pin.name} side vector {{{side_text(vector)}}}"
-        unknown = sorted(set(vector) - set(others))
-        if unknown:
-            raise CatalogueError(f"{where}: {', '.join(unknown)} is not another input of the cell")
-        missing = [other for other in others if other not in vector]
-        if missing:
-            raise CatalogueError(f"{where}: gives no level to {', '.join(missing)}")
+def derive_sides(name, pins):
+    """Give each input its side vectors, derived from the output's function and three_state expression."""
+    outputs = [pin for pin in pins.values() if pin.direction == "output"]
+    if len(outputs) != 1:
+        raise CatalogueError(f"cell {name}: side vectors are derived for one output, and it has {len(outputs)}")
+    output = outputs[0]
+    if not output.function:
+        raise CatalogueError(f"cell {name} pin {output.name}: an output needs a function")
+    inputs = [pin.name for pin in pins.values() if pin.direction == "input"]
 
-        # Refuse true and false, which Python counts as 1 and 0
-        for name, level in vector.items():
-            if isinstance(level, bool) or level not in (0, 1):
-                raise CatalogueError(f"{where}: level of {name} is {level!r}, not 0 or 1")
-        key = side_text(vector)
-        if key in seen:
-            raise CatalogueError(f"{where}: listed twice")
-        seen.add(key)
+    # Read each expression of the output once, so that its errors name the output
+    for expression in filter(None, (output.function, output.three_state)):
+        try:
+            unknown = sorted(set(names(expression)) - set(inputs))
+            if unknown:
+                raise FunctionError(f"{expression!r} names {', '.join(unknown)}, which is not an input of the cell")
+            evaluate(expression, {pin: 0 for pin in inputs})
+        except FunctionError as error:
+            raise CatalogueError(f"cell {name} pin {output.name}: {error}") from error
+
+    # Derive the vectors of each input
+    for pin in pins.values():
+        if pin.direction != "input":
+            continue
+        try:
+            found = side_vectors(output.function, pin.name, inputs, output.three_state)
+        except FunctionError as error:
+            raise CatalogueError(f"cell {name} pin {pin.name}: {error}") from error
+        pin.side = [vector for vector, _ in found]
 
 
 def load_cells(path):
@@ -254,26 +266,32 @@ def load_cells(path):
         kind = entry.get("kind")
         if family not in FAMILIES:
             raise CatalogueError(f"cell {name}: family {family!r} is not one of {sorted(FAMILIES)}")
-        if kind not in KINDS:
-            raise CatalogueError(f"cell {name}: kind {kind!r} is not one of {sorted(KINDS)}")
+        kinds = HD_KINDS if family == "hd" else KINDS
+        if kind not in kinds:
+            raise CatalogueError(f"cell {name}: kind {kind!r} is not one of the {family} family's {sorted(kinds)}")
         if family == "hd" and not name.startswith(HD_PREFIX):
             raise CatalogueError(f"cell {name}: a hd cell's name starts with {HD_PREFIX}")
 
-        # Read pins and side vectors
+        # Read pins, then derive the side vectors
         pins = {}
         for pin_name, pin in entry.get("pins", {}).items():
             direction = pin.get("direction")
             if direction not in ("input", "output"):
                 raise CatalogueError(f"cell {name} pin {pin_name}: direction {direction!r}")
-            side = [dict(vector) for vector in pin.get("side", [])]
-            if direction == "input" and not side:
-                raise CatalogueError(f"cell {name} pin {pin_name}: an input lists no side vector")
-            pins[pin_name] = Pin(pin_name, direction, side, str(pin.get("function", "")))
-        inputs = {pin for pin, value in pins.items() if value.direction == "input"}
-        for pin in pins.values():
-            check_side(name, pin, inputs)
-        if not inputs or not any(pin.direction == "output" for pin in pins.values()):
+            if "side" in pin:
+                raise CatalogueError(
+                    f"cell {name} pin {pin_name}: remove the side list, because side vectors are derived from the function"
+                )
+            misplaced = sorted({"function", "three_state"} & set(pin)) if direction == "input" else []
+            if misplaced:
+                raise CatalogueError(f"cell {name} pin {pin_name}: an input takes no {' or '.join(misplaced)}")
+            pins[pin_name] = Pin(
+                pin_name, direction, function=str(pin.get("function", "")), three_state=str(pin.get("three_state", ""))
+            )
+        directions = {pin.direction for pin in pins.values()}
+        if directions != {"input", "output"}:
             raise CatalogueError(f"cell {name}: needs an input and an output pin")
+        derive_sides(name, pins)
 
         cell = Cell(name, family, kind, str(entry.get("supply")), pins)
         if cell.supply not in SUPPLY_OF_CORNER_VOLTAGE:

@@ -1,5 +1,6 @@
 """Liberty function strings"""
 
+import itertools
 import re
 
 # Tokens of a Liberty Boolean expression
@@ -147,3 +148,49 @@ def timing_sense(expression, pin, vector):
     if low == high:
         raise FunctionError(f"function {expression!r} does not follow {pin} with {vector}")
     return "positive_unate" if high > low else "negative_unate"
+
+
+def _enabled(three_state, levels):
+    # An output with no three_state expression is always driven
+    return not three_state or evaluate(three_state, levels) == 0
+
+
+def side_vectors(function, pin, inputs, three_state=""):
+    """Return every side vector of pin with its sense, as (vector, sense) pairs.
+
+    A side vector gives 0 or 1 to each input but pin, and sensitises pin when the
+    output follows it there (the Boolean difference). Where a three_state
+    expression is given, a data input is sensitised only with the driver
+    enabled at both of its levels, and an input that the expression reads is
+    also sensitised where it turns the driver on and off. The sense of such a
+    vector is that of the expression, so `positive_unate` for `TE_B`. Vectors
+    come in binary order of the other inputs sorted by name, the first name
+    the most significant.
+    """
+    inputs = sorted(inputs)
+    if pin not in inputs:
+        raise FunctionError(f"function {function!r}: {pin} is not an input")
+
+    # Refuse an expression that names no input of the cell
+    read = set(names(function)) | (set(names(three_state)) if three_state else set())
+    unknown = sorted(read - set(inputs))
+    if unknown:
+        raise FunctionError(f"function {function!r}: {', '.join(unknown)} is not an input of the cell")
+    if pin not in read:
+        raise FunctionError(f"function {function!r}: neither it nor the three_state expression names {pin}")
+
+    # Try every assignment of the other inputs
+    others = [name for name in inputs if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        vector = dict(zip(others, levels))
+        low, high = {**vector, pin: 0}, {**vector, pin: 1}
+        if _enabled(three_state, low) and _enabled(three_state, high):
+            if evaluate(function, low) != evaluate(function, high):
+                found.append((vector, timing_sense(function, pin, vector)))
+        elif three_state and evaluate(three_state, low) != evaluate(three_state, high):
+            sense = "positive_unate" if evaluate(three_state, high) > evaluate(three_state, low) else "negative_unate"
+            found.append((vector, sense))
+    if not found:
+        raise FunctionError(f"function {function!r}: no side vector makes the output follow {pin}")
+    return found

@@ -10,7 +10,7 @@ kind = "inv"
 supply = "5v0"
 nfet = { model = "sky130_fd_pr__nfet_g5v0d10v5", w = 1.0, l = 1.0 }
 pfet = { model = "sky130_fd_pr__pfet_g5v0d10v5", w = 1.0, l = 1.0 }
-pins.A = { direction = "input", side = [{}] }
+pins.A = { direction = "input" }
 pins.Y = { direction = "output", function = "!A" }
 
 [cell.level1_strong_pfet]
@@ -19,7 +19,7 @@ kind = "inv"
 supply = "5v0"
 nfet = { model = "sky130_fd_pr__nfet_g5v0d10v5", w = 1.0, l = 1.0 }
 pfet = { model = "sky130_fd_pr__pfet_g5v0d10v5", w = 2.0, l = 1.0 }
-pins.A = { direction = "input", side = [{}] }
+pins.A = { direction = "input" }
 pins.Y = { direction = "output", function = "!A" }
 
 [cell.level1_nand2]
@@ -28,6 +28,6 @@ kind = "nand2"
 supply = "5v0"
 nfet = { model = "sky130_fd_pr__nfet_g5v0d10v5", w = 1.0, l = 1.0 }
 pfet = { model = "sky130_fd_pr__pfet_g5v0d10v5", w = 1.0, l = 1.0 }
-pins.A = { direction = "input", side = [{ B = 1 }] }
-pins.B = { direction = "input", side = [{ A = 1 }] }
+pins.A = { direction = "input" }
+pins.B = { direction = "input" }
 pins.Y = { direction = "output", function = "!(A&B)" }
