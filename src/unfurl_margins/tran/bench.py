@@ -352,12 +352,17 @@ class ArcBench:
         self.measured[point] = figures
         return figures
 
-    def entries(self, slew, load):
-        """Return each table's slowest entry over the side vectors at one point, with its side."""
+    def entries(self, slew, load, candidates=None):
+        """Return each table's slowest entry over the side vectors at one point, with its side.
+
+        candidates, when given, maps each input edge to the side labels to run,
+        in place of every side of the pin.
+        """
         found = {}
         for edge in EDGES:
             delay_table, transition_table = TABLES[output_edge(self.sense, edge)]
-            runs = [(side, self.run_point(Point(edge, side, slew, load))) for side in self.sides]
+            sides = self.sides if candidates is None else candidates[edge]
+            runs = [(side, self.run_point(Point(edge, side, slew, load))) for side in sides]
             for table, figure in ((delay_table, "delay"), (transition_table, "transition")):
                 try:
                     found[table] = grid.slowest([(side, figures[figure]) for side, figures in runs], self.where())
@@ -379,11 +384,31 @@ class ArcBench:
                 tables[name]["side"].append(sides)
         return tables
 
-    def midpoints(self, index_1, index_2):
+    def midpoint_sides(self, midpoint, tables):
+        """Return, for each input edge, the sides that gave a slowest entry at either end of a midpoint's edge.
+
+        A midpoint runs only these sides. A side that is slowest at neither end
+        of a short edge is taken not to be the slowest in its middle.
+        """
+        ends = [(midpoint.i, midpoint.j)]
+        ends.append((midpoint.i + 1, midpoint.j) if midpoint.axis == "index_1" else (midpoint.i, midpoint.j + 1))
+        candidates = {}
+        for edge in EDGES:
+            names = TABLES[output_edge(self.sense, edge)]
+            wanted = {tables[name]["side"][i][j] for name in names for i, j in ends}
+            unknown = sorted(wanted - set(self.sides))
+            if unknown:
+                raise TranError(f"{self.where()}: {midpoint.label()}: the tables name side {unknown[0]!r}, which the pin lacks")
+            candidates[edge] = [side for side in self.sides if side in wanted]
+        return candidates
+
+    def midpoints(self, index_1, index_2, tables):
         """Simulate the midpoint of every grid edge and return each table's slowest value there."""
         found = {}
         for midpoint in grid.edge_midpoints(index_1, index_2, self.where()):
-            found[midpoint] = {name: value for name, (_, value) in self.entries(midpoint.x, midpoint.y).items()}
+            candidates = self.midpoint_sides(midpoint, tables)
+            entries = self.entries(midpoint.x, midpoint.y, candidates)
+            found[midpoint] = {name: value for name, (_, value) in entries.items()}
         return found
 
 
@@ -397,7 +422,7 @@ def characterise_arc(project, sessions, cell, corner, pin, output, run_dir):
         while True:
             passes += 1
             tables = bench.tables(index_1, index_2)
-            simulated = bench.midpoints(index_1, index_2)
+            simulated = bench.midpoints(index_1, index_2, tables)
             values = {name: table["values"] for name, table in tables.items()}
             try:
                 misses = grid.midpoint_misses(index_1, index_2, values, simulated, where)
