@@ -84,7 +84,7 @@ def test_pin_over_the_limit_fails_the_run_by_name(tmp_path, project, monkeypatch
     monkeypatch.setattr(benchmark, "commit_text", lambda root: "commit 0000000 on a clean tree")
     monkeypatch.setattr(benchmark, "simulator_line", lambda: "ngspice-45")
     with pytest.raises(BenchmarkError) as raised:
-        benchmark.run_benchmark(local, ROOT / "config" / "sample.toml")
+        benchmark.run_benchmark(local, CASES / "sample.toml")
     message = str(raised.value)
     assert "tt_025C_1v80 sky130_fd_sc_hd__inv_2 A" in message
     assert "inv_svt_r2" not in message and "inv_hv_r2" not in message

@@ -10,7 +10,12 @@ from pathlib import Path
 
 import pytest
 
+from unfurl_margins.cells.catalogue import Project
+from unfurl_margins.tran.bench import arcs
+
 ROOT = Path(__file__).resolve().parents[1]
+SAMPLE = Path(__file__).resolve().parent / "cases" / "make_rules" / "sample.toml"
+LIVE_SAMPLE = ROOT / "config" / "sample.toml"
 PROJECT_PARTS = ["Makefile", "config", "decks", "src", "netlists", "pyproject.toml"]
 JOBS_FILE = "build/sample.mk"
 STAGES = ("dc", "assemble", "holdout", "squarelaw", "tran", "cap")
@@ -44,7 +49,7 @@ FAKE_KIT = {
 class Copy:
     """A copy of the project's make inputs under tmp_path."""
 
-    def __init__(self, tmp_path, fake_kit):
+    def __init__(self, tmp_path, fake_kit, sample=SAMPLE):
         self.root = tmp_path / "project"
         self.kit = tmp_path / "pdk" if fake_kit else None
         self.ngspice = None
@@ -56,6 +61,11 @@ class Copy:
                 shutil.copytree(source, self.root / part, ignore=shutil.ignore_patterns("__pycache__"))
             else:
                 shutil.copy(source, self.root / part)
+
+        # List the given sample's jobs in place of the live sample
+        shutil.copy(sample, self.root / "config" / "sample.toml")
+
+        # Write the fake kit
         if self.kit:
             for name, text in FAKE_KIT.items():
                 path = self.kit / "sky130A" / name
@@ -117,6 +127,7 @@ class Copy:
         output = self.make("-n", "all")
         seconds = time.perf_counter() - started
         plan = {stage: set() for stage in STAGES}
+        plan["arcs"] = set()
         plan["rules"] = False
         for line in output.splitlines():
             words = line.split()
@@ -125,6 +136,8 @@ class Copy:
             command = words[words.index("unfurl_margins.cli") + 1 :]
             if command[0] in STAGES:
                 plan[command[0]].add(command[1])
+                if command[0] == "tran":
+                    plan["arcs"].add(tuple(command[1:4]))
             elif command[0] == "rules":
                 plan["rules"] = True
         shown = ", ".join(f"{stage} {len(plan[stage])}" for stage in STAGES)
@@ -216,3 +229,28 @@ def test_new_ngspice_reruns_the_runs_that_use_it(tmp_path, attribute, name, squa
     stand_in.write_text("a newer build\n")
     print(f"make rules: replaced the stand-in {name}")
     check_plan(copy.planned(), EVERY_JOB, EVERY_JOB, EVERY_JOB, squarelaw, EVERY_JOB, cap)
+
+
+# Rules of the live sample
+
+
+@pytest.mark.kit
+def test_rules_of_the_live_sample_plan_every_arc_of_every_cell(tmp_path):
+    project = Project.load(ROOT)
+    sample = project.sample(LIVE_SAMPLE)
+    jobs = [f"{corner.name}/{cell.name}" for corner, cell in sample]
+    expected_arcs = {(f"{corner.name}/{cell.name}", pin, output) for corner, cell in sample for pin, output in arcs(cell)}
+    own_jobs = {f"{corner.name}/{cell.name}" for corner, cell in sample if cell.is_own}
+    print(f"make rules: the live sample lists {len(jobs)} jobs with {len(expected_arcs)} arcs")
+    assert jobs, f"{LIVE_SAMPLE} lists no job"
+
+    # Write the rules of the live sample with the installed kit
+    copy = Copy(tmp_path, fake_kit=False, sample=LIVE_SAMPLE)
+    copy.make(JOBS_FILE)
+    rules = (copy.root / JOBS_FILE).read_text()
+    assert re.search(r"^JOBS := (.*)$", rules, re.MULTILINE).group(1).split() == jobs
+
+    # Plan every stage of every job on an empty build
+    plan = copy.planned()
+    check_plan(plan, set(jobs), set(jobs), set(jobs), own_jobs, set(jobs), set(jobs))
+    assert plan["arcs"] == expected_arcs

@@ -21,8 +21,13 @@ LEVELS = ("vm", "vil", "vih", "vol", "voh", "nml", "nmh")
 
 @pytest.fixture
 def project(tmp_path):
-    """A project root in tmp_path with the checkout's config and every case job's results."""
+    """A project root in tmp_path with the checkout's config, the case sample and every case job's results."""
     shutil.copytree(ROOT / "config", tmp_path / "config")
+
+    # List the case jobs in place of the live sample
+    shutil.copy(CASES / "sample.toml", tmp_path / "config" / "sample.toml")
+
+    # Copy each case job's results
     for corner, cell in JOBS:
         shutil.copytree(CASES / corner / cell, tmp_path / "build" / "runs" / corner / cell)
     return Project.load(tmp_path)

@@ -11,7 +11,7 @@ from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.spice.deck import cell_values, read_columns
 from unfurl_margins.spice.measure import transition
 from unfurl_margins.spice.session import Sessions
-from unfurl_margins.tran import bench
+from unfurl_margins.tran import bench, grid
 from unfurl_margins.tran.bench import ArcBench, Point, TranError
 
 CASES = Path(__file__).resolve().parent / "cases" / "tran"
@@ -143,6 +143,7 @@ class FixedBench(ArcBench):
         return self.figures[point.side][point.edge]
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("order", ["first slower", "second slower"])
 def test_each_table_takes_the_slowest_side_vector(stub_project, tmp_path, order):
     cell = stub_project.cell("stub_nand")
@@ -162,6 +163,168 @@ def test_each_table_takes_the_slowest_side_vector(stub_project, tmp_path, order)
     assert entries["fall_transition"] == ("second" if order == "first slower" else "first", 40e-12)
     assert entries["cell_rise"] == ("second", 30e-12)
     assert entries["rise_transition"] == ("first", 40e-12)
+
+
+# Side vectors of the midpoints
+
+SIDES_CASES = CASES / "sides"
+
+# Side vectors of the stub OAI's input A, in the pin's order
+B_LOW, C_LOW, BOTH_HIGH = "B=0 C=1", "B=1 C=0", "B=1 C=1"
+
+# Slews and loads of a 2 x 3 grid
+INDEX_1 = [10e-12, 100e-12]
+INDEX_2 = [1e-15, 2e-15, 4e-15]
+
+# Side of each entry, chosen so that every midpoint below meets other sides
+# just past the ends of its edge
+SIDE_ROWS = {
+    "cell_fall": [[C_LOW, BOTH_HIGH, C_LOW], [C_LOW, B_LOW, BOTH_HIGH]],
+    "fall_transition": [[C_LOW, BOTH_HIGH, C_LOW], [C_LOW, BOTH_HIGH, B_LOW]],
+    "cell_rise": [[B_LOW, C_LOW, B_LOW], [B_LOW, BOTH_HIGH, C_LOW]],
+    "rise_transition": [[B_LOW, C_LOW, B_LOW], [B_LOW, C_LOW, C_LOW]],
+}
+
+
+@pytest.fixture
+def sides_project(tmp_path):
+    """Make a project root whose one cell is the three-input stub."""
+    return Project.load(stub_root(tmp_path, SIDES_CASES, ["stub_oai.sp"]))
+
+
+def plain_bench(project, tmp_path):
+    cell = project.cell("stub_oai")
+    return ArcBench(project, None, cell, project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+
+
+def side_tables(rows):
+    """Return tables that hold only the side of each entry, which is all that midpoint_sides reads."""
+    return {name: {"side": [list(row) for row in rows[name]]} for name in bench.TABLE_NAMES}
+
+
+def midpoint(axis, i, j):
+    """Return one midpoint of the 2 x 3 grid as the bench makes it."""
+    return next(point for point in grid.edge_midpoints(INDEX_1, INDEX_2) if (point.axis, point.i, point.j) == (axis, i, j))
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize(
+    "axis, i, j, expected",
+    [
+        ("index_1", 0, 1, {"rise": [B_LOW, BOTH_HIGH], "fall": [C_LOW, BOTH_HIGH]}),
+        ("index_2", 0, 0, {"rise": [C_LOW, BOTH_HIGH], "fall": [B_LOW, C_LOW]}),
+        ("index_2", 1, 1, {"rise": [B_LOW, BOTH_HIGH], "fall": [C_LOW, BOTH_HIGH]}),
+    ],
+)
+def test_a_midpoint_takes_the_sides_of_both_ends_of_its_edge(sides_project, tmp_path, axis, i, j, expected):
+    arc = plain_bench(sides_project, tmp_path)
+    found = arc.midpoint_sides(midpoint(axis, i, j), side_tables(SIDE_ROWS))
+    print(f"tran bench: {axis} midpoint {i},{j} runs {found}")
+
+    # Check the premise of a negative unate arc with three sides
+    assert arc.sense == "negative_unate"
+    assert list(arc.sides) == [B_LOW, C_LOW, BOTH_HIGH]
+
+    # Take an input rise from the output fall tables
+    assert found == expected
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("axis, i, j", [("index_1", 0, 2), ("index_2", 1, 0)])
+def test_the_same_side_at_both_ends_gives_one_side(sides_project, tmp_path, axis, i, j):
+    arc = plain_bench(sides_project, tmp_path)
+    rows = {name: [[BOTH_HIGH] * 3] * 2 for name in ("cell_fall", "fall_transition")}
+    rows.update({name: [[C_LOW] * 3] * 2 for name in ("cell_rise", "rise_transition")})
+    found = arc.midpoint_sides(midpoint(axis, i, j), side_tables(rows))
+    print(f"tran bench: {axis} midpoint {i},{j} runs {found}")
+    assert found == {"rise": [BOTH_HIGH], "fall": [C_LOW]}
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("table", bench.TABLE_NAMES)
+def test_a_side_that_the_pin_lacks_is_refused(sides_project, tmp_path, table):
+    # B=0 C=0 holds the output high whatever A does, so it is no side of A
+    arc = plain_bench(sides_project, tmp_path)
+    rows = {name: [list(row) for row in SIDE_ROWS[name]] for name in bench.TABLE_NAMES}
+    rows[table][1][1] = "B=0 C=0"
+    with pytest.raises(TranError) as caught:
+        arc.midpoint_sides(midpoint("index_1", 0, 1), side_tables(rows))
+    message = str(caught.value)
+    print(f"tran bench: {message}")
+    assert "stub_oai A to Y at tt_025C_1v80" in message
+    assert "index_1 midpoint 0,1" in message
+    assert "'B=0 C=0', which the pin lacks" in message
+
+
+class ListedBench(ArcBench):
+    """A bench whose runs give figures from a dict of side and edge, and which lists every point it ran."""
+
+    figures = {}
+
+    def __init__(self, *arguments):
+        super().__init__(*arguments)
+        self.points = []
+
+    def run_point(self, point):
+        self.points.append(point)
+        return self.figures[point.side][point.edge]
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("order", ["first slower", "second slower"])
+def test_entries_pick_the_slowest_of_the_candidates(sides_project, tmp_path, order):
+    cell = sides_project.cell("stub_oai")
+    arc = ListedBench(sides_project, None, cell, sides_project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+    slow = {"delay": 30e-12, "transition": 20e-12}
+    fast = {"delay": 10e-12, "transition": 40e-12}
+    first, second = (slow, fast) if order == "first slower" else (fast, slow)
+
+    # Give the sides that are not candidates the slowest figures of all
+    slowest = {"delay": 90e-12, "transition": 90e-12}
+    arc.figures = {
+        B_LOW: {"rise": first, "fall": slowest},
+        C_LOW: {"rise": slowest, "fall": {"delay": 15e-12, "transition": 25e-12}},
+        BOTH_HIGH: {"rise": second, "fall": slowest},
+    }
+    candidates = {"rise": [B_LOW, BOTH_HIGH], "fall": [C_LOW]}
+    entries = arc.entries(10e-12, 1e-15, candidates)
+    print(f"tran bench: {order} among {candidates}: {entries}")
+
+    # Expect runs of the candidates only
+    assert sorted((point.edge, point.side) for point in arc.points) == [("fall", C_LOW), ("rise", B_LOW), ("rise", BOTH_HIGH)]
+
+    # Take an input rise of the negative unate arc as the output fall
+    delay_side, transition_side = (B_LOW, BOTH_HIGH) if order == "first slower" else (BOTH_HIGH, B_LOW)
+    assert entries["cell_fall"] == (delay_side, 30e-12)
+    assert entries["fall_transition"] == (transition_side, 40e-12)
+    assert entries["cell_rise"] == (C_LOW, 15e-12)
+    assert entries["rise_transition"] == (C_LOW, 25e-12)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_a_midpoint_runs_no_side_that_is_slowest_at_neither_end(sides_project, tmp_path):
+    # C low leaves one 10k path to the output, so it is the slowest side at every grid point
+    arc = stub_bench(sides_project, "stub_oai", "A", tmp_path)
+    index_1, index_2 = [10e-12, 100e-12], [1e-15, 3e-15]
+    with arc.open():
+        tables = arc.tables(index_1, index_2)
+        at_grid = set(arc.measured)
+        print(f"tran bench: stub_oai grid of 2 x 2 took {len(at_grid)} runs")
+        simulated = arc.midpoints(index_1, index_2, tables)
+    at_midpoints = set(arc.measured) - at_grid
+    print(f"tran bench: stub_oai {len(simulated)} midpoints took {len(at_midpoints)} runs, sides {sorted({point.side for point in at_midpoints})}")
+
+    # Check the premise that the grid ran every side and C low was the slowest everywhere
+    assert {(point.edge, point.side) for point in at_grid} == {(edge, side) for edge in ("rise", "fall") for side in (B_LOW, C_LOW, BOTH_HIGH)}
+    assert len(at_grid) == 2 * 2 * 2 * 3
+    assert all(side == C_LOW for table in tables.values() for row in table["side"] for side in row), tables
+
+    # Expect each midpoint's two edges under C low alone
+    assert len(simulated) == 4
+    assert {point.side for point in at_midpoints} == {C_LOW}
+    assert len(at_midpoints) == 4 * 2
+    assert arc.runs - arc.repeats == len(at_grid) + len(at_midpoints)
 
 
 # Refinement loop on analytic tables
@@ -204,6 +367,7 @@ def committed_project(project, index_1, index_2):
     (project.root / "config" / "grids.toml").write_text(entry)
 
 
+@pytest.mark.kit
 def test_refinement_adds_the_missed_midpoint_and_passes(stub_project, tmp_path, monkeypatch):
     # The kink at 2 fF is the midpoint of the edge from 1 to 3 fF
     committed_project(stub_project, [1e-11, 1e-10], [1e-15, 3e-15, 9e-15])
@@ -219,6 +383,7 @@ def test_refinement_adds_the_missed_midpoint_and_passes(stub_project, tmp_path, 
     assert not result["midpoints"]["missed"]
 
 
+@pytest.mark.kit
 def test_an_arc_that_still_misses_with_full_axes_is_a_miss(stub_project, tmp_path, monkeypatch):
     # Twelve loads of 1 to 12 fF leave the kink at 5.5 fF inside an edge
     loads = [1e-15 * step for step in range(1, 13)]

@@ -361,7 +361,9 @@ class ArcBench:
         found = {}
         for edge in EDGES:
             delay_table, transition_table = TABLES[output_edge(self.sense, edge)]
-            sides = self.sides if candidates is None else candidates[edge]
+            sides = self.sides if candidates is None else candidates.get(edge)
+            if not sides:
+                raise TranError(f"{self.where()}: no side to run for input {edge} at slew {slew:.6g} s and load {load:.6g} F")
             runs = [(side, self.run_point(Point(edge, side, slew, load))) for side in sides]
             for table, figure in ((delay_table, "delay"), (transition_table, "transition")):
                 try:
@@ -395,7 +397,10 @@ class ArcBench:
         candidates = {}
         for edge in EDGES:
             names = TABLES[output_edge(self.sense, edge)]
-            wanted = {tables[name]["side"][i][j] for name in names for i, j in ends}
+            try:
+                wanted = {tables[name]["side"][i][j] for name in names for i, j in ends}
+            except (KeyError, IndexError, TypeError) as error:
+                raise TranError(f"{self.where()}: {midpoint.label()}: the tables give no side at its ends ({error!r})") from error
             unknown = sorted(wanted - set(self.sides))
             if unknown:
                 raise TranError(f"{self.where()}: {midpoint.label()}: the tables name side {unknown[0]!r}, which the pin lacks")
