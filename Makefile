@@ -46,6 +46,10 @@ $(JOBS_FILE): $(SAMPLE) $(CONFIG) $(METHOD) | $(INSTALLED)
 sample: $(LIBRARIES) $(JOBS:%=build/runs/%/holdout.json) $(ESTIMATES) | $(INSTALLED)
 	$(UNFURL) report --sample $(SAMPLE)
 
+# Break signoff's kit median down by hd cell, after signoff run signoff/hd-sample.toml
+report: | $(INSTALLED)
+	$(UNFURL) report --sample $(SAMPLE) --reference build/signoff/hd-sample
+
 netlists: | $(INSTALLED)
 	$(UNFURL) netlist
 

@@ -113,8 +113,8 @@ A review of the DC method as it landed ran mutants of the code against the full 
      - ``test_inverting_curve_matches_closed_form``, ``test_refinement_of_a_still_curve_converges`` and ``test_each_side_vector_gets_its_own_levels``. The coarse-VM mutant fails two tests and the swapped levels fail four.
    * - 3
      - A side vector that leaves out an input is read as ground in one place and ends in a bare ``KeyError`` in another.
-     - The catalogue requires each vector to give 0 or 1, not true or false, to exactly the other inputs, once. The bench and the holdout refuse a missing level with an error naming the cell, pin and vector.
-     - ``test_catalogue.py``, ``test_vector_without_a_side_input_fails_naming_it`` and ``test_run_holdout_of_a_vector_without_a_side_input_fails_naming_it``.
+     - The catalogue now derives every vector from the function, so each one gives 0 or 1 to exactly the other inputs, once, and a hand-written ``side`` list is refused. The bench and the holdout still refuse a missing level with an error naming the cell, pin and vector.
+     - ``test_function.py`` (the derived vectors against a brute-force truth table), ``test_catalogue.py``, ``test_vector_without_a_side_input_fails_naming_it`` and ``test_run_holdout_of_a_vector_without_a_side_input_fails_naming_it``.
    * - 4
      - With ``temp`` changed from 25 to 85 in ``config/corners.toml``, ``make -n all`` reran only the rules and the report.
      - The run rules depend on the corners, the catalogue, the decks, the method's Python files and ngspice. The generated ``build/sample.mk`` adds each process's kit model files, the hd netlist, and the kit header and LEF that assembly reads.

@@ -353,12 +353,28 @@ def test_bench_picks_the_slowest_vector_of_the_direct_decks(project, point, dire
         )
 
 
+def timing_count(path):
+    """Count the timing groups of the cell's output that name B1, failing on a file that can't be read."""
+    try:
+        cell = parse_file(path).group("cell", CELL)
+        timings = cell.group("pin", OUTPUT).groups("timing")
+    except (LibertyError, KeyError, OSError) as error:
+        pytest.fail(f"{path}: {error}")
+    return sum(1 for timing in timings if PIN in unquote(timing.get("related_pin", "")).split())
+
+
+# The B1 arc misses its midpoint rule on a full grid, so the assembler leaves it
+# out and the sample holds no B1 table (miss:arc of a21oi_2 B1_Y in signoff/pending)
 @pytest.mark.ngspice
 @pytest.mark.kit
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the B1 arc is left out of the library")
 def test_committed_sample_holds_the_direct_delays(point, direct):
     slew, load = point
     if not SAMPLE.is_file():
         pytest.fail(f"{SAMPLE} is not committed, so its {PIN} tables can't be checked")
+    count = timing_count(SAMPLE)
+    print(f"hand check: {SAMPLE.name} holds {count} timing group(s) of {PIN}")
+    assert count == 1, f"{SAMPLE}: pin {OUTPUT} holds {count} timing groups of {PIN}, not one"
     for input_edge, (_, delay_table, _) in EDGES.items():
         slowest, reference = ranked({label: figures["delay"] for label, figures in direct[input_edge].items()})[0]
         value = sample_entry(SAMPLE, delay_table, slew, load)

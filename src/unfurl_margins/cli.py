@@ -150,7 +150,7 @@ def command_order(project, arguments):
 def command_report(project, arguments):
     from .report.summary import write_reports
 
-    for path in write_reports(project, project.sample(arguments.sample)):
+    for path in write_reports(project, project.sample(arguments.sample), arguments.reference):
         print(f"report: {path}")
 
 
@@ -223,6 +223,9 @@ def build_parser():
 
     report = commands.add_parser("report", help="write the cell reports and the summary")
     report.add_argument("--sample", default=None)
+    report.add_argument(
+        "--reference", default=None, help="signoff's output folder, such as build/signoff/hd-sample, whose kit median to break down by cell"
+    )
     report.set_defaults(handler=command_report)
 
     bench_dc = commands.add_parser("bench-dc", help="time each pin's DC bench against a load-only ngspice run")

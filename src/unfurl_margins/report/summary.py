@@ -312,16 +312,21 @@ def transient_summary(arcs, capacitances):
     return "\n".join(lines) + "\n"
 
 
-def write_reports(project, sample):
+def write_reports(project, sample, reference=None):
     """Write build/report/CORNER/CELL.md for each job and build/report/summary.md.
 
-    Print each own cell's square-law estimate against the bench's levels.
+    Print each own cell's square-law estimate against the bench's levels. With
+    reference, signoff's output folder such as build/signoff/hd-sample, each
+    hd cell's report and the summary also break signoff's kit median down by
+    cell and arc, and one line per hd cell is printed.
     """
     from ..tran.bench import arc_name, arcs
+    from .reference import NO_REFERENCE, compare_corner, kit_lines, kit_section, kit_summary
 
     root = Path(project.root)
     reports, rows, estimates, printed = {}, [], [], []
     transients, capacitances = [], []
+    hd_cells = {}
     for corner, cell in sample:
         run_dir = root / "build" / "runs" / corner.name / cell.name
         dc = read_result(run_dir / "dc.json", ("cell", "corner", "vdd", "temp", "ngspice", "pins", "outputs", "core_seconds"))
@@ -344,6 +349,8 @@ def write_reports(project, sample):
         except ReportError as error:
             raise ReportError(f"{run_dir}: {error}") from error
         rows.append((dc, holdout))
+        if not cell.is_own:
+            hd_cells.setdefault(corner.name, []).append(cell)
 
         # Read the arcs and the pin capacitance
         for pin, output in arcs(cell):
@@ -356,6 +363,22 @@ def write_reports(project, sample):
         summary = summary_report(rows, estimates) + transient_summary(transients, capacitances)
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ReportError(f"garbled transient or capacitance result in the summary ({error!r})") from error
+
+    # Break signoff's kit median down by hd cell, or say where it comes from
+    if reference is not None and not hd_cells:
+        raise ReportError(f"the sample holds no hd cell to compare with the kit median of {reference}")
+    if reference is not None:
+        corners = [compare_corner(reference, corner, cells, root / "build" / "runs") for corner, cells in hd_cells.items()]
+        for comparison in corners:
+            for cell in comparison.cells:
+                reports[Path("build") / "report" / comparison.corner / f"{cell.cell}.md"] += kit_section(cell, reference)
+            printed += kit_lines(comparison)
+        summary += kit_summary(corners)
+    elif hd_cells:
+        for corner, cells in hd_cells.items():
+            for cell in cells:
+                reports[Path("build") / "report" / corner / f"{cell.name}.md"] += f"\n## Kit comparison\n\n{NO_REFERENCE}\n"
+        summary += f"\n## Kit comparison of the hd cells\n\n{NO_REFERENCE}\n"
     reports[Path("build") / "report" / "summary.md"] = summary
 
     # Write the reports once every job has read

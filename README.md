@@ -87,6 +87,25 @@ An arc starts from its entry in `config/grids.toml`, or, where it has none, from
 
 Both misses lie on the load axis at the slowest input slews, where the delay bends sharply below about 10 fF. A probe that lifted the limit of 12 values, run on the tree that became commit 1544c94, met the rule with 15 load values for `inv_svt_r2` and 14 for `sky130_fd_sc_hd__inv_2`.
 
+The gates with side inputs came from the `make all` run on the tree of commit bf49ee2, which started from the kit grid of each cell and ran every midpoint under every side vector.
+
+| Arc | Corner | Final grid (slews x loads) | Passes from the kit grid | Worst midpoint error | Status |
+|---|---|---|---|---|---|
+| `sky130_fd_sc_hd__nand3_1` A to Y | tt_025C_1v80 | 11 x 11 | 3 | 0.970 ps against 1.000 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__nand3_1` B to Y | tt_025C_1v80 | 11 x 11 | 2 | 23.243 ps against 28.219 ps (rise_transition) | pass |
+| `sky130_fd_sc_hd__nand3_1` C to Y | tt_025C_1v80 | 11 x 10 | 2 | 1.380 ps against 1.492 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` A1 to Y | tt_025C_1v80 | 11 x 10 | 2 | 1.308 ps against 1.497 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` A2 to Y | tt_025C_1v80 | 11 x 8 | 2 | 15.691 ps against 15.854 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` B1 to Y | tt_025C_1v80 | 12 x 12 | 3 | 1.040 ps against 1.000 ps (cell_fall) | miss |
+| `sky130_fd_sc_hd__o22ai_4` A1 to Y | tt_025C_1v80 | 9 x 8 | 2 | 1.947 ps against 1.968 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__o22ai_4` A2 to Y | tt_025C_1v80 | 10 x 9 | 2 | 4.182 ps against 4.646 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__o22ai_4` B1 to Y | tt_025C_1v80 | 11 x 9 | 2 | 0.740 ps against 1.000 ps (fall_transition) | pass |
+| `sky130_fd_sc_hd__o22ai_4` B2 to Y | tt_025C_1v80 | 11 x 10 | 2 | 1.331 ps against 1.520 ps (cell_fall) | pass |
+
+The miss of `a21oi_2` B1 lies where the inverters miss, at the slowest slew and a small load, with both axes full.
+
+A midpoint runs only the side vectors that gave a slowest entry at either end of its edge, in the tables of the edge that it measures. A vector that is slowest at neither end of a short edge is taken not to be the slowest in its middle. Grid points still run every vector, so every table entry is the slowest of all of them. On the committed grids, the `make all` run on the tree of commit 75519de made 855 to 1,392 runs for each arc with three vectors where the run above made 1,194 to 2,448, and its tables, worst midpoints and missed midpoints came out the same for every arc. That compares the worst and the missed midpoints only. No run has compared every midpoint under both rules.
+
 ### Pin capacitance
 
 `unfurl cap CORNER/CELL` runs one batch deck, `decks/cap.sp`, per cell and corner. For each input it holds the other inputs at the pin's first side vector, leaves the output unloaded and drives the pin with a straight ramp of 100 ps between the slew thresholds, up and then down. The charge that the pin's source delivers until the output has settled, divided by the supply, gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. A test compares the figure of `inv_svt_r2` with a hand calculation from the gate areas and overlap capacitances of its two devices in the kit's models.
@@ -125,6 +144,19 @@ The cells are listed in `config/cells.toml` and the corners in `config/corners.t
 | `inv_svt_r2` | nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.30/0.15 | tt_025C_1v80 |
 | `inv_hv_r2` | nfet_g5v0d10v5 1.0/0.5, pfet_g5v0d10v5 2.0/0.5 | tt_025C_5v00 |
 | `sky130_fd_sc_hd__inv_2` | the kit's netlist | tt_025C_1v80 |
+| `sky130_fd_sc_hd__nand3_1` | the kit's netlist | tt_025C_1v80 |
+| `sky130_fd_sc_hd__a21oi_2` | the kit's netlist | tt_025C_1v80 |
+| `sky130_fd_sc_hd__o22ai_4` | the kit's netlist | tt_025C_1v80 |
+
+Each cell gives its output's `function`, and a three-state output its `three_state` expression, as the kit's Liberty and Verilog give them. The side vectors of each input are derived from these, so the catalogue lists none. A side vector is an assignment of the other inputs under which the output follows the input, and an input has one for each such assignment, in binary order of the other inputs sorted by name.
+
+| Cell | Function of Y | Input | Side vectors |
+|---|---|---|---|
+| `sky130_fd_sc_hd__nand3_1` | `(!A) \| (!B) \| (!C)` | A | B=1 C=1 |
+| `sky130_fd_sc_hd__a21oi_2` | `(!A1&!B1) \| (!A2&!B1)` | B1 | A1=0 A2=0, A1=0 A2=1, A1=1 A2=0 |
+| `sky130_fd_sc_hd__o22ai_4` | `(!B1&!B2) \| (!A1&!A2)` | A1 | A2=0 B1=0 B2=1, A2=0 B1=1 B2=0, A2=0 B1=1 B2=1 |
+
+With a three-state output, a data input is sensitised only where the driver is enabled at both of its levels, and an input that the `three_state` expression reads is sensitised where it turns the driver on and off. ebufn_2's Z has the function `(A)` and reads TE_B only in `three_state`, so A gets the vector TE_B=0 and TE_B gets A=0 and A=1. The catalogue refuses a `side` list, an expression that does not parse or that names a pin that is no input, and an input that neither expression names, and each message names the cell and the pin.
 
 Each 1.8 V corner takes its Liberty header from the kit's hd file of the same name. The kit ships no 5 V standard-cell Liberty, so a 5 V corner takes units, thresholds and slew derate from the hd header of the same process and writes its own `operating_conditions` and `nom_*` values.
 
@@ -181,6 +213,8 @@ The project needs the installed `signoff` command, which judges the written libr
     signoff run signoff/hd-sample.toml
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. signoff judges only what a library holds, so an arc that the assembler left out does not fail it. Such an arc stands in `signoff/pending` as a `miss:arc` row, and a configuration can end in SIGNOFF PASS while the list still keeps the release back. That file also lists every cell, corner, arc type, check and fault of the specification that is not built yet, under keys of the form `unbuilt:KIND:NAME`. No release is cut while it holds a row.
+
+After `signoff run signoff/hd-sample.toml`, run `make report` to add the kit comparison to the reports under `build/report/`. The gate is signoff's reference check, the median error of delays and slews against the kit's tables, and the report only breaks signoff's table of compared entries, `build/signoff/hd-sample/models/reference.CORNER.csv`, down by cell. The error of an entry is |own - kit| / kit, and each hd cell's report gives the median of its delay entries and of its slew entries for each arc and for the cell. It also names the worst arc, the one of greatest median error, with that arc's worst entry and the side vector that gave it. The summary gives one row per hd cell and quotes signoff's corner median from `report.json`, which the report never computes itself. The report fails when an entry's own value is not the value of the arc's tran result, because the csv then comes from another build. CI runs `make report` after the three signoff runs, so its log holds one line per hd cell. A cell that signoff compared nothing of, such as one whose only arc is left out of the library, gets a sentence in place of figures. Without a signoff run, `make` writes the reports without the comparison.
 
 The CI configurations plant these faults, each a patch under `tests/faults/` that signoff applies to a copy of the project.
 
