@@ -320,3 +320,14 @@ def kit_liberty(name):
     path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / name
     assert path.is_file(), f"{path} is missing"
     return path
+
+
+def tables(text):
+    """Return the rows of each Markdown table under its heading, without the head and rule."""
+    found, heading = {}, None
+    for line in text.splitlines():
+        if line.startswith("#"):
+            heading = line.lstrip("# ")
+        elif line.startswith("|") and not line.startswith("|---"):
+            found.setdefault(heading, []).append([cell.strip() for cell in line.strip("|").split("|")])
+    return {name: rows[1:] for name, rows in found.items()}

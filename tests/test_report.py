@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from synthetic import tables
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.report.summary import ReportError, cell_report, summary_report, write_reports
 
@@ -39,17 +40,6 @@ def case(corner, cell, name):
 
 def run_file(project, corner, cell, name):
     return Path(project.root) / "build" / "runs" / corner / cell / f"{name}.json"
-
-
-def tables(text):
-    """Return the rows of each Markdown table under its heading, without the head and rule."""
-    found, heading = {}, None
-    for line in text.splitlines():
-        if line.startswith("#"):
-            heading = line.lstrip("# ")
-        elif line.startswith("|") and not line.startswith("|---"):
-            found.setdefault(heading, []).append([cell.strip() for cell in line.strip("|").split("|")])
-    return {name: rows[1:] for name, rows in found.items()}
 
 
 def report_of(project, corner, cell):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from synthetic import tables
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.cli import main
 from unfurl_margins.report.reference import (
@@ -85,17 +86,6 @@ def set_signoff_median(signoff, value):
     data = json.loads(path.read_text())
     data["checks"]["reference"]["figures"][FIGURE]["value"] = value
     path.write_text(json.dumps(data))
-
-
-def tables(text):
-    """Return the rows of each Markdown table under its heading, without the head and rule."""
-    found, heading = {}, None
-    for line in text.splitlines():
-        if line.startswith("#"):
-            heading = line.lstrip("# ")
-        elif line.startswith("|") and not line.startswith("|---"):
-            found.setdefault(heading, []).append([cell.strip() for cell in line.strip("|").split("|")])
-    return {name: rows[1:] for name, rows in found.items()}
 
 
 # Errors and medians
