@@ -430,11 +430,11 @@ def test_make_rules_of_the_sample():
 
     # Name every job
     assert variables["JOBS"] == [
-        "tt_025C_1v80/inv_svt_r2",
-        "tt_025C_1v80/sky130_fd_sc_hd__inv_2",
-        "tt_025C_1v80/sky130_fd_sc_hd__nand3_1",
-        "tt_025C_1v80/sky130_fd_sc_hd__a21oi_2",
         "tt_025C_1v80/sky130_fd_sc_hd__o22ai_4",
+        "tt_025C_1v80/sky130_fd_sc_hd__a21oi_2",
+        "tt_025C_1v80/sky130_fd_sc_hd__nand3_1",
+        "tt_025C_1v80/sky130_fd_sc_hd__inv_2",
+        "tt_025C_1v80/inv_svt_r2",
         "tt_025C_5v00/inv_hv_r2",
     ]
     assert {f"{corner.name}/{cell.name}" for corner, cell in sample} == set(variables["JOBS"])
@@ -444,7 +444,7 @@ def test_make_rules_of_the_sample():
         "build/lib/tt_025C_1v80/unfurl_own__tt_025C_1v80.lib": ("own", ["inv_svt_r2"]),
         "build/lib/tt_025C_1v80/unfurl_hd__tt_025C_1v80.lib": (
             "hd",
-            ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__o22ai_4"],
+            ["sky130_fd_sc_hd__o22ai_4", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_2"],
         ),
         "build/lib/tt_025C_5v00/unfurl_hv__tt_025C_5v00.lib": ("hv", ["inv_hv_r2"]),
     }

@@ -96,12 +96,17 @@ def test_side_input_is_held_at_its_vector(stub_project, tmp_path):
 @pytest.mark.ngspice
 @pytest.mark.kit
 def test_a_run_that_has_not_settled_repeats_with_twice_the_stop_time(stub_project, tmp_path):
-    # A 1 ns time constant needs about 5 ns, and the first guess gives 0.6 ns
+    # A 0.55 ns time constant needs about 2.6 ns, so the first guess of 0.44 ns is doubled three times
     arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
-    load = 100e-15
+    load = 55e-15
+    point = Point("rise", "", 10e-12, load)
+    first = bench.RAMP_START + arc.ramp_time(point) + bench.TAIL_TRANSITIONS * bench.FIRST_TRANSITION
+    needed = RESISTANCE * load * math.log(100)
+    if not 4 * first < needed < 8 * first:
+        pytest.fail(f"a first stop of {first * 1e9:.3g} ns does not need three doublings to reach {needed * 1e9:.3g} ns")
     with arc.open():
-        figures = arc.run_point(Point("rise", "", 10e-12, load))
-    print(f"tran bench: stub_rc at 100 fF settled after {arc.repeats} repeats")
+        figures = arc.run_point(point)
+    print(f"tran bench: stub_rc at 55 fF settled after {arc.repeats} repeats")
     assert arc.repeats == 3
     assert arc.runs == 4
     assert figures["transition"] == pytest.approx(RESISTANCE * load * math.log(4), rel=TOLERANCE)
@@ -110,11 +115,15 @@ def test_a_run_that_has_not_settled_repeats_with_twice_the_stop_time(stub_projec
 @pytest.mark.ngspice
 @pytest.mark.kit
 def test_a_run_that_never_settles_names_the_deck_and_point(stub_project, tmp_path):
-    # A 2 ns time constant needs 9.2 ns to come within 1%, one doubling past the last repeat's 5.1 ns
+    # A 2 ns time constant needs 9.2 ns to come within 1%, past the last repeat's 3.5 ns
     arc = stub_bench(stub_project, "stub_rc", "A", tmp_path)
+    point = Point("fall", "", 10e-12, 200e-15)
+    last = 8 * (bench.RAMP_START + arc.ramp_time(point) + bench.TAIL_TRANSITIONS * bench.FIRST_TRANSITION)
+    if not RESISTANCE * 200e-15 * math.log(100) > last:
+        pytest.fail(f"the last repeat's {last * 1e9:.3g} ns would let a 2 ns time constant settle")
     with arc.open():
         with pytest.raises(TranError) as caught:
-            arc.run_point(Point("fall", "", 10e-12, 200e-15))
+            arc.run_point(point)
     message = str(caught.value)
     print(f"tran bench: {message}")
     assert "stub_rc A to Y at tt_025C_1v80: input fall slew 10 ps load 200 fF" in message

@@ -27,8 +27,10 @@ SETTLE_SHARE = 0.01
 # Repeats of a run that did not settle, each with twice the stop time
 SETTLE_REPEATS = 3
 
-# Time after the ramp, in expected output transitions, and its floor
-TAIL_TRANSITIONS = 6
+# Time after the ramp, in expected output transitions, and its floor. An
+# exponential edge is within 1% of its rail about 2.8 transitions after it
+# crosses 50%, and a run that has not settled is repeated with twice the time.
+TAIL_TRANSITIONS = 4
 TAIL_FLOOR = 50e-12
 
 # Expected output transition where no earlier point tells

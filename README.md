@@ -71,7 +71,7 @@ A session's entry holds its steps in order. A later session is answered from the
 | delay | from the input's `input_threshold_pct_*` crossing to the output's `output_threshold_pct_*` crossing |
 | transition | the time between `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*`, divided by the derate |
 
-Every threshold comes from the corner's kit header, and the measurement is `unfurl_margins.spice.measure`. The time step is at most 1 ps. A run stops a few expected output transitions after its ramp ends, guessed from the nearest point already measured. Its output must end within 1% of the supply of its rail. A run that does not is repeated with twice the stop time, at most three times, and then stops the job with an error that names the deck and the point. Each arc is simulated under every side vector of its input, and each table entry is the slowest of them. The arc file records the side vector behind each entry.
+Every threshold comes from the corner's kit header, and the measurement is `unfurl_margins.spice.measure`. The time step is at most 1 ps. A run stops four expected output transitions after its ramp ends, guessed from the nearest point already measured. Its output must end within 1% of the supply of its rail. A run that does not is repeated with twice the stop time, at most three times, and then stops the job with an error that names the deck and the point. Each arc is simulated under every side vector of its input, and each table entry is the slowest of them. The arc file records the side vector behind each entry.
 
 ### Index grids
 
