@@ -231,4 +231,4 @@ Each CI configuration has a `[[rebuilt]]` entry that compares the committed Libe
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, characterises the sample afresh with two jobs, runs `make check` and the three signoff configurations, and prints the pending list, matched with the built arcs. It prints the core-seconds of each stage at the end.
+`.ci/run` installs what it needs, runs `make test` beside the fresh characterisation of the sample, which takes two jobs, runs `make check` and the three signoff configurations, and prints the pending list, matched with the built arcs. The tests share a stage with the sample because pytest runs on one core. CI prints the core-seconds of each stage at the end, and `make report` adds the kit comparison after signoff.
