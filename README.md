@@ -104,7 +104,7 @@ The gates with side inputs came from the `make all` run on the tree of commit bf
 
 The miss of `a21oi_2` B1 lies where the inverters miss, at the slowest slew and a small load, with both axes full.
 
-A midpoint runs only the side vectors that gave a slowest entry at either end of its edge, in the tables of the edge that it measures. A vector that is slowest at neither end of a short edge is taken not to be the slowest in its middle. Grid points still run every vector, so every table entry is the slowest of all of them. On the committed grids, the `make all` run on the tree of commit 75519de made 855 to 1,392 runs for each arc with three vectors where the run above made 1,194 to 2,448, and its tables, worst midpoints and missed midpoints came out the same for every arc. That compares the worst and the missed midpoints only. No run has compared every midpoint under both rules.
+A midpoint runs only the side vectors that gave a slowest entry at either end of its edge, in the tables of the edge that it measures. A vector that is slowest at neither end of a short edge is taken not to be the slowest in its middle. Grid points still run every vector, so every table entry is the slowest of all of them. On the committed grids, the `make all` run on the tree of commit 2ad2661 made 855 to 1,392 runs for each arc with three vectors where the run above made 1,194 to 2,448, and its tables, worst midpoints and missed midpoints came out the same for every arc. That compares the worst and the missed midpoints only. No run has compared every midpoint under both rules.
 
 ### Pin capacitance
 
