@@ -1,7 +1,7 @@
 * Pin capacitance ramps of ${cell} at ${corner}
 * Each run sets the input levels and the ramp time by alterparam and reset,
 * so that the models load once for every pin and edge of the cell.
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 .options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1

@@ -1,6 +1,6 @@
 * DC transfer circuit of ${cell} input ${pin} at ${corner}
 * The bench loads it into one ngspice session and sends its sweeps as commands.
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 .options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1

@@ -1,5 +1,5 @@
 * DC holdout sweeps of ${cell} input ${pin} at ${corner}
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 .options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1

@@ -1,7 +1,7 @@
 * Square-law device points of ${cell} input ${pin} at ${corner}
 * A source holds the output at one rail, so that only the network pulling
 * towards the other rail carries current.
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 .options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1

@@ -1,7 +1,7 @@
 * Transient circuit of ${cell} input ${pin} to output ${output} at ${corner}
 * The bench loads it into one ngspice session and sets each grid point by
 * alterparam and reset. Every level and time of the input ramp is a parameter.
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 .options num_threads=1

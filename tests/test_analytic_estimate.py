@@ -12,6 +12,7 @@ from unfurl_margins.analytic.squarelaw import Devices
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.spice import deck as deck_module
 from unfurl_margins.spice.deck import DeckError, cell_values
+from unfurl_margins.spice.models import section_text
 from unfurl_margins.spice.runner import RunResult, Runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -161,7 +162,7 @@ def level1_project(tmp_path, monkeypatch):
 
     # Read the empty model library of the session stubs in place of the kit's
     def stub_values(*arguments):
-        return {**cell_values(*arguments), "models": str(CASES / "session" / "models.lib"), "process": "typical"}
+        return {**cell_values(*arguments), "models": section_text(CASES / "session" / "models.lib", "typical")}
 
     monkeypatch.setattr(deck_module, "cell_values", stub_values)
     return Project.load(root)

@@ -18,7 +18,8 @@ from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.dc import bench
 from unfurl_margins.dc.bench import BenchError
 from unfurl_margins.spice.deck import DC_OPTIONS, cell_values, input_sources, node, read_columns, render
-from unfurl_margins.spice.runner import Runner
+from unfurl_margins.spice.models import section_text
+from unfurl_margins.spice.runner import Runner, install_prefix, spinit_path
 from unfurl_margins.spice.session import LiveSession, Sessions, shared_library_path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -187,8 +188,9 @@ def test_worker_started_by_hand_reads_spiceinit(tmp_path, place, read):
 # A script that starts a live session and prints its start-up log
 LIVE_SESSION_SCRIPT = """
 import json
+from unfurl_margins.spice.runner import install_prefix, spinit_path
 from unfurl_margins.spice.session import LiveSession, shared_library_path
-session = LiveSession(shared_library_path(), "start-up")
+session = LiveSession(shared_library_path(), "start-up", spinit_path(install_prefix()))
 print(json.dumps(session.log[0]))
 session.close()
 """
@@ -203,7 +205,7 @@ def test_live_session_reads_no_spiceinit_of_its_caller(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path / "work")
     monkeypatch.setenv("HOME", str(tmp_path / "home"))
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "userinit"))
-    session = LiveSession(shared_library_path(), "start-up")
+    session = LiveSession(shared_library_path(), "start-up", spinit_path(install_prefix()))
     session.close()
     start_up = session.log[0]
     print(f"bench session: start-up log {start_up!r}")
@@ -272,8 +274,7 @@ def stub_circuit(bench_run, netlist):
     values = {
         "cell": cell.name,
         "corner": corner.name,
-        "models": str(CASES / "models.lib"),
-        "process": "typical",
+        "models": section_text(CASES / "models.lib", "typical"),
         "netlist": str(netlist),
         "temp": f"{corner.temp:g}",
         "vdd": f"{corner.vdd:.6g}",
@@ -307,6 +308,9 @@ def test_sweep_failing_half_way_stops_unfurl_dc(stub_project, monkeypatch, capsy
     job = f"{CORNER}/stub_inverter"
     monkeypatch.setattr(bench, "PinBench", HalfWayBench)
     monkeypatch.setattr(HalfWayBench, "labels", [])
+
+    # Let the stub's behavioural netlist stand in for a generated one
+    monkeypatch.setattr(cli, "current_netlist", lambda project, cell: cell.netlist_path(project.root))
 
     # Record what characterise raises on its way to the command
     raised = []

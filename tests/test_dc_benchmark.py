@@ -8,9 +8,11 @@ from pathlib import Path
 import pytest
 
 from unfurl_margins import cli
-from unfurl_margins.cells.catalogue import CatalogueError, Project
+from unfurl_margins.cells.catalogue import CatalogueError, Project, model_library
 from unfurl_margins.dc import benchmark
+from unfurl_margins.dc.bench import PinBench
 from unfurl_margins.dc.benchmark import BenchmarkError, PinTiming
+from unfurl_margins.spice.models import section_text
 from unfurl_margins.spice.runner import SimulationError
 
 from synthetic import FakeSessions, inverting
@@ -71,6 +73,32 @@ def test_ratio_of_a_load_without_time_is_refused():
         timing.ratio
 
 
+def test_ratio_of_a_library_load_without_time_is_refused():
+    print("benchmark: .lib load-only runs that measured no time")
+    timing = PinTiming("tt_025C_1v80", "inv_svt_r2", "A", bench=[1.0] * 3, load=[1.0] * 3, library_load=[0.0] * 3)
+    assert timing.ratio == 1.0
+    with pytest.raises(BenchmarkError, match=r"tt_025C_1v80 inv_svt_r2 A: the \.lib load-only runs"):
+        timing.library_ratio
+
+
+@pytest.mark.kit
+def test_library_circuit_puts_the_lib_line_in_place_of_the_section(project):
+    print("benchmark: the .lib circuit of inv_svt_r2 A at tt_025C_1v80")
+    cell, corner = project.cell("inv_svt_r2"), project.corner("tt_025C_1v80")
+    circuit = PinBench(project, None, cell, corner, cell.pins["A"], "unused").circuit()
+    library = benchmark.library_circuit(circuit, "tt", "inv_svt_r2 A")
+    line = f'.lib "{model_library()}" tt'
+    assert library.count(line) == 1
+    assert library.replace(line, section_text(model_library(), "tt")) == circuit
+    assert "parameters_fet_tt" not in library
+
+
+def test_library_circuit_refuses_a_circuit_without_the_section():
+    print("benchmark: a circuit that holds no model lines of section tt")
+    with pytest.raises(BenchmarkError, match="divider.sp: the circuit does not hold the model lines of section tt once"):
+        benchmark.library_circuit(divider(), "tt", "divider.sp")
+
+
 def test_pin_over_the_limit_fails_the_run_by_name(tmp_path, project, monkeypatch, capsys):
     print("benchmark: one pin of the sample over the limit")
     local = Project(tmp_path, project.corners, project.cells)
@@ -78,7 +106,8 @@ def test_pin_over_the_limit_fails_the_run_by_name(tmp_path, project, monkeypatch
 
     # Give each pin fixed samples instead of ngspice runs
     def fixed_timing(project, corner, cell, pin, run_dir, say):
-        return PinTiming(corner.name, cell.name, pin.name, bench=[ratios[cell.name]] * 3, load=[1.0] * 3)
+        bench = [ratios[cell.name]] * 3
+        return PinTiming(corner.name, cell.name, pin.name, bench=bench, load=[1.0] * 3, library_load=[4.0] * 3)
 
     monkeypatch.setattr(benchmark, "time_pin", fixed_timing)
     monkeypatch.setattr(benchmark, "commit_text", lambda root: "commit 0000000 on a clean tree")
@@ -90,8 +119,9 @@ def test_pin_over_the_limit_fails_the_run_by_name(tmp_path, project, monkeypatch
     assert "inv_svt_r2" not in message and "inv_hv_r2" not in message
 
     report = (tmp_path / "build" / "bench-dc" / "report.md").read_text()
-    assert "| tt_025C_1v80 | inv_svt_r2 | A | 1.50 | 1.00 | 1.500 | pass |" in report
-    assert "| tt_025C_1v80 | sky130_fd_sc_hd__inv_2 | A | 1.52 | 1.00 | 1.520 | FAIL |" in report
+    assert "| tt_025C_1v80 | inv_svt_r2 | A | 1.50 | 1.00 | 1.500 | 4.00 | 0.375 | pass |" in report
+    assert "| tt_025C_1v80 | sky130_fd_sc_hd__inv_2 | A | 1.52 | 1.00 | 1.520 | 4.00 | 0.380 | FAIL |" in report
+    assert "| tt_025C_1v80 | inv_svt_r2 | A | 1 | 1.50 | 1.00 | 4.00 |" in report
     assert report in capsys.readouterr().out
 
 

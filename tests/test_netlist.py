@@ -1,12 +1,14 @@
 """Own cell netlists"""
 
 import re
+import shutil
 import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from unfurl_margins import cli
 from unfurl_margins.cells import netlist
 from unfurl_margins.cells.catalogue import CatalogueError, Device, Project, load_cells
 
@@ -165,3 +167,57 @@ def test_good_catalogue_entry_renders(tmp_path):
     path.write_text(CELL_TEMPLATE.format(kind="inv", nfet=GOOD_NFET))
     text = netlist.render(load_cells(path)["inv_svt_r9"])
     assert "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text.splitlines()
+
+
+# Jobs on a netlist that the catalogue has moved on from
+
+
+@pytest.fixture
+def edited_root(tmp_path):
+    """Copy the project's config and netlists, with inv_svt_r2's nfet widened in the catalogue only."""
+    root = tmp_path / "project"
+    shutil.copytree(ROOT / "config", root / "config")
+    shutil.copytree(ROOT / "netlists", root / "netlists")
+    cells = root / "config" / "cells.toml"
+    text = cells.read_text()
+    edited = text.replace('nfet = { model = "sky130_fd_pr__nfet_01v8", w = 0.65, l = 0.15 }', 'nfet = { model = "sky130_fd_pr__nfet_01v8", w = 0.70, l = 0.15 }')
+    assert edited != text
+    cells.write_text(edited)
+    return root
+
+
+def test_current_netlist_passes_the_committed_netlist(project):
+    print("netlist: the committed netlist of each own cell against the catalogue")
+    for name in OWN_CELLS:
+        assert netlist.current_netlist(project, project.cell(name)) == ROOT / "netlists" / f"{name}.sp"
+
+
+def test_current_netlist_refuses_a_netlist_behind_a_width_edit(edited_root):
+    print("netlist: inv_svt_r2 with nfet W 0.70 in the catalogue and 0.65 in its netlist")
+    project = Project.load(edited_root)
+    with pytest.raises(CatalogueError, match=r"inv_svt_r2: .*netlists/inv_svt_r2\.sp does not match config/cells\.toml; run make netlists"):
+        netlist.current_netlist(project, project.cell("inv_svt_r2"))
+
+    # Expect the other own cell to pass
+    assert netlist.current_netlist(project, project.cell("inv_hv_r2")).name == "inv_hv_r2.sp"
+
+
+@pytest.mark.parametrize("command", ["dc", "holdout", "tran", "cap", "squarelaw", "assemble"])
+def test_job_on_a_netlist_behind_a_width_edit_fails(edited_root, capsys, command):
+    print(f"netlist: unfurl {command} of inv_svt_r2 after a width edit of the catalogue alone")
+    arguments = ["--root", str(edited_root), command, "tt_025C_1v80/inv_svt_r2"]
+    if command == "tran":
+        arguments += ["A", "Y"]
+    assert cli.main(arguments) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "does not match config/cells.toml; run make netlists" in error
+    assert not (edited_root / "build").exists()
+
+
+def test_make_netlists_brings_the_netlist_to_the_width_edit(edited_root):
+    print("netlist: write_netlists after the width edit")
+    project = Project.load(edited_root)
+    netlist.write_netlists(project)
+    assert "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.7 l=0.15" in (edited_root / "netlists" / "inv_svt_r2.sp").read_text()
+    assert netlist.current_netlist(project, project.cell("inv_svt_r2")).name == "inv_svt_r2.sp"

@@ -172,6 +172,45 @@ def test_delay_of_a_slow_input_may_be_negative():
     assert measured == pytest.approx(-1.5 * NANOSECOND, rel=1e-12)
 
 
+# Ramps of the split-threshold cases: each input edge runs from 1 to 2 ns and each output edge from 2 to 4 ns
+SPLIT_TIME = nanoseconds(0, 1, 2, 4, 5)
+SPLIT_RAMPS = {
+    "rise": np.array([LOW, LOW, HIGH, HIGH, HIGH]),
+    "fall": np.array([HIGH, HIGH, LOW, LOW, LOW]),
+}
+SPLIT_OUTPUTS = {
+    "rise": np.array([LOW, LOW, LOW, HIGH, HIGH]),
+    "fall": np.array([HIGH, HIGH, HIGH, LOW, LOW]),
+}
+
+
+@pytest.mark.parametrize(
+    "input_edge, output_edge, expected",
+    [
+        # Input rise crosses 40% at 1.4 ns and input fall 60% at 1.4 ns.
+        # Output rise crosses 30% at 2.6 ns and output fall 60% at 2.8 ns.
+        ("rise", "rise", 1.2),
+        ("rise", "fall", 1.4),
+        ("fall", "rise", 1.2),
+        ("fall", "fall", 1.4),
+    ],
+)
+def test_delay_takes_each_edge_its_own_thresholds(input_edge, output_edge, expected):
+    thresholds = case_thresholds("split_thresholds.lib")
+    vin, vout = SPLIT_RAMPS[input_edge], SPLIT_OUTPUTS[output_edge]
+    measured = delay(SPLIT_TIME, vin, vout, input_edge, output_edge, thresholds, LOW, HIGH)
+    print(f"measure: {input_edge} to {output_edge} {measured / NANOSECOND:.6f} ns, by hand {expected} ns")
+    assert measured == pytest.approx(expected * NANOSECOND, rel=1e-12)
+
+    # Show that swapping either pair moves the delay, by 0.2 ns on the input and 0.6 ns on the output
+    swapped_input = dataclasses.replace(thresholds, input_rise=thresholds.input_fall, input_fall=thresholds.input_rise)
+    swapped_output = dataclasses.replace(thresholds, output_rise=thresholds.output_fall, output_fall=thresholds.output_rise)
+    for name, other, shift in (("input", swapped_input, -0.2), ("output", swapped_output, 0.6)):
+        moved = delay(SPLIT_TIME, vin, vout, input_edge, output_edge, other, LOW, HIGH)
+        print(f"measure: with the {name} pair swapped {moved / NANOSECOND:.6f} ns")
+        assert moved == pytest.approx((expected + shift) * NANOSECOND, rel=1e-12)
+
+
 @pytest.mark.parametrize("low, high", [(1.8, 1.8), (1.8, 0.0), (0.0, math.nan)])
 def test_rails_without_swing_are_refused(low, high):
     time = nanoseconds(0, 1)
@@ -299,6 +338,26 @@ def test_swapped_thresholds_miss_the_rc_figure(rc, edge, expected):
     error = measured / expected - 1
     print(f"rc: swapped {edge} {measured / NANOSECOND:.6f} ns against {expected / NANOSECOND:.6f} ns ({error:+.2%})")
     assert abs(error) > TOLERANCE
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize(
+    "source, load, input_edge, output_edge, fraction",
+    [
+        ("in_rise", "out_rise", "rise", "rise", 0.3),
+        ("in_fall", "out_fall", "fall", "fall", 0.6),
+        ("in_rise", "out_fall", "rise", "fall", 0.6),
+        ("in_fall", "out_rise", "fall", "rise", 0.3),
+    ],
+)
+def test_rc_net_with_split_output_thresholds(rc, source, load, input_edge, output_edge, fraction):
+    # An RC step response crosses a share f of its swing after RC ln(1 / (1 - f)) on a rise,
+    # and after RC ln(1 / f) of the falling swing on a fall, which lies f of the swing above the low rail
+    thresholds = case_thresholds("split_thresholds.lib")
+    share = fraction if output_edge == "rise" else 1 - fraction
+    expected = math.log(1 / (1 - share)) * RESISTANCE * CAPACITANCE
+    measured = delay(rc["time"], rc[source], rc[load], input_edge, output_edge, thresholds, LOW, HIGH)
+    check(f"split thresholds delay {source} to {load}", measured, expected)
 
 
 @pytest.mark.ngspice

@@ -12,6 +12,7 @@ import pytest
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.spice import runner as runner_module
 from unfurl_margins.spice.deck import DC_OPTIONS, cell_values, read_columns, render
+from unfurl_margins.spice.models import section_text
 from unfurl_margins.spice.runner import IncludeHasher, Runner, SimulationError, check_log
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,7 +61,8 @@ def calls(monkeypatch):
     recorded = []
 
     def recording_run(command, **options):
-        call = {"command": command, "cwd": Path(options["cwd"]), "env": options["env"]}
+        cwd = Path(options["cwd"])
+        call = {"command": command, "cwd": cwd, "env": options["env"], "listing": sorted(os.listdir(cwd))}
         recorded.append(call)
         completed = real_run(command, **options)
         call["returncode"] = completed.returncode
@@ -85,16 +87,23 @@ def cache_files(cache_dir):
 
 
 def test_each_run_works_in_its_own_folder(tmp_path, include, runner, calls):
-    print("runner: two divider runs in two folders")
+    print("runner: two divider runs in two folders, each run by ngspice in a fresh folder that holds only the deck")
     deck = DIVIDER.format(include=include)
     first = runner.run(deck, tmp_path / "run_a", ["out.txt"])
     second = runner.run(deck.replace("R1 in out 1k", "R1 in out 3k"), tmp_path / "run_b", ["out.txt"])
 
-    assert [call["cwd"] for call in calls] == [tmp_path / "run_a", tmp_path / "run_b"]
+    # Expect two fresh folders that are gone after the runs
+    folders = [call["cwd"] for call in calls]
+    print(f"runner: ngspice ran in {folders[0]} and {folders[1]}")
+    assert len(set(folders)) == 2
+    assert all(call["listing"] == ["deck.sp"] for call in calls)
+    assert not any(folder.exists() for folder in folders)
     assert [call["command"][1:] for call in calls] == [["-b", "-n", "deck.sp"], ["-b", "-n", "deck.sp"]]
+
+    # Expect the deck, the log and the named outputs in each run folder, and nothing else
     for folder, result in (("run_a", first), ("run_b", second)):
         assert result.deck == tmp_path / folder / "deck.sp"
-        assert sorted(path.name for path in (tmp_path / folder).iterdir()) == ["deck.sp", "in.txt", "ngspice.log", "out.txt"]
+        assert sorted(path.name for path in (tmp_path / folder).iterdir()) == ["deck.sp", "ngspice.log", "out.txt"]
     assert output_voltage(first) == pytest.approx(0.5, abs=1e-9)
     assert output_voltage(second) == pytest.approx(0.25, abs=1e-9)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["cache", "models", "run_a", "run_b"]
@@ -270,7 +279,8 @@ def test_key_covers_the_kit_model_files():
     values = cell_values(project, project.cell("inv_svt_r2"), project.corner("tt_025C_1v80"))
     text = render("dc.sp", pin="A", inputs="VA a 0 0", analyses="op", **values)
     files = {path.name for path in IncludeHasher().included_files(text.splitlines(), ROOT).values()}
-    assert {"sky130.lib.spice", "inv_svt_r2.sp"} <= files
+    assert "inv_svt_r2.sp" in files
+    assert "sky130.lib.spice" not in files and ".lib " not in text
     assert any(name.startswith("parameters_fet_tt") for name in files)
     assert not any(name.startswith("parameters_fet_ss") for name in files)
 
@@ -451,8 +461,8 @@ def test_failed_run_fails_naming_the_deck(tmp_path, runner, calls, name, plain_s
 
 # Decks that the hasher refuses before ngspice starts, and the line of ngspice's log
 MISSING_FILES = [
-    pytest.param("missing_include.sp", "included file", "Could not find include file absent.inc", id="missing_include-hasher-status-log"),
-    pytest.param("missing_library.sp", "included file", "Could not find library file absent.lib", id="missing_library-hasher-status-log"),
+    pytest.param("missing_include.sp", "included file", "Could not find include file {folder}/absent.inc", id="missing_include-hasher-status-log"),
+    pytest.param("missing_library.sp", "included file", "Could not find library file {folder}/absent.lib", id="missing_library-hasher-status-log"),
     pytest.param("missing_section.sp", "section fast not found", "section definition fast not found", id="missing_section-hasher-status-log"),
 ]
 
@@ -464,7 +474,8 @@ def test_missing_file_fails_before_and_inside_ngspice(tmp_path, runner, calls, m
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     shutil.copy(FAILURES / "sections.lib", run_dir)
-    deck_text = (FAILURES / name).read_text()
+    deck_text = (FAILURES / name).read_text().replace("{folder}", str(run_dir))
+    line = line.replace("{folder}", str(run_dir))
     if strict:
         deck_text = with_strict_errorhandling(deck_text)
     deck = re.escape(str(run_dir / name))
@@ -488,8 +499,7 @@ def test_holdout_template_ends_a_failed_sweep_with_status_1(tmp_path, runner, ca
     values = {
         "cell": "stub_cell",
         "corner": "stub",
-        "models": str(stub / "models.lib"),
-        "process": "typical",
+        "models": section_text(stub / "models.lib", "typical"),
         "netlist": str(stub / "stub_cell.sp"),
         "temp": "25",
         "vdd": "1.8",
@@ -516,6 +526,11 @@ def stand_in(tmp_path):
     path.parent.mkdir()
     shutil.copy(FAILURES / "fake_ngspice.sh", path)
     path.chmod(0o755)
+
+    # Give the stand-in's installation a start-up file, as ngspice's has
+    spinit = tmp_path / "share" / "ngspice" / "scripts" / "spinit"
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("* Start-up file of the ngspice stand-in\n")
     return path
 
 

@@ -383,7 +383,7 @@ def test_deck_asking_for_other_threads_fails(tmp_path, include, sessions, starts
     assert starts == []
 
 
-def test_run_folder_with_a_space_fails(tmp_path, include, sessions):
-    print("session: a run folder whose path has a space")
-    with pytest.raises(SimulationError, match="no path with spaces"):
-        sessions.open(DIVIDER.format(include=include), tmp_path / "run folder", "divider.sp", SETTINGS)
+def test_run_folder_with_a_space_loads(tmp_path, include, sessions):
+    print("session: a run folder whose path has a space, while the worker sources its own copy of the deck")
+    found, _ = run_levels(sessions, include, tmp_path / "run folder", [1.0])
+    assert found == pytest.approx([0.5], abs=1e-9)

@@ -10,6 +10,7 @@ from synthetic import stub_root
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.spice.deck import cell_values, read_columns
 from unfurl_margins.spice.measure import transition
+from unfurl_margins.spice.models import section_text
 from unfurl_margins.spice.session import Sessions
 from unfurl_margins.tran import bench, grid
 from unfurl_margins.tran.bench import ArcBench, Point, TranError
@@ -37,7 +38,8 @@ class StubBench(ArcBench):
 
     def circuit(self):
         text = super().circuit()
-        return text.replace(f'.lib "{cell_values(self.project, self.cell, self.corner)["models"]}" tt', f'.lib "{CASES / "models.lib"}" typical')
+        kit = cell_values(self.project, self.cell, self.corner)["models"]
+        return text.replace(kit, section_text(CASES / "models.lib", "typical"))
 
 
 def stub_bench(project, cell_name, pin, tmp_path):

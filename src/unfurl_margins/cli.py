@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells.catalogue import CatalogueError, Project
+from .cells.netlist import current_netlist
 from .liberty.command import add_commands as add_lib_commands
 
 
@@ -16,6 +17,9 @@ def _job(project, target):
     corner, cell = project.corner(parts[0]), project.cell(parts[1])
     if cell.supply != corner.supply:
         raise CatalogueError(f"cell {cell.name} ({cell.supply}) can't run at {corner.name} ({corner.supply})")
+
+    # Refuse a netlist that the catalogue has moved on from
+    current_netlist(project, cell)
     return corner, cell
 
 
@@ -257,6 +261,7 @@ def project_errors():
     from .report.summary import ReportError
     from .spice.deck import DeckError
     from .spice.measure import MeasureError
+    from .spice.models import ModelSectionError
     from .spice.runner import SimulationError
     from .tran.bench import TranError
     from .tran.capacitance import CapacitanceError
@@ -264,7 +269,7 @@ def project_errors():
 
     errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
     errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, EstimateError, AnalyticError]
-    errors += [TranError, CapacitanceError, GridError, MeasureError, OSError]
+    errors += [TranError, CapacitanceError, GridError, MeasureError, ModelSectionError, OSError]
     return tuple(errors)
 
 

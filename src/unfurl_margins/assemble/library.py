@@ -4,6 +4,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from ..cells.catalogue import hd_file, model_library
+from ..spice.models import section_cards
 from ..spice.runner import IncludeHasher
 from ..tran.bench import arc_name, arcs
 from .cell import library_name
@@ -18,10 +19,10 @@ def families(sample):
 
 
 def model_files(process):
-    """List the kit files that a deck's `.lib` line reads for one process."""
-    line = f'.lib "{model_library()}" {process}'
-    files = IncludeHasher().included_files([line], Path.cwd())
-    return sorted({str(path) for path in files.values()})
+    """List the kit files that a deck's model lines of one process read, and the library that gives them."""
+    library = model_library()
+    files = IncludeHasher().included_files(section_cards(library, process), Path.cwd())
+    return sorted({str(path) for path in files.values()} | {str(library.resolve())})
 
 
 def _netlist(project, cell):

@@ -82,3 +82,24 @@ def write_netlists(project, names=None):
             path.write_text(text)
         written.append(path)
     return written
+
+
+def current_netlist(project, cell):
+    """Return the netlist that a job of the cell runs, failing when it is not what the catalogue gives.
+
+    make reruns every job after an edit of config/cells.toml, but the committed
+    netlists change only by make netlists, so a job would otherwise describe
+    devices that the catalogue no longer holds.
+    """
+    path = cell.netlist_path(project.root)
+    if not cell.is_own:
+        return path
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise CatalogueError(f"{cell.name}: {path} is not UTF-8 text: {error}") from error
+    if text != render(cell):
+        raise CatalogueError(
+            f"{cell.name}: {path} does not match config/cells.toml; run make netlists and commit the netlist"
+        )
+    return path

@@ -9,6 +9,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cells.catalogue import model_library
+from ..spice.models import section_text
 from ..spice.runner import check_threads, ngspice_version, run_batch, version_line
 from ..spice.session import Sessions
 from .bench import PinBench
@@ -40,6 +42,7 @@ class PinTiming:
     pin: str
     bench: list = field(default_factory=list)
     load: list = field(default_factory=list)
+    library_load: list = field(default_factory=list)
 
     @property
     def bench_median(self):
@@ -50,10 +53,20 @@ class PinTiming:
         return median(self.load)
 
     @property
+    def library_load_median(self):
+        return median(self.library_load)
+
+    @property
     def ratio(self):
         if self.load_median <= 0.0:
             raise BenchmarkError(f"{self.label}: the load-only runs measured {self.load_median} core-seconds")
         return self.bench_median / self.load_median
+
+    @property
+    def library_ratio(self):
+        if self.library_load_median <= 0.0:
+            raise BenchmarkError(f"{self.label}: the .lib load-only runs measured {self.library_load_median} core-seconds")
+        return self.bench_median / self.library_load_median
 
     @property
     def passed(self):
@@ -95,6 +108,15 @@ def load_only_deck(circuit_text, where):
     if not lines or lines[-1].strip().lower() != ".end":
         raise BenchmarkError(f"{where}: the circuit does not end with a .end line")
     return "\n".join([*lines[:-1], *QUIT_BLOCK, lines[-1]]) + "\n"
+
+
+def library_circuit(circuit_text, process, where):
+    """Return the circuit with its kit model lines replaced by the kit's `.lib` line of the same section."""
+    library = model_library()
+    lines = section_text(library, process)
+    if circuit_text.count(lines) != 1:
+        raise BenchmarkError(f"{where}: the circuit does not hold the model lines of section {process} once")
+    return circuit_text.replace(lines, f'.lib "{library}" {process}')
 
 
 def load_only(circuit_text, run_dir, executable="ngspice"):
@@ -146,9 +168,10 @@ def bench_once(project, cell, corner, pin, run_dir):
 
 
 def time_pin(project, corner, cell, pin, run_dir, say=announce):
-    """Alternate bench and load-only runs of one pin and return their samples."""
+    """Alternate bench, load-only and `.lib` load-only runs of one pin and return their samples."""
     timing = PinTiming(corner.name, cell.name, pin.name)
     circuit = PinBench(project, None, cell, corner, pin, run_dir).circuit()
+    library = library_circuit(circuit, corner.process, timing.label)
     for index in range(1, REPEATS + 1):
         seconds, bench = bench_once(project, cell, corner, pin, Path(run_dir) / f"bench{index}")
         if bench.deck.read_text() != circuit:
@@ -159,6 +182,10 @@ def time_pin(project, corner, cell, pin, run_dir, say=announce):
         seconds = load_only(circuit, Path(run_dir) / f"load{index}")
         timing.load.append(seconds)
         say(f"bench-dc: {timing.label}: load-only run {index} of {REPEATS} took {seconds:.2f} core-seconds")
+
+        seconds = load_only(library, Path(run_dir) / f"library{index}")
+        timing.library_load.append(seconds)
+        say(f"bench-dc: {timing.label}: .lib load-only run {index} of {REPEATS} took {seconds:.2f} core-seconds")
     return timing
 
 
@@ -195,18 +222,22 @@ def report_text(timings, command, commit, simulator):
         "Each row is one input pin of the sample. The bench is the pin's whole DC bench in one libngspice session"
         " with an empty cache. Its core-seconds are those of the session's worker process and those that the"
         " calling process spent in the bench, where the extraction runs. The load-only run is batch"
-        " `ngspice -b -n` on the same circuit with a control block that holds only `quit`."
-        f" Each ran {REPEATS} times, the two taking turns, and the ratio is the median bench over the median"
-        f" load-only run. A pin passes when its ratio is {RATIO_LIMIT} or less.",
+        " `ngspice -b -n` on the same circuit with a control block that holds only `quit`. The `.lib` load-only"
+        " run is the same with the kit's `.lib` line of the section in place of the section's own lines."
+        f" Each ran {REPEATS} times, the three taking turns. The ratio is the median bench over the median"
+        " load-only run, and the `.lib` ratio the median bench over the median `.lib` load-only run."
+        f" A pin passes when its ratio is {RATIO_LIMIT} or less. The `.lib` ratio is given for reading and"
+        " judges nothing.",
         "",
-        "| Corner | Cell | Pin | Bench core-s (median) | Load-only core-s (median) | Ratio | Result |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Cell | Pin | Bench core-s (median) | Load-only core-s (median) | Ratio | `.lib` load-only core-s (median) | `.lib` ratio | Result |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for timing in timings:
         result = "pass" if timing.passed else "FAIL"
         lines.append(
             f"| {timing.corner} | {timing.cell} | {timing.pin} | {timing.bench_median:.2f}"
-            f" | {timing.load_median:.2f} | {timing.ratio:.3f} | {result} |"
+            f" | {timing.load_median:.2f} | {timing.ratio:.3f} | {timing.library_load_median:.2f}"
+            f" | {timing.library_ratio:.3f} | {result} |"
         )
 
     # List every sample in the order taken
@@ -214,12 +245,15 @@ def report_text(timings, command, commit, simulator):
         "",
         "These are the samples in the order they were taken.",
         "",
-        "| Corner | Cell | Pin | Run | Bench core-s | Load-only core-s |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Cell | Pin | Run | Bench core-s | Load-only core-s | `.lib` load-only core-s |",
+        "|---|---|---|---|---|---|---|",
     ]
     for timing in timings:
-        for index, (bench, load) in enumerate(zip(timing.bench, timing.load), start=1):
-            lines.append(f"| {timing.corner} | {timing.cell} | {timing.pin} | {index} | {bench:.2f} | {load:.2f} |")
+        samples = zip(timing.bench, timing.load, timing.library_load)
+        for index, (bench, load, library) in enumerate(samples, start=1):
+            lines.append(
+                f"| {timing.corner} | {timing.cell} | {timing.pin} | {index} | {bench:.2f} | {load:.2f} | {library:.2f} |"
+            )
     lines += [
         "",
         "You find the deck and log of each run under `build/bench-dc/runs`, in one folder per corner, cell and pin.",

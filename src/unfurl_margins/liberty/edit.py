@@ -3,8 +3,9 @@
 import re
 from dataclasses import dataclass
 
-from .parse import check_value, is_argument, is_name, parse_text
-from .tree import Attribute, Complex, Group, LibertyError, unquote
+from .lexicon import is_argument, is_name
+from .parse import parse_text
+from .tree import Attribute, Complex, Group, LibertyError, check_value, unquote
 
 _WHOLE_NUMBER = re.compile(r"[0-9]+")
 

@@ -1,7 +1,7 @@
 """Liberty merge of one corner"""
 
 from .header import THRESHOLDS, UNITS
-from .parse import is_argument
+from .lexicon import is_argument
 from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, unquote
 
 # Header attributes that every input must carry with one value

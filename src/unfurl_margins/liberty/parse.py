@@ -1,6 +1,5 @@
 """Liberty parser"""
 
-import re
 from functools import cache
 from importlib import resources
 from pathlib import Path
@@ -59,39 +58,6 @@ def _parser():
         maybe_placeholders=False,
         propagate_positions=False,
     )
-
-
-@cache
-def _pattern(terminal):
-    # Compile one terminal of the grammar for a whole-text match
-    return re.compile(_parser().get_terminal(terminal).pattern.to_regexp())
-
-
-def is_name(text):
-    """Tell whether a text is a group kind or an attribute name."""
-    return isinstance(text, str) and _pattern("NAME").fullmatch(text) is not None
-
-
-def is_value(text):
-    """Tell whether a text is the source of a simple attribute's value."""
-    return isinstance(text, str) and (
-        _pattern("STRING").fullmatch(text) is not None or _pattern("VALUE").fullmatch(text) is not None
-    )
-
-
-def is_argument(text):
-    """Tell whether a text is the source of one argument of a group or complex attribute."""
-    return isinstance(text, str) and (
-        _pattern("STRING").fullmatch(text) is not None or _pattern("ARG").fullmatch(text) is not None
-    )
-
-
-def check_value(name, text):
-    """Raise LibertyError unless a name and value text make one simple attribute."""
-    if not is_name(name):
-        raise LibertyError(f"{name!r} is not an attribute name")
-    if not is_value(text):
-        raise LibertyError(f"{text!r} is not a value of attribute {name}")
 
 
 _TERMINAL_WORDS = {

@@ -8,7 +8,7 @@ from decimal import Context, Decimal, DivisionByZero, Inexact, InvalidOperation,
 from fractions import Fraction
 
 from .header import THRESHOLDS, UNITS
-from .parse import is_argument
+from .lexicon import is_argument
 from .table import SCALAR, TEMPLATE_KINDS, interpolate, read_table, read_templates, variables_of
 from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, unquote
 

@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from decimal import Decimal
 
+from .lexicon import is_name, is_value
+
 _NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
 
 
@@ -114,8 +116,6 @@ class Group:
 
     def set(self, name, value_text):
         """Replace a simple attribute's value where it stands, or append the attribute."""
-        from .parse import check_value
-
         check_value(name, value_text)
         index = self._attribute_index(name)
         if index is None:
@@ -143,6 +143,14 @@ class Group:
         if len(indices) > 1:
             raise KeyError(f"attribute {name} is given {len(indices)} times in {self.label()}")
         return indices[0] if indices else None
+
+
+def check_value(name, text):
+    """Raise LibertyError unless a name and value text make one simple attribute."""
+    if not is_name(name):
+        raise LibertyError(f"{name!r} is not an attribute name")
+    if not is_value(text):
+        raise LibertyError(f"{text!r} is not a value of attribute {name}")
 
 
 def copy_node(item):

@@ -4,7 +4,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from .parse import is_argument, is_name, is_value
+from .lexicon import is_argument, is_name, is_value
 from .tree import Attribute, Complex, Group, LibertyError
 
 INDENT = "    "

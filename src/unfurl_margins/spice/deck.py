@@ -6,6 +6,7 @@ from string import Template
 import numpy as np
 
 from ..cells.catalogue import model_library, side_text
+from .models import section_text
 
 DECK_DIR = Path(__file__).resolve().parents[3] / "decks"
 
@@ -64,8 +65,7 @@ def cell_values(project, cell, corner):
     return {
         "cell": cell.name,
         "corner": corner.name,
-        "models": str(model_library()),
-        "process": corner.process,
+        "models": section_text(model_library(), corner.process),
         "netlist": str(cell.netlist_path(project.root).resolve()),
         "temp": f"{corner.temp:g}",
         "vdd": f"{corner.vdd:.6g}",

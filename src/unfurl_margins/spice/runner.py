@@ -71,13 +71,15 @@ def version_line(version):
     return next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line), version)
 
 
-def run_batch(executable, deck, timeout, environment=None):
+def run_batch(executable, deck, timeout, environment=None, where=None):
     """Run batch ngspice on a deck in its own folder and return its log and core-seconds.
 
     The log is written beside the deck as ngspice.log and judged with the exit
-    status, so a failed run raises SimulationError naming the deck.
+    status, so a failed run raises SimulationError naming the deck, or where
+    when it is given.
     """
     deck = Path(deck)
+    where = deck if where is None else where
     environment = dict(os.environ if environment is None else environment, OMP_NUM_THREADS="1")
     children_before = os.times()
 
@@ -93,9 +95,9 @@ def run_batch(executable, deck, timeout, environment=None):
             env=environment,
         )
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from error
+        raise SimulationError(f"{where}: ngspice ran past {timeout} s") from error
     except OSError as error:
-        raise SimulationError(f"{deck}: {executable} could not be started: {error}") from error
+        raise SimulationError(f"{where}: {executable} could not be started: {error}") from error
     children_after = os.times()
     core_seconds = (
         children_after.children_user - children_before.children_user
@@ -105,8 +107,31 @@ def run_batch(executable, deck, timeout, environment=None):
     (deck.parent / "ngspice.log").write_text(log)
 
     # Reject failed or silent runs
-    check_log(log, deck, completed.returncode)
+    check_log(log, where, completed.returncode)
     return log, core_seconds
+
+
+def run_private(executable, deck, outputs, timeout, environment=None):
+    """Run batch ngspice on a deck in a fresh folder, and copy its log and outputs beside the deck.
+
+    ngspice-45 looks for a relative include in its working folder before the
+    including file's folder, and the kit's files include about 105 files by
+    relative names such as all.spice. A run folder that held a file of such a
+    name would feed it to ngspice unseen by the cache key, so ngspice works in
+    a folder that holds only the deck.
+    """
+    deck = Path(deck)
+    private = Path(tempfile.mkdtemp(prefix="ngspice-run-"))
+    try:
+        shutil.copyfile(deck, private / deck.name)
+        try:
+            return run_batch(executable, private / deck.name, timeout, environment, where=deck)
+        finally:
+            for name in ["ngspice.log", *outputs]:
+                if (private / name).is_file():
+                    shutil.copyfile(private / name, deck.parent / name)
+    finally:
+        shutil.rmtree(private, ignore_errors=True)
 
 
 def ngspice_version(executable="ngspice"):
@@ -120,6 +145,32 @@ def ngspice_version(executable="ngspice"):
     if completed.returncode != 0 or "ngspice" not in text:
         raise SimulationError(f"{executable} --version gave no version: {completed.stderr.strip()}")
     return text
+
+
+def spinit_path(prefix):
+    """Return the start-up file that ngspice reads even with -n, for an installation under prefix.
+
+    ngspice takes it from SPICE_SCRIPTS, or from the scripts folder of
+    SPICE_LIB_DIR, or from the data folder that it was built with. Every run
+    passes the folder found here as SPICE_SCRIPTS, so the file that a cache
+    key hashes is the file that ngspice reads.
+    """
+    scripts = os.environ.get("SPICE_SCRIPTS")
+    if not scripts:
+        data = os.environ.get("SPICE_LIB_DIR") or str(Path(prefix) / "share" / "ngspice")
+        scripts = os.path.join(data, "scripts")
+    path = Path(scripts) / "spinit"
+    if not path.is_file():
+        raise SimulationError(f"ngspice's start-up file {path} does not exist")
+    return path
+
+
+def install_prefix(executable="ngspice"):
+    """Return the folder that ngspice is installed under."""
+    found = shutil.which(executable)
+    if found is None:
+        raise SimulationError(f"{executable} is not on PATH")
+    return Path(found).resolve().parent.parent
 
 
 def _unquote(text):
@@ -195,21 +246,25 @@ class Runner:
         self.timeout = timeout
         self.version = ngspice_version(executable)
         self.version_line = version_line(self.version)
+        self.spinit = spinit_path(install_prefix(executable))
         self.hasher = IncludeHasher()
 
     def run(self, deck_text, run_dir, outputs, deck_name="deck.sp"):
         """Run one deck in run_dir and return the output files it must write.
 
-        Paths in the deck are taken relative to run_dir. A failed run raises
-        SimulationError naming the deck.
+        Every file that the deck includes is named by an absolute path, because
+        ngspice runs it in a fresh folder. A failed run raises SimulationError
+        naming the deck.
         """
         run_dir = Path(run_dir)
         run_dir.mkdir(parents=True, exist_ok=True)
         deck = run_dir / deck_name
         deck.write_text(deck_text)
         check_threads(deck_text, deck)
+        check_absolute(deck_text, deck)
         try:
-            key = self.hasher.digest(deck_text, run_dir, f"{self.version}\0{' '.join(NGSPICE_FLAGS)}")
+            spinit = self.spinit.read_text(errors="replace")
+            key = self.hasher.digest(deck_text, run_dir, f"{self.version}\0{' '.join(NGSPICE_FLAGS)}\0{spinit}")
         except (SimulationError, OSError) as error:
             raise SimulationError(f"{deck}: {error}") from error
 
@@ -222,10 +277,11 @@ class Runner:
                 (run_dir / name).write_text(text)
             return RunResult(deck, cached, log, True, 0.0, key)
 
-        # Run ngspice with one thread
+        # Run ngspice with one thread, in a folder that holds only the deck
         for name in outputs:
             (run_dir / name).unlink(missing_ok=True)
-        log, core_seconds = run_batch(self.executable, deck, self.timeout)
+        environment = dict(os.environ, SPICE_SCRIPTS=str(self.spinit.parent))
+        log, core_seconds = run_private(self.executable, deck, outputs, self.timeout, environment)
         results = {}
         for name in outputs:
             path = run_dir / name
@@ -257,6 +313,14 @@ class Runner:
             shutil.rmtree(staging, ignore_errors=True)
             if not entry.is_dir():
                 raise
+
+
+def check_absolute(deck_text, deck):
+    """Refuse a deck that includes a file by a relative path."""
+    for line in deck_text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match and not Path(_unquote(match.group(2))).is_absolute():
+            raise SimulationError(f"{deck}: {line.strip()} names a relative path, but ngspice runs the deck in a fresh folder")
 
 
 def check_threads(deck_text, deck):

@@ -9,7 +9,17 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .runner import IncludeHasher, SimulationError, check_threads, file_digest, ngspice_version, version_line
+from .runner import (
+    IncludeHasher,
+    SimulationError,
+    check_absolute,
+    check_threads,
+    file_digest,
+    install_prefix,
+    ngspice_version,
+    spinit_path,
+    version_line,
+)
 
 # Settings that every session gives ngspice after loading its circuit
 SESSION_SETUP = ("set wr_singlescale", "set numdgt=12")
@@ -38,17 +48,18 @@ class LiveSession:
     come back as text and are copied to the run folder by the caller.
     """
 
-    def __init__(self, library, where):
+    def __init__(self, library, where, spinit):
         self.root = Path(tempfile.mkdtemp(prefix="ngspice-session-"))
         work, home = self.root / "work", self.root / "home"
         work.mkdir()
         home.mkdir()
+        self.work = work
 
         # Give the worker an empty .spiceinit. libngspice-45 reads the one in its
         # working folder, or failing that the one in the home folder of the
         # account database, whatever HOME says.
         (work / ".spiceinit").write_text("")
-        environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+        environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1", SPICE_SCRIPTS=str(Path(spinit).parent))
         environment.pop("SPICE_USERINIT_DIR", None)
         environment["PYTHONPATH"] = os.pathsep.join(
             [str(SOURCE_ROOT), *filter(None, [os.environ.get("PYTHONPATH")])]
@@ -150,15 +161,12 @@ class PinSession:
 
     def __init__(self, sessions, circuit_text, run_dir, deck_name, settings):
         self.sessions = sessions
-
-        # Resolve the folder, because the worker sources the deck from a folder of its own
         self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.deck = self.run_dir / deck_name
-        if any(character.isspace() for character in str(self.deck)):
-            raise SimulationError(f"{self.deck}: ngspice's source command takes no path with spaces")
         self.deck.write_text(circuit_text)
         check_threads(circuit_text, self.deck)
+        check_absolute(circuit_text, self.deck)
         try:
             self.key = sessions.key(circuit_text, self.run_dir, settings)
         except (SimulationError, OSError) as error:
@@ -191,14 +199,21 @@ class PinSession:
             return None
         return steps
 
-    def _setup(self):
-        return [f"source {self.deck}", *SESSION_SETUP]
-
     def _go_live(self, label):
-        """Start a live session and run again the steps taken so far."""
-        self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}")
+        """Start a live session and run again the steps taken so far.
+
+        ngspice-45 looks for a relative include in the folder of the deck that
+        it sources before the including file's folder, so a file of a name that
+        the kit includes, such as all.spice, in the run folder would reach it.
+        The worker therefore sources a copy of the deck in its own fresh folder.
+        """
+        self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}", self.sessions.spinit)
         self._write_log("start-up", "\n".join(self.live.log))
-        self._live_step(self._setup(), [], "load", "load")
+        deck = self.live.work / self.deck.name
+        if any(character.isspace() for character in str(deck)):
+            raise SimulationError(f"{deck}: ngspice's source command takes no path with spaces")
+        shutil.copyfile(self.deck, deck)
+        self._live_step([f"source {deck}", *SESSION_SETUP], [], "load", "load")
         for step in self.steps:
             self._live_step(step["commands"], list(step["outputs"]), step["label"], f"{step['label']} again")
 
@@ -283,6 +298,7 @@ class Sessions:
         if not self.library.is_file():
             raise SimulationError(f"shared ngspice library {self.library} does not exist")
         self.library_digest = file_digest(self.library)
+        self.spinit = spinit_path(install_prefix(executable))
         self.hasher = IncludeHasher()
 
     def key(self, circuit_text, base, settings):
@@ -291,6 +307,7 @@ class Sessions:
             {
                 "version": self.version,
                 "library": self.library_digest,
+                "spinit": self.spinit.read_text(errors="replace"),
                 "setup": SESSION_SETUP,
                 "settings": settings,
             },

@@ -1,5 +1,5 @@
 * Divider that includes a file that does not exist
-.include "absent.inc"
+.include "{folder}/absent.inc"
 V1 in 0 1
 R1 in out 1k
 R2 out 0 1k

@@ -1,5 +1,5 @@
 * Divider that reads a library file that does not exist
-.lib "absent.lib" typical
+.lib "{folder}/absent.lib" typical
 V1 in 0 1
 R1 in out 1k
 R2 out 0 1k

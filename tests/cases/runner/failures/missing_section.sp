@@ -1,5 +1,5 @@
 * Divider that reads a section that its library lacks
-.lib "sections.lib" fast
+.lib "{folder}/sections.lib" fast
 V1 in 0 1
 R1 in out 1k
 R2 out 0 1k

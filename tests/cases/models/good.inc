@@ -1,0 +1,2 @@
+* Included file of the good section
+.param included_factor=1
