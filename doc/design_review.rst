@@ -161,3 +161,37 @@ Rows of the third review are added here with the part that each concerns. F1 to 
      - The shared library reads a ``.spiceinit`` in its working folder, and ``ngSpice_nospiceinit()``, called before ``ngSpice_Init()`` as its header asks, crashes ngspice-45 with a segmentation fault. When the bench landed in one session per input, a probe found that libngspice-45 reads no ``.spiceinit`` in HOME. When its working folder holds none, it reads the one in the home folder that the account database names, whatever HOME says. With ``option gmin=1e-7`` there, the bench of ``inv_svt_r2`` moved VIL by 0.89 mV and VOH by 0.57 mV under the same cache key.
      - The call is never made, and batch runs use ``-n``. Each session's worker starts in a fresh folder that holds only an empty ``.spiceinit``, with HOME set to an empty folder and ``SPICE_USERINIT_DIR`` removed. ngspice then reads the empty file and stops looking.
      - ``test_dc_bench_session.py``: ``test_spiceinit_leaves_the_bench_figures_unchanged`` (the file in the run folder, HOME, ``SPICE_USERINIT_DIR`` and the caller's working folder) and ``test_spiceinit_of_the_account_home_leaves_the_bench_figures_unchanged``, which runs the bench in a user namespace whose account database names a home holding the file. Without the empty file the second test fails with the figures above. ``test_worker_started_by_hand_reads_spiceinit`` shows where libngspice-45 looks, and ``test_session_reads_no_spiceinit`` in ``test_spice_session.py`` covers the divider.
+
+Fourth review
+-------------
+
+The fourth review compared the kit's models loaded by the lines of their section with ``.lib FILE SECTION``, in rows G1 and G2. A review of the landed code planted mutants in the product code and read the runner and the make rules, in rows L1 to L3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - G1
+     - ngspice-45 looks for a relative include in its working folder before the including file's folder, and the kit's files include about 105 files by relative names such as ``all.spice``. A decoy ``all.spice`` in the run folder was read in place of the kit's. While building the fix, two more routes showed up. A libngspice session looks in the folder of the deck that it sources, which was the run folder, so the decoy reached the DC and transient benches too. And ngspice-45 also looks in the folder of a file that the deck included earlier, so a decoy beside a netlist that is included before the kit's models reaches the run.
+     - Every batch run works in a fresh folder that holds only its deck, and its log and named outputs are copied back to the run folder. Every session's worker sources a copy of the deck in its own fresh folder, beside an empty ``.spiceinit``. A deck that includes a file by a relative path is refused, because the fresh folder would resolve it otherwise than the cache key. Every deck template loads the kit's models before any other include.
+     - ``test_spice_models.py``: ``test_decoy_in_the_working_folder_reaches_ngspice`` shows the hazard, ``test_decoy_in_the_run_folder_never_reaches_the_runner`` and ``test_decoy_in_the_run_folder_never_reaches_a_session`` show the figures unchanged with the decoy in the run folder, ``test_decoy_beside_an_earlier_include_reaches_ngspice`` shows why the models come first, and ``test_every_deck_template_loads_the_models_before_any_other_include`` and ``test_runner_refuses_a_relative_include`` hold the rules. ``test_each_run_works_in_its_own_folder`` in ``test_spice_runner.py`` checks that ngspice's folder holds only the deck.
+   * - G2
+     - Read literally, a rule that every line of a section other than ``.param`` and ``.include`` is an error rejects every corner, because each section holds blank lines and ``*`` comments.
+     - ``unfurl_margins.spice.models`` skips blank and comment lines. Any other card, a continued card, a nested ``.lib``, an include of a missing file, a section that ends under another name or never ends, a section that the file does not hold and a missing file are errors that name the file and the section.
+     - ``test_kit_section_gives_its_params_and_absolute_includes`` on the kit's tt, ss and ff sections, ``test_refused_section_names_the_file_and_the_section`` on each refused card of ``tests/cases/models/sections.lib``, and ``test_missing_library_file_names_the_file_and_the_section``. ``test_section_lines_sweep_byte_identical_to_lib`` gives byte-identical sweeps through ``.lib`` and through the section's lines for an svt, an lvt and an hv inverter at the three corners of each supply, and ``test_section_lines_sweep_byte_identical_to_lib_in_a_session`` does so once at tt in a session.
+   * - L1
+     - 32 of 35 mutants planted in the product code were caught. The measurement tests could not see swapped input thresholds or swapped output thresholds, because every case header gave 50% for both rise and fall. Planting ``input_threshold_pct_rise`` in place of ``_fall`` in ``spice/measure.py``, or the same for the output pair, left every test passing.
+     - A case header, ``tests/cases/measure/split_thresholds.lib``, gives 40% and 60% to the input pair and 30% and 60% to the output pair, so that a swap of either pair moves every delay.
+     - ``test_delay_takes_each_edge_its_own_thresholds`` (four edge pairs on ramps worked by hand, and the shift of each swapped pair) and ``test_rc_net_with_split_output_thresholds`` (the RC net of Example 3.3 in ngspice). Each of the four swaps of ``Thresholds.from_header`` was planted on a copy of the module and failed four to six of these cases.
+   * - L2
+     - An edit of a device size in ``config/cells.toml`` reran every job, but on the old netlist until ``make netlists`` ran, so the written library described devices that the catalogue no longer held.
+     - Every job of an own cell compares its committed netlist with what the generator writes from the catalogue, and stops with a message that names the netlist and asks for ``make netlists``.
+     - ``test_job_on_a_netlist_behind_a_width_edit_fails`` (each of the six job commands after a width edit), ``test_current_netlist_refuses_a_netlist_behind_a_width_edit`` and ``test_make_netlists_brings_the_netlist_to_the_width_edit`` in ``test_netlist.py``.
+   * - L3
+     - The cache keys held ``ngspice --version`` and libngspice, but not the installation's start-up file ``spinit``, which ngspice reads even with ``-n``. An edit of it reused old results.
+     - The runner and the sessions find ``spinit`` as ngspice does (``SPICE_SCRIPTS``, then ``SPICE_LIB_DIR``, then the installation), put its text into every key and pass its folder to ngspice as ``SPICE_SCRIPTS``, so the file hashed is the file read.
+     - ``test_edited_spinit_reaches_ngspice_and_misses_the_runner_cache``, ``test_edited_spinit_reaches_a_session_and_misses_its_cache`` and ``test_missing_spinit_is_named`` in ``test_spice_models.py``.

@@ -1,9 +1,11 @@
 """Liberty parser and tree tests"""
 
+import ast
 from pathlib import Path
 
 import pytest
 
+import unfurl_margins.liberty
 from unfurl_margins.liberty import Attribute, Complex, Group, LibertyError, parse_file, parse_text
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -205,3 +207,34 @@ def test_equality_is_by_value():
     table = second.group("cell", "CELL").group("pin", "Y").group("timing").group("cell_rise")
     table.items[-1].args[1] = '"0.033, 0.045"'
     assert first != second
+
+
+# Module layout
+
+
+def local_imports(path):
+    """Return the sibling modules that a Liberty module imports, at its top or inside a function."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found.add(node.module.split(".")[0] if node.module else None)
+    return found - {None}
+
+
+def test_liberty_modules_import_no_circle():
+    folder = Path(unfurl_margins.liberty.__file__).parent
+    graph = {path.stem: local_imports(path) for path in folder.glob("*.py") if path.stem != "__init__"}
+    print(f"parse: imports {sorted((name, sorted(targets)) for name, targets in graph.items())}")
+
+    # Walk every path from each module and refuse one that comes back
+    def reaches(start, name, seen):
+        for target in graph.get(name, ()):
+            if target == start:
+                return True
+            if target not in seen:
+                seen.add(target)
+                if reaches(start, target, seen):
+                    return True
+        return False
+
+    assert [name for name in graph if reaches(name, name, set())] == []

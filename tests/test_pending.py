@@ -29,6 +29,11 @@ def test_a_listed_miss_test_passes(tmp_path):
     assert [key for _, key, _ in check_pending(path)] == ["miss:test:test_derated_inv_2_agrees_with_ngspice_at_30_c"]
 
 
+def test_a_listed_benchmark_miss_passes(tmp_path):
+    path = write(tmp_path, "miss:bench:dc_load_ratio   bench over load-only 2.49 against 1.5\n")
+    assert [key for _, key, _ in check_pending(path)] == ["miss:bench:dc_load_ratio"]
+
+
 @pytest.mark.parametrize(
     "key, gate",
     [

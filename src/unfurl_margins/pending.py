@@ -16,8 +16,9 @@ KEY = re.compile(r"^[A-Za-z0-9_.*/-]+(:[A-Za-z0-9_.*/=-]+)+$")
 UNBUILT_KINDS = ("cell", "corner", "arc", "part", "check", "config", "fault")
 
 # Parts left out of the written library because their model misses, such as miss:arc:CORNER/CELL/PIN_OUTPUT,
-# and test cases that fail and stay in the suite as strict expected failures, such as miss:test:TEST_NAME
-MISS_KINDS = ("arc", "test")
+# test cases that fail and stay in the suite as strict expected failures, such as miss:test:TEST_NAME,
+# and benchmarks over their limit, such as miss:bench:NAME
+MISS_KINDS = ("arc", "test", "bench")
 
 
 class PendingError(ValueError):

@@ -32,27 +32,33 @@ You need the tools below on PATH. `make` creates the virtual environment `.venv`
 
 The committed summary `reports/dc-sample.md` is a copy of `build/report/summary.md` from a named CI run, with that run's core-seconds per stage.
 
-Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. An edit to `config/corners.toml`, `config/cells.toml`, a deck template or a Python file under `src/unfurl_margins/` reruns every job, and an edit to a netlist or to a model, Liberty header or LEF file of the kit reruns only the jobs that use it. `make` judges by file times, so run `make clean` after you point `PDK_ROOT` at another kit or install another ngspice. ngspice results are cached under `build/cache/`, so a rerun simulates only the decks that the edit changed. A new ngspice or libngspice reruns every job.
+Each ngspice process runs single-threaded, so `make -j N` runs N jobs on N cores. An edit to `config/corners.toml`, `config/cells.toml`, a deck template or a Python file under `src/unfurl_margins/` reruns every job, and an edit to a netlist or to a model, Liberty header or LEF file of the kit reruns only the jobs that use it. A job of an own cell stops when its committed netlist is not what `unfurl netlist` writes from the catalogue, so after you change a device in `config/cells.toml`, run `make netlists` and commit the netlists. `make` judges by file times, so run `make clean` after you point `PDK_ROOT` at another kit or install another ngspice. ngspice results are cached under `build/cache/`, so a rerun simulates only the decks that the edit changed. A new ngspice or libngspice reruns every job.
 
 ## How ngspice runs
+
+Every deck loads its corner's models by the lines of that corner's section of the kit's `libs.tech/combined/sky130.lib.spice`, which `unfurl_margins.spice.models` reads from the kit when the deck is rendered. You find the section's `.param` lines as they stand and its `.include` lines with absolute paths at the top of each deck, under a comment that names the section. No deck calls `.lib FILE SECTION`, because ngspice-45 then reads the includes of all 19 sections of the file to keep one. Blank and comment lines of the section are skipped. Any other card, a nested `.lib`, an include of a missing file or a section that the file does not hold stops the job with a message that names the file and the section.
+
+The kit's files include about 105 more by relative names such as `all.spice`, and ngspice-45 looks for such a name in its working folder, in the folder of the deck that a session sources and in the folder of a file included earlier, before the including file's folder. So ngspice always works in a fresh folder that holds only its deck, every deck loads the kit's models before any other include, and a deck that includes a file by a relative path is refused.
 
 The DC bench runs every sweep of one cell input in one ngspice session. The session loads the circuit of `decks/dc.sp` once, then takes the rails, the coarse sweep of each side vector and every refinement pass as commands. Loading the sky130 models costs seconds, while a refinement window costs milliseconds, so a fresh batch run for each pass made the bench dearer than the 18,000-point holdout sweep. The holdout is a separate batch run of `decks/holdout.sp` and shares no session with the bench.
 
 | Part | Runs | Started with |
 |---|---|---|
-| DC bench, one session per cell, corner and input | libngspice in a worker process | a fresh empty folder, HOME set to an empty folder |
-| holdout, one run per cell, corner and input | batch `ngspice` | `-b -n` in the run folder |
+| DC bench, one session per cell, corner and input | libngspice in a worker process | a fresh folder that holds a copy of the deck and an empty `.spiceinit`, HOME set to an empty folder |
+| holdout, one run per cell, corner and input | batch `ngspice` | `-b -n` in a fresh folder that holds only the deck, whose log and outputs are copied to the run folder |
 
 The session drives libngspice through a thin ctypes binding of the project's own (`src/unfurl_margins/spice/shared.py`). It needs two calls of `sharedspice.h`, `ngSpice_Init` and `ngSpice_Command`, and adds no dependency. PySpice's shared-library class works with ngspice-45 but warns that the version is unsupported, and the project would carry that package and its warning for those two calls. libngspice keeps its state in globals, so each session is a worker process of its own (`python -m unfurl_margins.spice.worker`), with one ngspice thread. Each file that a step writes is copied to the run folder, and the run folder's `ngspice.log` holds the log of every step.
 
 ngspice reads no `.spiceinit` of yours in either part. Batch runs use `-n`. libngspice-45 reads the `.spiceinit` in its working folder, or when there is none, the one in your home folder as the account database names it, whatever HOME says. `ngSpice_nospiceinit()`, which its header says to call before `ngSpice_Init()`, crashes ngspice-45, so the worker never makes that call. It starts instead in a fresh folder that holds only an empty `.spiceinit`, with HOME set to an empty folder and `SPICE_USERINIT_DIR` removed.
 
+Both parts read the installation's start-up file `spinit`, even with `-n`. The runner finds it as ngspice does, in `SPICE_SCRIPTS`, in the `scripts` folder of `SPICE_LIB_DIR` or under the installation's `share/ngspice/scripts`, passes its folder to ngspice as `SPICE_SCRIPTS` and puts its text into every cache key, so an edit of it reruns every deck.
+
 A step or a run fails when its log reports an error. A batch run also fails on a non-zero exit status, and `decks/holdout.sp` sets `strict_errorhandling`, so that a sweep that fails to converge ends ngspice with status 1 rather than 0. libngspice returns no status for a failed sweep, so the session judges the log of each command by the same patterns, and also fails when the worker dies, asks to exit, leaves a file unwritten or gives no answer within 1800 s. The bench's error names the cell, the input and the step (`coarse` or `pass N`), and no `dc.json` and no cache entry are written.
 
 | Cache of | Keyed by |
 |---|---|
-| a batch run | the rendered deck, the text of every file that it includes, `ngspice --version` and the ngspice flags |
-| a session | the rendered circuit, the text of every file that it includes, `ngspice --version`, the content of libngspice, the session's set-up commands and the bench's refinement constants |
+| a batch run | the rendered deck, the text of every file that it includes, `ngspice --version`, the ngspice flags and the text of `spinit` |
+| a session | the rendered circuit, the text of every file that it includes, `ngspice --version`, the content of libngspice, the text of `spinit`, the session's set-up commands and the bench's refinement constants |
 
 A session's entry holds its steps in order. A later session is answered from the entry only while it asks for the same steps in the same order. At the first other step it starts ngspice, runs the earlier steps again so that the state matches, and replaces the entry when it ends. Entries are written under a temporary name and renamed into place.
 
