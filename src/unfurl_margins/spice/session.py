@@ -205,15 +205,15 @@ class PinSession:
         ngspice-45 looks for a relative include in the folder of the deck that
         it sources before the including file's folder, so a file of a name that
         the kit includes, such as all.spice, in the run folder would reach it.
-        The worker therefore sources a copy of the deck in its own fresh folder.
+        The worker therefore sources a copy of the deck in its own fresh folder,
+        which is its working folder, by the deck's name alone.
         """
         self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}", self.sessions.spinit)
         self._write_log("start-up", "\n".join(self.live.log))
-        deck = self.live.work / self.deck.name
-        if any(character.isspace() for character in str(deck)):
-            raise SimulationError(f"{deck}: ngspice's source command takes no path with spaces")
-        shutil.copyfile(self.deck, deck)
-        self._live_step([f"source {deck}", *SESSION_SETUP], [], "load", "load")
+        if any(character.isspace() for character in self.deck.name):
+            raise SimulationError(f"{self.deck}: ngspice's source command takes no name with spaces")
+        shutil.copyfile(self.deck, self.live.work / self.deck.name)
+        self._live_step([f"source {self.deck.name}", *SESSION_SETUP], [], "load", "load")
         for step in self.steps:
             self._live_step(step["commands"], list(step["outputs"]), step["label"], f"{step['label']} again")
 
