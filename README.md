@@ -40,7 +40,7 @@ Every deck loads its corner's models by the lines of that corner's section of th
 
 The kit's files include about 105 more by relative names such as `all.spice`, and ngspice-45 looks for such a name in its working folder, in the folder of the deck that a session sources and in the folder of a file included earlier, before the including file's folder. So ngspice always works in a fresh folder that holds only its deck, every deck loads the kit's models before any other include, and a deck that includes a file by a relative path is refused.
 
-The DC bench runs every sweep of one cell input in one ngspice session. The session loads the circuit of `decks/dc.sp` once, then takes the rails, the coarse sweep of each side vector and every refinement pass as commands. Loading the sky130 models costs seconds, while a refinement window costs milliseconds, so a fresh batch run for each pass made the bench dearer than the 18,000-point holdout sweep. The holdout is a separate batch run of `decks/holdout.sp` and shares no session with the bench.
+The DC bench runs every sweep of one cell input in one ngspice session. The session loads the circuit of `decks/dc.sp` once, then takes the rails, the coarse sweep of each side vector and every refinement pass as commands. Loading the circuit with the sky130 models costs tenths of a second, while a refinement window costs milliseconds, so a fresh batch run for each pass would make the bench many times dearer. The holdout is a separate batch run of `decks/holdout.sp` and shares no session with the bench.
 
 | Part | Runs | Started with |
 |---|---|---|
@@ -64,7 +64,17 @@ A session's entry holds its steps in order. A later session is answered from the
 
 ## Bench cost
 
-`make bench-dc` measures, for each pin of `config/sample.toml`, the core-seconds of the bench with an empty cache and of a batch ngspice run that only loads the same circuit, and prints their ratio. Each figure is the median of three runs, and every pin must come out at 1.5 or less. It is a benchmark and not part of `make test` or CI, and `reports/bench-dc.md` holds the output of the run named in it.
+`make bench-dc` measures, for each pin of `config/sample.toml`, the core-seconds of the bench with an empty cache, of a batch ngspice run that only loads the same circuit, and of that load-only run with the kit's `.lib` line in place of the section's lines. It prints the bench over each load. Each figure is the median of three runs, and every pin must come out at 1.5 or less against the load of its own circuit. The ratio to the `.lib` load is for reading. It is a benchmark and not part of `make test` or CI, and `reports/bench-dc.md` holds the output of the run named in it.
+
+| Figure of the run at b0f2873 | Range over the 13 pins (core-seconds) |
+|---|---|
+| bench | 0.52 to 2.13 |
+| load by the section's lines | 0.28 to 0.94 |
+| load by `.lib` | 6.40 to 9.94 |
+| bench over the section's load | 1.426 to 3.017 |
+| bench over the `.lib` load | 0.079 to 0.268 |
+
+Since the models load by their section's lines, the load no longer hides the bench's own cost, which is the worker's start, the sweeps and the extraction. 11 of the 13 pins are over 1.5, and `signoff/pending` lists them as `miss:bench:dc_load_ratio`.
 
 ## Transient bench
 
