@@ -383,6 +383,13 @@ def test_deck_asking_for_other_threads_fails(tmp_path, include, sessions, starts
     assert starts == []
 
 
+def test_deck_name_with_a_space_fails(tmp_path, include, sessions, starts):
+    print("session: a deck name with a space, which ngspice's source command can't take")
+    with pytest.raises(SimulationError, match="no deck name with spaces"):
+        sessions.open(DIVIDER.format(include=include), tmp_path / "run", "divider deck.sp", SETTINGS)
+    assert starts == []
+
+
 def test_run_folder_with_a_space_loads(tmp_path, include, sessions):
     print("session: a run folder whose path has a space, while the worker sources its own copy of the deck")
     found, _ = run_levels(sessions, include, tmp_path / "run folder", [1.0])

@@ -37,4 +37,3 @@ def is_argument(text):
     return isinstance(text, str) and (
         _pattern("STRING").fullmatch(text) is not None or _pattern("ARG").fullmatch(text) is not None
     )
-

@@ -3,15 +3,11 @@
 import os
 from pathlib import Path
 
+from .runner import unquote_path
+
 
 class ModelSectionError(ValueError):
     """A model library section that can't be loaded by its own lines."""
-
-
-def _unquote(text):
-    if len(text) >= 2 and text[0] == text[-1] and text[0] in "\"'":
-        return text[1:-1]
-    return text
 
 
 def _read_lines(library, where):
@@ -28,7 +24,7 @@ def _include(line, words, library, where):
     """Return an include card of the section with its path made absolute."""
     if len(words) != 2:
         raise ModelSectionError(f"{where}: an include card names one file: {line.strip()}")
-    target = _unquote(words[1])
+    target = unquote_path(words[1])
 
     # Resolve the path as ngspice does, from the folder of the library file
     path = Path(os.path.abspath(Path(library).absolute().parent / target))

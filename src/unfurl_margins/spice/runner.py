@@ -173,7 +173,8 @@ def install_prefix(executable="ngspice"):
     return Path(found).resolve().parent.parent
 
 
-def _unquote(text):
+def unquote_path(text):
+    """Return a path of a deck line without its quotes."""
     if len(text) >= 2 and text[0] == text[-1] and text[0] in "\"'":
         return text[1:-1]
     return text
@@ -211,7 +212,7 @@ class IncludeHasher:
             keyword, target, _, section = match.groups()
             if keyword.lower() == "lib" and section is None:
                 continue
-            path = (base / _unquote(target)).resolve()
+            path = (base / unquote_path(target)).resolve()
             if not path.is_file():
                 raise SimulationError(f"included file {path} does not exist")
             key = (path, section.lower() if section else None)
@@ -319,7 +320,7 @@ def check_absolute(deck_text, deck):
     """Refuse a deck that includes a file by a relative path."""
     for line in deck_text.splitlines():
         match = INCLUDE_LINE.match(line)
-        if match and not Path(_unquote(match.group(2))).is_absolute():
+        if match and not Path(unquote_path(match.group(2))).is_absolute():
             raise SimulationError(f"{deck}: {line.strip()} names a relative path, but ngspice runs the deck in a fresh folder")
 
 

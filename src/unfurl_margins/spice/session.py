@@ -164,6 +164,8 @@ class PinSession:
         self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.deck = self.run_dir / deck_name
+        if any(character.isspace() for character in deck_name):
+            raise SimulationError(f"{self.deck}: ngspice's source command takes no deck name with spaces")
         self.deck.write_text(circuit_text)
         check_threads(circuit_text, self.deck)
         check_absolute(circuit_text, self.deck)
@@ -210,8 +212,6 @@ class PinSession:
         """
         self.live = LiveSession(self.sessions.library, f"{self.deck}: {label}", self.sessions.spinit)
         self._write_log("start-up", "\n".join(self.live.log))
-        if any(character.isspace() for character in self.deck.name):
-            raise SimulationError(f"{self.deck}: ngspice's source command takes no name with spaces")
         shutil.copyfile(self.deck, self.live.work / self.deck.name)
         self._live_step([f"source {self.deck.name}", *SESSION_SETUP], [], "load", "load")
         for step in self.steps:
