@@ -33,7 +33,10 @@ def test_kit_tt_header():
     header = read_header(path)
     seconds = time.perf_counter() - start
     print(f"\nheader of {path.name} read in {seconds:.3f} s")
-    assert seconds < 1.0
+
+    # Expect the parse to have stopped before the first cell, counted rather than timed
+    assert header.library.groups("cell") == []
+    assert header.library.groups("lu_table_template")
 
     # Check thresholds, derate and conditions
     assert [getattr(header, name) for name in THRESHOLDS] == [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0]

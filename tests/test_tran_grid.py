@@ -666,8 +666,18 @@ def test_case_grid_refuses(file, cell, pin, output, message):
 
 
 @pytest.mark.kit
-def test_kit_grid_of_inv_2():
+def test_kit_grid_of_inv_2(monkeypatch):
     path = kit_liberty("sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+    # Record each text that the parser is given
+    parsed = []
+    real_parse_text = grid.parse_text
+
+    def recording_parse_text(text, name):
+        parsed.append(text)
+        return real_parse_text(text, name)
+
+    monkeypatch.setattr(grid, "parse_text", recording_parse_text)
 
     # Cut out the one cell
     start = time.perf_counter()
@@ -676,7 +686,10 @@ def test_kit_grid_of_inv_2():
     print(f"\nkit grid: inv_2 A to Y read in {seconds:.3f} s, {len(index_1)} x {len(index_2)}")
     print(f"kit grid: index_1 {index_1}")
     print(f"kit grid: index_2 {index_2}")
-    assert seconds < 1.0, "kit_grid parsed more than the one cell"
+
+    # Expect one parse of the inv_2 group alone, counted rather than timed
+    assert len(parsed) == 1
+    assert re.findall(r"\bcell\s*\(\s*\"?([\w]+)", parsed[0]) == ["sky130_fd_sc_hd__inv_2"]
 
     # Check the 7 x 7 grid from 0.01 ns and 0.0005 pF
     assert (len(index_1), len(index_2)) == (7, 7)
