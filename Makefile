@@ -8,6 +8,7 @@ UNFURL := $(PYTHON) -m unfurl_margins.cli
 SAMPLE ?= config/sample.toml
 JOBS_FILE := build/sample.mk
 INSTALLED := $(VENV)/installed
+STUDY_JOBS ?= $(shell nproc)
 
 # Inputs of every job
 CONFIG := config/corners.toml config/cells.toml
@@ -21,7 +22,7 @@ TRAN_INPUTS := $(CONFIG) config/grids.toml $(DECKS) $(METHOD) $(NGSPICE) $(NGSPI
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all sample netlists check report test clean bench-dc bench-liberty grids samples
+.PHONY: all sample netlists check report test clean bench-dc bench-liberty grids samples study-tran-step
 
 all: sample
 
@@ -100,6 +101,10 @@ test: | $(INSTALLED)
 # Time each pin's DC bench against a batch run that only loads its deck
 bench-dc: | $(INSTALLED)
 	$(UNFURL) bench-dc --sample $(SAMPLE)
+
+# Compare the transient step controls with a 0.1 ps reference and write reports/tran-step.md
+study-tran-step: | $(INSTALLED)
+	$(UNFURL) study-tran-step --jobs $(STUDY_JOBS)
 
 # Time the Liberty parser against liberty-parser on the hd tt file, in one process
 bench-liberty: | $(INSTALLED)

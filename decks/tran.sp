@@ -5,6 +5,7 @@ ${models}
 .include "${netlist}"
 .temp ${temp}
 .options num_threads=1
+${step_options}
 
 * Grid point
 .param start_level=0 end_level=${vdd} ramp_start=${ramp_start} ramp_time=1e-11 load=1e-15

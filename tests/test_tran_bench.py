@@ -39,6 +39,8 @@ class StubBench(ArcBench):
     def circuit(self):
         text = super().circuit()
         kit = cell_values(self.project, self.cell, self.corner)["models"]
+        if text.count(kit) != 1:
+            raise AssertionError(f"the bench's circuit of {self.cell.name} holds the kit's model lines {text.count(kit)} times, not once")
         return text.replace(kit, section_text(CASES / "models.lib", "typical"))
 
 
@@ -89,7 +91,7 @@ def test_side_input_is_held_at_its_vector(stub_project, tmp_path):
     tau = RESISTANCE * LOAD
     with arc.open():
         figures = arc.run_point(Point("rise", "B=1", 10e-12, LOAD))
-    commands = arc.commands(Point("rise", "B=1", 10e-12, LOAD), 1e-9, "x.txt")
+    commands = arc.commands(Point("rise", "B=1", 10e-12, LOAD), 1e-9, 1e-12, "x.txt")
     print(f"tran bench: stub_nand A rise with B=1: delay {figures['delay'] * 1e12:.3f} ps")
     assert "alterparam side_b=1.8" in commands
     assert figures["delay"] == pytest.approx(tau * math.log(2), rel=TOLERANCE)
@@ -396,8 +398,8 @@ def test_refinement_adds_the_missed_midpoint_and_passes(stub_project, tmp_path, 
 
 @pytest.mark.kit
 def test_an_arc_that_still_misses_with_full_axes_is_a_miss(stub_project, tmp_path, monkeypatch):
-    # Twelve loads of 1 to 12 fF leave the kink at 5.5 fF inside an edge
-    loads = [1e-15 * step for step in range(1, 13)]
+    # A full axis of loads 1 fF apart leaves the kink at 5.5 fF inside an edge
+    loads = [1e-15 * step for step in range(1, grid.MAX_INDEX_VALUES + 1)]
     committed_project(stub_project, [1e-11, 1e-10], loads)
     monkeypatch.setattr(KinkedBench, "kink", 5.5e-15)
     monkeypatch.setattr(bench, "ArcBench", KinkedBench)

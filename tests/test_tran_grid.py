@@ -719,5 +719,5 @@ def test_module_constants():
     # Hold the constants to the architecture's figures
     assert (TIME_QUANTUM, LOAD_QUANTUM) == (1e-16, 1e-19)
     assert (RELATIVE_ALLOWANCE, ABSOLUTE_ALLOWANCE) == (0.025, 1e-12)
-    assert MAX_INDEX_VALUES == 12
+    assert MAX_INDEX_VALUES == 24
     assert grid.TABLES == ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

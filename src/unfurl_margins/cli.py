@@ -184,6 +184,16 @@ def command_pending(project, arguments):
         print(f"pending: {len(arcs)} built arcs under {arguments.results}, each of the {missed} that missed has its row")
 
 
+def command_study_tran_step(project, arguments):
+    from .tran.study import study
+
+    root = "" if arguments.root == "." else f" --root {arguments.root}"
+    command = f"unfurl{root} study-tran-step --jobs {arguments.jobs} --folder {arguments.folder}"
+    chosen = study(project, Path(arguments.folder), arguments.jobs, command=command)
+    if chosen is None:
+        raise SystemExit("study-tran-step: FAIL no candidate meets the bound everywhere")
+
+
 def command_rules(project, arguments):
     from .assemble.library import make_rules
 
@@ -241,6 +251,11 @@ def build_parser():
     pending.add_argument("--results", help="also match the miss rows with the arc results under this folder, such as build/runs")
     pending.set_defaults(handler=command_pending)
 
+    study = commands.add_parser("study-tran-step", help="compare the transient bench's step controls with a 0.1 ps reference")
+    study.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
+    study.add_argument("--folder", default="build/study", help="folder of the runs and their figures (default build/study)")
+    study.set_defaults(handler=command_study_tran_step)
+
     rules = commands.add_parser("rules", help="print the make rules of a sample")
     rules.add_argument("--sample", default=None)
     rules.set_defaults(handler=command_rules)
@@ -266,10 +281,11 @@ def project_errors():
     from .tran.bench import TranError
     from .tran.capacitance import CapacitanceError
     from .tran.grid import GridError
+    from .tran.study import StudyError
 
     errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
     errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, EstimateError, AnalyticError]
-    errors += [TranError, CapacitanceError, GridError, MeasureError, ModelSectionError, OSError]
+    errors += [TranError, CapacitanceError, GridError, StudyError, MeasureError, ModelSectionError, OSError]
     return tuple(errors)
 
 

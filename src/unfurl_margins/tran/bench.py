@@ -1,10 +1,11 @@
 """Transient arc bench"""
 
 import json
+import math
 import os
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..cells.catalogue import side_text
@@ -14,9 +15,6 @@ from ..spice.deck import cell_values, node, read_columns, render
 from ..spice.measure import EDGES, MeasureError, Thresholds, delay, transition
 from ..spice.runner import SimulationError
 from . import grid
-
-# Largest time step of every run; a step of slew/50 moved small delays by up to 1 ps
-TIME_STEP = 1e-12
 
 # Time that the input rests at its first level before the ramp
 RAMP_START = 20e-12
@@ -54,10 +52,82 @@ class TranError(RuntimeError):
     """An arc whose tables the bench could not simulate."""
 
 
-def settings():
-    """Return the bench's constants, which the session cache key carries."""
+# Step control
+
+
+@dataclass(frozen=True)
+class StepControl:
+    """ngspice's step control of a transient run.
+
+    The limit is a fixed time step limit in seconds (rule "fixed"), or a share
+    of the expected output transition (rule "transition") or of the run's stop
+    time (rule "run"), where value is the divisor, never below floor seconds
+    where a floor is given. A tolerance of None keeps ngspice's default.
+    """
+
+    name: str
+    rule: str
+    value: float
+    method: str = "trap"
+    reltol: float | None = None
+    chgtol: float | None = None
+    trtol: float | None = None
+    floor: float | None = None
+
+    def __post_init__(self):
+        if self.rule not in ("fixed", "transition", "run"):
+            raise TranError(f"step control {self.name}: unknown rule {self.rule!r}")
+        if self.method not in ("trap", "gear"):
+            raise TranError(f"step control {self.name}: unknown method {self.method!r}")
+        if not (math.isfinite(self.value) and self.value > 0):
+            raise TranError(f"step control {self.name}: the limit's value {self.value!r} is not a positive number")
+        for label in ("reltol", "chgtol", "trtol", "floor"):
+            tolerance = getattr(self, label)
+            if tolerance is not None and not (math.isfinite(tolerance) and tolerance > 0):
+                raise TranError(f"step control {self.name}: {label} {tolerance!r} is not a positive number")
+        if self.floor is not None and self.rule == "fixed":
+            raise TranError(f"step control {self.name}: a fixed limit takes no floor")
+
+    def options(self):
+        """Return the deck's options line of the method and tolerances."""
+        fields = [f"method={self.method}"]
+        for label in ("reltol", "chgtol", "trtol"):
+            tolerance = getattr(self, label)
+            if tolerance is not None:
+                fields.append(f"{label}={tolerance:.6g}")
+        return ".options " + " ".join(fields)
+
+    def limit(self, transition, stop):
+        """Return the step limit of a run of a stop time whose output transition is expected to be as given."""
+        if self.rule == "fixed":
+            return self.value
+        share = transition / self.value if self.rule == "transition" else stop / self.value
+        return share if self.floor is None else max(self.floor, share)
+
+    def describe(self):
+        """Return the setting in a few words for reports."""
+        limit = {
+            "fixed": f"step limit {self.value * 1e12:g} ps",
+            "transition": f"step limit transition/{self.value:g}",
+            "run": f"step limit run/{self.value:g}",
+        }[self.rule]
+        if self.floor is not None:
+            limit += f" and at least {self.floor * 1e12:g} ps"
+        tolerances = [f"{label}={getattr(self, label):g}" for label in ("reltol", "chgtol", "trtol") if getattr(self, label) is not None]
+        return ", ".join([self.method, limit, *(tolerances or ["default tolerances"])])
+
+
+# The step control of every run, chosen by the study in reports/tran-step.md
+STEP = StepControl("fixed-1ps", "fixed", 1e-12)
+
+# The reference of the study, a fixed step limit of 0.1 ps at default tolerances
+REFERENCE_STEP = StepControl("reference", "fixed", 1e-13)
+
+
+def settings(step=None):
+    """Return the bench's constants and a run's step control, which the session cache key carries."""
     return {
-        "time_step": TIME_STEP,
+        "step": asdict(step or STEP),
         "ramp_start": RAMP_START,
         "settle_share": SETTLE_SHARE,
         "settle_repeats": SETTLE_REPEATS,
@@ -213,8 +283,9 @@ def write_grids(project, result_paths, path=None):
 class ArcBench:
     """Every run of one arc in one ngspice session."""
 
-    def __init__(self, project, sessions, cell, corner, pin, output, run_dir):
+    def __init__(self, project, sessions, cell, corner, pin, output, run_dir, step=None):
         self.project = project
+        self.step = step or STEP
         self.sessions = sessions
         self.cell = cell
         self.corner = corner
@@ -261,6 +332,7 @@ class ArcBench:
             output=self.output.name,
             output_node=node(self.output.name),
             ramp_start=f"{RAMP_START:.6g}",
+            step_options=self.step.options(),
             side_parameters="\n".join(parameters),
             inputs="\n".join(inputs),
             **values,
@@ -270,7 +342,7 @@ class ArcBench:
         """Open the arc's session, which loads the circuit at its first live step."""
         deck_name = f"{arc_name(self.pin.name, self.output.name)}.sp"
         try:
-            self.session = self.sessions.open(self.circuit(), self.run_dir, deck_name, settings())
+            self.session = self.sessions.open(self.circuit(), self.run_dir, deck_name, settings(self.step))
         except SimulationError as error:
             raise TranError(f"{self.where()}: load: {error}") from error
         self.deck = self.run_dir / deck_name
@@ -291,8 +363,8 @@ class ArcBench:
         key, figures = min(known, key=lambda item: (abs(item[0].load - point.load), abs(item[0].slew - point.slew)))
         return figures["transition"] * max(1.0, point.load / key.load)
 
-    def commands(self, point, stop, file_name):
-        """Return the step that sets a point's parameters and runs it."""
+    def commands(self, point, stop, limit, file_name):
+        """Return the step that sets a point's parameters and runs it under a step limit."""
         vdd = self.corner.vdd
         start_level, end_level = (0.0, vdd) if point.edge == "rise" else (vdd, 0.0)
         lines = [
@@ -307,10 +379,14 @@ class ArcBench:
                 lines.append(f"alterparam side_{node(other.name)}={vector[other.name] * vdd:.6g}")
         lines += [
             "reset",
-            f"tran {TIME_STEP:.6g} {stop:.12g} 0 {TIME_STEP:.6g}",
+            f"tran {limit:.6g} {stop:.12g} 0 {limit:.6g}",
             f"wrdata {file_name} v({node(self.pin.name)}) v({node(self.output.name)})",
         ]
         return lines
+
+    def stop_time(self, point, expected):
+        """Return a point's first stop time, scaled to its ramp and its expected output transition."""
+        return RAMP_START + self.ramp_time(point) + max(TAIL_FLOOR, TAIL_TRANSITIONS * expected)
 
     def file_name(self, point):
         side = f"_{point.side.replace(' ', '_')}" if point.side else ""
@@ -323,12 +399,14 @@ class ArcBench:
         vdd = self.corner.vdd
         out_edge = output_edge(self.sense, point.edge)
         rail = vdd if out_edge == "rise" else 0.0
-        stop = RAMP_START + self.ramp_time(point) + max(TAIL_FLOOR, TAIL_TRANSITIONS * self.expected_transition(point))
+        expected = self.expected_transition(point)
+        stop = self.stop_time(point, expected)
         name = self.file_name(point)
         for attempt in range(SETTLE_REPEATS + 1):
             label = self.label(point) + (f" repeat {attempt}" if attempt else "")
+            limit = self.step.limit(expected, stop)
             try:
-                files = self.session.run(self.commands(point, stop, name), [name], label)
+                files = self.session.run(self.commands(point, stop, limit, name), [name], label)
                 time, vin, vout = read_columns(files[name], name, columns=3)
             except SimulationError as error:
                 raise TranError(f"{self.where(point)}: {error}") from error
@@ -468,6 +546,7 @@ def characterise_arc(project, sessions, cell, corner, pin, output, run_dir):
         "runs": bench.runs,
         "repeats": bench.repeats,
         "ngspice": sessions.version_line,
+        "step": bench.step.describe(),
         "core_seconds": round(session.core_seconds, 2),
         "decks": [os.path.relpath(bench.deck, project.root)],
     }

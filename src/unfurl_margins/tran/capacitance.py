@@ -11,7 +11,11 @@ from ..liberty import read_header
 from ..spice.deck import DeckError, cell_values, node, read_columns, render, side_level
 from ..spice.measure import EDGES, Thresholds
 from ..spice.runner import SimulationError
-from .bench import SETTLE_SHARE, TIME_STEP, ramp_time
+from .bench import SETTLE_SHARE, ramp_time
+
+# Largest time step of every run. The charge integral keeps the fixed step,
+# because the step study of reports/tran-step.md bounds delays and transitions only.
+TIME_STEP = 1e-12
 
 # Time between the header's slew thresholds of every ramp, before the slew derate
 RAMP_SLEW = 100e-12

@@ -27,8 +27,9 @@ LOAD_QUANTUM = 1e-19
 RELATIVE_ALLOWANCE = 0.025
 ABSOLUTE_ALLOWANCE = 1e-12
 
-# Most values that refinement leaves on one axis
-MAX_INDEX_VALUES = 12
+# Most values that refinement leaves on one axis. The limit ends a refinement
+# that does not converge; inv_2 at ss_100C_1v60 needs at least 17 load values.
+MAX_INDEX_VALUES = 24
 
 # SI prefixes of Liberty's time and capacitance units
 PREFIXES = {
