@@ -1,5 +1,6 @@
 """Transient arc bench"""
 
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -468,3 +469,37 @@ def test_a_non_unate_arc_is_refused(stub_project):
     cell.pins["A"].side = [{"B": 0}, {"B": 1}]
     with pytest.raises(TranError, match="non-unate arcs are not built"):
         bench.arc_sense(cell, cell.pins["A"], cell.pins["Y"])
+
+
+# A changed value of each field of the step control
+STEP_CHANGES = {
+    "name": "other",
+    "rule": "run",
+    "value": 400,
+    "method": "gear",
+    "reltol": 1e-4,
+    "chgtol": 1e-16,
+    "trtol": 1,
+    "floor": 2e-12,
+}
+
+
+def test_settings_name_every_constant_and_the_step_control():
+    # Hold the session key's settings to the bench's upper-case numbers
+    constants = {name.lower() for name, value in vars(bench).items() if name.isupper() and isinstance(value, (int, float))}
+    print(f"tran bench: settings {sorted(bench.settings())}")
+    assert set(bench.settings()) == constants | {"step"}
+    assert set(STEP_CHANGES) == {field.name for field in dataclasses.fields(bench.StepControl)}
+
+
+@pytest.mark.parametrize("field", sorted(STEP_CHANGES))
+def test_each_step_control_field_is_in_the_settings(monkeypatch, field):
+    # Change one field of the bench's step control
+    before = bench.settings()
+    changes = {field: STEP_CHANGES[field]}
+    if field == "floor":
+        changes["rule"] = "transition"
+    changed = dataclasses.replace(bench.STEP, **changes)
+    assert bench.settings(changed) != before
+    monkeypatch.setattr(bench, "STEP", changed)
+    assert bench.settings() == bench.settings(changed)
