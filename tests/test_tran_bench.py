@@ -425,7 +425,7 @@ class FakeSessions:
         ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [2e-11, 1e-11]\nindex_2 = [1e-15, 2e-15]\n', "index_1"),
         ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\n', "index_2"),
         ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\nindex_2 = [1e-15, "x"]\n', "index_2"),
-        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\nindex_2 = [' + ", ".join(f"{n}e-15" for n in range(1, 14)) + "]\n", "more than 12"),
+        ('[grid."tt_025C_1v80/stub_rc/A/Y"]\nindex_1 = [1e-11, 2e-11]\nindex_2 = [' + ", ".join(f"{n}e-15" for n in range(1, 26)) + "]\n", "25 values, more than 24"),
         ('[grid."tt_025C_1v80/stub_rc/A/Y"\nindex_1 = [1e-11]\n', "grids.toml"),
     ],
 )
@@ -478,7 +478,7 @@ STEP_CHANGES = {
     "value": 400,
     "method": "gear",
     "reltol": 1e-4,
-    "chgtol": 1e-16,
+    "chgtol": 1e-17,
     "trtol": 1,
     "floor": 2e-12,
 }

@@ -263,3 +263,14 @@ def test_chosen_step_meets_the_bound_at_the_slowest_slew_and_smallest_load_of_in
     assert not failures
     assert len(tables) == 4
     assert all(entry["over"] == 0 for entry in tables.values())
+
+
+def test_bench_takes_the_setting_that_the_committed_study_chose():
+    # Read the choice from the committed report
+    text = (ROOT / study.REPORT).read_text()
+    chosen = [line for line in text.splitlines() if line.startswith("The cheapest setting that meets the bound everywhere is ")]
+    assert len(chosen) == 1, "reports/tran-step.md names no chosen setting"
+    name = chosen[0].rsplit(" ", 1)[1].rstrip(".")
+    print(f"study: the report chose {name}; the bench uses {STEP.name}")
+    assert STEP.name == name
+    assert STEP == next(step for step in study.CANDIDATES if step.name == name)

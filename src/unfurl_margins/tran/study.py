@@ -17,10 +17,13 @@ from ..spice.session import Sessions
 from . import grid
 from .bench import GRID_CELL, REFERENCE_STEP, STEP, ArcBench, Point, StepControl, TranError, output_edge, starting_grid
 
-# Candidates of the study, today's fixed step first. A limit tied to the
+# Candidates of the study, the earlier fixed step first. A limit tied to the
 # output transition keeps 1 ps as its floor, because a shorter share of a
-# fast edge costs more than the fixed step. Gear at reltol=1e-4 is left out,
-# because a probe of it ran for over ten minutes on one point of inv_hv_r2.
+# fast edge costs more than the fixed step. reltol=1e-4 is left out. Under
+# trap, inv_hv_r2 failed with "Timestep too small" at tt, and one of its runs
+# at ss_100C_4v50 went on for over four core-minutes, in the study's run on
+# the tree of commit 21c5b51. Under gear, a probe run of inv_hv_r2 at tt went
+# on for over ten core-minutes at one point.
 CANDIDATES = (
     StepControl("fixed-1ps", "fixed", 1e-12),
     StepControl("trap-t100", "transition", 100, floor=1e-12),
@@ -28,7 +31,6 @@ CANDIDATES = (
     StepControl("trap-t400", "transition", 400, floor=1e-12),
     StepControl("gear-t200", "transition", 200, method="gear", floor=1e-12),
     StepControl("trap-t200-c16", "transition", 200, chgtol=1e-16, floor=1e-12),
-    StepControl("trap-t20-r4", "transition", 20, chgtol=1e-16, reltol=1e-4, trtol=1),
     StepControl("gear-t20-r5", "transition", 20, method="gear", chgtol=1e-17, reltol=1e-5, trtol=1),
     StepControl("trap-run400-r5", "run", 400, chgtol=1e-16, reltol=1e-5, trtol=1),
 )
