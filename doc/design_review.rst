@@ -195,3 +195,33 @@ The fourth review compared the kit's models loaded by the lines of their section
      - The cache keys held ``ngspice --version`` and libngspice, but not the installation's start-up file ``spinit``, which ngspice reads even with ``-n``. An edit of it reused old results.
      - The runner and the sessions find ``spinit`` as ngspice does (``SPICE_SCRIPTS``, then ``SPICE_LIB_DIR``, then the installation), put its text into every key and pass its folder to ngspice as ``SPICE_SCRIPTS``, so the file hashed is the file read.
      - ``test_edited_spinit_reaches_ngspice_and_misses_the_runner_cache``, ``test_edited_spinit_reaches_a_session_and_misses_its_cache`` and ``test_missing_spinit_is_named`` in ``test_spice_models.py``.
+
+Fifth review
+------------
+
+The fifth review covered the change from a fixed 1 ps transient step to a step control chosen by a convergence study, the limit of index values per axis, and the rule that every run starts from the DC operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - H1
+     - Under ngspice's default ``chgtol`` of 1e-14 C, more than the whole charge of a 0.5 fF load, the step limit alone sets the step, so a limit of a 400th of the run saved only 2.0 times over o22ai_4 A1's committed grid, and the CI sample of the plan would not fit 50 minutes on two cores.
+     - ``make study-tran-step`` compares candidates with ``chgtol=1e-16`` and ``1e-17``, trap and gear, and limits tied to the expected output transition, and counts their core-seconds over whole grids. The bench takes the cheapest that passes, a 200th of the expected transition and at least 1 ps under ``chgtol=1e-16``, which saved 1.58 times over the study's tt grids. ``.ci/run`` prints the wall time that a 2-core machine would need beside its stage sums.
+     - ``reports/tran-step.md``, ``test_bench_takes_the_setting_that_the_committed_study_chose`` and ``test_each_step_control_field_is_in_the_settings``, and the CI summary's line of the 2-core wall time.
+   * - H2
+     - At ss_100C_1v60 inv_2 and inv_svt_r2 need at least 17 load values, so a limit of 16 would leave inv_2 out of a CI configuration.
+     - The limit is 24 values per axis. inv_2 A, inv_svt_r2 A and a21oi_2 B1 were refined from the kit grid at tt under it. No arc is built at ss_100C_1v60 yet, so the refinement there is not run.
+     - ``test_module_constants``, ``test_garbled_committed_grids_are_refused`` (25 values), ``test_an_arc_that_still_misses_with_full_axes_is_a_miss``, and the ``make all`` run given in the README. The run at ss_100C_1v60 stays on the pending list as ``unbuilt:corner:ss_100C_1v60``.
+   * - H3
+     - A reference at ``reltol=1e-5`` stops with "Timestep too small" at the ramp start of inv_hv_r2 with a falling 10 ps input at its largest load.
+     - The reference is a fixed step limit of 0.1 ps at default tolerances. The study keeps a candidate's failed run as a finding and never chooses that candidate.
+     - ``test_reference_runs_at_the_falling_10_ps_input_of_inv_hv_r2`` and ``test_compare_keeps_a_failed_candidate_job_and_refuses_a_failed_reference``. In the study both candidates at ``reltol=1e-5`` failed on inv_hv_r2 at all three 5 V corners.
+   * - H4
+     - At the slowest slew and the smallest load a share of the long input ramp is too coarse for the fast output edge, and a run repeated for settling doubles its step.
+     - The step limit follows the expected output transition, so a repeated run keeps its step. The study runs each corner's extreme points, and runs the slowest slew again with twice its stop time.
+     - The study's tables of the extreme points at every corner, and ``test_chosen_step_meets_the_bound_at_the_slowest_slew_and_smallest_load_of_inv_2``.

@@ -515,8 +515,8 @@ def test_refine_refuses_misses_of_another_grid():
         refine(index_1, LOAD_AXIS, [stale])
     with pytest.raises(GridError, match=r"is not a midpoint miss"):
         refine(index_1, LOAD_AXIS, [("cell_rise", 15e-12)])
-    with pytest.raises(GridError, match=r"index_1 holds 13 values, more than the limit of 12"):
-        refine(axis_of(13), LOAD_AXIS, [])
+    with pytest.raises(GridError, match=r"index_1 holds 25 values, more than the limit of 24"):
+        refine(axis_of(25), LOAD_AXIS, [])
     with pytest.raises(GridError, match=r"limit 1 is not a whole number of at least 2"):
         refine(index_1, LOAD_AXIS, [], limit=1)
 

@@ -87,7 +87,23 @@ Since the models load by their section's lines, the load no longer hides the ben
 | delay | from the input's `input_threshold_pct_*` crossing to the output's `output_threshold_pct_*` crossing |
 | transition | the time between `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*`, divided by the derate |
 
-Every threshold comes from the corner's kit header, and the measurement is `unfurl_margins.spice.measure`. The time step is at most 1 ps. A run stops four expected output transitions after its ramp ends, guessed from the nearest point already measured. Its output must end within 1% of the supply of its rail. A run that does not is repeated with twice the stop time, at most three times, and then stops the job with an error that names the deck and the point. Each arc is simulated under every side vector of its input, and each table entry is the slowest of them. The arc file records the side vector behind each entry.
+Every threshold comes from the corner's kit header, and the measurement is `unfurl_margins.spice.measure`. A run stops four expected output transitions after its ramp ends, guessed from the nearest point already measured. Its output must end within 1% of the supply of its rail. A run that does not is repeated with twice the stop time, at most three times, and then stops the job with an error that names the deck and the point. Each arc is simulated under every side vector of its input, and each table entry is the slowest of them. The arc file records the side vector behind each entry.
+
+Every run starts from the DC operating point of its first input level, as NLDM assumes, so the tables do not model an edge that closely follows an earlier one. A probe described in the architecture (section "Transient bench") let a rise follow a fall in one transient, and the inner node of a series pfet stack then started at 0.85 to 0.90 V instead of 0.48 V, which moved the output-rise tables of a21oi_2 and o22ai_4 by up to 7 ps (10%).
+
+### Time step
+
+ngspice sets each run's time step by its own truncation-error control, with the trapezoidal method and `chgtol=1e-16`, well below the 0.9 fC of the smallest load. The step limit is a 200th of the run's expected output transition and never less than 1 ps. `STEP` in `unfurl_margins.tran.bench` holds this setting, and the session cache key carries every field of it. The pin capacitance runs keep a fixed 1 ps step, because the study bounds delays and transitions only.
+
+The setting is the cheapest that met the bound of the convergence study in `reports/tran-step.md`, which you rerun with `make study-tran-step`. The study runs each candidate over the committed grids of inv_2 A, nand3_1 A, o22ai_4 A1 and inv_hv_r2 A at tt under every side vector, and over the extreme points of the kit grid at every corner, and compares each figure with a reference run at a fixed 0.1 ps step and default tolerances. A candidate passes where every entry lies within 0.1 ps or 0.1% of the reference, whichever is larger, and every run of it ends. That bound is a tenth of the midpoint allowance, so the step cannot decide a refinement.
+
+| Setting | Worst entry against the bound | Core-seconds over the tt grids | Saving |
+|---|---|---|---|
+| fixed 1 ps | 0.889 | 176.2 | 1.00x |
+| trap, a 200th of the transition, at least 1 ps, `chgtol=1e-16` (chosen) | 0.889 | 111.4 | 1.58x |
+| trap, a 100th of the transition, at least 1 ps | 1.826 | 108.5 | fails |
+
+The figures come from the study's run on the tree of commit 21c5b51. Settings at `reltol=1e-5` failed with "Timestep too small" within the first 4 ps of the ramp of inv_hv_r2 with a 10 ps input, at each of the three 5 V corners, so the reference keeps ngspice's default tolerances.
 
 ### Index grids
 
