@@ -363,11 +363,8 @@ def timing_count(path):
     return sum(1 for timing in timings if PIN in unquote(timing.get("related_pin", "")).split())
 
 
-# The B1 arc misses its midpoint rule on a full grid, so the assembler leaves it
-# out and the sample holds no B1 table (miss:arc of a21oi_2 B1_Y in signoff/pending)
 @pytest.mark.ngspice
 @pytest.mark.kit
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the B1 arc is left out of the library")
 def test_committed_sample_holds_the_direct_delays(point, direct):
     slew, load = point
     if not SAMPLE.is_file():

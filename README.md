@@ -107,36 +107,31 @@ The figures come from the study's run on the tree of commit 21c5b51. Settings at
 
 ### Index grids
 
-An arc starts from its entry in `config/grids.toml`, or, where it has none, from the kit's grid of the same hd cell or of the hd cell of the same kind (`sky130_fd_sc_hd__inv_2` for the inverters). After the grid is simulated, the bench simulates the midpoint of every edge between neighbouring grid points. Where bilinear interpolation misses a midpoint by more than half the arc bound, the larger of 2.5% and 1 ps, the midpoint becomes an index value on that edge's axis, and the pass repeats. An axis keeps at most 12 values. An arc that still misses then has the status `miss`. The assembler leaves it out of the library, and `signoff/pending` must name it in a row `miss:arc:CORNER/CELL/PIN_OUTPUT` with its measured error. `unfurl pending --results build/runs`, which CI runs, fails when a missed arc has no such row or a row names an arc that passes.
+An arc starts from its entry in `config/grids.toml`, or, where it has none, from the kit's grid of the same hd cell or of the hd cell of the same kind (`sky130_fd_sc_hd__inv_2` for the inverters). After the grid is simulated, the bench simulates the midpoint of every edge between neighbouring grid points. Where bilinear interpolation misses a midpoint by more than half the arc bound, the larger of 2.5% and 1 ps, the midpoint becomes an index value on that edge's axis, and the pass repeats. An axis keeps at most 24 values. An arc that still misses then has the status `miss`. The assembler leaves it out of the library, and `signoff/pending` must name it in a row `miss:arc:CORNER/CELL/PIN_OUTPUT` with its measured error. `unfurl pending --results build/runs`, which CI runs, fails when a missed arc has no such row or a row names an arc that passes.
 
-`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. The table below gives the `make all` run on the tree of commit 1544c94, which started from the kit grid. `make grids` then wrote the committed grids, and the CI runs of commits e603578 and 3c7c09a simulated them in one pass with the same worst errors.
+`make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. An axis of 24 values guards against a refinement that does not converge, and no built arc comes near it.
 
-| Arc | Corner | Final grid (slews x loads) | Passes from the kit grid | Worst midpoint error | Status |
+The table below gives the `make all` run on the tree of commit 63c4ac6, under the step control above. `inv_svt_r2`, `sky130_fd_sc_hd__inv_2` and `a21oi_2` B1 started from the kit grid, because each had missed its midpoint rule with 12 values per axis, the limit before. Every other arc started from its committed grid, which the earlier `make all` runs from the kit grid had written, and passed in one pass with its worst midpoint within 0.002 ps of the one that those runs found under a fixed 1 ps step.
+
+| Arc | Corner | Final grid (slews x loads) | Passes | Worst midpoint error | Status |
 |---|---|---|---|---|---|
-| `inv_hv_r2` A to Y | tt_025C_5v00 | 11 x 11 | 3 | 0.961 ps against 1.000 ps (rise_transition) | pass |
-| `inv_svt_r2` A to Y | tt_025C_1v80 | 11 x 12 | 3 | 1.548 ps against 1.000 ps (cell_fall) | miss |
-| `sky130_fd_sc_hd__inv_2` A to Y | tt_025C_1v80 | 11 x 12 | 3 | 2.309 ps against 1.001 ps (cell_fall) | miss |
+| `inv_hv_r2` A to Y | tt_025C_5v00 | 11 x 11 | 1 | 0.961 ps against 1.000 ps (rise_transition) | pass |
+| `inv_svt_r2` A to Y | tt_025C_1v80 | 11 x 15 | 3 from the kit grid | 1.111 ps against 1.114 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__inv_2` A to Y | tt_025C_1v80 | 11 x 14 | 3 from the kit grid | 1.041 ps against 1.051 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__nand3_1` A to Y | tt_025C_1v80 | 11 x 11 | 1 | 0.970 ps against 1.000 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__nand3_1` B to Y | tt_025C_1v80 | 11 x 11 | 1 | 23.245 ps against 28.219 ps (rise_transition) | pass |
+| `sky130_fd_sc_hd__nand3_1` C to Y | tt_025C_1v80 | 11 x 10 | 1 | 1.380 ps against 1.492 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` A1 to Y | tt_025C_1v80 | 11 x 10 | 1 | 1.308 ps against 1.497 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` A2 to Y | tt_025C_1v80 | 11 x 8 | 1 | 15.691 ps against 15.854 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` B1 to Y | tt_025C_1v80 | 12 x 13 | 3 from the kit grid | 2.194 ps against 2.571 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__o22ai_4` A1 to Y | tt_025C_1v80 | 9 x 8 | 1 | 1.947 ps against 1.968 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__o22ai_4` A2 to Y | tt_025C_1v80 | 10 x 9 | 1 | 4.182 ps against 4.646 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__o22ai_4` B1 to Y | tt_025C_1v80 | 11 x 9 | 1 | 0.740 ps against 1.000 ps (fall_transition) | pass |
+| `sky130_fd_sc_hd__o22ai_4` B2 to Y | tt_025C_1v80 | 11 x 10 | 1 | 1.331 ps against 1.520 ps (cell_fall) | pass |
 
-Both misses lie on the load axis at the slowest input slews, where the delay bends sharply below about 10 fF. A probe that lifted the limit of 12 values, run on the tree that became commit 1544c94, met the rule with 15 load values for `inv_svt_r2` and 14 for `sky130_fd_sc_hd__inv_2`.
+The three arcs that were refined again needed their extra values at the slowest input slews and small loads, where the delay bends sharply below about 10 fF. Between the committed samples before and after this run, the largest change of an entry on an unchanged grid was 0.085%, a rise_transition of `inv_hv_r2` that moved from 17.4403 ps to 17.4551 ps.
 
-The gates with side inputs came from the `make all` run on the tree of commit bf49ee2, which started from the kit grid of each cell and ran every midpoint under every side vector.
-
-| Arc | Corner | Final grid (slews x loads) | Passes from the kit grid | Worst midpoint error | Status |
-|---|---|---|---|---|---|
-| `sky130_fd_sc_hd__nand3_1` A to Y | tt_025C_1v80 | 11 x 11 | 3 | 0.970 ps against 1.000 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__nand3_1` B to Y | tt_025C_1v80 | 11 x 11 | 2 | 23.243 ps against 28.219 ps (rise_transition) | pass |
-| `sky130_fd_sc_hd__nand3_1` C to Y | tt_025C_1v80 | 11 x 10 | 2 | 1.380 ps against 1.492 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__a21oi_2` A1 to Y | tt_025C_1v80 | 11 x 10 | 2 | 1.308 ps against 1.497 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__a21oi_2` A2 to Y | tt_025C_1v80 | 11 x 8 | 2 | 15.691 ps against 15.854 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__a21oi_2` B1 to Y | tt_025C_1v80 | 12 x 12 | 3 | 1.040 ps against 1.000 ps (cell_fall) | miss |
-| `sky130_fd_sc_hd__o22ai_4` A1 to Y | tt_025C_1v80 | 9 x 8 | 2 | 1.947 ps against 1.968 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__o22ai_4` A2 to Y | tt_025C_1v80 | 10 x 9 | 2 | 4.182 ps against 4.646 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__o22ai_4` B1 to Y | tt_025C_1v80 | 11 x 9 | 2 | 0.740 ps against 1.000 ps (fall_transition) | pass |
-| `sky130_fd_sc_hd__o22ai_4` B2 to Y | tt_025C_1v80 | 11 x 10 | 2 | 1.331 ps against 1.520 ps (cell_fall) | pass |
-
-The miss of `a21oi_2` B1 lies where the inverters miss, at the slowest slew and a small load, with both axes full.
-
-A midpoint runs only the side vectors that gave a slowest entry at either end of its edge, in the tables of the edge that it measures. A vector that is slowest at neither end of a short edge is taken not to be the slowest in its middle. Grid points still run every vector, so every table entry is the slowest of all of them. On the committed grids, the `make all` run on the tree of commit 2ad2661 made 855 to 1,392 runs for each arc with three vectors where the run above made 1,194 to 2,448, and its tables, worst midpoints and missed midpoints came out the same for every arc. That compares the worst and the missed midpoints only. No run has compared every midpoint under both rules.
+A midpoint runs only the side vectors that gave a slowest entry at either end of its edge, in the tables of the edge that it measures. A vector that is slowest at neither end of a short edge is taken not to be the slowest in its middle. Grid points still run every vector, so every table entry is the slowest of all of them. On the committed grids, the `make all` run on the tree of commit 2ad2661 made 855 to 1,392 runs for each arc with three vectors where the `make all` run on the tree of commit bf49ee2, which ran every midpoint under every side vector, made 1,194 to 2,448, and its tables, worst midpoints and missed midpoints came out the same for every arc. That compares the worst and the missed midpoints only. No run has compared every midpoint under both rules.
 
 ### Pin capacitance
 
