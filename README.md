@@ -99,11 +99,13 @@ The setting is the cheapest that met the bound of the convergence study in `repo
 
 | Setting | Worst entry against the bound | Core-seconds over the tt grids | Saving |
 |---|---|---|---|
-| fixed 1 ps | 0.889 | 176.2 | 1.00x |
-| trap, a 200th of the transition, at least 1 ps, `chgtol=1e-16` (chosen) | 0.889 | 111.4 | 1.58x |
-| trap, a 100th of the transition, at least 1 ps | 1.826 | 108.5 | fails |
+| fixed 1 ps | 0.889 | 181.4 | 1.00x |
+| trap, a 200th of the transition, at least 1 ps, `chgtol=1e-16` (chosen) | 0.889 | 114.1 | 1.59x |
+| trap, a 100th of the transition, at least 1 ps | 1.826 | 111.6 | fails |
 
-The figures come from the study's run on the tree of commit 21c5b51. Settings at `reltol=1e-5` failed with "Timestep too small" within the first 4 ps of the ramp of inv_hv_r2 with a 10 ps input, at each of the three 5 V corners, so the reference keeps ngspice's default tolerances.
+The figures come from `make study-tran-step` on the tree of commit 21c5b51, and on the tree of commit df9ad51 for the final 11 x 14 grid of inv_2, which the first run did not hold. The worst entry of the chosen setting, like that of the fixed 1 ps step, lies where the 1 ps floor sets the step, at the fastest slew and the smallest load.
+
+Settings at `reltol=1e-5` failed with "Timestep too small" within the first 4 ps of the ramp of inv_hv_r2 with a 10 ps input, at each of the three 5 V corners, so the reference keeps ngspice's default tolerances.
 
 ### Index grids
 
