@@ -86,6 +86,15 @@ def test_cubic_crossing_falls_back_to_the_line_in_the_last_interval():
     assert 3e-12 < found < 4e-12
 
 
+def test_cubic_crossing_refuses_a_cubic_that_crosses_three_times():
+    # Sample a cubic whose roots 2.2, 2.5 and 2.8 ps share one interval, so the samples rise once through the level
+    time = np.arange(6) * 1e-12
+    voltage = 0.9 + np.array([(t - 2.2) * (t - 2.5) * (t - 2.8) for t in range(6)])
+    assert study.crossing(time, voltage, 0.9, "rise", "probe") == pytest.approx(2.5e-12)
+    with pytest.raises(MeasureError, match="crosses 3 times between 2e-12 and 3e-12 s"):
+        cubic_crossing(time, voltage, 0.9, "rise", "probe")
+
+
 @pytest.mark.parametrize(
     "voltage, message",
     [
@@ -274,3 +283,11 @@ def test_bench_takes_the_setting_that_the_committed_study_chose():
     print(f"study: the report chose {name}; the bench uses {STEP.name}")
     assert STEP.name == name
     assert STEP == next(step for step in study.CANDIDATES if step.name == name)
+
+
+def test_worst_ratio_of_a_candidate_whose_every_job_failed_is_none():
+    # Keep an undefined worst apart from a figure
+    assert study.worst_ratio({}) is None
+    assert study.worst_ratio({"a": {"ratio": 0.5}, "b": {"ratio": 1.5}}) == 1.5
+    assert study.worst_ratio({"b": {"ratio": 1.5}, "a": {"ratio": 0.5}}) == 1.5
+    assert study.ratio_text(None) == "none ran"

@@ -121,7 +121,9 @@ def cubic_crossing(time, voltage, level, edge, where):
     """Return a crossing time found on the cubic through the two samples on each side of it.
 
     The linear crossing chooses the interval and refuses a waveform that does
-    not cross once. At either end of the waveform the linear crossing stands.
+    not cross once. In the first or the last interval of the waveform, which
+    has no sample beyond it, the linear crossing stands. A cubic that crosses
+    the level more than once in the interval is refused.
     """
     linear = crossing(time, voltage, level, edge, where)
     time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
@@ -131,12 +133,13 @@ def cubic_crossing(time, voltage, level, edge, where):
     window = slice(index - 1, index + 3)
     origin = time[index]
     scale = time[index + 1] - time[index]
-    if scale <= 0:
-        return linear
     coefficients = np.polyfit((time[window] - origin) / scale, voltage[window] - level, 3)
     roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
     if len(roots) != 1:
-        return linear
+        raise MeasureError(
+            f"{where}: {edge} crossing of {level:.6g} V: the cubic through the samples at {time[index - 1]:.6g} to"
+            f" {time[index + 2]:.6g} s crosses {len(roots)} times between {time[index]:.6g} and {time[index + 1]:.6g} s"
+        )
     return origin + roots[0] * scale
 
 
@@ -335,6 +338,13 @@ def grid_seconds(results):
     return sum(result["core_seconds"] for result in results.values() if result["job"]["part"] == "grid")
 
 
+def worst_ratio(tables):
+    """Return the worst ratio of any table, or None where a candidate's every job failed."""
+    if not tables:
+        return None
+    return max(entry["ratio"] for entry in tables.values())
+
+
 def choose(summary):
     """Return the name of the cheapest candidate that meets the bound everywhere, or None."""
     passing = [row for row in summary if row["over"] == 0 and not row["failures"] and row["name"] != REFERENCE_STEP.name]
@@ -355,8 +365,8 @@ def summarise(folder, steps, jobs):
             {
                 "name": step.name,
                 "setting": step.describe(),
-                "ratio": max((entry["ratio"] for entry in tables.values()), default=float("nan")),
-                "cubic_ratio": max((entry["ratio"] for entry in cubic.values()), default=float("nan")),
+                "ratio": worst_ratio(tables),
+                "cubic_ratio": worst_ratio(cubic),
                 "over": sum(entry["over"] for entry in tables.values()),
                 "failures": failures,
                 "entries": sum(entry["entries"] for entry in tables.values()),
@@ -366,6 +376,10 @@ def summarise(folder, steps, jobs):
         )
         details[step.name] = tables
     return summary, details, grid_seconds(reference)
+
+
+def ratio_text(ratio):
+    return "none ran" if ratio is None else f"{ratio:.3f}"
 
 
 def write_report(path, summary, details, reference_seconds, chosen, command, jobs):
@@ -392,7 +406,7 @@ def write_report(path, summary, details, reference_seconds, chosen, command, job
         saving = f"{fixed / row['grid_seconds']:.2f}x" if fixed and not row["failures"] else "n/a"
         meets = "yes" if row["over"] == 0 and not row["failures"] else "no"
         lines.append(
-            f"| {row['name']} | {row['setting']} | {row['ratio']:.3f} | {row['cubic_ratio']:.3f} | {row['over']} of {row['entries']}"
+            f"| {row['name']} | {row['setting']} | {ratio_text(row['ratio'])} | {ratio_text(row['cubic_ratio'])} | {row['over']} of {row['entries']}"
             f" | {len(row['failures'])} | {row['grid_seconds']:.1f} | {saving} | {meets} |"
         )
     lines += [""]
