@@ -29,6 +29,9 @@ CORNER = "tt_025C_1v80"
 
 SPICEINIT_MARKER = "bench session tests read this spiceinit"
 
+# Progress line of a long sweep
+PROGRESS = re.compile(r"^\s*Reference value\s*:")
+
 # Level of VTRIP past which the loop of lost_solution.inc has no DC solution
 TRIP_V = 1.0
 
@@ -58,12 +61,24 @@ def run_inverter(project, folder):
 
 
 def run_files(run_dir):
-    """Read the run folder's files, with the folder's own path taken out."""
+    """Read the run folder's files, with the folder's own path and ngspice's progress lines taken out.
+
+    libngspice prints a "Reference value" progress line at intervals of the
+    time that a sweep has taken, so a slower run adds lines that a faster one does not.
+    """
     files = {}
     for path in sorted(run_dir.iterdir()):
         if path.name != ".spiceinit":
-            files[path.name] = path.read_text().replace(str(run_dir), "<run>")
+            lines = path.read_text().replace(str(run_dir), "<run>").splitlines(keepends=True)
+            files[path.name] = "".join(line for line in lines if not PROGRESS.match(line))
     return files
+
+
+def test_run_files_drop_only_the_progress_lines(tmp_path):
+    # Keep every other line of the log, and the folder's path as a label
+    (tmp_path / "ngspice.log").write_text(f" Reference value :  1.00000e-03\nNo. of Data Rows : 1\n> wrdata {tmp_path}/x.txt v(y)\n")
+    (tmp_path / ".spiceinit").write_text("option gmin=1e-7\n")
+    assert run_files(tmp_path) == {"ngspice.log": "No. of Data Rows : 1\n> wrdata <run>/x.txt v(y)\n"}
 
 
 def figures_text(vectors):

@@ -260,4 +260,6 @@ Each CI configuration has a `[[rebuilt]]` entry that compares the committed Libe
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test` beside the fresh characterisation of the sample, which takes two jobs, runs `make check` and the three signoff configurations, and prints the pending list, matched with the built arcs. The tests share a stage with the sample because pytest runs on one core. CI prints the core-seconds of each stage at the end, and `make report` adds the kit comparison after signoff.
+`.ci/run` installs what it needs, runs `make test` beside the fresh characterisation of the sample with one make job for each core of the machine, runs `make check` and the three signoff configurations, and prints the pending list, matched with the built arcs. The tests share a stage with the sample because pytest runs on one core. CI prints the core-seconds and wall time of each stage at the end, and `make report` adds the kit comparison after signoff.
+
+Beside the stage sums CI prints the wall time that a 2-core machine would need, against the budget of 50 minutes. It counts half the core-seconds of the parallel stage, and for every other stage its wall time or half its core-seconds, whichever is more.
