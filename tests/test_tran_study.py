@@ -187,19 +187,33 @@ def test_compare_keeps_a_failed_candidate_job_and_refuses_a_failed_reference():
 # Choice
 
 
-def row(name, seconds, over=0, failures=()):
-    return {"name": name, "grid_seconds": seconds, "over": over, "failures": list(failures)}
+def row(name, points, over=0, failures=(), seconds=100.0):
+    return {"name": name, "grid_points": points, "grid_seconds": seconds, "over": over, "failures": list(failures)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choose_takes_the_cheapest_setting_that_passes(order):
-    # List the settings in both orders; the cheapest one misses and another fails a job
-    rows = [row("dear", 300.0), row("cheap", 120.0), row("cheapest", 50.0, over=1), row("broken", 10.0, failures=["x"])]
+def test_choose_takes_the_setting_of_fewest_time_points_that_passes(order):
+    # List the settings in both orders; the cheapest one misses, another fails a job, and core-seconds disagree
+    rows = [
+        row("dear", 300_000, seconds=10.0),
+        row("cheap", 120_000, seconds=90.0),
+        row("cheapest", 50_000, over=1),
+        row("broken", 10_000, failures=["x"]),
+    ]
     assert choose(rows[::order]) == "cheap"
 
 
 def test_choose_returns_none_when_nothing_passes():
-    assert choose([row("a", 1.0, over=2), row("b", 2.0, failures=["x"])]) is None
+    assert choose([row("a", 1, over=2), row("b", 2, failures=["x"])]) is None
+
+
+def test_grid_points_count_the_grid_jobs_alone():
+    # Leave the extreme points out of the cost
+    results = {
+        "a": {"job": {"part": "grid"}, "runs": [{"samples": 100}, {"samples": 250}]},
+        "b": {"job": {"part": "extreme"}, "runs": [{"samples": 7000}]},
+    }
+    assert study.grid_points(results) == 350
 
 
 def test_load_results_refuses_a_missing_or_garbled_result(tmp_path):

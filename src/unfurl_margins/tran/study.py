@@ -92,7 +92,7 @@ class StudyBench(ArcBench):
     def run_point(self, point):
         figures = super().run_point(point)
         figures = dict(figures)
-        figures["cubic"] = self.cubic_figures(point)
+        figures["cubic"], figures["samples"] = self.cubic_figures(point)
         self.measured[point] = figures
 
         # Drop the waveform, which the reference writes at up to a hundred thousand samples
@@ -100,7 +100,10 @@ class StudyBench(ArcBench):
         return figures
 
     def cubic_figures(self, point):
-        """Measure a point again with the output's crossings found on a cubic through four samples."""
+        """Measure a point again with the output's crossings found on a cubic through four samples.
+
+        Return the figures and the count of time points that ngspice accepted.
+        """
         name = self.file_name(point)
         time, vin, vout = read_columns((self.run_dir / name).read_text(), name, columns=3)
         out_edge = output_edge(self.sense, point.edge)
@@ -114,7 +117,7 @@ class StudyBench(ArcBench):
         span = cubic_crossing(time, vout, _level(second, 0.0, vdd), out_edge, where) - cubic_crossing(
             time, vout, _level(first, 0.0, vdd), out_edge, where
         )
-        return {"delay": end - start, "transition": span / thresholds.derate}
+        return {"delay": end - start, "transition": span / thresholds.derate}, len(time)
 
 
 def cubic_crossing(time, voltage, level, edge, where):
@@ -338,6 +341,11 @@ def grid_seconds(results):
     return sum(result["core_seconds"] for result in results.values() if result["job"]["part"] == "grid")
 
 
+def grid_points(results):
+    """Return the time points that ngspice accepted over the tt grid jobs of one step control."""
+    return sum(run["samples"] for result in results.values() if result["job"]["part"] == "grid" for run in result["runs"])
+
+
 def worst_ratio(tables):
     """Return the worst ratio of any table, or None where a candidate's every job failed."""
     if not tables:
@@ -346,11 +354,15 @@ def worst_ratio(tables):
 
 
 def choose(summary):
-    """Return the name of the cheapest candidate that meets the bound everywhere, or None."""
+    """Return the name of the candidate of fewest time points that meets the bound everywhere, or None.
+
+    Time points count the same in every run of the study, where core-seconds
+    move with whatever else the machine runs beside it.
+    """
     passing = [row for row in summary if row["over"] == 0 and not row["failures"] and row["name"] != REFERENCE_STEP.name]
     if not passing:
         return None
-    return min(passing, key=lambda row: (row["grid_seconds"], row["name"]))["name"]
+    return min(passing, key=lambda row: (row["grid_points"], row["name"]))["name"]
 
 
 def summarise(folder, steps, jobs):
@@ -371,6 +383,7 @@ def summarise(folder, steps, jobs):
                 "failures": failures,
                 "entries": sum(entry["entries"] for entry in tables.values()),
                 "grid_seconds": grid_seconds(results),
+                "grid_points": grid_points(results),
                 "repeats": sum(result["repeats"] for result in results.values()),
             }
         )
@@ -384,7 +397,7 @@ def ratio_text(ratio):
 
 def write_report(path, summary, details, reference_seconds, chosen, command, jobs):
     """Write reports/tran-step.md."""
-    fixed = next((row["grid_seconds"] for row in summary if row["name"] == "fixed-1ps"), None)
+    fixed = next((row for row in summary if row["name"] == "fixed-1ps"), None)
     grid_runs = sum(len(job.points) for job in jobs if job.part == "grid")
     extreme_runs = sum(len(job.points) for job in jobs if job.part == "extreme")
     lines = [
@@ -397,17 +410,20 @@ def write_report(path, summary, details, reference_seconds, chosen, command, job
         f"The reference is {REFERENCE_STEP.describe()}, and took {reference_seconds:.1f} core-seconds over the tt grids.",
         f"A setting meets the bound where every entry lies within {ABSOLUTE_BOUND * 1e12:g} ps or {RELATIVE_BOUND:.1%} of the reference, whichever is larger.",
         "The ratio is the worst difference over the bound. The cubic ratio measures the output crossings of both runs on a cubic through four samples instead of a straight line, so the part of the error that the linear crossings add shows as the difference of the two ratios.",
-        "Core-seconds are those of the tt grids, one ngspice session for each edge and side vector, each with one model load.",
+        "Time points are those that ngspice accepted over the tt grids, and core-seconds are those of the same runs, one ngspice session for each edge and side vector, each with one model load.",
+        "The study chooses by time points, which count the same in every run, because core-seconds move with whatever else the machine runs beside the study.",
         "",
-        "| Setting | Step control | Worst ratio | Cubic ratio | Entries over | Failed jobs | Core-seconds | Saving against fixed-1ps | Meets |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Setting | Step control | Worst ratio | Cubic ratio | Entries over | Failed jobs | Time points | Core-seconds | Saving in time points | Saving in core-seconds | Meets |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in summary:
-        saving = f"{fixed / row['grid_seconds']:.2f}x" if fixed and not row["failures"] else "n/a"
+        usable = fixed and not row["failures"]
+        points = f"{fixed['grid_points'] / row['grid_points']:.2f}x" if usable else "n/a"
+        seconds = f"{fixed['grid_seconds'] / row['grid_seconds']:.2f}x" if usable else "n/a"
         meets = "yes" if row["over"] == 0 and not row["failures"] else "no"
         lines.append(
             f"| {row['name']} | {row['setting']} | {ratio_text(row['ratio'])} | {ratio_text(row['cubic_ratio'])} | {row['over']} of {row['entries']}"
-            f" | {len(row['failures'])} | {row['grid_seconds']:.1f} | {saving} | {meets} |"
+            f" | {len(row['failures'])} | {row['grid_points']} | {row['grid_seconds']:.1f} | {points} | {seconds} | {meets} |"
         )
     lines += [""]
     if chosen:
