@@ -119,8 +119,8 @@ class StepControl:
 
 # The step control of every run, the cheapest that met the bound of the study
 # in reports/tran-step.md. The limit is a 200th of the expected output
-# transition and never under 1 ps.
-STEP = StepControl("trap-t200-c16", "transition", 200, chgtol=1e-16, floor=1e-12)
+# transition and never under 1 ps, at ngspice's default tolerances.
+STEP = StepControl("trap-t200", "transition", 200, floor=1e-12)
 
 # The reference of the study, a fixed step limit of 0.1 ps at default tolerances
 REFERENCE_STEP = StepControl("reference", "fixed", 1e-13)
