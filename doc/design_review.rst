@@ -211,7 +211,7 @@ The fifth review covered the change from a fixed 1 ps transient step to a step c
      - Covered by
    * - H1
      - Under ngspice's default ``chgtol`` of 1e-14 C, more than the whole charge of a 0.5 fF load, the step limit alone sets the step, so a limit of a 400th of the run saved only 2.0 times over o22ai_4 A1's committed grid, and the CI sample of the plan would not fit 50 minutes on two cores.
-     - ``make study-tran-step`` compares candidates with ``chgtol=1e-16`` and ``1e-17``, trap and gear, and limits tied to the expected output transition, and counts their core-seconds over whole grids. The bench takes the cheapest that passes, a 200th of the expected transition and at least 1 ps under ``chgtol=1e-16``, which saved 1.59 times over the study's tt grids. ``.ci/run`` prints the wall time that a 2-core machine would need beside its stage sums.
+     - ``make study-tran-step`` compares candidates at default tolerances and with ``chgtol=1e-16`` and ``1e-17``, trap and gear, and limits tied to the expected output transition, and counts their time points and core-seconds over whole grids. The bench takes the cheapest that passes, a 200th of the expected transition and at least 1 ps at default tolerances, which took 1.75 times fewer time points and 1.29 times fewer core-seconds over the study's tt grids. The same limit under ``chgtol=1e-16`` took 256 more time points, so under this limit ``chgtol`` no longer matters, and the saving is less than the plan hoped. ``.ci/run`` prints the wall time that a 2-core machine would need beside its stage sums.
      - ``reports/tran-step.md``, ``test_bench_takes_the_setting_that_the_committed_study_chose`` and ``test_each_step_control_field_is_in_the_settings``, and the CI summary's line of the 2-core wall time.
    * - H2
      - At ss_100C_1v60 inv_2 and inv_svt_r2 need at least 17 load values, so a limit of 16 would leave inv_2 out of a CI configuration.

@@ -93,17 +93,18 @@ Every run starts from the DC operating point of its first input level, as NLDM a
 
 ### Time step
 
-ngspice sets each run's time step by its own truncation-error control, with the trapezoidal method and `chgtol=1e-16`, well below the 0.9 fC of the smallest load. The step limit is a 200th of the run's expected output transition and never less than 1 ps. `STEP` in `unfurl_margins.tran.bench` holds this setting, and the session cache key carries every field of it. The pin capacitance runs keep a fixed 1 ps step, because the study bounds delays and transitions only.
+ngspice sets each run's time step by its own truncation-error control, with the trapezoidal method at its default tolerances. The step limit is a 200th of the run's expected output transition and never less than 1 ps. `STEP` in `unfurl_margins.tran.bench` holds this setting, and the session cache key carries every field of it. The pin capacitance runs keep a fixed 1 ps step, because the study bounds delays and transitions only.
 
-The setting is the cheapest that met the bound of the convergence study in `reports/tran-step.md`, which you rerun with `make study-tran-step`. The study runs each candidate over the committed grids of inv_2 A, nand3_1 A, o22ai_4 A1 and inv_hv_r2 A at tt under every side vector, and over the extreme points of the kit grid at every corner, and compares each figure with a reference run at a fixed 0.1 ps step and default tolerances. A candidate passes where every entry lies within 0.1 ps or 0.1% of the reference, whichever is larger, and every run of it ends. That bound is a tenth of the midpoint allowance, so the step cannot decide a refinement.
+The setting is the cheapest that met the bound of the convergence study in `reports/tran-step.md`, which you rerun with `make study-tran-step`. The study runs each candidate over the committed grids of inv_2 A, nand3_1 A, o22ai_4 A1 and inv_hv_r2 A at tt under every side vector, and over the extreme points of the kit grid at every corner, and compares each figure with a reference run at a fixed 0.1 ps step and default tolerances. A candidate passes where every entry lies within 0.1 ps or 0.1% of the reference, whichever is larger, and every run of it ends. That bound is a tenth of the midpoint allowance, so the step cannot decide a refinement. The study counts cost in the time points that ngspice accepts over the tt grids, which come out the same in every run, and gives core-seconds beside them.
 
-| Setting | Worst entry against the bound | Core-seconds over the tt grids | Saving |
-|---|---|---|---|
-| fixed 1 ps | 0.889 | 181.4 | 1.00x |
-| trap, a 200th of the transition, at least 1 ps, `chgtol=1e-16` (chosen) | 0.889 | 114.1 | 1.59x |
-| trap, a 100th of the transition, at least 1 ps | 1.826 | 111.6 | fails |
+| Setting | Worst entry against the bound | Time points over the tt grids | Core-seconds | Saving in time points | Saving in core-seconds |
+|---|---|---|---|---|---|
+| fixed 1 ps | 0.889 | 2,393,564 | 199.2 | 1.00x | 1.00x |
+| trap, a 200th of the transition, at least 1 ps (chosen) | 0.889 | 1,366,767 | 154.7 | 1.75x | 1.29x |
+| the same under `chgtol=1e-16` | 0.889 | 1,367,023 | 153.0 | 1.75x | 1.30x |
+| trap, a 100th of the transition, at least 1 ps | 1.826 | 936,262 | 129.2 | fails | fails |
 
-The figures come from `make study-tran-step` on the tree of commit 21c5b51, and on the tree of commit df9ad51 for the final 11 x 14 grid of inv_2, which the first run did not hold. The worst entry of the chosen setting, like that of the fixed 1 ps step, lies where the 1 ps floor sets the step, at the fastest slew and the smallest load.
+The figures come from `make study-tran-step` on the tree of commit b9fdd61, with eight runs at a time and nothing else on the machine. The worst entry of the chosen setting, like that of the fixed 1 ps step, lies where the 1 ps floor sets the step, at the fastest slew and the smallest load. A `chgtol` below the smallest load's charge changed almost nothing, because under this limit the limit still sets most steps. The saving comes from the longer steps of slow output edges. The core-seconds fall less than the time points, because each run also pays for its operating point, its reset and the writing and reading of its waveform.
 
 Settings at `reltol=1e-5` failed with "Timestep too small" within the first 4 ps of the ramp of inv_hv_r2 with a 10 ps input, at each of the three 5 V corners, so the reference keeps ngspice's default tolerances.
 
@@ -113,25 +114,25 @@ An arc starts from its entry in `config/grids.toml`, or, where it has none, from
 
 `make grids` writes the final grid of every built arc to `config/grids.toml`. Commit that file, so that the next run simulates the final grid in one pass. An axis of 24 values guards against a refinement that does not converge, and no built arc comes near it.
 
-The table below gives the `make all` run on the tree of commit 63c4ac6, under the step control above. `inv_svt_r2`, `sky130_fd_sc_hd__inv_2` and `a21oi_2` B1 started from the kit grid, because each had missed its midpoint rule with 12 values per axis, the limit before. Every other arc started from its committed grid, which the earlier `make all` runs from the kit grid had written, and passed in one pass with its worst midpoint within 0.002 ps of the one that those runs found under a fixed 1 ps step.
+`inv_svt_r2`, `sky130_fd_sc_hd__inv_2` and `a21oi_2` B1 had missed their midpoint rule with 12 values per axis, the limit before. The `make all` run on the tree of commit 63c4ac6 refined them again from the kit grid, in three passes each, under the same limit of a 200th of the transition with `chgtol=1e-16`, and `make grids` committed their grids. The table below gives the `make all` run on the tree of commit ea91b5e under the chosen setting, in which every arc started from its committed grid and passed in one pass. Each of the other ten arcs kept its worst midpoint within 0.002 ps of the one that the earlier runs from the kit grid found under a fixed 1 ps step.
 
-| Arc | Corner | Final grid (slews x loads) | Passes | Worst midpoint error | Status |
+| Arc | Corner | Final grid (slews x loads) | Passes from the committed grid | Worst midpoint error | Status |
 |---|---|---|---|---|---|
 | `inv_hv_r2` A to Y | tt_025C_5v00 | 11 x 11 | 1 | 0.961 ps against 1.000 ps (rise_transition) | pass |
-| `inv_svt_r2` A to Y | tt_025C_1v80 | 11 x 15 | 3 from the kit grid | 1.111 ps against 1.114 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__inv_2` A to Y | tt_025C_1v80 | 11 x 14 | 3 from the kit grid | 1.041 ps against 1.051 ps (cell_fall) | pass |
+| `inv_svt_r2` A to Y | tt_025C_1v80 | 11 x 15 | 1 | 1.111 ps against 1.114 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__inv_2` A to Y | tt_025C_1v80 | 11 x 14 | 1 | 1.041 ps against 1.051 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__nand3_1` A to Y | tt_025C_1v80 | 11 x 11 | 1 | 0.970 ps against 1.000 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__nand3_1` B to Y | tt_025C_1v80 | 11 x 11 | 1 | 23.245 ps against 28.219 ps (rise_transition) | pass |
 | `sky130_fd_sc_hd__nand3_1` C to Y | tt_025C_1v80 | 11 x 10 | 1 | 1.380 ps against 1.492 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__a21oi_2` A1 to Y | tt_025C_1v80 | 11 x 10 | 1 | 1.308 ps against 1.497 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__a21oi_2` A2 to Y | tt_025C_1v80 | 11 x 8 | 1 | 15.691 ps against 15.854 ps (cell_fall) | pass |
-| `sky130_fd_sc_hd__a21oi_2` B1 to Y | tt_025C_1v80 | 12 x 13 | 3 from the kit grid | 2.194 ps against 2.571 ps (cell_fall) | pass |
+| `sky130_fd_sc_hd__a21oi_2` B1 to Y | tt_025C_1v80 | 12 x 13 | 1 | 2.193 ps against 2.571 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__o22ai_4` A1 to Y | tt_025C_1v80 | 9 x 8 | 1 | 1.947 ps against 1.968 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__o22ai_4` A2 to Y | tt_025C_1v80 | 10 x 9 | 1 | 4.182 ps against 4.646 ps (cell_fall) | pass |
 | `sky130_fd_sc_hd__o22ai_4` B1 to Y | tt_025C_1v80 | 11 x 9 | 1 | 0.740 ps against 1.000 ps (fall_transition) | pass |
 | `sky130_fd_sc_hd__o22ai_4` B2 to Y | tt_025C_1v80 | 11 x 10 | 1 | 1.331 ps against 1.520 ps (cell_fall) | pass |
 
-The three arcs that were refined again needed their extra values at the slowest input slews and small loads, where the delay bends sharply below about 10 fF. Between the committed samples before and after this run, the largest change of an entry on an unchanged grid was 0.085%, a rise_transition of `inv_hv_r2` that moved from 17.4403 ps to 17.4551 ps.
+The three arcs that were refined again needed their extra values at the slowest input slews and small loads, where the delay bends sharply below about 10 fF. Between the samples committed under the fixed 1 ps step (commit 5398bb7) and those that this run wrote, the largest change of an entry on an unchanged grid is 0.048%, a cell_rise of `sky130_fd_sc_hd__nand3_1` C that moved from 1115.30 ps to 1114.77 ps. The three arcs that were refined again have no earlier tables to compare.
 
 A midpoint runs only the side vectors that gave a slowest entry at either end of its edge, in the tables of the edge that it measures. A vector that is slowest at neither end of a short edge is taken not to be the slowest in its middle. Grid points still run every vector, so every table entry is the slowest of all of them. On the committed grids, the `make all` run on the tree of commit 2ad2661 made 855 to 1,392 runs for each arc with three vectors where the `make all` run on the tree of commit bf49ee2, which ran every midpoint under every side vector, made 1,194 to 2,448, and its tables, worst midpoints and missed midpoints came out the same for every arc. That compares the worst and the missed midpoints only. No run has compared every midpoint under both rules.
 
