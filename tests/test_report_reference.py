@@ -11,6 +11,7 @@ from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.cli import main
 from unfurl_margins.report.reference import (
     compare_corner,
+    csv_path,
     kit_lines,
     kit_section,
     kit_summary,
@@ -308,8 +309,8 @@ def replace_field(signoff, line, column, value):
         (5, "fast", "line 3: own_ps 'fast' is not a number"),
         (5, "", "line 3: own_ps '' is not a number"),
         (6, "nan", "line 3: kit_ps 'nan' is not a finite number"),
-        (6, "0", "line 3: kit_ps 0 is not above zero"),
-        (6, "-10", "line 3: kit_ps -10 is not above zero"),
+        (6, "0", "line 3: kit_ps 0 is zero"),
+        (6, "-0.0", "line 3: kit_ps -0.0 is zero"),
         (0, "sky130_fd_sc_hd__o22ai_4", "line 3: 'sky130_fd_sc_hd__o22ai_4' is not an hd cell of the sample"),
         (3, "rise_power", "line 3: table 'rise_power' is not one of"),
         (1, "A3-Y", f"line 3: 'A3-Y' is not an arc of {A21}"),
@@ -324,6 +325,16 @@ def test_garbled_row_fails(cells, signoff, column, value, match):
     with pytest.raises(ReportError, match=match) as error:
         compare(signoff, cells)
     assert f"reference.{TT}.csv" in str(error.value)
+
+
+def test_negative_kit_delay_takes_its_magnitude(cells, signoff):
+    # Put the kit's a21oi_2 B1 cell_fall at 1.075 ns and 0.5 fF, -15.0773 ps, against an own -27.1309 ps
+    replace_field(signoff, 3, 5, "-27.1309")
+    replace_field(signoff, 3, 6, "-15.0773")
+    entry = next(entry for entry in read_entries(csv_path(signoff, TT), TT, cells) if entry.line == 3)
+    print(f"reference: own {entry.own_ps} ps against kit {entry.kit_ps} ps: {entry.error_pct:.4f}%")
+    assert entry.error_pct == pytest.approx(12.0536 / 15.0773 * 100, rel=1e-9)
+    assert entry.error_pct == pytest.approx(79.9452, abs=1e-3)
 
 
 def test_csv_without_rows_fails(cells, signoff):

@@ -44,8 +44,12 @@ class Entry:
 
     @property
     def error_pct(self):
-        """The error against the kit's value, |own - kit| / kit, in percent."""
-        return abs(self.own_ps - self.kit_ps) / self.kit_ps * 100
+        """The error against the kit's value, |own - kit| / |kit|, in percent.
+
+        A delay is negative where the output crosses its threshold before a
+        slow input does, and the kit's tables hold such entries.
+        """
+        return abs(self.own_ps - self.kit_ps) / abs(self.kit_ps) * 100
 
 
 @dataclass(frozen=True)
@@ -178,8 +182,8 @@ def read_entries(path, corner, cells):
         position = _position(path, line, row["index"])
         own = _number(path, line, "own_ps", row["own_ps"])
         kit = _number(path, line, "kit_ps", row["kit_ps"])
-        if kit <= 0:
-            raise ReportError(f"{path}: line {line}: kit_ps {row['kit_ps']} is not above zero")
+        if kit == 0:
+            raise ReportError(f"{path}: line {line}: kit_ps {row['kit_ps']} is zero, so no error can be taken against it")
 
         # Refuse an entry given twice
         key = (cell.name, pin, output, row["table"], position)

@@ -2,7 +2,6 @@
 
 import json
 import multiprocessing
-import os
 import sys
 import tempfile
 from dataclasses import asdict, dataclass
@@ -458,7 +457,3 @@ def study(project, folder, workers, steps=CANDIDATES, report=None, command="unfu
     path = write_report(report or Path(project.root) / REPORT, summary, details, reference_seconds, chosen, command, jobs)
     print(f"study: wrote {path}; chosen {chosen}; the bench uses {STEP.name}", file=sys.stderr)
     return chosen
-
-
-def default_workers():
-    return max(1, len(os.sched_getaffinity(0)))
