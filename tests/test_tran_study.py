@@ -1,5 +1,6 @@
 """Transient step study"""
 
+import dataclasses
 import json
 from pathlib import Path
 
@@ -305,3 +306,20 @@ def test_worst_ratio_of_a_candidate_whose_every_job_failed_is_none():
     assert study.worst_ratio({"a": {"ratio": 0.5}, "b": {"ratio": 1.5}}) == 1.5
     assert study.worst_ratio({"b": {"ratio": 1.5}, "a": {"ratio": 0.5}}) == 1.5
     assert study.ratio_text(None) == "none ran"
+
+
+@pytest.mark.kit
+def test_run_job_never_reuses_an_earlier_result(tmp_path, monkeypatch):
+    # Leave a result of the same step and job, then run the job with a bench that can't open
+    step = StepControl("probe", "fixed", 1e-12)
+    job = study.Job("tt_025C_1v80", "sky130_fd_sc_hd__inv_2", "A", "Y", "rise", "", ((1e-11, 1e-15),), part="test")
+    path = study.result_path(tmp_path, step, job)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"step": dataclasses.asdict(step), "job": dataclasses.asdict(job), "runs": []}))
+
+    def refuse(self):
+        raise TranError("the bench was asked to run")
+
+    monkeypatch.setattr(study.StudyBench, "open", refuse)
+    with pytest.raises(TranError, match="the bench was asked to run"):
+        study.run_job(Project.load(ROOT), step, job, tmp_path)

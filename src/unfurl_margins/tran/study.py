@@ -205,16 +205,13 @@ def result_path(folder, step, job):
 
 
 def run_job(project, step, job, folder):
-    """Run one job under one step control and write its figures, unless an equal result is there."""
+    """Run one job under one step control and write its figures over any earlier result.
+
+    An earlier result is never reused, because its key could not hold the
+    bench, the models and ngspice that made it.
+    """
     path = result_path(folder, step, job)
     wanted = {"step": asdict(step), "job": asdict(job)}
-    if path.is_file():
-        try:
-            found = json.loads(path.read_text())
-            if {"step": found["step"], "job": found["job"]} == json.loads(json.dumps(wanted)):
-                return path
-        except (OSError, ValueError, KeyError) as error:
-            print(f"study: {path} is unreadable ({error}), running it again", file=sys.stderr)
 
     # Run in a fresh cache, so that every run is live and its core-seconds count
     corner, cell = project.corner(job.corner), project.cell(job.cell)
