@@ -142,7 +142,7 @@ GOOD_NFET = '{ model = "sky130_fd_pr__nfet_01v8", w = 0.65, l = 0.15 }'
     [
         ("xor2", GOOD_NFET, "kind 'xor2' is not one of the own family's ['inv', 'nand2', 'nor2']"),
         ("inv", '{ model = "sky130_fd_pr__nfet_01v8", l = 0.15 }', "nfet needs model, w and l"),
-        ("inv", '{ model = "sky130_fd_pr__nfet_01v8", w = "wide", l = 0.15 }', "nfet needs model, w and l"),
+        ("inv", '{ model = "sky130_fd_pr__nfet_01v8", w = "wide", l = 0.15 }', "nfet: w is 'wide', not a finite number"),
         ("inv", '{ model = "sky130_fd_pr__nfet_01v8", w = -0.65, l = 0.15 }', "nfet has a size that is not positive"),
         ("inv", '{ w = 0.65, l = 0.15 }', "nfet needs model, w and l"),
     ],

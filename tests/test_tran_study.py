@@ -226,7 +226,7 @@ def test_load_results_refuses_a_missing_or_garbled_result(tmp_path):
     path = study.result_path(tmp_path, step, job)
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"job": {}})[:5])
-    with pytest.raises(StudyError, match="no result of probe"):
+    with pytest.raises(StudyError, match="not a result of probe"):
         load_results(tmp_path, step, [job])
 
 

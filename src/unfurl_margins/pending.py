@@ -1,8 +1,10 @@
 """Pending list"""
 
-import json
 import re
 from pathlib import Path
+
+from .cells.catalogue import NAME
+from .reading import read_json, read_text
 
 # Accuracy gates never stand on the list: signoff's kit median, arc and rebuilt checks, and the own gates.
 # rebuilt holds a committed Liberty to 1% of a fresh build, which is how a planted model fault is caught.
@@ -20,6 +22,9 @@ UNBUILT_KINDS = ("cell", "corner", "arc", "part", "check", "config", "fault")
 # and benchmarks over their limit, such as miss:bench:NAME
 MISS_KINDS = ("arc", "test", "bench")
 
+# Statuses of an arc result
+STATUSES = ("pass", "miss")
+
 
 class PendingError(ValueError):
     """A pending list that can't be read or that lists a gate."""
@@ -28,10 +33,8 @@ class PendingError(ValueError):
 def read_pending(path):
     """Read the rows of a pending list as (line, key, reason)."""
     path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"{path} does not exist")
     rows, seen = [], {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(read_text(path, PendingError).splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -88,12 +91,18 @@ def arc_results(runs_dir):
     """Return the status of every built arc, keyed as its miss row names it."""
     statuses = {}
     for path in sorted(Path(runs_dir).glob("*/*/tran_*.json")):
-        try:
-            data = json.loads(path.read_text())
-            key = f"miss:arc:{data['corner']}/{data['cell']}/{data['pin']}_{data['output']}"
-            statuses[key] = (data["status"], path)
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise PendingError(f"{path}: not a tran result ({error})") from error
+        data = read_json(path, PendingError, "a tran result")
+
+        # Refuse a garbled name or status, which would drop a miss from the gate
+        for name in ("corner", "cell", "pin", "output"):
+            if not isinstance(data.get(name), str) or not NAME.fullmatch(data[name]):
+                raise PendingError(f"{path}: not a tran result ({name} is {data.get(name)!r}, not a name)")
+        if data.get("status") not in STATUSES:
+            raise PendingError(
+                f"{path}: not a tran result (status is {data.get('status')!r}, not one of {', '.join(STATUSES)})"
+            )
+        key = f"miss:arc:{data['corner']}/{data['cell']}/{data['pin']}_{data['output']}"
+        statuses[key] = (data["status"], path)
     return statuses
 
 

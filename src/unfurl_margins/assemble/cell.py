@@ -1,12 +1,12 @@
 """Cell Liberty assembly"""
 
-import json
 from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from ..cells.catalogue import POWER_PINS, CatalogueError
 from ..liberty import Attribute, Complex, Group, LibertyError, read_header, write_file
 from ..liberty.header import header_of
+from ..reading import read_json
 from ..results import is_level
 from .timing import (
     LibraryUnits,
@@ -122,8 +122,8 @@ def read_dc(path):
     path = Path(path)
     if not path.is_file():
         raise AssemblyError(f"{path} does not exist; run the dc job first")
+    data = read_json(path, AssemblyError, "a dc result")
     try:
-        data = json.loads(path.read_text())
         _check_levels(data["pins"], ("vil", "vih"))
         _check_levels(data["outputs"], ("vol", "voh"))
     except (ValueError, KeyError, TypeError, AttributeError) as error:

@@ -1,6 +1,5 @@
 """Timing and pin capacitance groups"""
 
-import json
 import sys
 from dataclasses import dataclass, field
 from decimal import Decimal
@@ -8,6 +7,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from ..liberty import Attribute, Complex, Group
+from ..reading import read_json
 from ..results import is_level
 from ..tran.grid import GridError, unit_scale
 
@@ -98,13 +98,7 @@ def _load(path, kind):
     path = Path(path)
     if not path.is_file():
         raise TimingError(f"{path} does not exist; run the {kind} job first")
-    try:
-        data = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError) as error:
-        raise TimingError(f"{path}: not a {kind} result ({error})") from None
-    if not isinstance(data, dict):
-        raise TimingError(f"{path}: not a {kind} result (the top is {type(data).__name__}, not an object)")
-    return path, data
+    return path, read_json(path, TimingError, f"a {kind} result")
 
 
 def _is_text(entry):
@@ -189,9 +183,9 @@ def read_tran(path, cell, corner):
 
     # Name a pin and an output of the catalogue
     pin, output = data.get("pin"), data.get("output")
-    if pin not in {item.name for item in cell.inputs}:
+    if not isinstance(pin, str) or pin not in {item.name for item in cell.inputs}:
         raise TimingError(f"{path}: pin {pin!r} is not an input of {cell.name}")
-    if output not in {item.name for item in cell.outputs}:
+    if not isinstance(output, str) or output not in {item.name for item in cell.outputs}:
         raise TimingError(f"{path}: output {output!r} is not an output of {cell.name}")
 
     # Stop at an arc that missed

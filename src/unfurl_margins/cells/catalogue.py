@@ -1,11 +1,12 @@
 """Cell, corner and sample lists"""
 
+import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..reading import read_toml
 from .function import FunctionError, evaluate, names, side_vectors
 
 
@@ -19,6 +20,7 @@ SUPPLY_OF_CORNER_VOLTAGE = {"1v8": (1.0, 2.5), "5v0": (2.5, 6.0)}
 KINDS = {"inv", "nand2", "nor2"}
 HD_KINDS = {"inv", "nand3", "a21oi", "o22ai", "mux2i", "ebufn"}
 FAMILIES = {"own", "hv", "hd"}
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 POWER_PINS = {
     "VPWR": ("primary_power", "VPWR"),
     "VGND": ("primary_ground", "VGND"),
@@ -164,14 +166,37 @@ def hd_lef_area(cell):
 
 
 def _read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CatalogueError(f"{path} does not exist")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise CatalogueError(f"{path}: {error}") from error
+    return read_toml(path, CatalogueError)
+
+
+def _table(value, where):
+    # Require a TOML table
+    if not isinstance(value, dict):
+        raise CatalogueError(f"{where} is {value!r}, not a table")
+    return value
+
+
+def _text(entry, key, where):
+    # Require a string
+    value = entry.get(key)
+    if not isinstance(value, str):
+        raise CatalogueError(f"{where}: {key} is {value!r}, not a string")
+    return value
+
+
+def _number(entry, key, where):
+    # Require a finite number, so that a string, a boolean, nan or inf is refused
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CatalogueError(f"{where}: {key} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _name(name, where, what):
+    # Require a name that paths, Liberty and grids.toml can all carry unquoted
+    if not NAME.fullmatch(name):
+        raise CatalogueError(f"{where}: {what} {name!r} is not a name of letters, digits and underscores")
+    return name
 
 
 def load_corners(path):
@@ -179,33 +204,40 @@ def load_corners(path):
     table = _read_toml(path).get("corner")
     if not table:
         raise CatalogueError(f"{path}: no [corner.NAME] tables")
+    _table(table, f"{path}: corner")
     corners = {}
     for name, entry in table.items():
-        try:
-            corners[name] = Corner(
-                name=name,
-                process=str(entry["process"]),
-                vdd=float(entry["vdd"]),
-                temp=float(entry["temp"]),
-                header=str(entry["header"]),
-                own_conditions=bool(entry["own_conditions"]),
-            )
-        except KeyError as error:
-            raise CatalogueError(f"{path}: corner {name} has no {error.args[0]}") from error
+        where = f"{path}: corner {name}"
+        _name(name, str(path), "corner")
+        _table(entry, where)
+        for key in ("process", "vdd", "temp", "header", "own_conditions"):
+            if key not in entry:
+                raise CatalogueError(f"{where} has no {key}")
+        own_conditions = entry["own_conditions"]
+        if not isinstance(own_conditions, bool):
+            raise CatalogueError(f"{where}: own_conditions is {own_conditions!r}, not true or false")
+        corners[name] = Corner(
+            name=name,
+            process=_text(entry, "process", where),
+            vdd=_number(entry, "vdd", where),
+            temp=_number(entry, "temp", where),
+            header=_text(entry, "header", where),
+            own_conditions=own_conditions,
+        )
         corners[name].supply
     return corners
 
 
-def _device(cell, entry, key):
+def _device(cell, entry, key, where):
     value = entry.get(key)
     if value is None:
-        raise CatalogueError(f"cell {cell}: no {key}")
-    try:
-        device = Device(str(value["model"]), float(value["w"]), float(value["l"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise CatalogueError(f"cell {cell}: {key} needs model, w and l") from error
+        raise CatalogueError(f"{where}: cell {cell}: no {key}")
+    if not isinstance(value, dict) or not {"model", "w", "l"} <= set(value):
+        raise CatalogueError(f"{where}: cell {cell} {key} needs model, w and l")
+    where = f"{where}: cell {cell} {key}"
+    device = Device(_text(value, "model", where), _number(value, "w", where), _number(value, "l", where))
     if device.w <= 0 or device.l <= 0:
-        raise CatalogueError(f"cell {cell}: {key} has a size that is not positive")
+        raise CatalogueError(f"{where} has a size that is not positive")
     return device
 
 
@@ -260,45 +292,59 @@ def load_cells(path):
     table = _read_toml(path).get("cell")
     if not table:
         raise CatalogueError(f"{path}: no [cell.NAME] tables")
+    _table(table, f"{path}: cell")
     cells = {}
     for name, entry in table.items():
+        _name(name, str(path), "cell")
+        _table(entry, f"{path}: cell {name}")
         family = entry.get("family")
         kind = entry.get("kind")
-        if family not in FAMILIES:
-            raise CatalogueError(f"cell {name}: family {family!r} is not one of {sorted(FAMILIES)}")
+        if not isinstance(family, str) or family not in FAMILIES:
+            raise CatalogueError(f"{path}: cell {name}: family {family!r} is not one of {sorted(FAMILIES)}")
         kinds = HD_KINDS if family == "hd" else KINDS
-        if kind not in kinds:
-            raise CatalogueError(f"cell {name}: kind {kind!r} is not one of the {family} family's {sorted(kinds)}")
+        if not isinstance(kind, str) or kind not in kinds:
+            raise CatalogueError(
+                f"{path}: cell {name}: kind {kind!r} is not one of the {family} family's {sorted(kinds)}"
+            )
         if family == "hd" and not name.startswith(HD_PREFIX):
-            raise CatalogueError(f"cell {name}: a hd cell's name starts with {HD_PREFIX}")
+            raise CatalogueError(f"{path}: cell {name}: a hd cell's name starts with {HD_PREFIX}")
 
         # Read pins, then derive the side vectors
         pins = {}
-        for pin_name, pin in entry.get("pins", {}).items():
+        for pin_name, pin in _table(entry.get("pins", {}), f"{path}: cell {name}: pins").items():
+            where = f"{path}: cell {name} pin {pin_name}"
+            _name(pin_name, f"{path}: cell {name}", "pin")
+            _table(pin, where)
             direction = pin.get("direction")
-            if direction not in ("input", "output"):
-                raise CatalogueError(f"cell {name} pin {pin_name}: direction {direction!r}")
+            if not isinstance(direction, str) or direction not in ("input", "output"):
+                raise CatalogueError(f"{where}: direction {direction!r}")
             if "side" in pin:
                 raise CatalogueError(
-                    f"cell {name} pin {pin_name}: remove the side list, because side vectors are derived from the function"
+                    f"{where}: remove the side list, because side vectors are derived from the function"
                 )
             misplaced = sorted({"function", "three_state"} & set(pin)) if direction == "input" else []
             if misplaced:
-                raise CatalogueError(f"cell {name} pin {pin_name}: an input takes no {' or '.join(misplaced)}")
-            pins[pin_name] = Pin(
-                pin_name, direction, function=str(pin.get("function", "")), three_state=str(pin.get("three_state", ""))
-            )
+                raise CatalogueError(f"{where}: an input takes no {' or '.join(misplaced)}")
+            expressions = {key: pin.get(key, "") for key in ("function", "three_state")}
+            for key, value in expressions.items():
+                if not isinstance(value, str):
+                    raise CatalogueError(f"{where}: {key} is {value!r}, not a string")
+            pins[pin_name] = Pin(pin_name, direction, **expressions)
         directions = {pin.direction for pin in pins.values()}
         if directions != {"input", "output"}:
-            raise CatalogueError(f"cell {name}: needs an input and an output pin")
-        derive_sides(name, pins)
+            raise CatalogueError(f"{path}: cell {name}: needs an input and an output pin")
+        try:
+            derive_sides(name, pins)
+        except CatalogueError as error:
+            raise CatalogueError(f"{path}: {error}") from None
 
-        cell = Cell(name, family, kind, str(entry.get("supply")), pins)
-        if cell.supply not in SUPPLY_OF_CORNER_VOLTAGE:
-            raise CatalogueError(f"cell {name}: supply {cell.supply!r}")
+        supply = entry.get("supply")
+        if not isinstance(supply, str) or supply not in SUPPLY_OF_CORNER_VOLTAGE:
+            raise CatalogueError(f"{path}: cell {name}: supply {supply!r}")
+        cell = Cell(name, family, kind, supply, pins)
         if cell.is_own:
-            cell.nfet = _device(name, entry, "nfet")
-            cell.pfet = _device(name, entry, "pfet")
+            cell.nfet = _device(name, entry, "nfet", path)
+            cell.pfet = _device(name, entry, "pfet", path)
         cells[name] = cell
     return cells
 
@@ -308,12 +354,18 @@ def load_sample(path, cells, corners):
     table = _read_toml(path).get("corner")
     if not table:
         raise CatalogueError(f"{path}: no [corner.NAME] tables")
+    _table(table, f"{path}: corner")
     pairs = []
     for corner_name, entry in table.items():
         if corner_name not in corners:
             raise CatalogueError(f"{path}: unknown corner {corner_name}")
         corner = corners[corner_name]
-        for cell_name in entry.get("cells", []):
+        listed = _table(entry, f"{path}: corner {corner_name}").get("cells", [])
+        if not isinstance(listed, list):
+            raise CatalogueError(f"{path}: corner {corner_name}: cells is {listed!r}, not a list of cell names")
+        for cell_name in listed:
+            if not isinstance(cell_name, str):
+                raise CatalogueError(f"{path}: corner {corner_name}: {cell_name!r} is not a cell name")
             if cell_name not in cells:
                 raise CatalogueError(f"{path}: unknown cell {cell_name}")
             cell = cells[cell_name]

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells.catalogue import side_label, side_text
+from ..reading import read_json
 from ..results import is_level
 from ..spice.deck import node, read_columns, render_pin, side_alters
 
@@ -133,8 +134,8 @@ def read_dc(path):
     path = Path(path)
     if not path.is_file():
         raise HoldoutError(f"{path} does not exist")
+    data = read_json(path, HoldoutError, "a dc result")
     try:
-        data = json.loads(path.read_text())
         for name, pin in data["pins"].items():
             for vector in pin["vectors"]:
                 # Check the side vector, which keys each result to its sweep

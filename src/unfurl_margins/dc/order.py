@@ -1,11 +1,11 @@
 """Pin-order check"""
 
-import json
 import math
 from pathlib import Path
 
 from ..cells.catalogue import side_phrase, side_text
 from ..liberty.tree import unquote
+from ..reading import read_json
 from ..results import is_level
 
 ORDER = ("vol", "vil", "vm", "vih", "voh")
@@ -96,8 +96,8 @@ def check_library(project, library_path):
         dc_path = Path(project.root) / "build" / "runs" / corner / cell.name / "dc.json"
         if not dc_path.is_file():
             raise OrderError(f"{dc_path} does not exist")
+        dc = read_json(dc_path, OrderError, "a dc result")
         try:
-            dc = json.loads(dc_path.read_text())
             pins = dc["pins"]
 
             # Read every figure of every sweep before judging any

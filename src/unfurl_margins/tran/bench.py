@@ -4,15 +4,15 @@ import json
 import math
 import os
 import sys
-import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..cells.catalogue import side_text
+from ..cells.catalogue import NAME, side_text
 from ..cells.function import FunctionError, timing_sense
 from ..liberty import read_header
 from ..spice.deck import cell_values, node, read_columns, render
 from ..spice.measure import EDGES, MeasureError, Thresholds, delay, transition
+from ..reading import read_json, read_toml
 from ..spice.runner import SimulationError
 from . import grid
 
@@ -197,30 +197,61 @@ def _key(corner, cell, pin, output):
     return f"{corner.name}/{cell.name}/{pin}/{output}"
 
 
+def _axes(entry, where):
+    """Check the two index axes of a grid entry or a result, as seconds and farads."""
+    axes = {}
+    for axis in ("index_1", "index_2"):
+        if axis not in entry:
+            raise TranError(f"{where}: has no {axis}")
+        try:
+            values = grid.check_axis(entry[axis], axis, where)
+        except grid.GridError as error:
+            raise TranError(str(error)) from None
+        if values[0] < 0:
+            raise TranError(f"{where}: {axis} starts at {values[0]!r}, below zero")
+        if len(values) > grid.MAX_INDEX_VALUES:
+            raise TranError(f"{where}: {axis} holds {len(values)} values, more than {grid.MAX_INDEX_VALUES}")
+        axes[axis] = values
+    return axes
+
+
+def _check_key(key, where):
+    # Refuse a key that is not CORNER/CELL/PIN/OUTPUT, which grids.toml could not carry
+    parts = key.split("/") if isinstance(key, str) else []
+    if len(parts) != 4 or not all(NAME.fullmatch(part) for part in parts):
+        raise TranError(f"{where}: {key!r} is not a key CORNER/CELL/PIN/OUTPUT of names")
+    return key
+
+
+def read_grids(path):
+    """Read the entries of config/grids.toml as index values by arc key, or none when it is missing."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    table = read_toml(path, TranError)
+    unknown = sorted(set(table) - {"grid"})
+    if unknown:
+        raise TranError(f"{path}: holds {', '.join(unknown)}, and a grids file holds only [grid.KEY] tables")
+    entries = table.get("grid", {})
+    if not isinstance(entries, dict):
+        raise TranError(f"{path}: grid is {entries!r}, not a table of arcs")
+    grids = {}
+    for key, entry in entries.items():
+        where = f"{path}: grid {key}"
+        _check_key(key, f"{path}: grid")
+        if not isinstance(entry, dict) or set(entry) != {"index_1", "index_2"}:
+            found = sorted(entry) if isinstance(entry, dict) else entry
+            raise TranError(f"{where}: holds {found!r}, not index_1 and index_2")
+        grids[key] = _axes(entry, where)
+    return grids
+
+
 def committed_grid(project, corner, cell, pin, output):
     """Return the committed index values of an arc from config/grids.toml, or None."""
-    path = Path(project.root) / GRIDS_FILE
-    if not path.is_file():
-        return None
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle).get("grid", {})
-    except tomllib.TOMLDecodeError as error:
-        raise TranError(f"{path}: {error}") from error
-    entry = table.get(_key(corner, cell, pin, output))
+    entry = read_grids(Path(project.root) / GRIDS_FILE).get(_key(corner, cell, pin, output))
     if entry is None:
         return None
-    where = f"{path}: grid {_key(corner, cell, pin, output)}"
-    try:
-        index_1 = [float(value) for value in entry["index_1"]]
-        index_2 = [float(value) for value in entry["index_2"]]
-        for axis, values in (("index_1", index_1), ("index_2", index_2)):
-            grid.check_axis(values, axis, where)
-            if len(values) > grid.MAX_INDEX_VALUES:
-                raise TranError(f"{where}: {axis} holds {len(values)} values, more than {grid.MAX_INDEX_VALUES}")
-    except (KeyError, TypeError, ValueError) as error:
-        raise TranError(f"{where}: needs two lists of increasing numbers, index_1 and index_2 ({error})") from error
-    return index_1, index_2
+    return entry["index_1"], entry["index_2"]
 
 
 def starting_grid(project, corner, cell, pin, output):
@@ -245,22 +276,18 @@ def starting_grid(project, corner, cell, pin, output):
 def read_final_grid(path):
     """Read the job, arc and final index values of a tran_PIN_OUTPUT.json."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-        key = f"{data['corner']}/{data['cell']}/{data['pin']}/{data['output']}"
-        axes = {axis: [float(value) for value in data[axis]] for axis in ("index_1", "index_2")}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise TranError(f"{path}: not a tran result ({error})") from error
-    return key, axes
+    data = read_json(path, TranError, "a tran result")
+    names = [data.get(name) for name in ("corner", "cell", "pin", "output")]
+    if not all(isinstance(name, str) for name in names):
+        raise TranError(f"{path}: not a tran result (its corner, cell, pin and output are {names!r})")
+    key = _check_key("/".join(names), str(path))
+    return key, _axes(data, str(path))
 
 
 def write_grids(project, result_paths, path=None):
     """Rewrite config/grids.toml with the final grid of each arc result, keeping other entries."""
     path = Path(path) if path else Path(project.root) / GRIDS_FILE
-    entries = {}
-    if path.is_file():
-        with open(path, "rb") as handle:
-            entries = dict(tomllib.load(handle).get("grid", {}))
+    entries = read_grids(path)
     for result in result_paths:
         key, axes = read_final_grid(result)
         entries[key] = axes

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells.catalogue import CatalogueError, Project, side_text
+from ..reading import read_json
 from ..spice.deck import DeckError, read_columns
 from ..spice.measure import EDGES, MeasureError, _level, crossing
 from ..spice.session import Sessions
@@ -325,10 +326,9 @@ def load_results(folder, step, jobs):
     results = {}
     for job in jobs:
         path = result_path(folder, step, job)
-        try:
-            results[job.name()] = json.loads(path.read_text())
-        except (OSError, ValueError) as error:
-            raise StudyError(f"{path}: no result of {step.name} ({error})") from error
+        if not path.is_file():
+            raise StudyError(f"{path}: no result of {step.name}, because the file does not exist")
+        results[job.name()] = read_json(path, StudyError, f"a result of {step.name}")
     return results
 
 
