@@ -2,6 +2,7 @@
 
 import itertools
 import re
+import sys
 
 import pytest
 
@@ -30,11 +31,89 @@ def test_evaluate_gives_the_truth_table(expression, inputs, truth):
         assert evaluate(expression, assignment) == int(bool(truth(*levels))), assignment
 
 
-def test_precedence_puts_not_over_and_over_xor_over_or():
-    # Read as (A & B) | (C ^ (D & E)), not left to right
-    assert evaluate("A & B | C ^ D & E", {"A": 0, "B": 1, "C": 1, "D": 1, "E": 1}) == 0
-    assert evaluate("A & B | C ^ D & E", {"A": 1, "B": 1, "C": 1, "D": 1, "E": 1}) == 1
+def test_precedence_puts_not_over_xor_over_and_over_or():
+    # Read as (A & B) | ((C ^ D) & E), not left to right and not with AND over XOR
+    assert evaluate("A & B | C ^ D & E", {"A": 0, "B": 1, "C": 1, "D": 0, "E": 0}) == 0
+    assert evaluate("A & B | C ^ D & E", {"A": 0, "B": 1, "C": 1, "D": 0, "E": 1}) == 1
+    assert evaluate("A & B | C ^ D & E", {"A": 1, "B": 1, "C": 1, "D": 1, "E": 0}) == 1
     assert evaluate("!A & B", {"A": 0, "B": 0}) == 0
+
+
+# Functions that read otherwise with AND over XOR, with the manual's truth and that other one
+XOR_OVER_AND = [
+    ("A&B^C", lambda A, B, C: A and (B != C), lambda A, B, C: (A and B) != C),
+    ("A^B&C", lambda A, B, C: (A != B) and C, lambda A, B, C: A != (B and C)),
+    ("A B^C", lambda A, B, C: A and (B != C), lambda A, B, C: (A and B) != C),
+    ("A*B^C", lambda A, B, C: A and (B != C), lambda A, B, C: (A and B) != C),
+    ("A|B^C&A", lambda A, B, C: A or ((B != C) and A), lambda A, B, C: A or (B != (C and A))),
+    ("!A&B'^C", lambda A, B, C: (not A) and ((not B) != C), lambda A, B, C: ((not A) and (not B)) != C),
+    ("A'^B C", lambda A, B, C: ((not A) != B) and C, lambda A, B, C: (not A) != (B and C)),
+    ("A^!B&C'", lambda A, B, C: (A != (not B)) and not C, lambda A, B, C: A != ((not B) and not C)),
+    ("(A&B)'^C&A", lambda A, B, C: ((not (A and B)) != C) and A, lambda A, B, C: (not (A and B)) != (C and A)),
+    ("A+B&C^A'", lambda A, B, C: A or (B and (C != (not A))), lambda A, B, C: A or ((B and C) != (not A))),
+]
+
+
+@pytest.mark.parametrize("expression, truth, other", XOR_OVER_AND, ids=[entry[0] for entry in XOR_OVER_AND])
+def test_xor_binds_before_and(expression, truth, other):
+    print(f"function {expression}")
+    rows = list(itertools.product((0, 1), repeat=3))
+    assert any(bool(truth(*levels)) != bool(other(*levels)) for levels in rows), "both readings agree, so the case checks nothing"
+    for levels in rows:
+        assignment = dict(zip(["A", "B", "C"], levels))
+        assert evaluate(expression, assignment) == int(bool(truth(*levels))), assignment
+
+
+# Functions that read otherwise left to right, with OR last
+OR_LAST = [
+    ("A|B^C", lambda A, B, C: A or (B != C), lambda A, B, C: (A or B) != C),
+    ("A|B&C", lambda A, B, C: A or (B and C), lambda A, B, C: (A or B) and C),
+    ("A+B C'", lambda A, B, C: A or (B and not C), lambda A, B, C: (A or B) and not C),
+    ("!A|B^C'", lambda A, B, C: (not A) or (B != (not C)), lambda A, B, C: ((not A) or B) != (not C)),
+]
+
+
+@pytest.mark.parametrize("expression, truth, other", OR_LAST, ids=[entry[0] for entry in OR_LAST])
+def test_or_binds_last(expression, truth, other):
+    print(f"function {expression}")
+    rows = list(itertools.product((0, 1), repeat=3))
+    assert any(bool(truth(*levels)) != bool(other(*levels)) for levels in rows), "both readings agree, so the case checks nothing"
+    for levels in rows:
+        assignment = dict(zip(["A", "B", "C"], levels))
+        assert evaluate(expression, assignment) == int(bool(truth(*levels))), assignment
+
+
+# Depths past Python's call stack, and those that escaped the recursive parser
+DEPTHS = [198, 989, 2 * sys.getrecursionlimit()]
+
+
+@pytest.mark.parametrize("depth", DEPTHS)
+def test_deep_inversions_and_brackets_are_read(depth):
+    print(f"function depth {depth}")
+    assert evaluate("!" * depth + "A", {"A": 1}) == (depth + 1) % 2
+    assert evaluate("A" + "'" * depth, {"A": 1}) == (depth + 1) % 2
+    assert evaluate("(" * depth + "A" + ")" * depth, {"A": 1}) == 1
+    assert evaluate("(" * depth + "!A&B" + ")" * depth + "^B", {"A": 0, "B": 1}) == 0
+    assert names("(" * depth + "B&A" + ")" * depth) == ["B", "A"]
+
+
+@pytest.mark.parametrize("depth", DEPTHS)
+@pytest.mark.parametrize(
+    "shape, message",
+    [
+        (lambda depth: "!" * depth, "ends early"),
+        (lambda depth: "(" * depth, "ends early"),
+        (lambda depth: "(" * depth + "A", "a bracket is not closed"),
+        (lambda depth: "(" * depth + "A" + ")" * (depth + 1), "unexpected ')'"),
+        (lambda depth: "(" * depth + "A&" + ")" * depth, "unexpected ')'"),
+    ],
+    ids=["inversions alone", "brackets alone", "brackets not closed", "one bracket too many", "operand missing"],
+)
+def test_deep_garbled_functions_are_refused(depth, shape, message):
+    expression = shape(depth)
+    print(f"function of {len(expression)} characters")
+    with pytest.raises(FunctionError, match=re.escape(message)):
+        evaluate(expression, {"A": 1})
 
 
 def test_names_in_order_of_first_use():

@@ -47,77 +47,61 @@ def _starts_operand(token):
     return kind in ("name", "constant") or text in ("(", "!")
 
 
-class _Parser:
-    """Recursive descent over OR, XOR, AND and NOT, in rising precedence."""
+# Binding of the binary operators, by the Liberty Reference Manual, the function attribute
+BINDING = {"|": 1, "+": 1, "&": 2, "*": 2, "^": 3}
 
-    def __init__(self, expression, levels):
-        self.expression = expression
-        self.levels = levels
-        self.tokens = tokens(expression)
-        self.position = 0
 
-    def peek(self):
-        return self.tokens[self.position][1] if self.position < len(self.tokens) else None
+def _postfix(expression):
+    """Order the tokens of a function string for a stack machine, in postfix.
 
-    def take(self):
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
+    Inversion binds first, then XOR, then AND, then OR, so `A&B^C` is
+    `A&(B^C)`. The tokens are ordered with a stack instead of by recursion, so
+    that no depth of brackets or of `!` runs out of Python's call stack.
+    """
+    order = []
+    pending = []
+    wanted = True
+    for kind, text in tokens(expression):
 
-    def parse(self):
-        value = self.either()
-        if self.position != len(self.tokens):
-            raise FunctionError(f"function {self.expression!r}: unexpected {self.peek()!r}")
-        return value
+        # Take an operand, an opening bracket or a prefix inversion
+        if wanted:
+            if kind in ("name", "constant"):
+                order.append((kind, text))
+                wanted = False
+            elif text in ("(", "!"):
+                pending.append(text)
+            else:
+                raise FunctionError(f"function {expression!r}: unexpected {text!r}")
 
-    def either(self):
-        value = self.exclusive()
-        while self.peek() in ("|", "+"):
-            self.take()
-            value = self.exclusive() | value
-        return value
+        # Invert the operand just read
+        elif text == "'":
+            order.append(("operator", "!"))
 
-    def exclusive(self):
-        value = self.both()
-        while self.peek() == "^":
-            self.take()
-            value = value ^ self.both()
-        return value
+        # Close a bracket, with what it holds
+        elif text == ")":
+            while pending and pending[-1] != "(":
+                order.append(("operator", pending.pop()))
+            if not pending:
+                raise FunctionError(f"function {expression!r}: unexpected {text!r}")
+            pending.pop()
 
-    def both(self):
-        value = self.negation()
-        while self.peek() in ("&", "*"):
-            self.take()
-            value = self.negation() & value
-        return value
+        # Apply the operators that bind as tightly or more, then wait for the right operand
+        else:
+            # Only a binary operator is left here, as tokens put an AND between two operands
+            while pending and pending[-1] != "(" and (pending[-1] == "!" or BINDING[pending[-1]] >= BINDING[text]):
+                order.append(("operator", pending.pop()))
+            pending.append(text)
+            wanted = True
 
-    def negation(self):
-        if self.peek() == "!":
-            self.take()
-            return 1 - self.negation()
-        value = self.operand()
-        while self.peek() == "'":
-            self.take()
-            value = 1 - value
-        return value
-
-    def operand(self):
-        if self.position >= len(self.tokens):
-            raise FunctionError(f"function {self.expression!r} ends early")
-        kind, text = self.take()
-        if text == "(":
-            value = self.either()
-            if self.peek() != ")":
-                raise FunctionError(f"function {self.expression!r}: a bracket is not closed")
-            self.take()
-            return value
-        if kind == "constant":
-            return int(text)
-        if kind == "name":
-            if text not in self.levels:
-                raise FunctionError(f"function {self.expression!r}: no level for {text}")
-            return self.levels[text]
-        raise FunctionError(f"function {self.expression!r}: unexpected {text!r}")
+    # Refuse a missing operand or bracket
+    if wanted:
+        raise FunctionError(f"function {expression!r} ends early")
+    while pending:
+        operator = pending.pop()
+        if operator == "(":
+            raise FunctionError(f"function {expression!r}: a bracket is not closed")
+        order.append(("operator", operator))
+    return order
 
 
 def evaluate(expression, levels):
@@ -125,7 +109,27 @@ def evaluate(expression, levels):
     for name, level in levels.items():
         if isinstance(level, bool) or level not in (0, 1):
             raise FunctionError(f"function {expression!r}: level of {name} is {level!r}, not 0 or 1")
-    return _Parser(expression, levels).parse()
+
+    # Run the postfix order on a stack of values
+    values = []
+    for kind, text in _postfix(expression):
+        if kind == "constant":
+            values.append(int(text))
+        elif kind == "name":
+            if text not in levels:
+                raise FunctionError(f"function {expression!r}: no level for {text}")
+            values.append(levels[text])
+        elif text == "!":
+            values.append(1 - values.pop())
+        else:
+            right, left = values.pop(), values.pop()
+            if text in ("|", "+"):
+                values.append(left | right)
+            elif text in ("&", "*"):
+                values.append(left & right)
+            else:
+                values.append(left ^ right)
+    return values.pop()
 
 
 def names(expression):
