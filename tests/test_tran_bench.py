@@ -5,6 +5,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from synthetic import stub_root
@@ -416,6 +417,91 @@ def test_an_arc_that_still_misses_with_full_axes_is_a_miss(stub_project, tmp_pat
 
 class FakeSessions:
     version_line = "no ngspice"
+
+
+@pytest.mark.kit
+def test_the_result_names_a_combinational_arc(stub_project, tmp_path, monkeypatch):
+    # A kink past the last load leaves every midpoint on a plane, so one pass ends the arc
+    committed_project(stub_project, [1e-11, 1e-10], [1e-15, 3e-15])
+    monkeypatch.setattr(KinkedBench, "kink", 1e-12)
+    monkeypatch.setattr(bench, "ArcBench", KinkedBench)
+    cell = stub_project.cell("stub_rc")
+    result = bench.characterise_arc(stub_project, FakeSessions(), cell, stub_project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+    print(f"tran bench: result of stub_rc A to Y is {result['timing_sense']} {result['timing_type']} after {result['runs']} runs")
+    assert (result["cell"], result["corner"], result["vdd"]) == ("stub_rc", CORNER, 1.8)
+    assert (result["pin"], result["output"]) == ("A", "Y")
+    assert result["timing_sense"] == "negative_unate"
+    assert result["timing_type"] == "combinational"
+    assert result["status"] == "pass"
+
+    # Count two edges at each of 4 grid points and 4 midpoints
+    assert (result["runs"], result["repeats"]) == (16, 0)
+    assert (result["ngspice"], result["step"]) == ("no ngspice", bench.STEP.describe())
+
+
+# RC response of a fake session
+
+# Resistance of the fake inverter's output
+FAKE_RESISTANCE = 10e3
+
+
+class RCSession:
+    """Answer a bench's steps with the RC step response of an ideal inverter, without ngspice.
+
+    The output switches at the input's 50% crossing and settles with a time
+    constant of FAKE_RESISTANCE times the step's load, so a run settles only if
+    its stop time leaves it about 4.6 time constants.
+    """
+
+    def __init__(self):
+        self.stops = []
+
+    def run(self, commands, outputs, label):
+        # Read the step's parameters and stop time
+        values = dict(line.split()[1].split("=") for line in commands if line.startswith("alterparam"))
+        start_level, end_level = float(values["start_level"]), float(values["end_level"])
+        ramp_time, load = float(values["ramp_time"]), float(values["load"])
+        stop = float(next(line for line in commands if line.startswith("tran")).split()[2])
+        self.stops.append((label, stop))
+
+        # Sample the input ramp and the output's exponential
+        ramp_end = bench.RAMP_START + ramp_time
+        time = np.unique(np.concatenate([np.linspace(0.0, stop, 4001), [bench.RAMP_START, ramp_end]]))
+        time = time[time <= stop]
+        vin = np.interp(time, [0.0, bench.RAMP_START, ramp_end], [start_level, start_level, end_level])
+        switch = bench.RAMP_START + ramp_time / 2
+        tau = FAKE_RESISTANCE * load
+        decay = np.exp(-np.clip(time - switch, 0.0, None) / tau)
+        vout = end_level + (start_level - end_level) * (1 - decay)
+        (name,) = outputs
+        return {name: "".join(f"{t:.12e} {a:.12e} {y:.12e}\n" for t, a, y in zip(time, vin, vout))}
+
+
+@pytest.mark.kit
+def test_a_growing_load_stretches_the_stop_time_and_needs_no_repeat(stub_project, tmp_path):
+    # Each load is four times the last. A guess of the transition that is not
+    # scaled up to the load stops the run about 1.4 time constants after the
+    # output switches, where it has not settled, so the run repeats.
+    cell = stub_project.cell("stub_rc")
+    arc = ArcBench(stub_project, None, cell, stub_project.corner(CORNER), cell.pins["A"], cell.pins["Y"], tmp_path)
+    arc.session = RCSession()
+    loads = [5e-15, 20e-15, 80e-15]
+
+    # Check the premise that the first guess lets the smallest load settle
+    ramp_time = arc.ramp_time(Point("rise", "", 10e-12, loads[0]))
+    first = bench.RAMP_START + ramp_time + bench.TAIL_TRANSITIONS * bench.FIRST_TRANSITION
+    assert first > bench.RAMP_START + ramp_time / 2 + FAKE_RESISTANCE * loads[0] * math.log(100)
+
+    tables = arc.tables([10e-12], loads)
+    for label, stop in arc.session.stops:
+        print(f"tran bench: RC {label} stops at {stop * 1e9:.4g} ns")
+
+    # Expect one run of each edge at each load
+    assert arc.runs == 2 * len(loads)
+    assert arc.repeats == 0
+    for name in ("fall_transition", "rise_transition"):
+        measured = tables[name]["values"][0]
+        assert measured == pytest.approx([FAKE_RESISTANCE * load * math.log(4) for load in loads], rel=TOLERANCE)
 
 
 @pytest.mark.parametrize(

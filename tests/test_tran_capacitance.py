@@ -220,6 +220,49 @@ def test_malformed_run_is_refused(change, message):
         edge_capacitance(refused_file(change), "probe.txt", SYNTHETIC_RAMP, VDD, "probe")
 
 
+# Largest distance from a rail that a run's first sample may have
+START_ALLOWANCE = capacitance.SETTLE_SHARE * VDD
+
+
+def started_off(edge, column, level):
+    """Return the text of a synthetic run whose first sample of one column is moved to a level.
+
+    The level is written in full, as the 12 digits of the other samples would round a level
+    exactly at the allowance to one inside it.
+    """
+    rows = [line.split() for line in triangle_run(edge_ramp(edge)).splitlines()]
+    rows[0][capacitance.COLUMNS.index(column)] = repr(level)
+    return "".join(" ".join(row) + "\n" for row in rows)
+
+
+# Starts on the ground rail, where a level exactly 1% of VDD away is a float.
+# No float lies exactly 1% of 1.8 V from 1.8 V, so the VDD rail has no case at the limit.
+STARTS = {
+    "output of a fall at the allowance": ("fall", "output", START_ALLOWANCE, None),
+    "output of a fall past the allowance": ("fall", "output", float(np.nextafter(START_ALLOWANCE, 1.0)), r"the output starts at 0\.018 V, not within 1% of VDD of a rail"),
+    "pin of a rise at the allowance": ("rise", "pin", START_ALLOWANCE, None),
+    "pin of a rise past the allowance": ("rise", "pin", float(np.nextafter(START_ALLOWANCE, 1.0)), r"the pin runs from 0\.018 V to 1\.8 V, not from 0 V to 1\.8 V as a rise does"),
+    "pin of a rise below ground at the allowance": ("rise", "pin", -START_ALLOWANCE, None),
+    "pin of a rise below ground past the allowance": ("rise", "pin", -float(np.nextafter(START_ALLOWANCE, 1.0)), r"the pin runs from -0\.018 V to 1\.8 V"),
+}
+
+
+@pytest.mark.parametrize("edge, column, level, message", STARTS.values(), ids=STARTS.keys())
+def test_start_limit(edge, column, level, message):
+    ramp = edge_ramp(edge)
+    text = started_off(edge, column, level)
+    print(f"cap: synthetic {edge} whose {column} starts at {level!r} V, {abs(level) - START_ALLOWANCE:.3g} V past the allowance")
+
+    # Check the premise that the level sits exactly at the allowance or just past it
+    if message is None:
+        assert abs(level) == START_ALLOWANCE
+        assert edge_capacitance(text, "probe.txt", ramp, VDD, "probe") == pytest.approx(2e-15, rel=1e-9)
+        return
+    assert abs(level) > START_ALLOWANCE
+    with pytest.raises(CapacitanceError, match=rf"^probe: {message}"):
+        edge_capacitance(text, "probe.txt", ramp, VDD, "probe")
+
+
 def test_file_of_the_other_edge_is_refused():
     print("cap: synthetic fall read as a rise")
     text = triangle_run(edge_ramp("fall"))
