@@ -1,9 +1,12 @@
 """Cell report and summary tests"""
 
+import ast
 import copy
 import json
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -544,3 +547,86 @@ def test_garbled_transient_result_fails(project, name, change, match):
     change(data)
     path.write_text(json.dumps(data))
     expect_failure(project, match)
+
+
+# Imports of the report modules
+
+PACKAGE = ROOT / "src" / "unfurl_margins"
+REPORT_MODULES = ["unfurl_margins.report.error", "unfurl_margins.report.reference", "unfurl_margins.report.summary"]
+
+
+@pytest.mark.parametrize("module", REPORT_MODULES)
+def test_each_report_module_imports_alone_in_a_fresh_interpreter(module):
+    # Import the module first of all, as a circle fails only from one side
+    result = subprocess.run([sys.executable, "-c", f"import {module}"], capture_output=True, text=True, cwd=ROOT)
+    print(f"report imports: {module} alone exits with {result.returncode}")
+    assert result.returncode == 0, result.stderr
+
+
+def module_imports(folder):
+    """Map each module of a package folder to the package's modules that it imports anywhere, inside functions too."""
+    folder = Path(folder)
+    found = {}
+    for path in sorted(folder.rglob("*.py")):
+        parts = list(path.relative_to(folder.parent).with_suffix("").parts)
+        package = parts[:-1]
+        if parts[-1] == "__init__":
+            parts = package = parts[:-1]
+        names = set()
+        for statement in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(statement, ast.Import):
+                names.update(alias.name for alias in statement.names)
+            elif isinstance(statement, ast.ImportFrom):
+                # Resolve a relative import against the module's package
+                base = statement.module
+                if statement.level:
+                    base = ".".join(package[: len(package) - statement.level + 1] + ([base] if base else []))
+                names.add(base)
+                names.update(f"{base}.{alias.name}" for alias in statement.names)
+        found[".".join(parts)] = names
+    return {module: sorted(name for name in names if name in found and name != module) for module, names in found.items()}
+
+
+def circle_through(imports, module):
+    """Return the shortest circle of imports from a module back to itself, as the modules in order, or None."""
+    came_from = {}
+    queue = [module]
+    for current in queue:
+        for imported in imports[current]:
+            if imported == module:
+                circle = [current]
+                while circle[0] != module:
+                    circle.insert(0, came_from[circle[0]])
+                return circle + [module]
+            if imported not in came_from:
+                came_from[imported] = current
+                queue.append(imported)
+    return None
+
+
+def test_no_circle_of_imports_holds_a_report_module():
+    imports = module_imports(PACKAGE)
+    print(f"report imports: {len(imports)} modules, reference imports {imports['unfurl_margins.report.reference']}")
+
+    # Check the premise that the walk sees the report modules and summary's import of reference
+    assert set(REPORT_MODULES) <= set(imports)
+    assert "unfurl_margins.report.reference" in imports["unfurl_margins.report.summary"]
+
+    found = {module: circle_through(imports, module) for module in REPORT_MODULES}
+    assert found == dict.fromkeys(REPORT_MODULES), found
+
+
+def test_a_circle_through_an_import_inside_a_function_is_found(tmp_path):
+    # Make a package whose second module imports the first only when called
+    package = tmp_path / "made"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    (package / "first.py").write_text("from .second import value\n")
+    (package / "second.py").write_text("def value():\n    from . import first\n    return first\n")
+    (package / "third.py").write_text("from .first import value\n")
+    imports = module_imports(package)
+    print(f"report imports: made-up package {imports}")
+    assert imports == {"made": [], "made.first": ["made.second"], "made.second": ["made", "made.first"], "made.third": ["made.first"]}
+    assert circle_through(imports, "made.first") == ["made.first", "made.second", "made.first"]
+    assert circle_through(imports, "made.second") == ["made.second", "made.first", "made.second"]
+    assert circle_through(imports, "made.third") is None

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..tran.bench import arc_name, arcs
-from .summary import ReportError
+from .error import ReportError
 
 # Columns of signoff's models/reference.CORNER.csv
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")

@@ -4,13 +4,12 @@ import json
 from pathlib import Path
 
 from ..cells.catalogue import side_label, side_phrase, side_text
+from ..tran.bench import arc_name, arcs
+from .error import ReportError
+from .reference import NO_REFERENCE, compare_corner, kit_lines, kit_section, kit_summary
 
 LEVELS = ("vm", "vil", "vih", "vol", "voh", "nml", "nmh")
 HELD_OUT = ("vm", "vil", "vih")
-
-
-class ReportError(RuntimeError):
-    """A report whose results are missing or garbled."""
 
 
 def read_result(path, keys):
@@ -320,9 +319,6 @@ def write_reports(project, sample, reference=None):
     hd cell's report and the summary also break signoff's kit median down by
     cell and arc, and one line per hd cell is printed.
     """
-    from ..tran.bench import arc_name, arcs
-    from .reference import NO_REFERENCE, compare_corner, kit_lines, kit_section, kit_summary
-
     root = Path(project.root)
     reports, rows, estimates, printed = {}, [], [], []
     transients, capacitances = [], []
