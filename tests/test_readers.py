@@ -16,6 +16,8 @@ from unfurl_margins.dc.holdout import HoldoutError
 from unfurl_margins.dc.holdout import read_dc as read_holdout_dc
 from unfurl_margins.pending import PendingError, arc_results, check_misses, check_pending
 from unfurl_margins.reading import read_json, read_text, read_toml
+from unfurl_margins.report.error import ReportError
+from unfurl_margins.report.summary import read_result
 from unfurl_margins.tran.bench import TranError, committed_grid, read_final_grid, read_grids, write_grids
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -441,6 +443,7 @@ def test_read_tran_refuses_a_pin_or_output_that_is_not_a_name(tmp_path, change):
         (lambda path: read_tran(path, Project.load(ROOT).cell("sky130_fd_sc_hd__inv_2"), Project.load(ROOT).corner("tt_025C_1v80")), TimingError),
         (read_assembly_dc, AssemblyError),
         (read_holdout_dc, HoldoutError),
+        (lambda path: read_result(path, ["cell"]), ReportError),
     ],
 )
 @pytest.mark.parametrize("data", [b'{"pins": ' + b"[" * 100000, b"\xff{}", b"[]"])

@@ -220,13 +220,13 @@ def test_missing_result_fails(project, corner, cell, name):
 @pytest.mark.parametrize("name", ["dc", "holdout"])
 def test_garbled_json_fails(project, name):
     shutil.copy(CASES / "garbled.json", run_file(project, HV, "inv_hv_r2", name))
-    expect_failure(project, "garbled result")
+    expect_failure(project, "not a result")
 
 
 @pytest.mark.parametrize("name, text", [("dc", "[]"), ("holdout", '"holdout"'), ("dc", "")])
 def test_json_of_another_shape_fails(project, name, text):
     run_file(project, TT, "inv_svt_r2", name).write_text(text)
-    expect_failure(project, "garbled result")
+    expect_failure(project, "not a result")
 
 
 def drop(data, path):
@@ -432,7 +432,7 @@ def test_missing_square_law_estimate_fails(project, corner, cell):
 
 def test_garbled_square_law_estimate_fails(project):
     shutil.copy(CASES / "garbled.json", run_file(project, TT, "inv_svt_r2", "squarelaw"))
-    expect_failure(project, "garbled result")
+    expect_failure(project, "not a result")
 
 
 ESTIMATE_PATHS = [

@@ -414,7 +414,7 @@ def test_garbled_tran_result_fails(cells, runs, arc, change, match):
 
 def test_tran_result_that_is_not_json_fails(cells, runs):
     (runs / TT / A21 / "tran_B1_Y.json").write_text("{ tables")
-    with pytest.raises(ReportError, match="tran_B1_Y.json: garbled tran result"):
+    with pytest.raises(ReportError, match="tran_B1_Y.json: not a tran result"):
         compare(CASES / "signoff", cells, runs)
 
 

@@ -273,7 +273,7 @@ def project_errors():
     from .dc.order import OrderError
     from .liberty import LibertyError
     from .pending import PendingError
-    from .report.summary import ReportError
+    from .report.error import ReportError
     from .spice.deck import DeckError
     from .spice.measure import MeasureError
     from .spice.models import ModelSectionError

@@ -1,12 +1,12 @@
 """Kit comparison per hd cell"""
 
 import csv
-import json
 import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..reading import read_json, read_text
 from ..tran.bench import arc_name, arcs
 from .error import ReportError
 
@@ -152,10 +152,11 @@ def read_entries(path, corner, cells):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} does not exist; run signoff run signoff/hd-sample.toml first")
+    text = read_text(path, ReportError)
     try:
-        reader = csv.DictReader(path.read_text().splitlines())
+        reader = csv.DictReader(text.splitlines())
         rows = [(reader.line_num, row) for row in reader]
-    except (UnicodeDecodeError, csv.Error) as error:
+    except csv.Error as error:
         raise ReportError(f"{path}: not a csv file ({error})") from None
 
     # Check the header
@@ -201,13 +202,7 @@ def _report_json(reference):
     path = Path(reference) / "report.json"
     if not path.is_file():
         raise ReportError(f"{path} does not exist; run signoff run signoff/hd-sample.toml first")
-    try:
-        data = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError) as error:
-        raise ReportError(f"{path}: not a signoff report ({error})") from None
-    if not isinstance(data, dict):
-        raise ReportError(f"{path}: not a signoff report")
-    return path, data
+    return path, read_json(path, ReportError, "a signoff report")
 
 
 def read_signoff_median(reference, corner):
@@ -234,11 +229,11 @@ def _read_tran(path, cell, corner, pin, output):
     """Read one arc's tran result, refusing a file of another arc."""
     if not path.is_file():
         raise ReportError(f"{path} does not exist; run make first")
+    data = read_json(path, ReportError, "a tran result")
     try:
-        data = json.loads(path.read_text())
         found = (data["cell"], data["corner"], data["pin"], data["output"])
         data["status"]
-    except (ValueError, UnicodeDecodeError, KeyError, TypeError) as error:
+    except KeyError as error:
         raise ReportError(f"{path}: garbled tran result ({error!r})") from None
     if found != (cell, corner, pin, output):
         raise ReportError(f"{path} holds {found[2]} to {found[3]} of {found[0]} at {found[1]}, not {pin} to {output} of {cell} at {corner}")

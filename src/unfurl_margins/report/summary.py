@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from ..cells.catalogue import side_label, side_phrase, side_text
+from ..reading import read_json
 from ..tran.bench import arc_name, arcs
 from .error import ReportError
 from .reference import NO_REFERENCE, compare_corner, kit_lines, kit_section, kit_summary
@@ -17,12 +18,10 @@ def read_result(path, keys):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} does not exist; run make first")
-    try:
-        data = json.loads(path.read_text())
-        for key in keys:
-            data[key]
-    except (ValueError, KeyError, TypeError) as error:
-        raise ReportError(f"{path}: garbled result ({error})") from error
+    data = read_json(path, ReportError, "a result")
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise ReportError(f"{path}: garbled result (no {', '.join(missing)})")
     return data
 
 
