@@ -166,6 +166,7 @@ def test_edit_applies_every_edit_in_order(capsys, tmp_path):
         (["--set", "cell(CELL)/area", "1 ; b"], "area"),
         (["--remove", "cell(CELL)/leakage"], "leakage"),
         (["--set", "cell(CELL/area", "2.5"], "cell(CELL/area"),
+        (["--set", "cell(CELL)/area", "1e99999999999999999999"], "outside the range of a floating-point number"),
         ([], "at least one --set or --remove"),
     ],
 )
@@ -245,7 +246,7 @@ def test_scale_refusal_writes_nothing(capsys, tmp_path, options, reason):
     assert not output.exists()
 
 
-@pytest.mark.parametrize("temperature", ["warm", "nan", "inf"])
+@pytest.mark.parametrize("temperature", ["warm", "nan", "inf", "1e400", "-1e99999999999", "1e99999999999999999999"])
 def test_scale_refuses_a_temperature_that_is_not_a_number(capsys, tmp_path, temperature):
     output = tmp_path / "scaled.lib"
     arguments = ["--pair", CASES / "scale_cold.lib", "--temperature", temperature, "--name", "unit_30"]

@@ -203,6 +203,29 @@ def test_value_that_would_not_parse_back_is_refused(path, text, reason):
     assert f"edit path {path!r}" in message and reason in message
 
 
+@pytest.mark.parametrize(
+    "path, text, reason",
+    [
+        ("cell(NAND2)/area", "1e99999999999999999999", "area is 1e99999999999999999999"),
+        ("cell(NAND2)/area", "-1e-400", "area is -1e-400"),
+        ("cell(NAND2)/pin(Y)/timing()[1]/cell_rise(delay_2x2)/values", '("0.011, 1e400", "0.033, 0.044")', "values is 1e400"),
+        ("capacitive_load_unit", '(1e1000000, "ff")', "capacitive_load_unit is 1e1000000"),
+        ("cell(NAND2)/leakage_power()", "value : 1.8e308 ;", "value is 1.8e308"),
+    ],
+)
+def test_number_beyond_a_float_is_refused(path, text, reason):
+    message = refused(path, text)
+    assert f"edit path {path!r}" in message and f"{reason}, outside the range of a floating-point number" in message
+
+
+def test_number_at_the_ends_of_a_float_is_set():
+    tree = library()
+    set_at(tree, "cell(NAND2)/area", "1.7e308")
+    set_at(tree, "cell(NAND2)/leakage_power()", "value : 5e-324 ;")
+    cell = tree.group("cell", "NAND2")
+    assert (cell.attribute("area"), cell.group("leakage_power").attribute("value")) == ("1.7e308", "5e-324")
+
+
 def test_simple_and_complex_forms_are_not_mixed():
     assert "area is a simple attribute" in refused("cell(NAND2)/area", "(2.5)")
     assert "capacitive_load_unit is a complex attribute" in refused("capacitive_load_unit", "1.0")

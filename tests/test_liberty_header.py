@@ -94,11 +94,27 @@ def test_missing_number_is_named(tmp_path, name):
 
 
 @pytest.mark.parametrize("name", THRESHOLDS + ("slew_derate_from_library", "nom_voltage"))
-@pytest.mark.parametrize("value", ["5O.0", '"50.0"', "fifty", "nan", "1e999"])
+@pytest.mark.parametrize("value", ["5O.0", '"50.0"', "fifty", "nan", "inf"])
 def test_garbled_number_is_named(tmp_path, name, value):
     path = edited(tmp_path, name, value)
     with pytest.raises(LibertyError, match=rf"edited.lib: library attribute {name} is .*, not a number"):
         read_header(path)
+
+
+@pytest.mark.parametrize("name", ["input_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_voltage", "nom_temperature"])
+@pytest.mark.parametrize("value", ["1e99999999999999999999", "1e999", "-1.8e308", "1e-400", "-1e-99999999999999999999"])
+def test_number_beyond_a_float_is_refused(tmp_path, name, value):
+    path = edited(tmp_path, name, value)
+    reason = f"library attribute {name} is {value}, outside the range of a floating-point number"
+    with pytest.raises(LibertyError, match=rf"edited.lib: {re.escape(reason)}"):
+        read_header(path)
+
+
+@pytest.mark.parametrize("value", ["1.7e308", "5e-324", "-5e-324"])
+def test_number_at_the_ends_of_a_float_is_read(tmp_path, value):
+    header = read_header(edited(tmp_path, "nom_voltage", value))
+    print(f"header: nom_voltage {value} reads as {header.nom_voltage!r}")
+    assert header.nom_voltage == float(value) != 0
 
 
 @pytest.mark.parametrize("name", ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit", "default_operating_conditions"])
@@ -113,6 +129,30 @@ def test_missing_capacitive_load_unit_fails(tmp_path):
     path.write_text(BASE.replace('    capacitive_load_unit (1.0, "pf");\n', ""))
     with pytest.raises(LibertyError, match="capacitive_load_unit is given 0 times"):
         read_header(path)
+
+
+@pytest.mark.parametrize("scale", ["1e1000000", "1e-1000030", "1e400", "1e-400", "1e99999999999999999999"])
+def test_capacitive_load_unit_beyond_a_float_is_refused(tmp_path, scale):
+    path = tmp_path / "edited.lib"
+    path.write_text(BASE.replace('capacitive_load_unit (1.0, "pf");', f'capacitive_load_unit ({scale}, "pf");'))
+    reason = f"capacitive_load_unit scale is {scale}, outside the range of a floating-point number"
+    with pytest.raises(LibertyError, match=rf"edited.lib: {re.escape(reason)}"):
+        read_header(path)
+
+
+@pytest.mark.parametrize(
+    "scale, text",
+    [
+        ("1.0000000000", "1pf"),
+        ("1.00000000000000000000000000001", "1.00000000000000000000000000001pf"),
+        ("1e2", "100pf"),
+        ("0.0010", "0.001pf"),
+    ],
+)
+def test_capacitive_load_unit_scale_is_written_exactly(tmp_path, scale, text):
+    path = tmp_path / "edited.lib"
+    path.write_text(BASE.replace('capacitive_load_unit (1.0, "pf");', f'capacitive_load_unit ({scale}, "pf");'))
+    assert read_header(path).capacitive_load_unit == text
 
 
 def test_missing_operating_conditions_fail(tmp_path):

@@ -157,6 +157,19 @@ def test_noise_value_that_is_not_a_number_is_refused(name):
         assert f"{name} is" in message and "must be numbers" in message
 
 
+@pytest.mark.parametrize("value", ["1e99999999999999999999", "1e400", "-1e-400"])
+def test_number_beyond_a_float_is_refused(value):
+    outside = "outside the range of a floating-point number"
+
+    # Compare a header attribute given in both
+    messages = refused(library("INV", nom_voltage=value), library("BUF", nom_voltage=value))
+    assert all(f"library / nom_voltage is {value}, {outside}" in message for message in messages)
+
+    # Bound a noise value
+    for message in refused(library(), library(vil=value)):
+        assert "input_voltage" in message and f"vil in input " in message and f"is {value}, {outside}" in message
+
+
 def test_noise_group_with_other_statements_is_refused():
     longer = parse_text(BASE.replace("vimax : 1.8;", "vimax : 1.8;\n        vimin : 0;"))
     for message in refused(library(), longer):

@@ -1,12 +1,14 @@
 """Liberty parser and tree tests"""
 
 import ast
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
 import unfurl_margins.liberty
 from unfurl_margins.liberty import Attribute, Complex, Group, LibertyError, parse_file, parse_text
+from unfurl_margins.liberty.tree import decimal
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -207,6 +209,37 @@ def test_equality_is_by_value():
     table = second.group("cell", "CELL").group("pin", "Y").group("timing").group("cell_rise")
     table.items[-1].args[1] = '"0.033, 0.045"'
     assert first != second
+
+
+# Numbers
+
+
+@pytest.mark.parametrize(
+    "text, expected",
+    [
+        ("1.5", Decimal("1.5")),
+        ("-0.0", Decimal("0")),
+        ("1.7e308", Decimal("1.7e308")),
+        ("-1.7e308", Decimal("-1.7e308")),
+        ("5e-324", Decimal("5e-324")),
+        ("0e-99999", Decimal("0")),
+        ("1.5x", None),
+        ("nan", None),
+        ('"1.5"', None),
+        (None, None),
+    ],
+)
+def test_decimal_reads_what_a_float_holds(text, expected):
+    print(f"\ntree: {text!r} reads as {decimal(text)!r}")
+    assert decimal(text) == expected
+
+
+@pytest.mark.parametrize("text", ["1.8e308", "-1.8e308", "2e-324", "-2e-324", "1e99999999999999999999", "1e-99999999999999999999"])
+def test_decimal_refuses_what_a_float_cannot_hold(text):
+    with pytest.raises(LibertyError, match=rf"^area is {text}, outside the range of a floating-point number$"):
+        decimal(text, "area")
+    with pytest.raises(LibertyError, match=rf"^{text} is outside the range of a floating-point number$"):
+        decimal(text)
 
 
 # Module layout

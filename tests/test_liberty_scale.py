@@ -2,6 +2,7 @@
 
 import math
 import time
+from decimal import Decimal
 from fractions import Fraction
 from pathlib import Path
 
@@ -259,6 +260,72 @@ def test_unknown_or_garbled_number_is_refused(replacements, reason):
     library = edited(UNITS, *replacements)
     for units in ({"time_unit": "1ps"}, {"capacitive_load_unit": (1, "ff")}, {}):
         assert reason in refused(convert_units, library, **units)
+
+
+# Numbers beyond a float
+
+OUTSIDE = "outside the range of a floating-point number"
+
+
+@pytest.mark.parametrize(
+    "replacements, reason",
+    [
+        ([("capacitance : 0.0017;", "capacitance : 1e99999999999999999999;")], 'pin ("D") / capacitance is 1e99999999999999999999'),
+        ([("capacitance : 0.0017;", "capacitance : 1e-400;")], 'pin ("D") / capacitance is 1e-400'),
+        ([('values ("0.2, 0.75", \\', 'values ("0.2, 1e400", \\')], 'values: entry 1 of "0.2, 1e400" is 1e400'),
+        ([("rise_capacitance_range (0.0015, 0.0017);", "rise_capacitance_range (0.0015, -1e400);")], "entry 0 of -1e400 is -1e400"),
+        (
+            [("violation_delay_degrade_pct : 10.0;", "violation_delay_degrade_pct : 1e99999999999999999999;")],
+            "violation_delay_degrade_pct is 1e99999999999999999999",
+        ),
+        ([("slope : 8.3631;", 'slope : 8.3631;\n piece_define ("0, 1e400");')], 'piece_define: entry 1 of "0, 1e400" is 1e400'),
+        ([('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", 1e400);')], "voltage_map: entry 0 of 1e400 is 1e400"),
+    ],
+)
+def test_number_beyond_a_float_is_refused_by_the_converter(replacements, reason):
+    library = edited(UNITS, *replacements)
+    for units in ({"time_unit": "1ps"}, {"capacitive_load_unit": (1, "ff")}, {}):
+        assert f"{reason}, {OUTSIDE}" in refused(convert_units, library, **units)
+
+
+@pytest.mark.parametrize(
+    "value, unit, product",
+    [
+        ("1e308", (1, "ff"), "1e308 times 1e3 is 1e311"),
+        ("1.7e305", (1, "ff"), "1.7e305 times 1e3 is 1.7e308"),
+        ("5e-322", (1000, "pf"), "5e-322 times 1e-3 is 5e-325"),
+    ],
+)
+def test_product_beyond_a_float_is_refused(value, unit, product):
+    library = edited(UNITS, ("capacitance : 0.0017;", f"capacitance : {value};"))
+    if product.endswith("1.7e308"):
+        pin = convert_units(library, capacitive_load_unit=unit).group("cell", "DFF").group("pin", "D")
+        assert pin.attribute("capacitance") == "1.7e308"
+        return
+    assert f'pin ("D") / capacitance: {product}, {OUTSIDE}' in refused(convert_units, library, capacitive_load_unit=unit)
+
+
+def test_long_number_keeps_the_digits_that_the_precision_holds():
+    # 254 digits do not fit the converter's 200, so the product keeps 46 after the point
+    text = "1" + "0" * 150 + "." + "0" * 100
+    assert scale_number(text, Factor.of(Fraction(1000)), "case") == "1" + "0" * 153 + "." + "0" * 46
+
+
+@pytest.mark.parametrize(
+    "scale, text",
+    [("1e400", "1e400"), ("1e99999999999999999999", "1e99999999999999999999"), (Decimal("1e-400"), "1E-400"), (10**400, "1" + "0" * 400)],
+    ids=["1e400", "1e99999999999999999999", "Decimal 1e-400", "10**400"],
+)
+def test_new_capacitive_load_unit_beyond_a_float_is_refused(scale, text):
+    message = refused(convert_units, parse_text(UNITS), capacitive_load_unit=(scale, "ff"))
+    assert f"capacitive_load_unit scale is {text}, {OUTSIDE}" in message
+
+
+@pytest.mark.parametrize("scale", ["1e400", "1e-400", "1e99999999999999999999"])
+def test_library_capacitive_load_unit_beyond_a_float_is_refused(scale):
+    library = edited(UNITS, ('capacitive_load_unit (1.0, "pf");', f'capacitive_load_unit ({scale}, "pf");'))
+    message = refused(convert_units, library, capacitive_load_unit=(1, "ff"))
+    assert f"library (unit_scale): capacitive_load_unit scale is {scale}, {OUTSIDE}" in message
 
 
 @pytest.mark.parametrize("time_unit", ["2ns", "1us", "1 ps", 1])
@@ -598,6 +665,43 @@ def test_conditions_name(name, temperature, expected):
 )
 def test_bad_arguments_are_refused(temperature, name, reason):
     assert reason in refused(derate, *pair(), temperature, name)
+
+
+@pytest.mark.parametrize(
+    "line, value, reason",
+    [
+        ("nom_temperature : 100.0;", "nom_temperature : 1e99999999999999999999;", "nom_temperature in the first input (library unit_ss_100C_1v60) is 1e99999999999999999999"),
+        ("nom_voltage : 1.6;", "nom_voltage : 1e400;", "nom_voltage in the first input (library unit_ss_100C_1v60) is 1e400"),
+        ("max_capacitance : 0.3;", "max_capacitance : 1e-400;", 'pin ("Y") / max_capacitance in the first input (library unit_ss_100C_1v60) is 1e-400'),
+        ("value : 3.0;", "value : -1e400;", 'leakage_power () / value in the first input (library unit_ss_100C_1v60) is -1e400'),
+    ],
+)
+def test_derate_refuses_a_number_beyond_a_float(line, value, reason):
+    hot, cold = edited(HOT, (line, value)), parse_text(COLD)
+    assert f"{reason}, {OUTSIDE}" in refused(derate, hot, cold, 30, "unit_derated")
+    assert f"{reason.replace('first', 'second')}, {OUTSIDE}" in refused(derate, cold, hot, 30, "unit_derated")
+
+
+@pytest.mark.parametrize(
+    "temperature",
+    [Decimal("1e400"), Decimal("-1e99999999999"), Decimal("1e-400"), 10**400, 1e308 * 10],
+    ids=["1e400", "-1e99999999999", "1e-400", "10**400", "inf"],
+)
+def test_derate_refuses_a_target_beyond_a_float(temperature):
+    message = refused(derate, *pair(), temperature, "unit_derated")
+    assert "temperature" in message and ("not a finite number" in message or OUTSIDE in message)
+
+
+@pytest.mark.parametrize(
+    "line, value, reason",
+    [
+        ("max_capacitance : 0.3;", "max_capacitance : 1.7e308;", 'cell ("INV") / pin ("Y"): max_capacitance blends to -inf'),
+        ('values ("0.030, 0.045, 0.600", \\', 'values ("1.7e308, 0.045, 0.600", \\', 'cell_rise ("delay_3x3"): a values entry blends to -inf'),
+    ],
+)
+def test_derate_refuses_a_blend_beyond_a_float(line, value, reason):
+    hot = edited(HOT, (line, value))
+    assert f"{reason}, {OUTSIDE}" in refused(derate, hot, parse_text(COLD), -180, "unit_derated")
 
 
 def test_input_that_is_not_a_library_is_refused_by_derate():

@@ -220,6 +220,25 @@ def test_refusal(kind, replacements, reason):
     assert reason in refused(kind, *replacements)
 
 
+@pytest.mark.parametrize(
+    "replacements, reason",
+    [
+        ([(ROW_1, '"3.0, 5.0, 1e99999999999999999999, 17.5"')], "values row 1 entry 2 is 1e99999999999999999999"),
+        ([(ROW_1, '"3.0, 5.0, 1e400, 17.5"')], "values row 1 entry 2 is 1e400"),
+        ([(ROW_1, '"3.0, 5.0, 1e-400, 17.5"')], "values row 1 entry 2 is 1e-400"),
+        ([(LOAD_INDEX, 'index_2 ("0.01, 0.02, 0.04, 1.8e308");')], "index_2 entry 3 is 1.8e308"),
+        ([(SLEW_INDEX, 'index_1 ("-1e-99999999999999999999, 0.2, 0.4");')], "index_1 entry 0 is -1e-99999999999999999999"),
+    ],
+)
+def test_entry_beyond_a_float_is_refused(replacements, reason):
+    assert f"{reason}, outside the range of a floating-point number" in refused("cell_rise", *replacements)
+
+
+def test_entry_at_the_ends_of_a_float_is_read():
+    table = read("cell_rise", edited((ROW_1, '"5e-324, 5.0, 9.0, 1.7e308"')))
+    assert table.values[1] == (5e-324, 5.0, 9.0, 1.7e308)
+
+
 def test_template_defined_twice_is_refused():
     text = edited(('power_lut_template ("power_4")', 'lu_table_template ("delay_3x4")'))
     with pytest.raises(LibertyError, match="template delay_3x4 is defined twice"):

@@ -2,11 +2,10 @@
 
 import argparse
 import time
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from .parse import parse_file, parse_text
-from .tree import Group, LibertyError
+from .tree import Group, LibertyError, decimal
 from .write import write, write_file
 
 
@@ -147,11 +146,11 @@ class _Edit(argparse.Action):
 def _temperature(text):
     # Keep the temperature's text exact, so that 30 is written as 30
     try:
-        value = Decimal(text)
-    except InvalidOperation:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a temperature in C") from None
-    if not value.is_finite():
-        raise argparse.ArgumentTypeError(f"{text!r} is not a finite temperature")
+        value = decimal(text.strip(), "temperature")
+    except LibertyError as error:
+        raise argparse.ArgumentTypeError(error.reason) from None
+    if value is None:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a temperature in C")
     return value
 
 

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 
 from .lexicon import is_argument, is_name
 from .parse import parse_text
-from .tree import Attribute, Complex, Group, LibertyError, check_value, unquote
+from .tree import Attribute, Complex, Group, LibertyError, check_value, decimal, unquote
 
 _WHOLE_NUMBER = re.compile(r"[0-9]+")
+_SEPARATOR = re.compile(r"\s*,\s*")
 
 
 @dataclass(frozen=True, slots=True)
@@ -216,6 +217,25 @@ def _parse_items(text, wrapper, path, step, what):
         raise _error(path, step, f"{what} {text!r} does not parse ({error.reason})") from None
 
 
+def _check_numbers(items, path, step):
+    """Refuse a number that a float can't hold in new statements and everything in them.
+
+    A simple value is read when it stands bare, and a complex argument when it is a
+    number or a quoted list of them, as the table reader and the converter read them.
+    """
+    for item in items:
+        if type(item) is Group:
+            _check_numbers(item.items, path, step)
+            continue
+        texts = [unquote(arg).strip() for arg in item.args] if type(item) is Complex else [item.value]
+        try:
+            for text in texts:
+                for piece in _SEPARATOR.split(text):
+                    decimal(piece, item.name)
+        except LibertyError as error:
+            raise _error(path, step, error.reason) from None
+
+
 def _set_simple(group, step, text, path):
     """Set a simple attribute of a group."""
     name = step.name
@@ -225,11 +245,12 @@ def _set_simple(group, step, text, path):
     if forms == {Complex}:
         raise _error(path, step, f"{name} is a complex attribute of {group.label()}, so its value starts with '('")
 
-    # Check the value as the writer would
+    # Check the value as the writer would, and its number as a reader would
     try:
         check_value(name, text)
     except LibertyError as error:
         raise _error(path, step, error.reason) from None
+    _check_numbers([Attribute(name, text)], path, step)
 
     # Replace it where it stands or append it
     try:
@@ -250,6 +271,7 @@ def _set_complex(group, step, text, path):
     items = _parse_items(text, f"library (edit) {{\n{name} {text} ;\n}}\n", path, step, "argument list")
     if len(items) != 1 or type(items[0]) is not Complex or items[0].name != name:
         raise _error(path, step, f"argument list {text!r} is not one list of arguments")
+    _check_numbers(items, path, step)
 
     # Replace the first and drop the others, or append it
     places = [index for index, item in enumerate(group.items) if type(item) is Complex and item.name == name]
@@ -264,6 +286,7 @@ def _set_complex(group, step, text, path):
 def _set_group(group, step, text, path):
     """Set the body of a child group, or append the group."""
     items = _parse_items(text, f"{step.name} () {{\n{text}\n}}\n", path, step, "group body")
+    _check_numbers(items, path, step)
 
     # Replace the body of the matched group, or append a new group
     found = _pick(group, step, path)

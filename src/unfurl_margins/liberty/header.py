@@ -1,6 +1,5 @@
 """Liberty header reading"""
 
-import math
 from dataclasses import dataclass
 
 from .parse import parse_until, read_text
@@ -64,14 +63,27 @@ def _text(library, name, path):
     return value
 
 
+def _decimal(text, what, path):
+    # Read a number, naming the file when a float can't hold it
+    try:
+        return decimal(text, what)
+    except LibertyError as error:
+        raise LibertyError(error.reason, str(path)) from None
+
+
 def _number(library, name, path):
-    # Read one attribute as a finite number
+    # Read one attribute as a number
     text = _text(library, name, path)
-    value = decimal(text)
-    number = math.nan if value is None else float(value)
-    if not math.isfinite(number):
+    value = _decimal(text, f"library attribute {name}", path)
+    if value is None:
         raise LibertyError(f"library attribute {name} is {text}, not a number", str(path))
-    return number
+    return float(value)
+
+
+def _plain(value):
+    # Write a decimal without an exponent or trailing zeros, exactly
+    text = f"{value:f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
 
 
 def _capacitive_load_unit(library, path):
@@ -80,10 +92,10 @@ def _capacitive_load_unit(library, path):
     if len(found) != 1:
         raise LibertyError(f"library attribute capacitive_load_unit is given {len(found)} times, not once", str(path))
     args = found[0].args
-    scale = decimal(args[0]) if len(args) == 2 else None
+    scale = _decimal(args[0], "capacitive_load_unit scale", path) if len(args) == 2 else None
     if scale is None or scale <= 0:
         raise LibertyError(f"capacitive_load_unit ({', '.join(args)}) is not a scale and a unit", str(path))
-    return f"{scale.normalize():f}{unquote(args[1])}"
+    return f"{_plain(scale)}{unquote(args[1])}"
 
 
 def _check_limits(values, path):

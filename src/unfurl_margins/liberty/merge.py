@@ -17,10 +17,10 @@ BOUNDS = {
 KEY_ARGUMENTS = {"define": 2, "define_cell_area": 1, "define_group": 1, "voltage_map": 1}
 
 
-def _same(left, right):
+def _same(left, right, what):
     # Compare two source texts, as numbers where both are numbers
-    left_number = decimal(left)
-    right_number = decimal(right)
+    left_number = decimal(left, what)
+    right_number = decimal(right, what)
     if left_number is not None and right_number is not None:
         return left_number == right_number
     return left == right
@@ -62,7 +62,7 @@ def _difference(left, right, where):
         return _Difference(where, left, right)
 
     if type(left) is Attribute:
-        if left.name != right.name or not _same(left.value, right.value):
+        if left.name != right.name or not _same(left.value, right.value, f"{where} / {left.name}"):
             return _Difference(where, left, right)
         return None
 
@@ -70,7 +70,7 @@ def _difference(left, right, where):
         if (
             left.name != right.name
             or len(left.args) != len(right.args)
-            or not all(_same(a, b) for a, b in zip(left.args, right.args))
+            or not all(_same(a, b, f"{where} / {left.name}") for a, b in zip(left.args, right.args))
         ):
             return _Difference(where, left, right)
         return None
@@ -115,8 +115,8 @@ def _bound(kept, other, sources):
             continue
 
         # Take the conservative bound
-        mine_number = decimal(mine.value)
-        theirs_number = decimal(theirs.value)
+        mine_number = decimal(mine.value, f"{where} / {mine.name} in {sources[0]}")
+        theirs_number = decimal(theirs.value, f"{where} / {theirs.name} in {sources[1]}")
         if mine_number is None or theirs_number is None:
             raise LibertyError(
                 f"{where}: {mine.name} is {mine.value} in {sources[0]} and {theirs.value} in {sources[1]}, "

@@ -160,10 +160,10 @@ class Factor:
 
 
 def _places(value, places):
-    # Keep the count of digits after the point where the value allows it
+    # Keep the count of digits after the point where the value and the precision allow it
     try:
         return _EXACT.quantize(value, Decimal(1).scaleb(-places))
-    except Inexact:
+    except (Inexact, InvalidOperation):
         return value
 
 
@@ -175,7 +175,7 @@ def scale_number(text, factor, where):
     factor is a power of ten. A product that is not exact is refused.
     """
     match = _NUMBER.fullmatch(text)
-    if match is None or decimal(text) is None:
+    if match is None or decimal(text, where) is None:
         raise LibertyError(f"{where}: {text!r} is not a number")
     whole, point, fraction = match["whole"], match["point"], match["fraction"]
     mantissa = Decimal(whole + point + fraction)
@@ -201,7 +201,11 @@ def scale_number(text, factor, where):
         digits = len(match["exponent"].lstrip("+-"))
         sign = "-" if exponent < 0 else ("+" if match["exponent"][0] in "+-" else "")
         result += f"{match['e']}{sign}{abs(exponent):0{digits}d}"
-    return match["sign"] + result
+    result = match["sign"] + result
+
+    # Refuse a product that a float can't hold
+    decimal(result, f"{where}: {text} times {factor}")
+    return result
 
 
 def scale_list(text, factor, where):
@@ -214,7 +218,7 @@ def scale_list(text, factor, where):
     lead, body, trail = _PADDING.fullmatch(text[1:-1] if quoted else text).groups()
     pieces = _SEPARATOR.split(body)
     for position in range(0, len(pieces), 2):
-        if decimal(pieces[position]) is None:
+        if decimal(pieces[position], f"{where}: entry {position // 2} of {text}") is None:
             raise LibertyError(f"{where}: entry {position // 2} of {text} is {pieces[position]!r}, not a number")
         if factor is not None:
             pieces[position] = scale_number(pieces[position], factor, where)
@@ -224,10 +228,12 @@ def scale_list(text, factor, where):
     return f'"{inner}"' if quoted else inner
 
 
-def _holds_numbers(arg):
+def _holds_numbers(arg, where):
     # Tell whether an argument is a number or a quoted list of numbers
     body = unquote(arg).strip()
-    return bool(body) and all(decimal(piece) is not None for piece in _SEPARATOR.split(body)[::2])
+    pieces = _SEPARATOR.split(body)[::2]
+    found = [decimal(piece, f"{where}: entry {position} of {arg}") is not None for position, piece in enumerate(pieces)]
+    return bool(body) and all(found)
 
 
 def _time_factor(library, time_unit):
@@ -258,7 +264,7 @@ def _capacitance_scale(scale):
         scale = repr(scale) if math.isfinite(scale) else None
     if isinstance(scale, (int, Decimal)):
         scale = str(scale)
-    value = decimal(scale)
+    value = decimal(scale, "capacitive_load_unit scale")
     return value if value is not None and value > 0 else None
 
 
@@ -283,7 +289,10 @@ def _capacitance_factor(library, capacitive_load_unit):
     if len(found) != 1:
         raise LibertyError(f"library ({library.name}): capacitive_load_unit is given {len(found)} times, not once")
     old = found[0]
-    old_scale = decimal(old.args[0]) if len(old.args) == 2 else None
+    try:
+        old_scale = decimal(old.args[0], "capacitive_load_unit scale") if len(old.args) == 2 else None
+    except LibertyError as error:
+        raise LibertyError(f"library ({library.name}): {error.reason}") from None
     old_unit = unquote(old.args[1]).lower() if len(old.args) == 2 else None
     if old_scale is None or old_scale <= 0 or old_unit not in CAPACITANCE_UNITS:
         raise LibertyError(
@@ -351,14 +360,14 @@ class _Converter:
         # Scale a time or capacitance
         unit = ATTRIBUTE_UNITS.get(name)
         if unit is not None:
-            if decimal(value) is None:
+            if decimal(value, f"{where} / {name}") is None:
                 raise LibertyError(f"{where}: {name} is {value}, not a number")
             factor = self.factors[unit]
             return Attribute(name, value if factor is None else scale_number(value, factor, f"{where} / {name}"))
 
         # Refuse a number of a kind the converter does not know
         plain = name in PLAIN_ATTRIBUTES or (group.kind, name) in PLAIN_GROUP_ATTRIBUTES
-        if decimal(value) is not None and not plain:
+        if decimal(value, f"{where} / {name}") is not None and not plain:
             raise LibertyError(f"{where}: {name} is a number whose unit the converter does not know")
         return Attribute(name, value)
 
@@ -395,8 +404,9 @@ class _Converter:
             factor = self.factors[COMPLEX_UNITS[name]]
             return Complex(name, [scale_list(arg, factor, here) for arg in args])
 
-        # Refuse numbers of a complex attribute the converter does not know
-        if name not in PLAIN_COMPLEX and any(_holds_numbers(arg) for arg in args):
+        # Read every argument, and refuse numbers of a complex attribute the converter does not know
+        holds = [_holds_numbers(arg, here) for arg in args]
+        if name not in PLAIN_COMPLEX and any(holds):
             raise LibertyError(f"{here}: the attribute holds numbers whose unit the converter does not know")
         return Complex(name, list(args))
 
@@ -502,14 +512,16 @@ def _temperature_text(value):
     if isinstance(value, bool) or not isinstance(value, (numbers.Real, Decimal)):
         raise LibertyError(f"temperature {value!r} is not a number")
     if isinstance(value, Decimal):
-        text = _show(value) if value.is_finite() else None
+        text = str(value) if value.is_finite() else None
     elif isinstance(value, numbers.Integral):
         text = str(int(value))
     else:
         text = repr(float(value)) if math.isfinite(value) else None
-    if text is None or decimal(text) is None:
+    if text is None or decimal(text, "temperature") is None:
         raise LibertyError(f"temperature {value!r} is not a finite number")
-    return text
+
+    # Write a decimal without an exponent once a float is known to hold it
+    return _show(value) if isinstance(value, Decimal) else text
 
 
 def conditions_name(name, temperature_text):
@@ -546,9 +558,9 @@ def _header_value(library, name, source):
     return value
 
 
-def _same(left, right):
+def _same(left, right, what=None):
     # Compare two source texts, as numbers where both are numbers
-    left_number, right_number = decimal(left), decimal(right)
+    left_number, right_number = decimal(left, what), decimal(right, what)
     if left_number is not None and right_number is not None:
         return left_number == right_number
     return left == right
@@ -567,6 +579,10 @@ def _check_pair(libraries, sources):
     """Refuse two libraries whose units, thresholds, process or voltage differ."""
     for name in AGREED:
         values = [_header_value(library, name, source) for library, source in zip(libraries, sources)]
+
+        # Name the input whose number a float can't hold
+        for value, source in zip(values, sources):
+            decimal(value, f"{name} in {source}")
         if not _same(*values):
             raise LibertyError(f"{name} is {values[0]} in {sources[0]} and {values[1]} in {sources[1]}")
 
@@ -589,6 +605,8 @@ def _check_pair(libraries, sources):
     groups = [_conditions(library, source) for library, source in zip(libraries, sources)]
     for name in ("process", "voltage"):
         values = [_header_value(group, name, f"{group.label()} of {source}") for group, source in zip(groups, sources)]
+        for value, source in zip(values, sources):
+            decimal(value, f"operating_conditions {name} in {source}")
         if not _same(*values):
             raise LibertyError(
                 f"operating_conditions {name} is {values[0]} in {sources[0]} and {values[1]} in {sources[1]}"
@@ -598,7 +616,7 @@ def _check_pair(libraries, sources):
 def _temperature(library, source):
     # Read nom_temperature as a number
     text = _header_value(library, "nom_temperature", source)
-    value = decimal(text)
+    value = decimal(text, f"nom_temperature in {source}")
     if value is None:
         raise LibertyError(f"nom_temperature is {text}, not a number, in {source}")
     return float(value)
@@ -614,8 +632,10 @@ def _cells(library, source):
     return cells
 
 
-def _number_text(value):
-    # Round a blended value for the output
+def _number_text(value, what):
+    # Round a blended value for the output, which extrapolation may carry past a float
+    if not math.isfinite(value):
+        raise LibertyError(f"{what} blends to {value}, outside the range of a floating-point number")
     return f"{value:.{SIGNIFICANT_DIGITS}g}"
 
 
@@ -702,12 +722,16 @@ class _Deriver:
             # Keep a text that stands in one input only as the first has it
             if None in values:
                 side = 0 if values[0] is not None else 1
-                if decimal(values[side]) is not None:
+                if decimal(values[side], f"{where} / {name} in {self.sources[side]}") is not None:
                     raise LibertyError(f"{where}: {name} is a number that stands in {self.sources[side]} only")
                 self.report.one_sided.append(f"{where} / {name} stands in {self.sources[side]} only")
                 if side == 0:
                     result[name] = Attribute(name, values[0])
                 continue
+
+            # Name the input whose number a float can't hold
+            for value, source in zip(values, self.sources):
+                decimal(value, f"{where} / {name} in {source}")
 
             # Keep equal values as the first writes them
             if _same(*values):
@@ -720,7 +744,8 @@ class _Deriver:
                 self.differs(where, name, values)
             if name not in DERATED_ATTRIBUTES and (kind, name) not in DERATED_GROUP_ATTRIBUTES:
                 self.differs(where, f"{name}, which derating does not blend,", values)
-            result[name] = Attribute(name, _number_text(self.blend(float(parsed[0]), float(parsed[1]))))
+            blended = self.blend(float(parsed[0]), float(parsed[1]))
+            result[name] = Attribute(name, _number_text(blended, f"{where}: {name}"))
         return result
 
     def complexes(self, pair, where):
@@ -732,7 +757,8 @@ class _Deriver:
             if len(left) != len(right):
                 self.differs(where, f"the count of {name} attributes", [len(left), len(right)])
             for one, other in zip(left, right):
-                if len(one.args) != len(other.args) or not all(_same(a, b) for a, b in zip(one.args, other.args)):
+                same = [_same(a, b, f"{where} / {name}") for a, b in zip(one.args, other.args)]
+                if len(one.args) != len(other.args) or not all(same):
                     self.differs(where, name, [f"({', '.join(one.args)})", f"({', '.join(other.args)})"])
 
     def key(self, group, where):
@@ -812,7 +838,7 @@ class _Deriver:
                                 self.names[position],
                             )
                         )
-                row.append(_number_text(self.blend(*values)))
+                row.append(_number_text(self.blend(*values), f"{where}: a values entry"))
             rows.append(f'"{", ".join(row)}"')
         return rows
 

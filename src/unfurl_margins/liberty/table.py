@@ -95,11 +95,10 @@ def _numbers(text, what, where):
         _fail(where, f"{what} is empty")
     result = []
     for position, token in enumerate(_SEPARATOR.split(inner)):
-        value = decimal(token)
-        number = math.nan if value is None else float(value)
-        if not math.isfinite(number):
+        value = decimal(token, f"{where}: {what} entry {position}")
+        if value is None:
             _fail(where, f"{what} entry {position} is {token!r}, not a finite number")
-        result.append(number)
+        result.append(float(value))
     return tuple(result)
 
 

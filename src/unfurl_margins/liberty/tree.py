@@ -1,8 +1,9 @@
 """Liberty tree nodes"""
 
+import math
 import re
 from dataclasses import dataclass, field
-from decimal import Decimal
+from decimal import Decimal, InvalidOperation
 
 from .lexicon import is_name, is_value
 
@@ -35,11 +36,25 @@ def unquote(text):
     return text
 
 
-def decimal(text):
-    """Return the exact value of a bare decimal number's source text, or None."""
-    if isinstance(text, str) and _NUMBER.fullmatch(text):
-        return Decimal(text)
-    return None
+def decimal(text, what=None):
+    """Return the exact value of a bare decimal number's source text, or None when it is not one.
+
+    A number that a float can't hold, because it overflows or because it is not zero
+    and underflows to zero, raises LibertyError. what names the number in the message,
+    such as `library attribute nom_voltage`.
+    """
+    if not (isinstance(text, str) and _NUMBER.fullmatch(text)):
+        return None
+
+    # Refuse an exponent past the decimal module's own limit as well as past a float's
+    try:
+        value = Decimal(text)
+    except InvalidOperation:
+        value = None
+    if value is None or math.isinf(float(value)) or (value != 0 and float(value) == 0):
+        subject = f"{what} is {text}," if what else f"{text} is"
+        raise LibertyError(f"{subject} outside the range of a floating-point number")
+    return value
 
 
 @dataclass(slots=True)
