@@ -15,13 +15,12 @@ from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
 from unfurl_margins.assemble.timing import (
     TABLES,
     LibraryUnits,
-    TimingError,
-    _unit_scale,
     number_text,
     read_tran,
     timing_group,
 )
 from unfurl_margins.liberty import LibertyError, merge, parse_file, parse_text, write
+from unfurl_margins.liberty.header import CAPACITANCE_UNITS, TIME_UNITS, header_of
 from unfurl_margins.liberty.tree import Complex, Group, unquote
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -535,45 +534,13 @@ def test_limits_that_are_met_are_accepted(project):
 # Units and numbers
 
 
-@pytest.mark.parametrize(
-    "text, symbol, scale",
-    [
-        ("1ns", "s", Fraction(1, 10**9)),
-        ("1ps", "s", Fraction(1, 10**12)),
-        ("10ps", "s", Fraction(1, 10**11)),
-        ("100ps", "s", Fraction(1, 10**10)),
-        ("1us", "s", Fraction(1, 10**6)),
-        ("1s", "s", Fraction(1)),
-        ("1pf", "f", Fraction(1, 10**12)),
-        ("1ff", "f", Fraction(1, 10**15)),
-        ("0.001pf", "f", Fraction(1, 10**15)),
-        ("1.5ff", "f", Fraction(3, 2 * 10**15)),
-    ],
-)
-def test_unit_scale_is_exact(text, symbol, scale):
-    print(f"assemble: {text} is {scale} in SI")
-    assert _unit_scale(text, symbol) == scale
-
-
-@pytest.mark.parametrize(
-    "text, symbol",
-    [
-        ("1nf", "s"),
-        ("1ns", "f"),
-        ("1ks", "s"),
-        ("ns", "s"),
-        ("1 ns", "s"),
-        ("1NS", "s"),
-        ("1nsec", "s"),
-        ("0ns", "s"),
-        ("", "f"),
-        (None, "f"),
-        ("-1pf", "f"),
-    ],
-)
-def test_unknown_unit_is_refused(text, symbol):
-    with pytest.raises(TimingError):
-        _unit_scale(text, symbol)
+# The header's reader sizes the units, and its tests hold the cases of the parser this module had
+def test_library_units_take_the_header_sizes():
+    header = header_of(parse_file(ROOT / "tests" / "cases" / "liberty" / "cell_library.lib"), "cell_library.lib")
+    units = LibraryUnits.from_header(header, "cell_library.lib")
+    print(f"assemble: units of {units.time} s and {units.capacitance} F")
+    assert (units.time, units.capacitance) == (Fraction(1, 10**9), Fraction(1, 10**12))
+    assert (float(units.time), float(units.capacitance)) == (NANOSECOND, PICOFARAD)
 
 
 @pytest.mark.parametrize(
@@ -606,7 +573,7 @@ def test_tables_follow_the_library_units(project):
     arc = read_tran(run_folder(project, "inv_svt_r2") / "tran_A_Y.json", project.cell("inv_svt_r2"), project.corner(TT))
 
     # Write the arc in picoseconds and femtofarads
-    units = LibraryUnits(_unit_scale("1ps", "s"), _unit_scale("1ff", "f"))
+    units = LibraryUnits(TIME_UNITS["1ps"], CAPACITANCE_UNITS["ff"])
     group = timing_group(arc, units)
     table = group.group("cell_rise")
     assert numbers(complex_of(table, "index_1").args[0]) == pytest.approx([10.0, 23.0506], rel=RELATIVE)

@@ -2,16 +2,28 @@
 
 import re
 import time
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from synthetic import kit_liberty
+from test_liberty_round_trip import listed_files
 from unfurl_margins.liberty import LibertyError, read_header
-from unfurl_margins.liberty.header import THRESHOLDS
+from unfurl_margins.liberty.header import (
+    CAPACITANCE,
+    THRESHOLDS,
+    TIME,
+    capacitive_load_unit_size,
+    time_unit_size,
+    unit_size,
+)
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BASE = (CASES / "cell_library.lib").read_text()
+
+NANOSECOND = Fraction(1, 10**9)
+PICOFARAD = Fraction(1, 10**12)
 
 
 def edited(tmp_path, name, value):
@@ -52,9 +64,19 @@ def test_kit_tt_header():
     assert (header.time_unit, header.voltage_unit, header.current_unit) == ("1ns", "1V", "1mA")
     assert (header.leakage_power_unit, header.pulling_resistance_unit) == ("1nW", "1kohm")
     assert header.capacitive_load_unit == "1pf"
+    assert (header.time_unit_seconds, header.capacitive_load_unit_farads) == (NANOSECOND, PICOFARAD)
     assert header.library.kind == "library"
     assert header.library.groups("cell") == []
     assert header.library.groups("lu_table_template")
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", listed_files())
+def test_kit_header_units_are_1ns_and_1pf(name):
+    header = read_header(kit_liberty(name))
+    print(f"header: {name} has {header.time_unit} and {header.capacitive_load_unit}")
+    assert (header.time_unit, header.capacitive_load_unit) == ("1ns", "1pf")
+    assert (header.time_unit_seconds, header.capacitive_load_unit_farads) == (NANOSECOND, PICOFARAD)
 
 
 @pytest.mark.kit
@@ -68,6 +90,7 @@ def test_kit_ss_header():
 def test_case_header():
     header = read_header(CASES / "cell_library.lib")
     assert header.capacitive_load_unit == "1pf"
+    assert (header.time_unit_seconds, header.capacitive_load_unit_farads) == (NANOSECOND, PICOFARAD)
     assert header.nom_voltage == 1.8
     assert header.library.groups("cell") == []
     assert header.library.find("input_voltage", "CELL__A") is not None
@@ -208,3 +231,141 @@ def test_top_group_must_be_a_library(tmp_path):
     with pytest.raises(LibertyError, match="top group is cell, not library"):
         read_header(path)
 
+
+
+# Units
+
+
+@pytest.mark.parametrize(
+    "text, seconds",
+    [
+        ("1ps", Fraction(1, 10**12)),
+        ("10ps", Fraction(1, 10**11)),
+        ("100ps", Fraction(1, 10**10)),
+        ("1ns", Fraction(1, 10**9)),
+        ('"1ns"', Fraction(1, 10**9)),
+    ],
+)
+def test_time_unit_size_is_exact(text, seconds):
+    print(f"header: time_unit {text} is {time_unit_size(text)} s")
+    assert time_unit_size(text) == seconds
+
+
+# Units that other readers took once, such as 1us, which Liberty does not define
+@pytest.mark.parametrize(
+    "text",
+    ["1fs", "1us", "1ms", "1s", "1ks", "2ns", "1000ps", "ns", "1 ns", " 1ns", "1 nanosecond", "1nss", "1nsec",
+     "1.0.0ns", "1NS", "0ns", "-1ns", "1V", "1nV", "1pf", "1nf", "", None, 1],
+)
+def test_time_unit_that_is_not_liberty_s_is_refused(text):
+    with pytest.raises(LibertyError, match=r"is not one of 1ps, 10ps, 100ps, 1ns$"):
+        time_unit_size(text)
+
+
+@pytest.mark.parametrize(
+    "scale, unit, farads",
+    [
+        ("1.0", '"pf"', Fraction(1, 10**12)),
+        ("1.0000000000", "pf", Fraction(1, 10**12)),
+        ("1", "ff", Fraction(1, 10**15)),
+        ("1", "pF", Fraction(1, 10**12)),
+        ("1", "PF", Fraction(1, 10**12)),
+        ("0.5", "pf", Fraction(1, 2 * 10**12)),
+        ("0.001", "pf", Fraction(1, 10**15)),
+        ("1.5", "ff", Fraction(3, 2 * 10**15)),
+        ("1e2", "ff", Fraction(1, 10**13)),
+        ("5e-324", "ff", Fraction(5, 10**339)),
+    ],
+)
+def test_capacitive_load_unit_size_is_exact(scale, unit, farads):
+    print(f"header: capacitive_load_unit ({scale}, {unit}) is {float(capacitive_load_unit_size(scale, unit))} F")
+    assert capacitive_load_unit_size(scale, unit) == farads
+
+
+@pytest.mark.parametrize(
+    "scale, unit",
+    [("1", "nf"), ("1", "uf"), ("1", "mf"), ("1", "f"), ("1", "ns"), ("1", ""), ("0", "pf"), ("-0.0", "ff"),
+     ("-1", "pf"), ("x", "pf"), ("", "pf"), ("1 ", "pf"), (None, "pf"), ("1", None), (1, "pf")],
+)
+def test_capacitive_load_unit_that_is_not_liberty_s_is_refused(scale, unit):
+    with pytest.raises(LibertyError, match=r"is not a scale above zero and a unit of ff or pf$"):
+        capacitive_load_unit_size(scale, unit)
+
+
+# The header's own texts, which the grid and the assembler once read with their own parsers
+@pytest.mark.parametrize(
+    "text, quantity, size",
+    [
+        ("1ns", TIME, Fraction(1, 10**9)),
+        ("1ps", TIME, Fraction(1, 10**12)),
+        ("10ps", TIME, Fraction(1, 10**11)),
+        ("100ps", TIME, Fraction(1, 10**10)),
+        ("1pf", CAPACITANCE, Fraction(1, 10**12)),
+        ("1ff", CAPACITANCE, Fraction(1, 10**15)),
+        ("1pF", CAPACITANCE, Fraction(1, 10**12)),
+        ("0.5pf", CAPACITANCE, Fraction(1, 2 * 10**12)),
+        ("0.001pf", CAPACITANCE, Fraction(1, 10**15)),
+        ("1.5ff", CAPACITANCE, Fraction(3, 2 * 10**15)),
+    ],
+)
+def test_unit_size_reads_the_header_texts(text, quantity, size):
+    assert unit_size(text, quantity) == size
+
+
+@pytest.mark.parametrize(
+    "text, quantity, reason",
+    [
+        ("1pf", TIME, "is not one of 1ps"),
+        ("1ns", CAPACITANCE, "is not a scale and ff or pf"),
+        ("1nf", CAPACITANCE, "is not a scale and ff or pf"),
+        ("1uf", CAPACITANCE, "is not a scale and ff or pf"),
+        ("1f", CAPACITANCE, "is not a scale and ff or pf"),
+        ("pf", CAPACITANCE, "is not a scale and ff or pf"),
+        ("0ff", CAPACITANCE, "is not a scale above zero"),
+        ("-1pf", CAPACITANCE, "is not a scale above zero"),
+        ("1 pf", CAPACITANCE, "is not a scale above zero"),
+        ("1e400pf", CAPACITANCE, "outside the range of a floating-point number"),
+        (None, CAPACITANCE, "is not a scale and ff or pf"),
+        ("", CAPACITANCE, "is not a scale and ff or pf"),
+        ("1ns", "length", "is not time or capacitance"),
+    ],
+)
+def test_unit_size_refuses_what_is_not_a_header_text(text, quantity, reason):
+    with pytest.raises(LibertyError, match=reason):
+        unit_size(text, quantity)
+
+
+@pytest.mark.parametrize(
+    "time_unit, load_unit, seconds, farads",
+    [
+        ('"1ns"', '1.0, "pf"', Fraction(1, 10**9), Fraction(1, 10**12)),
+        ('"100ps"', '10, "ff"', Fraction(1, 10**10), Fraction(1, 10**14)),
+        ('"1ps"', "1, pF", Fraction(1, 10**12), Fraction(1, 10**12)),
+    ],
+)
+def test_header_sizes_its_units(tmp_path, time_unit, load_unit, seconds, farads):
+    path = tmp_path / "edited.lib"
+    path.write_text(
+        edited(tmp_path, "time_unit", time_unit).read_text().replace('capacitive_load_unit (1.0, "pf")', f"capacitive_load_unit ({load_unit})")
+    )
+    header = read_header(path)
+    assert (header.time_unit_seconds, header.capacitive_load_unit_farads) == (seconds, farads)
+
+
+@pytest.mark.parametrize(
+    "old, new, reason",
+    [
+        ('time_unit : "1ns";', 'time_unit : "1us";', 'time_unit "1us" is not one of 1ps, 10ps, 100ps, 1ns'),
+        ('time_unit : "1ns";', 'time_unit : "1nV";', 'time_unit "1nV" is not one of 1ps, 10ps, 100ps, 1ns'),
+        ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "nf");', 'capacitive_load_unit (1.0, "nf") is not a scale above zero'),
+        ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (0, "pf");', 'capacitive_load_unit (0, "pf") is not a scale above zero'),
+        ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0);', "capacitive_load_unit (1.0) is not a scale and a unit"),
+        ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "pf", 2);', 'capacitive_load_unit (1.0, "pf", 2) is not a scale'),
+    ],
+)
+def test_header_refuses_a_unit_that_is_not_liberty_s(tmp_path, old, new, reason):
+    path = tmp_path / "edited.lib"
+    assert BASE.count(old) == 1, old
+    path.write_text(BASE.replace(old, new))
+    with pytest.raises(LibertyError, match=rf"^{re.escape(str(path))}: {re.escape(reason)}"):
+        read_header(path)

@@ -353,7 +353,9 @@ def test_library_capacitive_load_unit_must_be_once():
     library = edited(UNITS, (unit, unit + '\n capacitive_load_unit (1.0, "ff");'))
     assert "given 2 times" in refused(convert_units, library, capacitive_load_unit=(1, "ff"))
     library = edited(UNITS, (unit, 'capacitive_load_unit (1.0, "nf");'))
-    assert "is not a scale and a unit" in refused(convert_units, library, capacitive_load_unit=(1, "ff"))
+    assert 'capacitive_load_unit (1.0, "nf") is not a scale above zero and a unit of ff or pf' in refused(
+        convert_units, library, capacitive_load_unit=(1, "ff")
+    )
 
 
 def test_input_that_is_not_a_library_is_refused():
@@ -552,6 +554,28 @@ def test_pair_that_differs_beyond_temperature_is_refused(line, name, value, othe
     assert f"{name} is {value} in the first input {hot_library} and {other_value} in the second input {other_library}" in message
     message = refused(derate, other, hot, 30, "unit_derated")
     assert f"{name} is {other_value} in the first input {other_library} and {value} in the second input {hot_library}" in message
+
+
+def test_pair_with_one_capacitive_load_unit_written_two_ways_is_derated():
+    hot = parse_text(HOT)
+    other = edited(COLD, ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1000, "FF");'))
+    for first, second in ((hot, other), (other, hot)):
+        library, _ = derate(first, second, 30, "unit_derated")
+        assert complexes(library, "capacitive_load_unit") == complexes(first, "capacitive_load_unit")
+
+
+@pytest.mark.parametrize(
+    "old, new, reason",
+    [
+        ('time_unit : "1ns";', 'time_unit : "1us";', 'time_unit "1us" is not one of 1ps, 10ps, 100ps, 1ns'),
+        ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "nf");', 'capacitive_load_unit (1.0, "nf") is not a scale above zero'),
+    ],
+)
+def test_pair_whose_units_are_not_liberty_s_is_refused(old, new, reason):
+    hot, cold = edited(HOT, (old, new)), edited(COLD, (old, new))
+    assert reason in refused(derate, hot, cold, 30, "unit_derated")
+    assert "in the first input (library unit_ss_100C_1v60)" in refused(derate, hot, cold, 30, "unit_derated")
+    assert "in the first input (library unit_ss_n40C_1v60)" in refused(derate, cold, hot, 30, "unit_derated")
 
 
 def test_pair_with_other_capacitive_load_units_is_refused():

@@ -4,6 +4,7 @@ import math
 import re
 import time
 from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -559,45 +560,29 @@ def test_slowest_refuses(entries, message):
 # Units
 
 
+# The header's reader reads the units, and its tests hold the cases that this module's own parser had
+@pytest.mark.parametrize("text, base, expected", [("1ns", "s", "1e-9"), ("100ps", "s", "1e-10"), ("1pf", "f", "1e-12"), ("0.5ff", "f", "5e-16")])
+def test_unit_scale_takes_the_header_reader_s_size(text, base, expected):
+    scale = unit_scale(text, base)
+    print(f"\nunit: {text} is {scale}")
+    assert scale == Fraction(Decimal(expected))
+
+
 @pytest.mark.parametrize(
-    "text, expected",
+    "text, base, reason",
     [
-        ("1ns", "1e-9"),
-        ("1ps", "1e-12"),
-        ("10ps", "1e-11"),
-        ("100ps", "1e-10"),
-        ("1fs", "1e-15"),
-        ("1us", "1e-6"),
-        ("1ms", "1e-3"),
-        ("1s", "1"),
-        ("1pf", "1e-12"),
-        ("1ff", "1e-15"),
-        ("1pF", "1e-12"),
-        ("1nf", "1e-9"),
-        ("1uf", "1e-6"),
-        ("1mf", "1e-3"),
-        ("1f", "1"),
-        ("0.5pf", "5e-13"),
+        ("1us", "s", "is not one of 1ps, 10ps, 100ps, 1ns"),
+        ("1pf", "s", "is not one of 1ps, 10ps, 100ps, 1ns"),
+        ("1ns", "f", "is not a scale and ff or pf"),
+        ("1nf", "f", "is not a scale and ff or pf"),
+        (None, "f", "is not a scale and ff or pf"),
+        ("1ns", "m", "is not s or f"),
+        ("1ns", None, "is not s or f"),
     ],
 )
-def test_unit_scale_is_exact(text, expected):
-    scale = unit_scale(text)
-    print(f"\nunit: {text} is {scale}")
-    assert scale == Decimal(expected)
-    assert float(scale) == float(expected)
-
-
-@pytest.mark.parametrize("text", ["1ks", "ns", "1 ns", "1 nanosecond", "1nss", "1.0.0ns", "1PF", "", "1V", "-1ns", None])
-def test_unit_scale_refuses_garbled_units(text):
-    with pytest.raises(GridError, match=r"is not a number and a unit of seconds or farads"):
-        unit_scale(text)
-
-
-def test_unit_scale_refuses_a_unit_of_the_other_kind():
-    with pytest.raises(GridError, match=r"unit '1pf' is not a unit of seconds"):
-        unit_scale("1pf", "s")
-    with pytest.raises(GridError, match=r"unit '1ns' is not a unit of farads"):
-        unit_scale("1ns", "f")
+def test_unit_scale_refuses_what_the_header_refuses(text, base, reason):
+    with pytest.raises(GridError, match=reason):
+        unit_scale(text, base)
 
 
 # Grids of Liberty files
@@ -645,7 +630,7 @@ GRID_REFUSALS = {
     "index falls": ("cells.lib", "grid_falling_index", "A", "Y", r"index_2 does not rise strictly"),
     "scalar tables only": ("cells.lib", "grid_scalar_only", "A", "Y", r"every table is scalar"),
     "no tables": ("cells.lib", "grid_no_tables", "A", "Y", r"holds none of cell_rise, cell_fall"),
-    "unknown unit": ("unknown_unit.lib", "grid_inv", "A", "Y", r"time_unit: unit '1ks' is not a number and a unit"),
+    "unknown unit": ("unknown_unit.lib", "grid_inv", "A", "Y", r'time_unit "1ks" is not one of 1ps, 10ps, 100ps, 1ns'),
     "cell twice": ("twice.lib", "grid_inv", "A", "Y", r"cell grid_inv is given 2 times"),
     "cell cut short": ("truncated.lib", "grid_inv", "A", "Y", r"cell grid_inv has no closing brace"),
     # Report the parser's line and column in the file, not in the cut-out cell

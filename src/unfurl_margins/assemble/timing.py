@@ -9,7 +9,6 @@ from pathlib import Path
 
 from ..liberty import Attribute, Complex, Group
 from ..results import is_level
-from ..tran.grid import GridError, unit_scale
 
 # Tables of one arc, in the order that a timing group lists them
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -25,8 +24,6 @@ VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 # Ten significant digits keep each value to 5e-10 relative, well inside 1e-7
 DIGITS = 10
 
-QUANTITIES = {"s": "time", "f": "capacitance"}
-
 
 class TimingError(ValueError):
     """A tran or cap result that can't be written as Liberty."""
@@ -39,21 +36,6 @@ def quoted(text):
 # Units
 
 
-def _unit_scale(text, symbol):
-    """Return the SI size of one unit, such as 1/10**9 for `1ns`, as an exact fraction.
-
-    The symbol is `s` for a time unit and `f` for a capacitance unit, so that a
-    unit of the other quantity is refused rather than read as a scale.
-    """
-    try:
-        scale = Fraction(unit_scale(text, symbol))
-    except GridError as error:
-        raise TimingError(f"{text!r} is not a {QUANTITIES[symbol]} unit such as 1n{symbol} or 1p{symbol} ({error})") from None
-    if scale == 0:
-        raise TimingError(f"{text!r} is a unit of size zero")
-    return scale
-
-
 @dataclass(frozen=True)
 class LibraryUnits:
     """The SI size of a library's time and capacitance units, as exact fractions."""
@@ -63,13 +45,12 @@ class LibraryUnits:
 
     @classmethod
     def from_header(cls, header, source):
-        """Take time_unit and capacitive_load_unit of a Liberty header."""
-        try:
-            time = _unit_scale(header.time_unit, "s")
-            capacitance = _unit_scale(header.capacitive_load_unit, "f")
-        except TimingError as error:
-            raise TimingError(f"{source}: {error}") from None
-        return cls(time, capacitance)
+        """Take the sizes of time_unit and capacitive_load_unit that a Liberty header has read.
+
+        The header's reader refuses a unit that is not one of Liberty's and names its
+        file, so source, the file's name, goes into no message here.
+        """
+        return cls(header.time_unit_seconds, header.capacitive_load_unit_farads)
 
 
 def in_units(value, scale):

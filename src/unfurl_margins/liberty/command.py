@@ -103,6 +103,7 @@ def _load_unit(text):
 
 
 def command_scale(arguments):
+    from .header import capacitive_load_unit_of, time_unit_of
     from .scale import convert_units, derate
 
     converting = arguments.time_unit or arguments.capacitive_load_unit
@@ -129,8 +130,9 @@ def command_scale(arguments):
     if converting:
         load_unit = _load_unit(arguments.capacitive_load_unit) if arguments.capacitive_load_unit else None
         library = convert_units(library, time_unit=arguments.time_unit, capacitive_load_unit=load_unit)
-        units = [item for item in library.items if type(item) is not Group and item.name == "capacitive_load_unit"]
-        print(f"lib scale: time_unit is {library.get('time_unit')}, capacitive_load_unit ({', '.join(units[0].args)})")
+        time_unit, _ = time_unit_of(library)
+        capacitive_load_unit, _ = capacitive_load_unit_of(library)
+        print(f"lib scale: time_unit is {time_unit}, capacitive_load_unit ({', '.join(capacitive_load_unit.args)})")
     _write(library, arguments.output)
 
 

@@ -1,6 +1,8 @@
 """Liberty header reading"""
 
+import re
 from dataclasses import dataclass
+from fractions import Fraction
 
 from .parse import parse_until, read_text
 from .tree import Complex, Group, LibertyError, decimal, unquote
@@ -20,6 +22,23 @@ THRESHOLDS = (
 
 NOMINALS = ("slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature")
 
+# Liberty's time units, in seconds
+TIME_UNITS = {
+    "1ps": Fraction(1, 10**12),
+    "10ps": Fraction(1, 10**11),
+    "100ps": Fraction(1, 10**10),
+    "1ns": Fraction(1, 10**9),
+}
+
+# Liberty's capacitive load units, in farads, which the attribute's scale multiplies
+CAPACITANCE_UNITS = {"ff": Fraction(1, 10**15), "pf": Fraction(1, 10**12)}
+
+TIME = "time"
+CAPACITANCE = "capacitance"
+
+# A capacitive load unit as the header writes it, such as 1pf
+_WRITTEN_LOAD_UNIT = re.compile(r"(?P<scale>.+?)(?P<unit>[fp]f)", re.IGNORECASE)
+
 
 @dataclass
 class Header:
@@ -27,6 +46,8 @@ class Header:
 
     Units keep their text without quotes, such as `1ns`. The capacitive load unit is
     written the same way, such as `1pf`, from the two arguments of its complex attribute.
+    The time and capacitive load units also come as exact sizes in seconds and farads,
+    which every other module takes rather than reading the texts again.
     """
 
     time_unit: str
@@ -35,6 +56,8 @@ class Header:
     leakage_power_unit: str
     pulling_resistance_unit: str
     capacitive_load_unit: str
+    time_unit_seconds: Fraction
+    capacitive_load_unit_farads: Fraction
     input_threshold_pct_rise: float
     input_threshold_pct_fall: float
     output_threshold_pct_rise: float
@@ -50,6 +73,96 @@ class Header:
     default_operating_conditions: str
     operating_conditions: Group
     library: Group
+
+
+# Units
+
+
+def _plain(value):
+    # Write a decimal without an exponent or trailing zeros, exactly
+    text = f"{value:f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def time_unit_size(text):
+    """Return the size in seconds of a time_unit value, such as `"1ns"`, with or without its quotes.
+
+    A unit other than Liberty's 1ps, 10ps, 100ps and 1ns raises LibertyError.
+    """
+    unit = unquote(text) if isinstance(text, str) else None
+    if unit not in TIME_UNITS:
+        raise LibertyError(f"time_unit {text} is not one of {', '.join(TIME_UNITS)}")
+    return TIME_UNITS[unit]
+
+
+def capacitive_load_unit_size(scale, unit):
+    """Return the size in farads of a capacitive_load_unit's two arguments, such as `1.0` and `"pf"`.
+
+    The scale is a number above zero and the unit ff or pf, in either case and with or
+    without quotes. Anything else raises LibertyError.
+    """
+    value = decimal(scale, "capacitive_load_unit scale") if isinstance(scale, str) else None
+    name = unquote(unit).lower() if isinstance(unit, str) else None
+    if value is None or value <= 0 or name not in CAPACITANCE_UNITS:
+        raise LibertyError(f"capacitive_load_unit ({scale}, {unit}) is not a scale above zero and a unit of ff or pf")
+    return Fraction(value) * CAPACITANCE_UNITS[name]
+
+
+def unit_size(text, quantity):
+    """Return the size of a unit as a Header writes it, `1ns` in seconds or `1pf` in farads.
+
+    quantity is TIME or CAPACITANCE, so that a unit of the other quantity is refused.
+    """
+    if quantity == TIME:
+        return time_unit_size(text)
+    if quantity != CAPACITANCE:
+        raise LibertyError(f"quantity {quantity!r} is not {TIME} or {CAPACITANCE}")
+    written = _WRITTEN_LOAD_UNIT.fullmatch(text) if isinstance(text, str) else None
+    if written is None:
+        raise LibertyError(f"capacitive load unit {text!r} is not a scale and ff or pf, such as 1pf")
+    return capacitive_load_unit_size(written["scale"], written["unit"])
+
+
+def time_unit_of(library):
+    """Return the time_unit text of a library group and its size in seconds."""
+    try:
+        text = library.get("time_unit")
+    except KeyError as error:
+        raise LibertyError(error.args[0]) from None
+    if text is None:
+        raise LibertyError("library attribute time_unit is missing")
+    return text, time_unit_size(text)
+
+
+def capacitive_load_unit_of(library):
+    """Return the capacitive_load_unit attribute of a library group and its size in farads."""
+    found = [item for item in library.items if type(item) is Complex and item.name == "capacitive_load_unit"]
+    if len(found) != 1:
+        raise LibertyError(f"library attribute capacitive_load_unit is given {len(found)} times, not once")
+    args = found[0].args
+    if len(args) != 2:
+        raise LibertyError(f"capacitive_load_unit ({', '.join(args)}) is not a scale and a unit")
+    return found[0], capacitive_load_unit_size(*args)
+
+
+def _units(library, path):
+    # Read the time and capacitive load units, naming the file
+    try:
+        _, time = time_unit_of(library)
+        load_unit, capacitance = capacitive_load_unit_of(library)
+    except LibertyError as error:
+        raise LibertyError(error.reason, str(path)) from None
+
+    # Write the load unit as its scale and unit, such as 1pf
+    scale, unit = load_unit.args
+    return {
+        "capacitive_load_unit": f"{_plain(decimal(scale))}{unquote(unit)}",
+        "time_unit_seconds": time,
+        "capacitive_load_unit_farads": capacitance,
+    }
+
+
+# Header
 
 
 def _text(library, name, path):
@@ -80,24 +193,6 @@ def _number(library, name, path):
     return float(value)
 
 
-def _plain(value):
-    # Write a decimal without an exponent or trailing zeros, exactly
-    text = f"{value:f}"
-    return text.rstrip("0").rstrip(".") if "." in text else text
-
-
-def _capacitive_load_unit(library, path):
-    # Join the scale and unit of the complex attribute
-    found = [item for item in library.items if type(item) is Complex and item.name == "capacitive_load_unit"]
-    if len(found) != 1:
-        raise LibertyError(f"library attribute capacitive_load_unit is given {len(found)} times, not once", str(path))
-    args = found[0].args
-    scale = _decimal(args[0], "capacitive_load_unit scale", path) if len(args) == 2 else None
-    if scale is None or scale <= 0:
-        raise LibertyError(f"capacitive_load_unit ({', '.join(args)}) is not a scale and a unit", str(path))
-    return f"{_plain(scale)}{unquote(args[1])}"
-
-
 def _check_limits(values, path):
     # Refuse thresholds that no bench can measure between
     for name in THRESHOLDS:
@@ -125,7 +220,7 @@ def header_of(library, path="<tree>"):
 
     # Read units and numbers
     values = {name: unquote(_text(head, name, path)) for name in UNITS}
-    values["capacitive_load_unit"] = _capacitive_load_unit(head, path)
+    values.update(_units(head, path))
     for name in THRESHOLDS + NOMINALS:
         values[name] = _number(head, name, path)
     _check_limits(values, path)

@@ -5,9 +5,15 @@ import numbers
 import re
 from dataclasses import dataclass, field
 from decimal import Context, Decimal, DivisionByZero, Inexact, InvalidOperation, Overflow
-from fractions import Fraction
 
-from .header import THRESHOLDS, UNITS
+from .header import (
+    THRESHOLDS,
+    UNITS,
+    capacitive_load_unit_of,
+    capacitive_load_unit_size,
+    time_unit_of,
+    time_unit_size,
+)
 from .lexicon import is_argument
 from .table import SCALAR, TEMPLATE_KINDS, interpolate, read_table, read_templates, variables_of
 from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, unquote
@@ -15,12 +21,6 @@ from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, u
 TIME = "time"
 CAPACITANCE = "capacitance"
 NO_UNIT = "no unit"
-
-# Liberty's time units, in picoseconds
-TIME_UNITS = {"1ps": 1, "10ps": 10, "100ps": 100, "1ns": 1000}
-
-# Capacitive load units, in femtofarads
-CAPACITANCE_UNITS = {"ff": 1, "pf": 1000}
 
 # Simple attributes that carry time or capacitance
 ATTRIBUTE_UNITS = {
@@ -236,36 +236,33 @@ def _holds_numbers(arg, where):
     return bool(body) and all(found)
 
 
+def _library_unit(reader, library):
+    # Read one unit of the library as the header reads it, naming the library
+    try:
+        return reader(library)
+    except LibertyError as error:
+        raise LibertyError(f"library ({library.name}): {error.reason}") from None
+
+
 def _time_factor(library, time_unit):
     # Divide the old time unit by the new one
     if time_unit is None:
         return None, None
-    new = unquote(str(time_unit))
-    if new not in TIME_UNITS:
-        raise LibertyError(f"time_unit {time_unit!r} is not one of {', '.join(TIME_UNITS)}")
-    try:
-        old_text = library.get("time_unit")
-    except KeyError as error:
-        raise LibertyError(f"library ({library.name}): {error.args[0]}") from None
-    if old_text is None:
-        raise LibertyError(f"library ({library.name}): time_unit is missing")
-    old = unquote(old_text)
-    if old not in TIME_UNITS:
-        raise LibertyError(f"library ({library.name}): time_unit {old_text} is not one of {', '.join(TIME_UNITS)}")
-    factor = Fraction(TIME_UNITS[old], TIME_UNITS[new])
-    return (None if factor == 1 else Factor.of(factor)), _quoted_like(old_text, new)
+    new_size = time_unit_size(time_unit)
+    old_text, old_size = _library_unit(time_unit_of, library)
+    factor = old_size / new_size
+    return (None if factor == 1 else Factor.of(factor)), _quoted_like(old_text, unquote(time_unit))
 
 
-def _capacitance_scale(scale):
-    # Read the scale of a capacitive load unit as a decimal above zero
+def _scale_text(scale):
+    # Write the scale of a capacitive load unit as Liberty text, or None
     if isinstance(scale, bool):
         return None
     if isinstance(scale, float):
-        scale = repr(scale) if math.isfinite(scale) else None
+        return repr(scale) if math.isfinite(scale) else None
     if isinstance(scale, (int, Decimal)):
-        scale = str(scale)
-    value = decimal(scale, "capacitive_load_unit scale")
-    return value if value is not None and value > 0 else None
+        return str(scale)
+    return scale if isinstance(scale, str) else None
 
 
 def _capacitance_factor(library, capacitive_load_unit):
@@ -276,33 +273,20 @@ def _capacitance_factor(library, capacitive_load_unit):
         scale, unit = capacitive_load_unit
     except (TypeError, ValueError):
         raise LibertyError(f"capacitive_load_unit {capacitive_load_unit!r} is not a pair of scale and unit") from None
-    new_scale = _capacitance_scale(scale)
-    new_unit = unquote(str(unit)).lower()
-    if new_scale is None or new_unit not in CAPACITANCE_UNITS:
-        raise LibertyError(
-            f"capacitive_load_unit {capacitive_load_unit!r} is not a scale above zero and one of "
-            + ", ".join(CAPACITANCE_UNITS)
-        )
 
-    # Read the library's unit
-    found = [item for item in library.items if type(item) is Complex and item.name == "capacitive_load_unit"]
-    if len(found) != 1:
-        raise LibertyError(f"library ({library.name}): capacitive_load_unit is given {len(found)} times, not once")
-    old = found[0]
-    try:
-        old_scale = decimal(old.args[0], "capacitive_load_unit scale") if len(old.args) == 2 else None
-    except LibertyError as error:
-        raise LibertyError(f"library ({library.name}): {error.reason}") from None
-    old_unit = unquote(old.args[1]).lower() if len(old.args) == 2 else None
-    if old_scale is None or old_scale <= 0 or old_unit not in CAPACITANCE_UNITS:
+    # Read the new unit and the library's as the header reads a library's
+    new_scale = _scale_text(scale)
+    if new_scale is None or not isinstance(unit, str):
         raise LibertyError(
-            f"library ({library.name}): capacitive_load_unit ({', '.join(old.args)}) is not a scale and a unit"
+            f"capacitive_load_unit {capacitive_load_unit!r} is not a scale above zero and a unit of ff or pf"
         )
+    new_size = capacitive_load_unit_size(new_scale, unit)
+    old, old_size = _library_unit(capacitive_load_unit_of, library)
 
     # Write the new unit in the old one's style
-    factor = Fraction(old_scale) * CAPACITANCE_UNITS[old_unit] / (Fraction(new_scale) * CAPACITANCE_UNITS[new_unit])
-    scale_text = _show(_places(new_scale, len(_NUMBER.fullmatch(old.args[0])["fraction"])))
-    args = [scale_text, _quoted_like(old.args[1], new_unit)]
+    factor = old_size / new_size
+    scale_text = _show(_places(decimal(new_scale), len(_NUMBER.fullmatch(old.args[0])["fraction"])))
+    args = [scale_text, _quoted_like(old.args[1], unquote(unit).lower())]
     return (None if factor == 1 else Factor.of(factor)), args
 
 
@@ -586,19 +570,18 @@ def _check_pair(libraries, sources):
         if not _same(*values):
             raise LibertyError(f"{name} is {values[0]} in {sources[0]} and {values[1]} in {sources[1]}")
 
-    # Compare the capacitive load units
+    # Compare the sizes of the units as the header reads them
     units = []
     for library, source in zip(libraries, sources):
-        found = [item for item in library.items if type(item) is Complex and item.name == "capacitive_load_unit"]
-        if len(found) != 1:
-            raise LibertyError(f"capacitive_load_unit is given {len(found)} times in {source}, not once")
-        units.append(found[0].args)
-    if len(units[0]) != len(units[1]) or not all(
-        _same(unquote(a).lower(), unquote(b).lower()) for a, b in zip(*units)
-    ):
+        try:
+            time_unit_of(library)
+            units.append(capacitive_load_unit_of(library))
+        except LibertyError as error:
+            raise LibertyError(f"{error.reason}, in {source}") from None
+    if units[0][1] != units[1][1]:
         raise LibertyError(
-            f"capacitive_load_unit is ({', '.join(units[0])}) in {sources[0]}"
-            f" and ({', '.join(units[1])}) in {sources[1]}"
+            f"capacitive_load_unit is ({', '.join(units[0][0].args)}) in {sources[0]}"
+            f" and ({', '.join(units[1][0].args)}) in {sources[1]}"
         )
 
     # Compare the operating conditions' process and voltage

@@ -6,10 +6,12 @@ import numbers
 import re
 from dataclasses import dataclass, field
 from decimal import ROUND_HALF_EVEN, Decimal
+from fractions import Fraction
 from pathlib import Path
 from typing import NamedTuple
 
 from ..liberty import LibertyError, read_header
+from ..liberty.header import CAPACITANCE, TIME, unit_size
 from ..liberty.parse import parse_text, read_text
 from ..liberty.tree import Complex, decimal, unquote
 
@@ -31,17 +33,8 @@ ABSOLUTE_ALLOWANCE = 1e-12
 # that does not converge; inv_2 at ss_100C_1v60 needs at least 17 load values.
 MAX_INDEX_VALUES = 24
 
-# SI prefixes of Liberty's time and capacitance units
-PREFIXES = {
-    "": Decimal(1),
-    "m": Decimal("1e-3"),
-    "u": Decimal("1e-6"),
-    "n": Decimal("1e-9"),
-    "p": Decimal("1e-12"),
-    "f": Decimal("1e-15"),
-}
-BASES = {"s": "seconds", "f": "farads"}
-_UNIT = re.compile(r"\s*([0-9]+(?:\.[0-9]*)?|\.[0-9]+)([munpf]?)([sSfF])\s*")
+# Quantities of the header's units by their SI symbol
+QUANTITIES = {"s": TIME, "f": CAPACITANCE}
 
 # Strings, comments and braces of Liberty text, for cutting out one cell
 _BRACE_TOKENS = re.compile(r'"(?:[^"\\\n]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
@@ -406,19 +399,17 @@ def slowest(entries, where="entry"):
     return best
 
 
-def unit_scale(text, base=None):
-    """Return the exact size of a Liberty unit such as 1ns or 1pf as a Decimal in seconds or farads.
+def unit_scale(text, base):
+    """Return the exact size of a header's unit text, such as 1ns or 1pf, in seconds ("s") or farads ("f").
 
-    base, when given as "s" or "f", refuses a unit of the other kind.
+    The header's reader reads the text, so that it refuses what the header refuses.
     """
-    found = _UNIT.fullmatch(text) if isinstance(text, str) else None
-    if found is None:
-        raise GridError(f"unit {text!r} is not a number and a unit of seconds or farads")
-    number, prefix, symbol = found.groups()
-    symbol = symbol.lower()
-    if base is not None and symbol != base:
-        raise GridError(f"unit {text!r} is not a unit of {BASES[base]}")
-    return Decimal(number) * PREFIXES[prefix]
+    if base not in QUANTITIES:
+        raise GridError(f"unit base {base!r} is not s or f")
+    try:
+        return unit_size(text, QUANTITIES[base])
+    except LibertyError as error:
+        raise GridError(str(error)) from None
 
 
 def _cell_text(text, cell, path):
@@ -470,18 +461,9 @@ def _index(table, axis, label):
 
 
 def _scales(path):
-    # Read the exact time and load units of the library header
+    # Take the exact time and load units that the header reads
     header = read_header(path)
-    scales = []
-    for name, text, base in (
-        ("time_unit", header.time_unit, "s"),
-        ("capacitive_load_unit", header.capacitive_load_unit, "f"),
-    ):
-        try:
-            scales.append(unit_scale(text, base))
-        except GridError as error:
-            raise GridError(f"{path}: {name}: {error}") from None
-    return scales
+    return header.time_unit_seconds, header.capacitive_load_unit_farads
 
 
 def _arc_timings(group, cell, pin, output, path):
@@ -548,6 +530,6 @@ def kit_grid(path, cell, pin, output):
     # Convert exactly, then check each axis
     index_1, index_2 = first[1]
     return Grid(
-        check_axis([float(value * time_scale) for value in index_1], "index_1", arc),
-        check_axis([float(value * load_scale) for value in index_2], "index_2", arc),
+        check_axis([float(Fraction(value) * time_scale) for value in index_1], "index_1", arc),
+        check_axis([float(Fraction(value) * load_scale) for value in index_2], "index_2", arc),
     )
