@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from unfurl_margins.cli import main
-from unfurl_margins.liberty import command, parse_file, parse_text, write
+from unfurl_margins.liberty import Complex, command, parse_file, parse_text, write
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BASE = (CASES / "cell_library.lib").read_text()
@@ -157,6 +157,15 @@ def test_edit_applies_every_edit_in_order(capsys, tmp_path):
     cell = parse_file(output).group("cell", "CELL")
     assert cell.attribute("area") == "2.5"
     assert cell.group("pin", "A").attribute("capacitance") == "0.004"
+
+
+def test_edit_sets_a_complex_value_with_a_blank_before_its_parenthesis(capsys, tmp_path):
+    output = tmp_path / "edited.lib"
+    status, out, _ = run(capsys, "edit", CASES / "cell_library.lib", "-o", output, "--set", "capacitive_load_unit", ' (1.0, "ff")')
+    assert status == 0
+    assert 'lib edit: set capacitive_load_unit to  (1.0, "ff")' in out
+    units = [item.args for item in parse_file(output).items if type(item) is Complex and item.name == "capacitive_load_unit"]
+    assert units == [["1.0", '"ff"']]
 
 
 @pytest.mark.parametrize(

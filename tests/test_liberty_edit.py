@@ -156,6 +156,15 @@ def test_complex_attribute_is_set():
     assert shape(tree) == shape(library())
 
 
+@pytest.mark.parametrize("text", [' (1.0, "ff")', '\t(1.0, "ff")', '  (1.0, "ff")'])
+def test_complex_value_with_a_blank_before_its_parenthesis_is_set(text):
+    tree = library()
+    place = unit_place(tree)
+    set_at(tree, "capacitive_load_unit", text)
+    assert unit_place(tree) == place
+    assert tree.items[place[0]] == Complex("capacitive_load_unit", ["1.0", '"ff"'])
+
+
 def test_complex_attribute_replaces_every_one_of_its_name():
     tree = library()
     place = unit_place(tree)

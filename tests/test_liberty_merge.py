@@ -208,6 +208,35 @@ def test_voltage_map_defined_twice_is_refused():
         assert 'voltage_map ("VPWR", 1.8)' in message and 'voltage_map ("VPWR", 1.6)' in message
 
 
+def defines(group):
+    """Return the arguments of each define of a library, in order."""
+    return [item.args for item in group.items if type(item) is Complex and item.name == "define"]
+
+
+def test_defines_of_one_name_for_two_groups_are_both_kept():
+    # Liberty keys a define by its name and its group, so that pin and cell may each carry unit_note
+    flag = "define (unit_flag, library, string);"
+    for_pin, for_cell = "define (unit_note, pin, string);", "define (unit_note, cell, string);"
+    inverter = parse_text(BASE.replace("CELL", "INV").replace(flag, f"{flag}\n    {for_pin}"))
+    buffer = parse_text(BASE.replace("CELL", "BUF").replace(flag, f"{flag}\n    {for_cell}"))
+    both = parse_text(BASE.replace("CELL", "NAND2").replace(flag, f"{flag}\n    {for_pin}\n    {for_cell}"))
+    library_flag = ["unit_flag", "library", "string"]
+    pin_note, cell_note = ["unit_note", "pin", "string"], ["unit_note", "cell", "string"]
+
+    # Keep both, from two inputs in either order and from one input
+    assert defines(merge([inverter, buffer], "unit_tt")) == [library_flag, pin_note, cell_note]
+    assert defines(merge([buffer, inverter], "unit_tt")) == [library_flag, cell_note, pin_note]
+    assert defines(merge([both], "unit_tt")) == [library_flag, pin_note, cell_note]
+    assert defines(merge([both, inverter, buffer], "unit_tt")) == [library_flag, pin_note, cell_note]
+
+
+def test_defines_of_one_name_and_group_must_agree():
+    flag = "define (unit_flag, library, string);"
+    other = parse_text(BASE.replace("CELL", "BUF").replace(flag, "define (unit_flag, library, float);"))
+    for message in refused(library("INV"), other):
+        assert "define (unit_flag, library, string)" in message and "define (unit_flag, library, float)" in message
+
+
 def test_other_header_attribute_must_agree():
     for message in refused(library("INV"), library("BUF", default_wire_load_mode="enclosed")):
         assert "default_wire_load_mode is" in message

@@ -619,6 +619,20 @@ def test_structure_difference_is_refused(replacements, reason):
     assert 'cell ("INV")' in message
 
 
+def test_sibling_groups_that_share_a_key_pair_in_source_order():
+    # Without when, both leakage_power groups of INV have the same key, so only their order pairs them
+    keyless = (('            when : "A";\n', ""), ('            when : "!A";\n', ""))
+    hot, cold = edited(HOT, *keyless), edited(COLD, *keyless)
+    for first, second in ((hot, cold), (cold, hot)):
+        library, _ = derate(first, second, 30, "unit_derated")
+        groups = library.group("cell", "INV").groups("leakage_power")
+        values = [float(group.attribute("value")) for group in groups]
+        print(f"  leakage_power values at 30 C: {values}")
+
+        # Blend 3.0 at 100 C with 0.5 at -40 C, and 1.0 with 0.3, each half of the way from -40 C
+        assert values == pytest.approx([0.5 + (3.0 - 0.5) * 70 / 140, 0.3 + (1.0 - 0.3) * 70 / 140], rel=1e-12)
+
+
 def test_text_in_one_input_only_is_kept_as_the_first_has_it():
     hot, cold = pair()
     library, report = derate(hot, cold, 30, "unit_derated")

@@ -122,6 +122,18 @@ def test_cell_held_twice_is_refused():
     assert len(subset(tree, ["INV"]).groups("cell")) == 1
 
 
+# Hold each cell twice in turn, at each place of the list, so that no other name can stand in the message
+@pytest.mark.parametrize("held_twice", ["BUF", "INV", "TIEHI"])
+@pytest.mark.parametrize("position", [0, 1, 2])
+@pytest.mark.parametrize("copies", [2, 3])
+def test_duplicate_message_names_the_cell_held_twice(held_twice, position, copies):
+    others = [name for name in ("BUF", "INV", "TIEHI") if name != held_twice]
+    cells = others[:position] + [held_twice] + others[position:]
+    tree = library()
+    tree.items += [tree.group("cell", held_twice)] * (copies - 1)
+    assert refused(tree, cells) == f"cell {held_twice} is given {copies} times in library unit_subset"
+
+
 def test_top_group_that_is_not_a_library_is_refused():
     assert "the top group is cell, not library" in refused(library().group("cell", "INV"), ["INV"])
     assert "subset takes a library group, not a str" in refused("library", ["INV"])
