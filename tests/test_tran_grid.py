@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from synthetic import kit_liberty
+from unfurl_margins.liberty import LibertyError
 from unfurl_margins.tran import grid
 from unfurl_margins.tran.grid import (
     ABSOLUTE_ALLOWANCE,
@@ -648,6 +649,17 @@ def test_case_grid_refuses(file, cell, pin, output, message):
     with pytest.raises(GridError, match=rf"^{re.escape(str(path))}:.*{message}") as refusal:
         kit_grid(path, cell, pin, output)
     print(f"\nkit grid: {refusal.value}")
+
+
+# kit_grid reads each index value with the tree's decimal, which refuses a number that a
+# float can't hold with LibertyError, and kit_grid lets that error out rather than a GridError
+@pytest.mark.xfail(raises=LibertyError, strict=True, reason="an index value past a float escapes kit_grid as LibertyError")
+@pytest.mark.parametrize("value", ["1e400", "1e99999999999999999999"])
+def test_case_grid_refuses_an_index_value_beyond_a_float(tmp_path, value):
+    path = tmp_path / "cells.lib"
+    path.write_text((CASES / "cells.lib").read_text().replace("0.0500000000, 0.2000000000", f"0.0500000000, {value}"))
+    with pytest.raises(GridError, match=rf"^{re.escape(str(path))}: cell grid_inv A to Y: .*{value}"):
+        kit_grid(path, "grid_inv", "A", "Y")
 
 
 @pytest.mark.kit
