@@ -570,7 +570,7 @@ def _check_pair(libraries, sources):
         if not _same(*values):
             raise LibertyError(f"{name} is {values[0]} in {sources[0]} and {values[1]} in {sources[1]}")
 
-    # Compare the sizes of the units as the header reads them
+    # Read both units as the header reads them, and compare the load units by size
     units = []
     for library, source in zip(libraries, sources):
         try:
