@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from unfurl_margins.cli import main
-from unfurl_margins.liberty import command, parse_file, parse_text, write
+from unfurl_margins.liberty import Complex, command, parse_file, parse_text, write
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BASE = (CASES / "cell_library.lib").read_text()
@@ -159,6 +159,15 @@ def test_edit_applies_every_edit_in_order(capsys, tmp_path):
     assert cell.group("pin", "A").attribute("capacitance") == "0.004"
 
 
+def test_edit_sets_a_complex_value_with_a_blank_before_its_parenthesis(capsys, tmp_path):
+    output = tmp_path / "edited.lib"
+    status, out, _ = run(capsys, "edit", CASES / "cell_library.lib", "-o", output, "--set", "capacitive_load_unit", ' (1.0, "ff")')
+    assert status == 0
+    assert 'lib edit: set capacitive_load_unit to  (1.0, "ff")' in out
+    units = [item.args for item in parse_file(output).items if type(item) is Complex and item.name == "capacitive_load_unit"]
+    assert units == [["1.0", '"ff"']]
+
+
 @pytest.mark.parametrize(
     "edits, reason",
     [
@@ -166,6 +175,7 @@ def test_edit_applies_every_edit_in_order(capsys, tmp_path):
         (["--set", "cell(CELL)/area", "1 ; b"], "area"),
         (["--remove", "cell(CELL)/leakage"], "leakage"),
         (["--set", "cell(CELL/area", "2.5"], "cell(CELL/area"),
+        (["--set", "cell(CELL)/area", "1e99999999999999999999"], "outside the range of a floating-point number"),
         ([], "at least one --set or --remove"),
     ],
 )
@@ -245,7 +255,7 @@ def test_scale_refusal_writes_nothing(capsys, tmp_path, options, reason):
     assert not output.exists()
 
 
-@pytest.mark.parametrize("temperature", ["warm", "nan", "inf"])
+@pytest.mark.parametrize("temperature", ["warm", "nan", "inf", "1e400", "-1e99999999999", "1e99999999999999999999"])
 def test_scale_refuses_a_temperature_that_is_not_a_number(capsys, tmp_path, temperature):
     output = tmp_path / "scaled.lib"
     arguments = ["--pair", CASES / "scale_cold.lib", "--temperature", temperature, "--name", "unit_30"]

@@ -2,6 +2,7 @@
 
 import math
 import time
+from decimal import Decimal
 from fractions import Fraction
 from pathlib import Path
 
@@ -261,6 +262,72 @@ def test_unknown_or_garbled_number_is_refused(replacements, reason):
         assert reason in refused(convert_units, library, **units)
 
 
+# Numbers beyond a float
+
+OUTSIDE = "outside the range of a floating-point number"
+
+
+@pytest.mark.parametrize(
+    "replacements, reason",
+    [
+        ([("capacitance : 0.0017;", "capacitance : 1e99999999999999999999;")], 'pin ("D") / capacitance is 1e99999999999999999999'),
+        ([("capacitance : 0.0017;", "capacitance : 1e-400;")], 'pin ("D") / capacitance is 1e-400'),
+        ([('values ("0.2, 0.75", \\', 'values ("0.2, 1e400", \\')], 'values: entry 1 of "0.2, 1e400" is 1e400'),
+        ([("rise_capacitance_range (0.0015, 0.0017);", "rise_capacitance_range (0.0015, -1e400);")], "entry 0 of -1e400 is -1e400"),
+        (
+            [("violation_delay_degrade_pct : 10.0;", "violation_delay_degrade_pct : 1e99999999999999999999;")],
+            "violation_delay_degrade_pct is 1e99999999999999999999",
+        ),
+        ([("slope : 8.3631;", 'slope : 8.3631;\n piece_define ("0, 1e400");')], 'piece_define: entry 1 of "0, 1e400" is 1e400'),
+        ([('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", 1e400);')], "voltage_map: entry 0 of 1e400 is 1e400"),
+    ],
+)
+def test_number_beyond_a_float_is_refused_by_the_converter(replacements, reason):
+    library = edited(UNITS, *replacements)
+    for units in ({"time_unit": "1ps"}, {"capacitive_load_unit": (1, "ff")}, {}):
+        assert f"{reason}, {OUTSIDE}" in refused(convert_units, library, **units)
+
+
+@pytest.mark.parametrize(
+    "value, unit, product",
+    [
+        ("1e308", (1, "ff"), "1e308 times 1e3 is 1e311"),
+        ("1.7e305", (1, "ff"), "1.7e305 times 1e3 is 1.7e308"),
+        ("5e-322", (1000, "pf"), "5e-322 times 1e-3 is 5e-325"),
+    ],
+)
+def test_product_beyond_a_float_is_refused(value, unit, product):
+    library = edited(UNITS, ("capacitance : 0.0017;", f"capacitance : {value};"))
+    if product.endswith("1.7e308"):
+        pin = convert_units(library, capacitive_load_unit=unit).group("cell", "DFF").group("pin", "D")
+        assert pin.attribute("capacitance") == "1.7e308"
+        return
+    assert f'pin ("D") / capacitance: {product}, {OUTSIDE}' in refused(convert_units, library, capacitive_load_unit=unit)
+
+
+def test_long_number_keeps_the_digits_that_the_precision_holds():
+    # 254 digits do not fit the converter's 200, so the product keeps 46 after the point
+    text = "1" + "0" * 150 + "." + "0" * 100
+    assert scale_number(text, Factor.of(Fraction(1000)), "case") == "1" + "0" * 153 + "." + "0" * 46
+
+
+@pytest.mark.parametrize(
+    "scale, text",
+    [("1e400", "1e400"), ("1e99999999999999999999", "1e99999999999999999999"), (Decimal("1e-400"), "1E-400"), (10**400, "1" + "0" * 400)],
+    ids=["1e400", "1e99999999999999999999", "Decimal 1e-400", "10**400"],
+)
+def test_new_capacitive_load_unit_beyond_a_float_is_refused(scale, text):
+    message = refused(convert_units, parse_text(UNITS), capacitive_load_unit=(scale, "ff"))
+    assert f"capacitive_load_unit scale is {text}, {OUTSIDE}" in message
+
+
+@pytest.mark.parametrize("scale", ["1e400", "1e-400", "1e99999999999999999999"])
+def test_library_capacitive_load_unit_beyond_a_float_is_refused(scale):
+    library = edited(UNITS, ('capacitive_load_unit (1.0, "pf");', f'capacitive_load_unit ({scale}, "pf");'))
+    message = refused(convert_units, library, capacitive_load_unit=(1, "ff"))
+    assert f"library (unit_scale): capacitive_load_unit scale is {scale}, {OUTSIDE}" in message
+
+
 @pytest.mark.parametrize("time_unit", ["2ns", "1us", "1 ps", 1])
 def test_bad_time_unit_is_refused(time_unit):
     assert "is not one of 1ps, 10ps, 100ps, 1ns" in refused(convert_units, parse_text(UNITS), time_unit=time_unit)
@@ -286,7 +353,9 @@ def test_library_capacitive_load_unit_must_be_once():
     library = edited(UNITS, (unit, unit + '\n capacitive_load_unit (1.0, "ff");'))
     assert "given 2 times" in refused(convert_units, library, capacitive_load_unit=(1, "ff"))
     library = edited(UNITS, (unit, 'capacitive_load_unit (1.0, "nf");'))
-    assert "is not a scale and a unit" in refused(convert_units, library, capacitive_load_unit=(1, "ff"))
+    assert 'capacitive_load_unit (1.0, "nf") is not a scale above zero and a unit of ff or pf' in refused(
+        convert_units, library, capacitive_load_unit=(1, "ff")
+    )
 
 
 def test_input_that_is_not_a_library_is_refused():
@@ -487,6 +556,28 @@ def test_pair_that_differs_beyond_temperature_is_refused(line, name, value, othe
     assert f"{name} is {other_value} in the first input {other_library} and {value} in the second input {hot_library}" in message
 
 
+def test_pair_with_one_capacitive_load_unit_written_two_ways_is_derated():
+    hot = parse_text(HOT)
+    other = edited(COLD, ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1000, "FF");'))
+    for first, second in ((hot, other), (other, hot)):
+        library, _ = derate(first, second, 30, "unit_derated")
+        assert complexes(library, "capacitive_load_unit") == complexes(first, "capacitive_load_unit")
+
+
+@pytest.mark.parametrize(
+    "old, new, reason",
+    [
+        ('time_unit : "1ns";', 'time_unit : "1us";', 'time_unit "1us" is not one of 1ps, 10ps, 100ps, 1ns'),
+        ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "nf");', 'capacitive_load_unit (1.0, "nf") is not a scale above zero'),
+    ],
+)
+def test_pair_whose_units_are_not_liberty_s_is_refused(old, new, reason):
+    hot, cold = edited(HOT, (old, new)), edited(COLD, (old, new))
+    assert reason in refused(derate, hot, cold, 30, "unit_derated")
+    assert "in the first input (library unit_ss_100C_1v60)" in refused(derate, hot, cold, 30, "unit_derated")
+    assert "in the first input (library unit_ss_n40C_1v60)" in refused(derate, cold, hot, 30, "unit_derated")
+
+
 def test_pair_with_other_capacitive_load_units_is_refused():
     hot, _ = pair()
     other = edited(COLD, ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "ff");'))
@@ -526,6 +617,20 @@ def test_structure_difference_is_refused(replacements, reason):
     message = refused(derate, hot, edited(COLD, *replacements), 30, "unit_derated")
     assert reason in message
     assert 'cell ("INV")' in message
+
+
+def test_sibling_groups_that_share_a_key_pair_in_source_order():
+    # Without when, both leakage_power groups of INV have the same key, so only their order pairs them
+    keyless = (('            when : "A";\n', ""), ('            when : "!A";\n', ""))
+    hot, cold = edited(HOT, *keyless), edited(COLD, *keyless)
+    for first, second in ((hot, cold), (cold, hot)):
+        library, _ = derate(first, second, 30, "unit_derated")
+        groups = library.group("cell", "INV").groups("leakage_power")
+        values = [float(group.attribute("value")) for group in groups]
+        print(f"  leakage_power values at 30 C: {values}")
+
+        # Blend 3.0 at 100 C with 0.5 at -40 C, and 1.0 with 0.3, each half of the way from -40 C
+        assert values == pytest.approx([0.5 + (3.0 - 0.5) * 70 / 140, 0.3 + (1.0 - 0.3) * 70 / 140], rel=1e-12)
 
 
 def test_text_in_one_input_only_is_kept_as_the_first_has_it():
@@ -598,6 +703,43 @@ def test_conditions_name(name, temperature, expected):
 )
 def test_bad_arguments_are_refused(temperature, name, reason):
     assert reason in refused(derate, *pair(), temperature, name)
+
+
+@pytest.mark.parametrize(
+    "line, value, reason",
+    [
+        ("nom_temperature : 100.0;", "nom_temperature : 1e99999999999999999999;", "nom_temperature in the first input (library unit_ss_100C_1v60) is 1e99999999999999999999"),
+        ("nom_voltage : 1.6;", "nom_voltage : 1e400;", "nom_voltage in the first input (library unit_ss_100C_1v60) is 1e400"),
+        ("max_capacitance : 0.3;", "max_capacitance : 1e-400;", 'pin ("Y") / max_capacitance in the first input (library unit_ss_100C_1v60) is 1e-400'),
+        ("value : 3.0;", "value : -1e400;", 'leakage_power () / value in the first input (library unit_ss_100C_1v60) is -1e400'),
+    ],
+)
+def test_derate_refuses_a_number_beyond_a_float(line, value, reason):
+    hot, cold = edited(HOT, (line, value)), parse_text(COLD)
+    assert f"{reason}, {OUTSIDE}" in refused(derate, hot, cold, 30, "unit_derated")
+    assert f"{reason.replace('first', 'second')}, {OUTSIDE}" in refused(derate, cold, hot, 30, "unit_derated")
+
+
+@pytest.mark.parametrize(
+    "temperature",
+    [Decimal("1e400"), Decimal("-1e99999999999"), Decimal("1e-400"), 10**400, 1e308 * 10],
+    ids=["1e400", "-1e99999999999", "1e-400", "10**400", "inf"],
+)
+def test_derate_refuses_a_target_beyond_a_float(temperature):
+    message = refused(derate, *pair(), temperature, "unit_derated")
+    assert "temperature" in message and ("not a finite number" in message or OUTSIDE in message)
+
+
+@pytest.mark.parametrize(
+    "line, value, reason",
+    [
+        ("max_capacitance : 0.3;", "max_capacitance : 1.7e308;", 'cell ("INV") / pin ("Y"): max_capacitance blends to -inf'),
+        ('values ("0.030, 0.045, 0.600", \\', 'values ("1.7e308, 0.045, 0.600", \\', 'cell_rise ("delay_3x3"): a values entry blends to -inf'),
+    ],
+)
+def test_derate_refuses_a_blend_beyond_a_float(line, value, reason):
+    hot = edited(HOT, (line, value))
+    assert f"{reason}, {OUTSIDE}" in refused(derate, hot, parse_text(COLD), -180, "unit_derated")
 
 
 def test_input_that_is_not_a_library_is_refused_by_derate():

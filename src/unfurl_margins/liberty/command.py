@@ -2,11 +2,10 @@
 
 import argparse
 import time
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from .parse import parse_file, parse_text
-from .tree import Group, LibertyError
+from .tree import Group, LibertyError, decimal
 from .write import write, write_file
 
 
@@ -104,6 +103,7 @@ def _load_unit(text):
 
 
 def command_scale(arguments):
+    from .header import capacitive_load_unit_of, time_unit_of
     from .scale import convert_units, derate
 
     converting = arguments.time_unit or arguments.capacitive_load_unit
@@ -130,8 +130,9 @@ def command_scale(arguments):
     if converting:
         load_unit = _load_unit(arguments.capacitive_load_unit) if arguments.capacitive_load_unit else None
         library = convert_units(library, time_unit=arguments.time_unit, capacitive_load_unit=load_unit)
-        units = [item for item in library.items if type(item) is not Group and item.name == "capacitive_load_unit"]
-        print(f"lib scale: time_unit is {library.get('time_unit')}, capacitive_load_unit ({', '.join(units[0].args)})")
+        time_unit, _ = time_unit_of(library)
+        capacitive_load_unit, _ = capacitive_load_unit_of(library)
+        print(f"lib scale: time_unit is {time_unit}, capacitive_load_unit ({', '.join(capacitive_load_unit.args)})")
     _write(library, arguments.output)
 
 
@@ -147,11 +148,11 @@ class _Edit(argparse.Action):
 def _temperature(text):
     # Keep the temperature's text exact, so that 30 is written as 30
     try:
-        value = Decimal(text)
-    except InvalidOperation:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a temperature in C") from None
-    if not value.is_finite():
-        raise argparse.ArgumentTypeError(f"{text!r} is not a finite temperature")
+        value = decimal(text.strip(), "temperature")
+    except LibertyError as error:
+        raise argparse.ArgumentTypeError(error.reason) from None
+    if value is None:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a temperature in C")
     return value
 
 
