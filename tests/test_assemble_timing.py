@@ -537,7 +537,7 @@ def test_limits_that_are_met_are_accepted(project):
 # The header's reader sizes the units, and its tests hold the cases of the parser this module had
 def test_library_units_take_the_header_sizes():
     header = header_of(parse_file(ROOT / "tests" / "cases" / "liberty" / "cell_library.lib"), "cell_library.lib")
-    units = LibraryUnits.from_header(header, "cell_library.lib")
+    units = LibraryUnits.from_header(header)
     print(f"assemble: units of {units.time} s and {units.capacitance} F")
     assert (units.time, units.capacitance) == (Fraction(1, 10**9), Fraction(1, 10**12))
     assert (float(units.time), float(units.capacitance)) == (NANOSECOND, PICOFARAD)

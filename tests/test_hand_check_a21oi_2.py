@@ -17,7 +17,7 @@ from unfurl_margins.liberty.table import read_table, read_templates
 from unfurl_margins.liberty.tree import unquote
 from unfurl_margins.spice.session import Sessions
 from unfurl_margins.tran.bench import ArcBench, Point
-from unfurl_margins.tran.grid import GridError, kit_grid, unit_scale
+from unfurl_margins.tran.grid import GridError, kit_grid
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "hand_check"
@@ -221,8 +221,8 @@ def sample_entry(path, table_name, slew, load):
     """Return one entry of the cell's B1 to Y table at a grid point, in seconds."""
     try:
         header = read_header(path)
-        time_scale = float(unit_scale(header.time_unit, "s"))
-        load_scale = float(unit_scale(header.capacitive_load_unit, "f"))
+        time_scale = float(header.time_unit_seconds)
+        load_scale = float(header.capacitive_load_unit_farads)
         library = parse_file(path)
         cell = library.group("cell", CELL)
         timings = [

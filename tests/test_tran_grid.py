@@ -3,14 +3,11 @@
 import math
 import re
 import time
-from decimal import Decimal
-from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from synthetic import kit_liberty
-from unfurl_margins.liberty import LibertyError
 from unfurl_margins.tran import grid
 from unfurl_margins.tran.grid import (
     ABSOLUTE_ALLOWANCE,
@@ -29,7 +26,6 @@ from unfurl_margins.tran.grid import (
     refine,
     slowest,
     snap,
-    unit_scale,
     worst_midpoint,
 )
 
@@ -558,34 +554,6 @@ def test_slowest_refuses(entries, message):
         slowest(entries, where="cell_rise at 10 ps, 1 fF")
 
 
-# Units
-
-
-# The header's reader reads the units, and its tests hold the cases that this module's own parser had
-@pytest.mark.parametrize("text, base, expected", [("1ns", "s", "1e-9"), ("100ps", "s", "1e-10"), ("1pf", "f", "1e-12"), ("0.5ff", "f", "5e-16")])
-def test_unit_scale_takes_the_header_reader_s_size(text, base, expected):
-    scale = unit_scale(text, base)
-    print(f"\nunit: {text} is {scale}")
-    assert scale == Fraction(Decimal(expected))
-
-
-@pytest.mark.parametrize(
-    "text, base, reason",
-    [
-        ("1us", "s", "is not one of 1ps, 10ps, 100ps, 1ns"),
-        ("1pf", "s", "is not one of 1ps, 10ps, 100ps, 1ns"),
-        ("1ns", "f", "is not a scale and ff or pf"),
-        ("1nf", "f", "is not a scale and ff or pf"),
-        (None, "f", "is not a scale and ff or pf"),
-        ("1ns", "m", "is not s or f"),
-        ("1ns", None, "is not s or f"),
-    ],
-)
-def test_unit_scale_refuses_what_the_header_refuses(text, base, reason):
-    with pytest.raises(GridError, match=reason):
-        unit_scale(text, base)
-
-
 # Grids of Liberty files
 
 # grid_inv's grid, 10, 50 and 200 ps by 0.5 and 4 fF
@@ -651,9 +619,6 @@ def test_case_grid_refuses(file, cell, pin, output, message):
     print(f"\nkit grid: {refusal.value}")
 
 
-# kit_grid reads each index value with the tree's decimal, which refuses a number that a
-# float can't hold with LibertyError, and kit_grid lets that error out rather than a GridError
-@pytest.mark.xfail(raises=LibertyError, strict=True, reason="an index value past a float escapes kit_grid as LibertyError")
 @pytest.mark.parametrize("value", ["1e400", "1e99999999999999999999"])
 def test_case_grid_refuses_an_index_value_beyond_a_float(tmp_path, value):
     path = tmp_path / "cells.lib"

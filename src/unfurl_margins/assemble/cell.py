@@ -218,7 +218,7 @@ def library_units(library, corner):
     """Read the time and capacitance units of the header being written."""
     try:
         header = header_of(library, corner.header_path())
-        return LibraryUnits.from_header(header, corner.header_path())
+        return LibraryUnits.from_header(header)
     except (LibertyError, TimingError) as error:
         raise AssemblyError(str(error)) from error
 

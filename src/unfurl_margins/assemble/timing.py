@@ -44,12 +44,8 @@ class LibraryUnits:
     capacitance: Fraction
 
     @classmethod
-    def from_header(cls, header, source):
-        """Take the sizes of time_unit and capacitive_load_unit that a Liberty header has read.
-
-        The header's reader refuses a unit that is not one of Liberty's and names its
-        file, so source, the file's name, goes into no message here.
-        """
+    def from_header(cls, header):
+        """Take the sizes of time_unit and capacitive_load_unit that a Liberty header has read."""
         return cls(header.time_unit_seconds, header.capacitive_load_unit_farads)
 
 

@@ -11,7 +11,6 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ..liberty import LibertyError, read_header
-from ..liberty.header import CAPACITANCE, TIME, unit_size
 from ..liberty.parse import parse_text, read_text
 from ..liberty.tree import Complex, decimal, unquote
 
@@ -32,9 +31,6 @@ ABSOLUTE_ALLOWANCE = 1e-12
 # Most values that refinement leaves on one axis. The limit ends a refinement
 # that does not converge; inv_2 at ss_100C_1v60 needs at least 17 load values.
 MAX_INDEX_VALUES = 24
-
-# Quantities of the header's units by their SI symbol
-QUANTITIES = {"s": TIME, "f": CAPACITANCE}
 
 # Strings, comments and braces of Liberty text, for cutting out one cell
 _BRACE_TOKENS = re.compile(r'"(?:[^"\\\n]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
@@ -399,19 +395,6 @@ def slowest(entries, where="entry"):
     return best
 
 
-def unit_scale(text, base):
-    """Return the exact size of a header's unit text, such as 1ns or 1pf, in seconds ("s") or farads ("f").
-
-    The header's reader reads the text, so that it refuses what the header refuses.
-    """
-    if base not in QUANTITIES:
-        raise GridError(f"unit base {base!r} is not s or f")
-    try:
-        return unit_size(text, QUANTITIES[base])
-    except LibertyError as error:
-        raise GridError(str(error)) from None
-
-
 def _cell_text(text, cell, path):
     # Find the one group of the cell
     name = re.escape(cell)
@@ -453,7 +436,10 @@ def _index(table, axis, label):
         raise GridError(f"{label}: {axis} has {len(args)} arguments, not one list")
     values = []
     for text in unquote(args[0]).split(","):
-        value = decimal(text.strip())
+        try:
+            value = decimal(text.strip(), f"{axis} value")
+        except LibertyError as error:
+            raise GridError(f"{label}: {error.reason}") from None
         if value is None:
             raise GridError(f"{label}: {axis} value {text.strip()!r} is not a number")
         values.append(value)
