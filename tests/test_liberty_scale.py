@@ -311,6 +311,12 @@ def test_long_number_keeps_the_digits_that_the_precision_holds():
     assert scale_number(text, Factor.of(Fraction(1000)), "case") == "1" + "0" * 153 + "." + "0" * 46
 
 
+def test_exponent_of_more_digits_than_an_int_reads_is_scaled():
+    # 5001 digits of exponent that hold the value 1, so the number is 10
+    exponent = "0" * 5000 + "1"
+    assert scale_number(f"1e{exponent}", Factor.of(Fraction(1000)), "case") == "1e" + "0" * 5000 + "4"
+
+
 @pytest.mark.parametrize(
     "scale, text",
     [("1e400", "1e400"), ("1e99999999999999999999", "1e99999999999999999999"), (Decimal("1e-400"), "1E-400"), (10**400, "1" + "0" * 400)],

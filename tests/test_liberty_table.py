@@ -283,3 +283,32 @@ def test_interpolate_refuses_an_axis_the_table_lacks():
         interpolate(read("fall_power"), 0.1)
     with pytest.raises(LibertyError, match="needs a Table"):
         interpolate(((1.0,),), 0.1)
+
+
+@pytest.mark.parametrize(
+    "table, point, expected",
+    [
+        (Table((-1e308, 1e308), (), ((-1e308, 1e308),)), (0.5,), 0.5),
+        (Table((-1e308, 1e308), (), ((1e308, -1e308),)), (-0.25,), 0.25),
+        (Table((0.0, 1.0), (-1e308, 1e308), ((-1e308, 1e308), (-1e308, 1e308))), (0.5, 2.0), 2.0),
+        (Table((-1e308, 1e308), (0.0, 1.0), ((0.0, 4.0), (0.0, 8.0))), (0.0, 0.5), 3.0),
+    ],
+    ids=["rising axis span", "falling entries", "index_2 span", "index_1 span"],
+)
+def test_interpolate_reads_an_interval_past_a_float_exactly(table, point, expected):
+    # Check points on an interval that overflows a float, where a float weight would come out as zero
+    value, outside = interpolate(table, *point)
+    print(f"interpolate: {point} gives {value!r}, expected {expected!r}")
+    assert value == pytest.approx(expected, rel=1e-12) and not outside
+
+
+@pytest.mark.parametrize(
+    "table, point",
+    [
+        (Table((0.0, 1e-300), (), ((0.0, 1e300),)), (1e10,)),
+        (Table((0.0, 1.0), (0.0, 1e-300), ((0.0, 1e300), (0.0, 1e300))), (0.5, 1e10)),
+    ],
+)
+def test_interpolate_refuses_a_value_past_a_float(table, point):
+    with pytest.raises(LibertyError, match="outside the range of a floating-point number"):
+        interpolate(table, *point)

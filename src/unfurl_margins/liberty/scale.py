@@ -197,7 +197,8 @@ def scale_number(text, factor, where):
     if point and "." not in result:
         result += "."
     if match["e"]:
-        exponent = int(match["exponent"]) + factor.power
+        # Python's int refuses a text of over 4300 digits, and an exponent of leading zeros can be longer
+        exponent = int(Decimal(match["exponent"])) + factor.power
         digits = len(match["exponent"].lstrip("+-"))
         sign = "-" if exponent < 0 else ("+" if match["exponent"][0] in "+-" else "")
         result += f"{match['e']}{sign}{abs(exponent):0{digits}d}"

@@ -5,6 +5,7 @@ import numbers
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
+from fractions import Fraction
 
 from .tree import Complex, Group, LibertyError, decimal, unquote
 
@@ -192,17 +193,39 @@ def read_table(group, templates, where=None):
     return Table(index[0], index[1], rows)
 
 
-def _weight(axis, value):
+def _weight(axis, value, number=float):
     """Return the interval around a value on one axis, the value's weight in it and its flag.
 
     A value outside the axis takes the first or last interval, with a weight below 0
-    or above 1. A single-value axis is constant along itself.
+    or above 1. A single-value axis is constant along itself. number is float, or
+    Fraction for the exact reading.
     """
     if len(axis) == 1:
-        return 0, 0, 0.0, value != axis[0]
+        return 0, 0, number(0), value != axis[0]
     low = min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
-    weight = (value - axis[low]) / (axis[low + 1] - axis[low])
+    span = number(axis[low + 1]) - number(axis[low])
+    weight = (number(value) - number(axis[low])) / span
+    if number is float and not (math.isfinite(span) and math.isfinite(weight)):
+        raise OverflowError(f"the interval {axis[low]!r} to {axis[low + 1]!r} overflows a float")
     return low, low + 1, weight, not axis[0] <= value <= axis[-1]
+
+
+def _blend(table, x, y, number):
+    # Weigh the entries around the point, linearly on one axis and bilinearly on two
+    if table.axes == 1:
+        row = table.values[0]
+        low, high, t, outside = _weight(table.index_1, x, number)
+        return (1 - t) * number(row[low]) + t * number(row[high]), outside
+    i, i_next, t, outside_1 = _weight(table.index_1, x, number)
+    j, j_next, u, outside_2 = _weight(table.index_2, y, number)
+    rows = table.values
+    value = (
+        (1 - t) * (1 - u) * number(rows[i][j])
+        + (1 - t) * u * number(rows[i][j_next])
+        + t * (1 - u) * number(rows[i_next][j])
+        + t * u * number(rows[i_next][j_next])
+    )
+    return value, outside_1 or outside_2
 
 
 def interpolate(table, x, y=None):
@@ -228,20 +251,19 @@ def interpolate(table, x, y=None):
     if axes == 0:
         return table.values[0][0], False
 
-    # Interpolate along one axis
-    if axes == 1:
-        row = table.values[0]
-        low, high, t, outside = _weight(table.index_1, float(x))
-        return (1 - t) * row[low] + t * row[high], outside
+    # Interpolate in floats
+    x, y = float(x), None if y is None else float(y)
+    try:
+        value, outside = _blend(table, x, y, float)
+        if math.isfinite(value):
+            return value, outside
+    except (OverflowError, ZeroDivisionError):
+        pass
 
-    # Weigh the four corners of the cell around the point
-    i, i_next, t, outside_1 = _weight(table.index_1, float(x))
-    j, j_next, u, outside_2 = _weight(table.index_2, float(y))
-    rows = table.values
-    value = (
-        (1 - t) * (1 - u) * rows[i][j]
-        + (1 - t) * u * rows[i][j_next]
-        + t * (1 - u) * rows[i_next][j]
-        + t * u * rows[i_next][j_next]
-    )
-    return value, outside_1 or outside_2
+    # An interval or a weight past a float overflows to inf, or to a wrong finite value
+    # with a zero weight, so such a point is read again in exact fractions
+    value, outside = _blend(table, x, y, Fraction)
+    try:
+        return float(value), outside
+    except OverflowError:
+        raise LibertyError(f"the table's value at {x!r}, {y!r} lies outside the range of a floating-point number") from None
