@@ -319,8 +319,14 @@ def test_exponent_of_more_digits_than_an_int_reads_is_scaled():
 
 @pytest.mark.parametrize(
     "scale, text",
-    [("1e400", "1e400"), ("1e99999999999999999999", "1e99999999999999999999"), (Decimal("1e-400"), "1E-400"), (10**400, "1" + "0" * 400)],
-    ids=["1e400", "1e99999999999999999999", "Decimal 1e-400", "10**400"],
+    [
+        ("1e400", "1e400"),
+        ("1e99999999999999999999", "1e99999999999999999999"),
+        (Decimal("1e-400"), "1E-400"),
+        (10**400, "1" + "0" * 400),
+        (10**5000, "1" + "0" * 5000),
+    ],
+    ids=["1e400", "1e99999999999999999999", "Decimal 1e-400", "10**400", "10**5000"],
 )
 def test_new_capacitive_load_unit_beyond_a_float_is_refused(scale, text):
     message = refused(convert_units, parse_text(UNITS), capacitive_load_unit=(scale, "ff"))
@@ -728,8 +734,8 @@ def test_derate_refuses_a_number_beyond_a_float(line, value, reason):
 
 @pytest.mark.parametrize(
     "temperature",
-    [Decimal("1e400"), Decimal("-1e99999999999"), Decimal("1e-400"), 10**400, 1e308 * 10],
-    ids=["1e400", "-1e99999999999", "1e-400", "10**400", "inf"],
+    [Decimal("1e400"), Decimal("-1e99999999999"), Decimal("1e-400"), 10**400, 10**5000, 1e308 * 10],
+    ids=["1e400", "-1e99999999999", "1e-400", "10**400", "10**5000", "inf"],
 )
 def test_derate_refuses_a_target_beyond_a_float(temperature):
     message = refused(derate, *pair(), temperature, "unit_derated")

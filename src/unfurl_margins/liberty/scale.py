@@ -261,7 +261,10 @@ def _scale_text(scale):
         return None
     if isinstance(scale, float):
         return repr(scale) if math.isfinite(scale) else None
-    if isinstance(scale, (int, Decimal)):
+    if isinstance(scale, int):
+        # Write an int through Decimal, because Python's str refuses an int of over 4300 digits
+        return str(Decimal(scale))
+    if isinstance(scale, Decimal):
         return str(scale)
     return scale if isinstance(scale, str) else None
 
@@ -499,7 +502,7 @@ def _temperature_text(value):
     if isinstance(value, Decimal):
         text = str(value) if value.is_finite() else None
     elif isinstance(value, numbers.Integral):
-        text = str(int(value))
+        text = str(Decimal(int(value)))
     else:
         text = repr(float(value)) if math.isfinite(value) else None
     if text is None or decimal(text, "temperature") is None:
