@@ -9,6 +9,8 @@ SAMPLE ?= config/sample.toml
 JOBS_FILE := build/sample.mk
 INSTALLED := $(VENV)/installed
 STUDY_JOBS ?= $(shell nproc)
+SEED ?= 20261223
+COUNT ?= 10000
 
 # Inputs of every job
 CONFIG := config/corners.toml config/cells.toml
@@ -22,7 +24,7 @@ TRAN_INPUTS := $(CONFIG) config/grids.toml $(DECKS) $(METHOD) $(NGSPICE) $(NGSPI
 
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: all sample netlists check report test clean bench-dc bench-liberty grids samples study-tran-step
+.PHONY: all sample netlists check report test clean bench-dc bench-liberty grids samples study-tran-step fuzz
 
 all: sample
 
@@ -109,6 +111,10 @@ study-tran-step: | $(INSTALLED)
 # Time the Liberty parser against liberty-parser on the hd tt file, in one process
 bench-liberty: | $(INSTALLED)
 	$(PYTHON) -m unfurl_margins.liberty.benchmark --report reports/bench-liberty.md
+
+# Run every reader on seeded mutations of its real inputs and write reports/fuzz.md
+fuzz: | $(INSTALLED)
+	$(UNFURL) fuzz --seed $(SEED) --count $(COUNT) --report reports/fuzz.md
 
 clean:
 	rm -rf build/runs build/cells build/lib build/report $(JOBS_FILE)

@@ -194,6 +194,37 @@ def command_study_tran_step(project, arguments):
         raise SystemExit("study-tran-step: FAIL no candidate meets the bound everywhere")
 
 
+def command_fuzz(project, arguments):
+    from .fuzz import FuzzError
+    from .fuzz.readers import catalogue
+    from .fuzz.run import commit_of, replay, run
+
+    root = Path(project.root)
+    try:
+        if arguments.replay:
+            status = replay(catalogue(), root, root / arguments.replay)
+        else:
+            if not arguments.report:
+                raise FuzzError("a run needs --report, the Markdown file to write")
+            readers = "".join(f" --reader {name}" for name in arguments.readers or [])
+            command = f"unfurl fuzz --seed {arguments.seed} --count {arguments.count}{readers} --report {arguments.report}"
+            status = run(
+                catalogue(),
+                root,
+                arguments.readers,
+                arguments.seed,
+                arguments.count,
+                root / arguments.report,
+                root / arguments.examples,
+                commit_of(root),
+                command,
+            )
+    except FuzzError as error:
+        raise SystemExit(f"fuzz: FAIL {error}")
+    if status:
+        raise SystemExit(status)
+
+
 def command_rules(project, arguments):
     from .assemble.library import make_rules
 
@@ -255,6 +286,15 @@ def build_parser():
     study.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
     study.add_argument("--folder", default="build/study", help="folder of the runs and their figures (default build/study)")
     study.set_defaults(handler=command_study_tran_step)
+
+    fuzz = commands.add_parser("fuzz", help="run every reader on seeded mutations of its real inputs and count its crashes")
+    fuzz.add_argument("--seed", default="20261223", help="seed of the mutations (default 20261223)")
+    fuzz.add_argument("--count", default="10000", help="inputs of each reader (default 10000)")
+    fuzz.add_argument("--reader", action="append", dest="readers", help="fuzz only this reader (repeatable)")
+    fuzz.add_argument("--report", help="Markdown report to write, such as reports/fuzz.md")
+    fuzz.add_argument("--examples", default="build/fuzz", help="folder of the crash examples (default build/fuzz)")
+    fuzz.add_argument("--replay", help="run a reader again on one saved example folder, such as build/fuzz/READER/1-KeyError")
+    fuzz.set_defaults(handler=command_fuzz)
 
     rules = commands.add_parser("rules", help="print the make rules of a sample")
     rules.add_argument("--sample", default=None)
