@@ -37,13 +37,14 @@ TOKENS = ('"', "'", "\n", "\r", "\\", ",", ";", ":", "=", "(", ")", "[", "]", "{
 # Marks inserted into a name
 NAME_MARKS = ('"', "\n", "'")
 
-# Nesting depths, the first of each the depth that the review's inputs used
+# Nesting depths of each form. The first is just past the depth at which a reader that takes one
+# or more Python frames a level meets the limit of 1000 frames, and the second is deeper still.
 DEPTHS = {
     "toml": (495, 4950),
     "json": (991, 9910),
     "negation": (989, 9890),
     "bracket": (198, 1980),
-    "liberty": (1000, 10000),
+    "liberty": (1000, 3000),
 }
 
 # Share of the inputs that take a second mutation on top of the first
@@ -55,17 +56,20 @@ ATTEMPTS = 8
 # Longest text that a description quotes whole
 SHOWN_CHARACTERS = 40
 
-_NUMBER = rb"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
-_NUMBER_LIST = re.compile(_NUMBER + rb"(?:\s*,\s*" + _NUMBER + rb")+")
+# Numbers and lists of numbers, whose quantifiers never give back what they took, so that a
+# run of 5000 digits is scanned once rather than split every way
+_NUMBER = rb"[-+]?+(?:[0-9]++(?:\.[0-9]*+)?+|\.[0-9]++)(?:[eE][-+]?+[0-9]++)?+"
+_STANDS = rb"(?<![A-Za-z0-9_.])"
+_NUMBER_LIST = re.compile(_STANDS + _NUMBER + rb"(?:\s*+,\s*+" + _NUMBER + rb")++")
+_STANDING_NUMBER = re.compile(_STANDS + _NUMBER + rb"(?![A-Za-z0-9_.])")
 _SEPARATOR = re.compile(rb"\s*,\s*")
 _WORD = re.compile(rb"[A-Za-z0-9_.+-]+")
-_STANDING_NUMBER = re.compile(rb"(?<![A-Za-z0-9_.])" + _NUMBER + rb"(?![A-Za-z0-9_.])")
 _NAME = re.compile(rb"[A-Za-z_][A-Za-z0-9_]*")
 
 
 @dataclass(frozen=True)
 class Seed:
-    """One real input of a reader: the file it stands for in the reader's folder, its bytes and its form.
+    """One real input of a reader, with the file it stands for in the reader's folder, its bytes and its form.
 
     The form is toml, json, liberty, text, function or edit, and picks the
     mutations that understand it.
@@ -261,10 +265,10 @@ def reverse_list(rng, data, form):
         return None
     found = rng.choice(lists)
     values = _SEPARATOR.split(found.group())
-    change = rng.choice(("falling", "negative", "single", "empty"))
+    change = rng.choice(("falling", "negated", "single", "empty"))
     if change == "falling":
         values = values[::-1]
-    elif change == "negative":
+    elif change == "negated":
         values = [value[1:] if value.startswith(b"-") else b"-" + value.lstrip(b"+") for value in values]
     elif change == "single":
         values = values[:1]
