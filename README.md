@@ -214,6 +214,54 @@ One row of these may stand. `NAME:arcs:run` says that a library holds no timing 
 
 A test that shows a known weakness of the method stays in the suite as a strict expected failure, so that it can neither fail CI nor pass unnoticed, and `signoff/pending` names it beside the part that will mend it.
 
+## Reader fuzz
+
+`make fuzz` runs every reader of the project on mutated copies of its real inputs and counts what the reader does with each, so that you can see which readers let an exception of Python's own through where `unfurl` should print its one-line refusal. It is a tool that you run by hand, and neither `make test` nor CI runs it.
+
+    make fuzz SEED=20261223 COUNT=10000
+
+Each reader starts from real inputs, the committed config, pending list, samples and test cases, and the kit's hd tt header, which it reads from `$PDK_ROOT` and never copies into the repository. Every input is one mutation of these, written into a temporary folder and read as the product reads it, so the checkout's own files are never written. The mutations change, insert and delete bytes, insert a byte 0xff that no UTF-8 text holds, cut the file, repeat, drop and swap lines, and nest TOML and JSON lists, Liberty groups, `!` and brackets past Python's recursion limit. In a TOML or JSON tree they put a value of the wrong type in place of a table, a list or a number, and they write huge and tiny numbers, nan and inf, empty, falling and negative lists, and names that hold a quote or a line break. Each reader draws its inputs from `random.Random` seeded with the seed and the reader's name, so the same seed gives the same inputs and one reader's inputs do not depend on another's.
+
+| Outcome | The reader |
+|---|---|
+| refused | raised its own error type, such as CatalogueError for `load_cells` |
+| accepted | returned |
+| crashed | raised any other exception, such as RecursionError, UnicodeDecodeError, a decimal error, KeyError or TypeError |
+
+The command prints a line as each reader starts and ends, writes the table to `reports/fuzz.md` with the seed, the count and the commit, and exits with status 1 when any input crashed. Before its mutations, each reader must accept each of its real inputs, or the run fails, because its counts would mean nothing. A distinct crash is one exception type raised at one line of the product, and a recursion counts at the line where it starts. The shortest input of each distinct crash is saved under `build/fuzz/READER/NUMBER-TYPE/` with its traceback in `crash.json`. To run the reader on it again, for instance after a fix, give its folder. The replay prints the traceback and exits with status 1 while the reader still crashes, and with 0 once it refuses or accepts the input.
+
+    .venv/bin/python -m unfurl_margins.cli fuzz --replay build/fuzz/catalogue.load_cells/1-UnicodeDecodeError
+
+`--reader NAME`, which you can repeat, fuzzes only the named readers.
+
+| Reader | Real inputs | Refusal |
+|---|---|---|
+| `catalogue.load_cells` | `config/cells.toml` | CatalogueError |
+| `catalogue.load_corners` | `config/corners.toml` | CatalogueError |
+| `catalogue.load_sample` | `config/sample.toml`, with the checkout's cells and corners | CatalogueError |
+| `function.side_vectors` | each output's function in `config/cells.toml`, read with its cell's inputs as `load_cells` reads it | FunctionError |
+| `bench.committed_grid` | `config/grids.toml`, asked for its first and last arc | TranError |
+| `bench.write_grids` | `config/grids.toml` and a tran result, written back into the folder | TranError |
+| `bench.read_final_grid` | two tran results of the test cases | TranError |
+| `grid.kit_grid` | two Liberty files of the grid test cases | GridError |
+| `pending.check_pending` | `signoff/pending` | PendingError |
+| `pending.check_misses` | the four tran results of the kit comparison test case, with a miss row for each arc that missed | PendingError |
+| `timing.read_tran` | three tran results, whose timing groups are then written as Liberty | TimingError |
+| `timing.read_cap` | two cap results, whose pin capacitance is then built | TimingError |
+| `cell.read_dc` | the dc results of two own cells, whose cell group is then written as Liberty | AssemblyError |
+| `holdout.read_dc` | two dc results | HoldoutError |
+| `holdout.read_liberty_levels` | the noise-level Liberty of the holdout tests | HoldoutError |
+| `order.check_library` | that Liberty and a dc result | OrderError |
+| `summary.write_reports` | the results of an own and a hd job of the report tests | ReportError |
+| `reference.compare_corner` | signoff's `report.json` and csv of the kit comparison test case and its tran results, with the report sections then written | ReportError |
+| `liberty.parse_file` | three small Liberty files, each then written again | LibertyError |
+| `liberty.read_header` | the kit's hd tt file up to its first cell, closed after one empty cell | LibertyError |
+| `liberty.set_at` | seven paths and values of `unfurl lib edit --set`, each set in a small library that is then written | LibertyError |
+| `deck.read_columns` | the whole lines of two wrdata files of the tests, decoded with replacement as the runner hands the reader text | DeckError |
+| `models.section_cards` | the model library of the section tests, asked for its section `good` | ModelSectionError |
+
+On this machine, shared with other jobs, a run of 2000 inputs per reader, 46000 in all, took 100 s of wall time in one process, and a run of 10000 per reader took 409 s. The Liberty readers and the function parser take the longest, because some of their inputs nest thousands of groups or brackets.
+
 ## Square-law cross-check
 
 `unfurl_margins.analytic` solves the square-law equations of an inverter from Digital Integrated Circuits, chapter 3, section 3.3.2, with channel-length modulation ignored. VIH solves the gain condition of Eq. 3.11 with the current equality of Eq. 3.12, VIL solves Eq. 3.14 with Eq. 3.15, and VM is the input at which both devices are saturated and carry equal currents. You give it kn, kp, VTn, the magnitude of VTp and VDD, and it returns the one root between 0 and VDD at which the assumed device regions hold. An input with no such root is an error. Its tests check the symmetric inverter of the specification against the closed form, VIL = 2.0625 V and VIH = 2.9375 V, and an inverter with kp = 2 kn, and the same with the devices swapped, against a hand calculation.
