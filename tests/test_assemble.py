@@ -323,6 +323,17 @@ def test_levels_round_towards_the_narrower_margin(level, value, text):
     assert conservative(level, value) == text
 
 
+@pytest.mark.parametrize("value, text", [(1e21, "1000000000000000000000.000000"), (1e308, None), (-1e308, None)])
+def test_level_of_more_digits_than_a_level_holds_is_refused(value, text):
+    # The decimal context holds 28 digits, so 1e21 V with its six places is written and 1e308 V is refused
+    print(f"assemble: vil = {value!r} V")
+    if text is None:
+        with pytest.raises(AssemblyError, match="more digits than a level can be written with"):
+            conservative("vil", value)
+    else:
+        assert conservative("vil", value) == text
+
+
 @pytest.mark.kit
 @pytest.mark.parametrize("corner, cell", [(TT, "inv_svt_r2"), (HV, "inv_hv_r2"), (TT, "sky130_fd_sc_hd__inv_2")])
 def test_written_file_parses_again(project, corner, cell):

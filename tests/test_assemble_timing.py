@@ -15,6 +15,8 @@ from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
 from unfurl_margins.assemble.timing import (
     TABLES,
     LibraryUnits,
+    TimingError,
+    in_units,
     number_text,
     read_tran,
     timing_group,
@@ -606,3 +608,11 @@ def test_opensta_reads_a_written_cell(project, tmp_path):
     assert not re.search(r"warning|error", output, re.IGNORECASE), output
     assert "A -> Y" in output
     assert "B -> Y" not in output
+
+
+@pytest.mark.parametrize("value", [1e308, -1e308])
+def test_value_past_a_float_in_the_library_unit_is_refused(value):
+    # 1e308 s is 1e317 ns, past a float
+    with pytest.raises(TimingError, match="outside the range of a floating-point number in a unit of 1e-09"):
+        in_units(value, Fraction(1, 10**9))
+    assert in_units(1.5e-9, Fraction(1, 10**9)) == pytest.approx(1.5)

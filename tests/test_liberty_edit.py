@@ -74,6 +74,7 @@ def test_path_steps():
         ("cell(NAND2)[0]/area", "step 1 'cell(NAND2)[0]'", "[N] counts from 1"),
         ("cell(NAND2)[x]/area", "step 1 'cell(NAND2)[x]'", "[x] is not a whole number"),
         ("cell(NAND2)[]/area", "step 1 'cell(NAND2)[]'", "[] is not a whole number"),
+        ("cell(NAND2)[\u0663]/area", "step 1 'cell(NAND2)[\u0663]'", "[\u0663] is not a whole number"),
         ("cell(NAND2)[1]x/area", "step 1 'cell(NAND2)[1]x'", "where only [N] may stand"),
         ("cell(NAND2)/area[2]", "step 2 'area[2]'", "[N] follows only a group step"),
         ("cell(NAND2,)/area", "step 1 'cell(NAND2,)'", "an argument is empty"),

@@ -113,3 +113,20 @@ def test_write_file_refusal_writes_nothing(tmp_path):
         write_file(Group("library", ['"x"'], [Attribute("a", "1 ; b")]), path)
     assert list(tmp_path.iterdir()) == []
 
+
+
+@pytest.mark.parametrize("depth", [3, 1000, 5000])
+def test_groups_nested_past_the_recursion_limit_are_written(depth):
+    # Nest groups as deep as the parser reads them, each holding one attribute after its child
+    print(f"write: {depth} nested groups")
+    text = "".join(f"g{level} () {{ " for level in range(depth)) + "".join(f"a : {level} ; }} " for level in reversed(range(depth)))
+    tree = parse_text(text)
+    written = write(tree)
+    lines = written.splitlines()
+    assert len(lines) == 3 * depth
+    assert lines[depth - 1] == "    " * (depth - 1) + f"g{depth - 1} () {{"
+    assert lines[depth] == "    " * depth + f"a : {depth - 1} ;"
+    assert lines[-2:] == ["    a : 0 ;", "}"]
+
+    # Compare texts, because comparing the trees would itself recurse
+    assert write(parse_text(written)) == written

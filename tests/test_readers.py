@@ -453,3 +453,14 @@ def test_result_readers_refuse_deep_nesting_bad_bytes_and_a_list(tmp_path, reade
     path.write_bytes(data)
     with pytest.raises(error, match=re.escape(f"{path}: not")):
         reader(path)
+
+
+def test_the_command_prints_one_line_for_each_reader_error():
+    # A reader's own error that the command does not list would print a traceback
+    from unfurl_margins.cells.function import FunctionError
+    from unfurl_margins.cli import project_errors
+
+    print("cli: the error types that stop a command with one line")
+    errors = project_errors()
+    for error in (CatalogueError, TimingError, AssemblyError, HoldoutError, PendingError, TranError, ReportError, FunctionError):
+        assert issubclass(error, errors), error.__name__

@@ -318,6 +318,7 @@ def replace_field(signoff, line, column, value):
         (4, "1", "line 3: index '1' is not two grid positions"),
         (4, "a b", "line 3: index 'a b' is not two grid positions"),
         (4, "0 -1", "line 3: index '0 -1' is not two grid positions"),
+        (4, "\u0663 7", "line 3: index '\u0663 7' is not two grid positions"),
     ],
 )
 def test_garbled_row_fails(cells, signoff, column, value, match):
@@ -325,6 +326,14 @@ def test_garbled_row_fails(cells, signoff, column, value, match):
     with pytest.raises(ReportError, match=match) as error:
         compare(signoff, cells)
     assert f"reference.{TT}.csv" in str(error.value)
+
+
+def test_grid_position_of_more_digits_than_an_int_reads_is_read(cells, signoff):
+    # Python's int refuses a text of over 4300 digits, so the position is read through Decimal
+    replace_field(signoff, 3, 4, "1" + "0" * 5000 + " 7")
+    entry = next(entry for entry in read_entries(csv_path(signoff, TT), TT, cells) if entry.line == 3)
+    print("reference: a row position of 5001 digits")
+    assert (entry.row == 10**5000, entry.column) == (True, 7)
 
 
 def test_negative_kit_delay_takes_its_magnitude(cells, signoff):

@@ -307,6 +307,8 @@ def project_errors():
     from .analytic.estimate import EstimateError
     from .analytic.squarelaw import AnalyticError
     from .assemble.cell import AssemblyError
+    from .assemble.timing import TimingError
+    from .cells.function import FunctionError
     from .dc.bench import BenchError
     from .dc.extract import ExtractionError
     from .dc.holdout import HoldoutError
@@ -326,6 +328,7 @@ def project_errors():
     errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
     errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, EstimateError, AnalyticError]
     errors += [TranError, CapacitanceError, GridError, StudyError, MeasureError, ModelSectionError, OSError]
+    errors += [TimingError, FunctionError]
     return tuple(errors)
 
 

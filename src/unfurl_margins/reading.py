@@ -24,10 +24,11 @@ def read_toml(path, error):
     """Read a TOML file as a table, refusing it with the caller's error type."""
     text = read_text(path, error)
 
-    # Both parsers recurse once per bracket, so deep nesting ends in RecursionError
+    # Both parsers recurse once per bracket, so deep nesting ends in RecursionError. An
+    # integer of over 4300 digits ends in a plain ValueError, not a TOMLDecodeError.
     try:
         return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as problem:
+    except ValueError as problem:
         raise error(f"{path}: {problem}") from None
     except RecursionError:
         raise error(f"{path}: brackets nest too deeply to read") from None

@@ -1,6 +1,6 @@
 """Cell Liberty assembly"""
 
-from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal, InvalidOperation
 from pathlib import Path
 
 from ..cells.catalogue import POWER_PINS, CatalogueError
@@ -140,7 +140,10 @@ def conservative(level, value, digits=LEVEL_DIGITS):
     """
     direction = {"vil": ROUND_FLOOR, "voh": ROUND_FLOOR, "vih": ROUND_CEILING, "vol": ROUND_CEILING}[level]
     step = Decimal(1).scaleb(-digits)
-    rounded = Decimal(repr(float(value))).quantize(step, rounding=direction)
+    try:
+        rounded = Decimal(repr(float(value))).quantize(step, rounding=direction)
+    except InvalidOperation:
+        raise AssemblyError(f"{level} of {value!r} V has more digits than a level can be written with") from None
 
     # Drop the sign of a level that rounds to zero from below
     return str(abs(rounded) if rounded == 0 else rounded)

@@ -51,7 +51,10 @@ class LibraryUnits:
 
 def in_units(value, scale):
     """Convert an SI value to a library unit of the given SI size."""
-    return float(Fraction(value) / scale)
+    try:
+        return float(Fraction(value) / scale)
+    except OverflowError:
+        raise TimingError(f"{value!r} is outside the range of a floating-point number in a unit of {float(scale):g}") from None
 
 
 def number_text(value):

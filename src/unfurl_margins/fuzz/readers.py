@@ -88,7 +88,7 @@ def units(root):
     from ..liberty import read_header
 
     path = Path(root) / UNITS_LIBRARY
-    return LibraryUnits.from_header(read_header(path), path)
+    return LibraryUnits.from_header(read_header(path))
 
 
 def text_of(folder, seed, errors):

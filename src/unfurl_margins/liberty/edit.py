@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass
+from decimal import Decimal
 
 from .lexicon import is_argument, is_name
 from .parse import parse_text
@@ -146,7 +147,8 @@ def _step(text, number, path):
         fail(f"{tail!r} follows the argument list, where only [N] may stand")
     if not _WHOLE_NUMBER.fullmatch(picked.group(1)):
         fail(f"[{picked.group(1)}] is not a whole number")
-    index = int(picked.group(1))
+    # Read through Decimal, because Python's int refuses a text of over 4300 digits
+    index = int(Decimal(picked.group(1)))
     if index == 0:
         fail("[0] picks nothing, because [N] counts from 1")
     return Step(number, body, name, args, index)

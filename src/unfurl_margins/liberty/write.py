@@ -22,40 +22,35 @@ def _arguments(args, path):
     return ", ".join(args)
 
 
-def _write_group(group, depth, lines, path):
+def _open_group(group, depth, lines, path):
+    # Write a group's head and return what its body needs
     _check(is_name(group.kind), f"group kind {group.kind!r}", path)
     path = path + [f"{group.kind} ({', '.join(map(str, group.args))})"]
-    pad = INDENT * depth
-    inner = pad + INDENT
-    lines.append(f"{pad}{group.kind} ({_arguments(group.args, path)}) {{")
+    lines.append(f"{INDENT * depth}{group.kind} ({_arguments(group.args, path)}) {{")
+    return iter(group.items), depth, path
 
-    for item in group.items:
-        kind = type(item)
 
-        # Write a simple attribute
-        if kind is Attribute:
-            _check(is_name(item.name), f"attribute name {item.name!r}", path)
-            _check(is_value(item.value), f"value {item.value!r} of attribute {item.name}", path)
-            lines.append(f"{inner}{item.name} : {item.value} ;")
+def _write_attribute(item, inner, lines, path):
+    kind = type(item)
 
-        # Write a complex attribute, one table row a line
-        elif kind is Complex:
-            _check(is_name(item.name), f"attribute name {item.name!r}", path)
-            if item.name == "values" and len(item.args) > 1:
-                _arguments(item.args, path + [item.name])
-                rows = f", \\\n{inner}{INDENT}".join(item.args)
-                lines.append(f"{inner}{item.name} ({rows});")
-            else:
-                lines.append(f"{inner}{item.name} ({_arguments(item.args, path + [item.name])});")
+    # Write a simple attribute
+    if kind is Attribute:
+        _check(is_name(item.name), f"attribute name {item.name!r}", path)
+        _check(is_value(item.value), f"value {item.value!r} of attribute {item.name}", path)
+        lines.append(f"{inner}{item.name} : {item.value} ;")
 
-        # Write a child group
-        elif kind is Group:
-            _write_group(item, depth + 1, lines, path)
-
+    # Write a complex attribute, one table row a line
+    elif kind is Complex:
+        _check(is_name(item.name), f"attribute name {item.name!r}", path)
+        if item.name == "values" and len(item.args) > 1:
+            _arguments(item.args, path + [item.name])
+            rows = f", \\\n{inner}{INDENT}".join(item.args)
+            lines.append(f"{inner}{item.name} ({rows});")
         else:
-            raise LibertyError(f"{type(item).__name__} item {item!r} cannot be written, in {' / '.join(path)}")
+            lines.append(f"{inner}{item.name} ({_arguments(item.args, path + [item.name])});")
 
-    lines.append(f"{pad}}}")
+    else:
+        raise LibertyError(f"{type(item).__name__} item {item!r} cannot be written, in {' / '.join(path)}")
 
 
 def write(group):
@@ -63,7 +58,21 @@ def write(group):
     if type(group) is not Group:
         raise LibertyError(f"only a Group can be written, not {type(group).__name__}")
     lines = []
-    _write_group(group, 0, lines, [])
+
+    # Walk the groups with a stack of open bodies, because the parser reads nesting
+    # deeper than Python's recursion limit
+    end = object()
+    stack = [_open_group(group, 0, lines, [])]
+    while stack:
+        items, depth, path = stack[-1]
+        item = next(items, end)
+        if item is end:
+            lines.append(f"{INDENT * depth}}}")
+            stack.pop()
+        elif type(item) is Group:
+            stack.append(_open_group(item, depth + 1, lines, path))
+        else:
+            _write_attribute(item, INDENT * (depth + 1), lines, path)
     lines.append("")
     return "\n".join(lines)
 

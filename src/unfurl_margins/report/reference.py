@@ -2,8 +2,10 @@
 
 import csv
 import math
+import re
 import statistics
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 from ..reading import read_json, read_text
@@ -138,9 +140,11 @@ def _number(path, line, name, text):
 def _position(path, line, text):
     # Read an index such as "3 7" as two grid positions
     parts = text.split()
-    if len(parts) != 2 or not all(part.isdigit() for part in parts):
+    if len(parts) != 2 or not all(re.fullmatch("[0-9]+", part) for part in parts):
         raise ReportError(f"{path}: line {line}: index {text!r} is not two grid positions such as '3 7'")
-    return int(parts[0]), int(parts[1])
+
+    # Read through Decimal, because Python's int refuses a text of over 4300 digits
+    return int(Decimal(parts[0])), int(Decimal(parts[1]))
 
 
 def read_entries(path, corner, cells):
