@@ -76,6 +76,7 @@ def test_path_steps():
         ("cell(NAND2)[]/area", "step 1 'cell(NAND2)[]'", "[] is not a whole number"),
         ("cell(NAND2)[\u0663]/area", "step 1 'cell(NAND2)[\u0663]'", "[\u0663] is not a whole number"),
         ("cell(NAND2)[1]x/area", "step 1 'cell(NAND2)[1]x'", "where only [N] may stand"),
+        ("cell(NAND2)[" + "9" * 5000 + "]/area", "step 1 'cell(NAND2)[999", "[N] of 5000 digits is past any count of matches"),
         ("cell(NAND2)/area[2]", "step 2 'area[2]'", "[N] follows only a group step"),
         ("cell(NAND2,)/area", "step 1 'cell(NAND2,)'", "an argument is empty"),
         ("cell(NAND 2)/area", "step 1 'cell(NAND 2)'", "'NAND 2' is not a Liberty argument"),
@@ -372,3 +373,15 @@ def test_kit_inverter_area_is_set():
     # Find the rest of the inverter and the header as they were
     edited.set("area", old_area)
     assert again == original
+
+
+@pytest.mark.parametrize("depth", [3, 1000])
+def test_group_body_nested_past_the_recursion_limit_is_checked(depth):
+    # Check every number of a body whose groups nest deeper than Python's recursion limit
+    print(f"edit: a leakage_power body of {depth} nested groups")
+    body = "g () { " * depth + "value : 0.004 ; " + "} " * depth
+    tree = library()
+    set_at(tree, "cell(NAND2)/leakage_power()", body)
+    assert "value : 0.004 ;" in write(tree)
+    message = refused("cell(NAND2)/leakage_power()", body.replace("0.004", "1e400"))
+    assert "outside the range of a floating-point number" in message

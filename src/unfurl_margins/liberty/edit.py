@@ -1,6 +1,7 @@
 """Liberty edit by path"""
 
 import re
+import sys
 from dataclasses import dataclass
 from decimal import Decimal
 
@@ -149,6 +150,8 @@ def _step(text, number, path):
         fail(f"[{picked.group(1)}] is not a whole number")
     # Read through Decimal, because Python's int refuses a text of over 4300 digits
     index = int(Decimal(picked.group(1)))
+    if index > sys.maxsize:
+        fail(f"[N] of {len(picked.group(1))} digits is past any count of matches")
     if index == 0:
         fail("[0] picks nothing, because [N] counts from 1")
     return Step(number, body, name, args, index)
@@ -225,9 +228,12 @@ def _check_numbers(items, path, step):
     A simple value is read when it stands bare, and a complex argument when it is a
     number or a quoted list of them, as the table reader and the converter read them.
     """
-    for item in items:
+    # Walk the groups with a stack, because the parser reads nesting deeper than Python's recursion limit
+    pending = list(reversed(items))
+    while pending:
+        item = pending.pop()
         if type(item) is Group:
-            _check_numbers(item.items, path, step)
+            pending.extend(reversed(item.items))
             continue
         texts = [unquote(arg).strip() for arg in item.args] if type(item) is Complex else [item.value]
         try:
