@@ -225,3 +225,33 @@ The fifth review covered the change from a fixed 1 ps transient step to a step c
      - At the slowest slew and the smallest load a share of the long input ramp is too coarse for the fast output edge, and a run repeated for settling doubles its step.
      - The step limit follows the expected output transition, so a repeated run keeps its step. The study runs each corner's extreme points, and runs the slowest slew again with twice its stop time.
      - The study's tables of the extreme points at every corner, and ``test_chosen_step_meets_the_bound_at_the_slowest_slew_and_smallest_load_of_inv_2``.
+
+Sixth review
+------------
+
+The sixth review fed every reader of the project with mutated input, planted 40 mutants in the newest modules and walked the layout. Rows J1 to J4 give what it found and where the project now stands. ``reports/fuzz.md`` holds the counts of ``make fuzz`` from the run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - J1
+     - 18 of 19 reader entry points let an exception of Python's own escape on mutated input, so ``unfurl`` printed a traceback rather than its one-line refusal. A file that is not UTF-8, TOML or JSON nested past the recursion limit, a table or value of the wrong type, a number past a float and a name holding a quote or a line break each reached a crash. Some bad values were read instead of refused, among them ``temp = nan``, ``own_conditions = "false"``, a capacitive load unit of 1e-1000030 pF read as 0, and an arc status of ``"mis"`` or null, which ``check_misses`` counted as a passing arc and so would have dropped a miss row from the gate.
+     - Every TOML and JSON file goes through ``unfurl_margins.reading``, which refuses bytes that are not UTF-8, deep nesting and an integer of over 4300 digits with the caller's own error type and the file's name. The catalogue, corner and sample lists check the type of every table and value, refuse nan and inf, take only true or false for ``own_conditions``, and take names of letters, digits and underscores only, so that ``grids.toml`` can always carry them. ``grids.toml`` and tran results are read by one checked reader, and an arc status must be ``pass`` or ``miss``. A Liberty number that a float can't hold is refused where it is read. The Liberty writer and the ``--set`` check walk nested groups with a stack, and a table point whose interval overflows a float is read again in exact fractions. The command lists ``TimingError`` and ``FunctionError`` among the errors that stop it with one line.
+     - ``test_readers.py`` (each class of input on each reader, and a good file of each), ``test_decimal_refuses_what_a_float_cannot_hold``, ``test_capacitive_load_unit_beyond_a_float_is_refused``, ``test_entry_beyond_a_float_is_refused``, ``test_number_beyond_a_float_is_refused`` in the header, merge and edit tests, ``test_number_beyond_a_float_is_refused_by_the_converter``, ``test_case_grid_refuses_an_index_value_beyond_a_float``, ``test_groups_nested_past_the_recursion_limit_are_written``, ``test_group_body_nested_past_the_recursion_limit_is_checked``, ``test_interpolate_reads_an_interval_past_a_float_exactly`` and ``test_interpolate_refuses_a_value_past_a_float``. ``make fuzz`` counts the inputs that each of 23 readers refuses, accepts and crashes on, and ``reports/fuzz.md`` gives the run.
+   * - J2
+     - The function parser read ``A&B^C`` as ``(A&B)^C``. The Liberty Reference Manual (the function attribute) binds inversion first, then XOR, then AND, then OR, and OpenSTA on this machine reads the string as ``A*(B^C)``. A function of 989 ``!`` or 198 nested brackets escaped as RecursionError.
+     - The parser orders its tokens with a stack in the manual's precedence, so it does not recurse. A deep function that is well formed is read, and a deep garbled one is refused with FunctionError. No hd function of the specification uses ``^``, so no written library changed.
+     - ``test_precedence_puts_not_over_xor_over_and_over_or``, ``test_xor_binds_before_and`` and ``test_or_binds_last`` by truth table on strings where the two readings differ, and ``test_deep_inversions_and_brackets_are_read`` and ``test_deep_garbled_functions_are_refused`` at 198 and 989 levels and at twice the recursion limit.
+   * - J3
+     - 40 mutants were planted (seed 20261223). 29 were caught, 3 were equivalent, and 8 survived every test.
+     - Each survivor has a test that fails on it. Each test was run with its mutant in the module, and failed there.
+     - ``test_the_result_names_a_combinational_arc`` (``timing_type``), ``test_a_growing_load_stretches_the_stop_time_and_needs_no_repeat`` (the expected transition scaled by ``min(1, ratio)``, by ``max(1, ratio)`` and by the inverse ratio), ``test_defines_of_one_name_for_two_groups_are_both_kept``, ``test_sibling_groups_that_share_a_key_pair_in_source_order``, ``test_complex_value_with_a_blank_before_its_parenthesis_is_set`` with ``test_edit_sets_a_complex_value_with_a_blank_before_its_parenthesis``, ``test_start_limit`` at the 1% allowance, and ``test_duplicate_message_names_the_cell_held_twice``.
+   * - J4
+     - Liberty units were read in five places, and ``report/reference.py`` and ``report/summary.py`` imported each other.
+     - ``liberty/header.py`` reads ``time_unit`` and ``capacitive_load_unit`` once, as exact sizes in seconds and farads, and refuses a unit that is not one of Liberty's. The converter, the command, the kit grid reader and the assembler take those sizes. ``ReportError`` moved to ``report/error.py``, so that only the summary imports the reference.
+     - ``test_header_sizes_its_units``, ``test_kit_header_units_are_1ns_and_1pf`` on every hd file of the kit, ``test_library_units_take_the_header_sizes``, ``test_each_report_module_imports_alone_in_a_fresh_interpreter`` and ``test_no_circle_of_imports_holds_a_report_module``.

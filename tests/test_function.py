@@ -54,14 +54,19 @@ XOR_OVER_AND = [
 ]
 
 
-@pytest.mark.parametrize("expression, truth, other", XOR_OVER_AND, ids=[entry[0] for entry in XOR_OVER_AND])
-def test_xor_binds_before_and(expression, truth, other):
+def check_reading(expression, truth, other):
+    """Check a function by truth table against one reading, where the other reading differs."""
     print(f"function {expression}")
     rows = list(itertools.product((0, 1), repeat=3))
     assert any(bool(truth(*levels)) != bool(other(*levels)) for levels in rows), "both readings agree, so the case checks nothing"
     for levels in rows:
         assignment = dict(zip(["A", "B", "C"], levels))
         assert evaluate(expression, assignment) == int(bool(truth(*levels))), assignment
+
+
+@pytest.mark.parametrize("expression, truth, other", XOR_OVER_AND, ids=[entry[0] for entry in XOR_OVER_AND])
+def test_xor_binds_before_and(expression, truth, other):
+    check_reading(expression, truth, other)
 
 
 # Functions that read otherwise left to right, with OR last
@@ -75,12 +80,7 @@ OR_LAST = [
 
 @pytest.mark.parametrize("expression, truth, other", OR_LAST, ids=[entry[0] for entry in OR_LAST])
 def test_or_binds_last(expression, truth, other):
-    print(f"function {expression}")
-    rows = list(itertools.product((0, 1), repeat=3))
-    assert any(bool(truth(*levels)) != bool(other(*levels)) for levels in rows), "both readings agree, so the case checks nothing"
-    for levels in rows:
-        assignment = dict(zip(["A", "B", "C"], levels))
-        assert evaluate(expression, assignment) == int(bool(truth(*levels))), assignment
+    check_reading(expression, truth, other)
 
 
 # Depths past Python's call stack, and those that escaped the recursive parser
