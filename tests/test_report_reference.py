@@ -2,6 +2,7 @@
 
 import json
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -328,12 +329,13 @@ def test_garbled_row_fails(cells, signoff, column, value, match):
     assert f"reference.{TT}.csv" in str(error.value)
 
 
-def test_grid_position_of_more_digits_than_an_int_reads_is_read(cells, signoff):
+@pytest.mark.parametrize("index", ["1" + "0" * 5000 + " 7", f"7 {sys.maxsize + 1}"])
+def test_grid_position_past_any_grid_is_refused(cells, signoff, index):
     # Python's int refuses a text of over 4300 digits, so the position is read through Decimal
-    replace_field(signoff, 3, 4, "1" + "0" * 5000 + " 7")
-    entry = next(entry for entry in read_entries(csv_path(signoff, TT), TT, cells) if entry.line == 3)
-    print("reference: a row position of 5001 digits")
-    assert (entry.row == 10**5000, entry.column) == (True, 7)
+    print(f"reference: an index of {len(index)} characters")
+    replace_field(signoff, 3, 4, index)
+    with pytest.raises(ReportError, match="line 3: index of .* digits is past any grid position"):
+        read_entries(csv_path(signoff, TT), TT, cells)
 
 
 def test_negative_kit_delay_takes_its_magnitude(cells, signoff):

@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import statistics
+import sys
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
@@ -144,7 +145,11 @@ def _position(path, line, text):
         raise ReportError(f"{path}: line {line}: index {text!r} is not two grid positions such as '3 7'")
 
     # Read through Decimal, because Python's int refuses a text of over 4300 digits
-    return int(Decimal(parts[0])), int(Decimal(parts[1]))
+    positions = int(Decimal(parts[0])), int(Decimal(parts[1]))
+    if max(positions) > sys.maxsize:
+        digits = max(len(part) for part in parts)
+        raise ReportError(f"{path}: line {line}: index of {digits} digits is past any grid position")
+    return positions
 
 
 def read_entries(path, corner, cells):
