@@ -234,6 +234,8 @@ The command prints a line as each reader starts and ends, writes the table to `r
 
 `--reader NAME`, which you can repeat, fuzzes only the named readers.
 
+The committed `reports/fuzz.md` comes from a run of 10,000 inputs per reader at seed 20261223 on commit 26c4118, in which none of the 230,000 inputs crashed a reader.
+
 | Reader | Real inputs | Refusal |
 |---|---|---|
 | `catalogue.load_cells` | `config/cells.toml` | CatalogueError |
