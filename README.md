@@ -262,7 +262,7 @@ The committed `reports/fuzz.md` comes from a run of 10,000 inputs per reader at 
 | `deck.read_columns` | the whole lines of two wrdata files of the tests, decoded with replacement as the runner hands the reader text | DeckError |
 | `models.section_cards` | the model library of the section tests, asked for its section `good` | ModelSectionError |
 
-On this machine, shared with other jobs, a run of 2000 inputs per reader, 46000 in all, took 100 s of wall time in one process, and a run of 10000 per reader took 409 s. The Liberty readers and the function parser take the longest, because some of their inputs nest thousands of groups or brackets.
+The run of the committed report spent 567 s of wall time on its inputs, in one process on this 8-core machine. The function parser and the Liberty readers take the longest, because some of their inputs nest thousands of groups or brackets.
 
 ## Square-law cross-check
 
