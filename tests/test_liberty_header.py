@@ -11,12 +11,9 @@ from synthetic import kit_liberty
 from test_liberty_round_trip import listed_files
 from unfurl_margins.liberty import LibertyError, read_header
 from unfurl_margins.liberty.header import (
-    CAPACITANCE,
     THRESHOLDS,
-    TIME,
     capacitive_load_unit_size,
     time_unit_size,
-    unit_size,
 )
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -290,49 +287,6 @@ def test_capacitive_load_unit_size_is_exact(scale, unit, farads):
 def test_capacitive_load_unit_that_is_not_liberty_s_is_refused(scale, unit):
     with pytest.raises(LibertyError, match=r"is not a scale above zero and a unit of ff or pf$"):
         capacitive_load_unit_size(scale, unit)
-
-
-# The header's own texts, which the grid and the assembler once read with their own parsers
-@pytest.mark.parametrize(
-    "text, quantity, size",
-    [
-        ("1ns", TIME, Fraction(1, 10**9)),
-        ("1ps", TIME, Fraction(1, 10**12)),
-        ("10ps", TIME, Fraction(1, 10**11)),
-        ("100ps", TIME, Fraction(1, 10**10)),
-        ("1pf", CAPACITANCE, Fraction(1, 10**12)),
-        ("1ff", CAPACITANCE, Fraction(1, 10**15)),
-        ("1pF", CAPACITANCE, Fraction(1, 10**12)),
-        ("0.5pf", CAPACITANCE, Fraction(1, 2 * 10**12)),
-        ("0.001pf", CAPACITANCE, Fraction(1, 10**15)),
-        ("1.5ff", CAPACITANCE, Fraction(3, 2 * 10**15)),
-    ],
-)
-def test_unit_size_reads_the_header_texts(text, quantity, size):
-    assert unit_size(text, quantity) == size
-
-
-@pytest.mark.parametrize(
-    "text, quantity, reason",
-    [
-        ("1pf", TIME, "is not one of 1ps"),
-        ("1ns", CAPACITANCE, "is not a scale and ff or pf"),
-        ("1nf", CAPACITANCE, "is not a scale and ff or pf"),
-        ("1uf", CAPACITANCE, "is not a scale and ff or pf"),
-        ("1f", CAPACITANCE, "is not a scale and ff or pf"),
-        ("pf", CAPACITANCE, "is not a scale and ff or pf"),
-        ("0ff", CAPACITANCE, "is not a scale above zero"),
-        ("-1pf", CAPACITANCE, "is not a scale above zero"),
-        ("1 pf", CAPACITANCE, "is not a scale above zero"),
-        ("1e400pf", CAPACITANCE, "outside the range of a floating-point number"),
-        (None, CAPACITANCE, "is not a scale and ff or pf"),
-        ("", CAPACITANCE, "is not a scale and ff or pf"),
-        ("1ns", "length", "is not time or capacitance"),
-    ],
-)
-def test_unit_size_refuses_what_is_not_a_header_text(text, quantity, reason):
-    with pytest.raises(LibertyError, match=reason):
-        unit_size(text, quantity)
 
 
 @pytest.mark.parametrize(

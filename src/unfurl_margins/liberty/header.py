@@ -1,6 +1,5 @@
 """Liberty header reading"""
 
-import re
 from dataclasses import dataclass
 from fractions import Fraction
 
@@ -32,12 +31,6 @@ TIME_UNITS = {
 
 # Liberty's capacitive load units, in farads, which the attribute's scale multiplies
 CAPACITANCE_UNITS = {"ff": Fraction(1, 10**15), "pf": Fraction(1, 10**12)}
-
-TIME = "time"
-CAPACITANCE = "capacitance"
-
-# A capacitive load unit as the header writes it, such as 1pf
-_WRITTEN_LOAD_UNIT = re.compile(r"(?P<scale>.+?)(?P<unit>[fp]f)", re.IGNORECASE)
 
 
 @dataclass
@@ -106,21 +99,6 @@ def capacitive_load_unit_size(scale, unit):
     if value is None or value <= 0 or name not in CAPACITANCE_UNITS:
         raise LibertyError(f"capacitive_load_unit ({scale}, {unit}) is not a scale above zero and a unit of ff or pf")
     return Fraction(value) * CAPACITANCE_UNITS[name]
-
-
-def unit_size(text, quantity):
-    """Return the size of a unit as a Header writes it, `1ns` in seconds or `1pf` in farads.
-
-    quantity is TIME or CAPACITANCE, so that a unit of the other quantity is refused.
-    """
-    if quantity == TIME:
-        return time_unit_size(text)
-    if quantity != CAPACITANCE:
-        raise LibertyError(f"quantity {quantity!r} is not {TIME} or {CAPACITANCE}")
-    written = _WRITTEN_LOAD_UNIT.fullmatch(text) if isinstance(text, str) else None
-    if written is None:
-        raise LibertyError(f"capacitive load unit {text!r} is not a scale and ff or pf, such as 1pf")
-    return capacitive_load_unit_size(written["scale"], written["unit"])
 
 
 def time_unit_of(library):
