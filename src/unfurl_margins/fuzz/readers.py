@@ -1,7 +1,6 @@
 """Readers under fuzz"""
 
 import json
-import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +12,7 @@ TT = "tt_025C_1v80"
 CASES = Path("tests") / "cases"
 
 # The kit header that assembly, the transient bench and the capacitance bench read
-KIT_HEADER = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_HEADER = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # A written cell Liberty, whose header gives the kit's time and capacitance units
 UNITS_LIBRARY = Path("samples") / TT / "inv_svt_r2.lib"
@@ -384,15 +383,16 @@ def parse_file(root):
 
 
 def read_header(root):
+    from ..cells.catalogue import CatalogueError, hd_file
     from ..liberty import read_header
 
+    # Find the kit's file as the catalogue does
+    try:
+        path = hd_file("lib", KIT_HEADER)
+    except CatalogueError as error:
+        raise FuzzError(f"the kit header can't be read ({error})") from None
+
     # Keep the kit's text before its first cell and close the library after one empty cell
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise FuzzError("PDK_ROOT is not set, so the kit header can't be read")
-    path = Path(pdk) / KIT_HEADER
-    if not path.is_file():
-        raise FuzzError(f"{path} does not exist")
     text = path.read_bytes()
     start = text.find(b"\n    cell (")
     if start < 0:
