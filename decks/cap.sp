@@ -1,14 +1,10 @@
 * Pin capacitance ramps of ${cell} at ${corner}
-* Each run sets the input levels and the ramp time by alterparam and reset,
-* so that the models load once for every pin and edge of the cell.
+* Each run sets the ramp of every input by alter, so that the models load
+* once for every pin and edge of the cell.
 ${models}
 .include "${netlist}"
 .temp ${temp}
 .options reltol=${reltol} vntol=${vntol} abstol=${abstol} num_threads=1
-
-* Ramp and input levels
-.param ramp_lead=${ramp_lead} ramp_time=${ramp_time}
-${levels}
 
 * Supplies and wells
 VPWR vpwr 0 ${vdd}

@@ -1,15 +1,12 @@
 * Transient circuit of ${cell} input ${pin} to output ${output} at ${corner}
 * The bench loads it into one ngspice session and sets each grid point by
-* alterparam and reset. Every level and time of the input ramp is a parameter.
+* alter on the input sources and the load. The values below stand until the
+* first alter replaces them.
 ${models}
 .include "${netlist}"
 .temp ${temp}
 .options num_threads=1
 ${step_options}
-
-* Grid point
-.param start_level=0 end_level=${vdd} ramp_start=${ramp_start} ramp_time=1e-11 load=1e-15
-${side_parameters}
 
 * Supplies and wells
 VPWR vpwr 0 ${vdd}
@@ -21,7 +18,7 @@ VNB vnb 0 0
 ${inputs}
 
 * Load
-CLOAD ${output_node} 0 {load}
+CLOAD ${output_node} 0 1e-15
 
 XDUT ${nodes} ${cell}
 .end

@@ -95,7 +95,7 @@ def test_side_input_is_held_at_its_vector(stub_project, tmp_path):
         figures = arc.run_point(Point("rise", "B=1", 10e-12, LOAD))
     commands = arc.commands(Point("rise", "B=1", 10e-12, LOAD), 1e-9, 1e-12, "x.txt")
     print(f"tran bench: stub_nand A rise with B=1: delay {figures['delay'] * 1e12:.3f} ps")
-    assert "alterparam side_b=1.8" in commands
+    assert "alter @vb[dc] = 1.8" in commands
     assert figures["delay"] == pytest.approx(tau * math.log(2), rel=TOLERANCE)
 
 
@@ -458,9 +458,10 @@ class RCSession:
 
     def run(self, commands, outputs, label):
         # Read the step's parameters and stop time
-        values = dict(line.split()[1].split("=") for line in commands if line.startswith("alterparam"))
-        start_level, end_level = float(values["start_level"]), float(values["end_level"])
-        ramp_time, load = float(values["ramp_time"]), float(values["load"])
+        ramp = next(line for line in commands if line.startswith("alter @va[pwl]"))
+        points = [float(value) for value in ramp.split("[", 2)[2].strip(" ]").split()]
+        start_level, end_level, ramp_time = points[1], points[5], points[4] - points[2]
+        load = float(next(line for line in commands if line.startswith("alter @cload[capacitance]")).split("=")[1])
         stop = float(next(line for line in commands if line.startswith("tran")).split()[2])
         self.stops.append((label, stop))
 

@@ -443,8 +443,10 @@ def test_deck_holds_the_other_input_at_its_side_level(project):
         pin, edge = run.splitlines()[0].split()
         other = "b" if pin == "A" else "a"
         start, end = ("0", "1.8") if edge == "rise" else ("1.8", "0")
-        assert f"alterparam from_{pin.lower()}={start}\nalterparam to_{pin.lower()}={end}" in run
-        assert f"alterparam from_{other}=1.8\nalterparam to_{other}=1.8" in run
+        ramp = ramps[edge]
+        lead, ramp_end = f"{ramp.lead:.12g}", f"{ramp.lead + ramp.time:.12g}"
+        assert f"alter @v{pin.lower()}[pwl] = [ 0 {start} {lead} {start} {ramp_end} {end} ]" in run
+        assert f"alter @v{other}[pwl] = [ 0 1.8 {lead} 1.8 {ramp_end} 1.8 ]" in run
         assert f"wrdata {pin}_{edge}.txt i(v{pin.lower()}) v(y) v({pin.lower()})" in run
 
 

@@ -31,6 +31,12 @@ SETTLE_REPEATS = 3
 TAIL_TRANSITIONS = 4
 TAIL_FLOOR = 50e-12
 
+# Ramp time of the input source as the deck declares it, which the first alter replaces
+FIRST_RAMP_TIME = 10e-12
+
+# Instance name of the load capacitor
+LOAD_NAME = "cload"
+
 # Expected output transition where no earlier point tells
 FIRST_TRANSITION = 100e-12
 
@@ -136,6 +142,7 @@ def settings(step=None):
         "tail_transitions": TAIL_TRANSITIONS,
         "tail_floor": TAIL_FLOOR,
         "first_transition": FIRST_TRANSITION,
+        "first_ramp_time": FIRST_RAMP_TIME,
     }
 
 
@@ -143,6 +150,16 @@ def ramp_time(thresholds, edge, slew):
     """Return the 0 to 100% time of a ramp whose slew thresholds lie the slew times the derate apart."""
     lower, upper = thresholds.slew(edge)
     return slew * thresholds.derate / (upper - lower)
+
+
+def pwl_points(start_level, end_level, ramp_time):
+    """Return the PWL time and level pairs of an input that rests at its start level until RAMP_START, then ramps."""
+    return [0.0, start_level, RAMP_START, start_level, RAMP_START + ramp_time, end_level]
+
+
+def source_name(pin):
+    """Return the instance name of an input pin's voltage source, as ngspice spells it."""
+    return f"v{node(pin)}"
 
 
 def settled(final, rail, vdd):
@@ -343,26 +360,28 @@ class ArcBench:
         return f"input {point.edge}{side} slew {point.slew * 1e12:.6g} ps load {point.load * 1e15:.6g} fF"
 
     def circuit(self):
-        """Render the circuit that the session loads once."""
+        """Render the circuit that the session loads once.
+
+        The input ramp, the side levels and the load carry the first point's
+        edge and side vector, and each point sets its own by alter.
+        """
         values = cell_values(self.project, self.cell, self.corner)
-        parameters, inputs = [], []
+        vdd = self.corner.vdd
+        inputs = []
         for other in self.cell.inputs:
             name = node(other.name)
             if other.name == self.pin.name:
-                ramp = "pwl(0 {start_level} {ramp_start} {start_level} {ramp_start+ramp_time} {end_level})"
-                inputs.append(f"V{other.name} {name} 0 {ramp}")
+                ramp = " ".join(f"{value:.12g}" for value in pwl_points(0.0, vdd, FIRST_RAMP_TIME))
+                inputs.append(f"V{other.name} {name} 0 pwl({ramp})")
             else:
-                level = self.pin.side[0][other.name] * self.corner.vdd
-                parameters.append(f".param side_{name}={level:.6g}")
-                inputs.append(f"V{other.name} {name} 0 {{side_{name}}}")
+                level = self.pin.side[0][other.name] * vdd
+                inputs.append(f"V{other.name} {name} 0 {level:.6g}")
         return render(
             "tran.sp",
             pin=self.pin.name,
             output=self.output.name,
             output_node=node(self.output.name),
-            ramp_start=f"{RAMP_START:.6g}",
             step_options=self.step.options(),
-            side_parameters="\n".join(parameters),
             inputs="\n".join(inputs),
             **values,
         )
@@ -393,21 +412,31 @@ class ArcBench:
         return figures["transition"] * max(1.0, point.load / key.load)
 
     def commands(self, point, stop, limit, file_name):
-        """Return the step that sets a point's parameters and runs it under a step limit."""
+        """Return the step that sets a point's sources and load by alter and runs it under a step limit.
+
+        alter changes the instances of the loaded circuit, so ngspice neither
+        expands the circuit nor evaluates the kit's model parameters again, as
+        it does after alterparam and reset. Each tran starts from the DC
+        operating point of the new values.
+        """
         vdd = self.corner.vdd
         start_level, end_level = (0.0, vdd) if point.edge == "rise" else (vdd, 0.0)
+
+        # Set the input ramp and the load
+        ramp = " ".join(f"{value:.12g}" for value in pwl_points(start_level, end_level, self.ramp_time(point)))
         lines = [
-            f"alterparam start_level={start_level:.6g}",
-            f"alterparam end_level={end_level:.6g}",
-            f"alterparam ramp_time={self.ramp_time(point):.12g}",
-            f"alterparam load={point.load:.12g}",
+            f"alter @{source_name(self.pin.name)}[pwl] = [ {ramp} ]",
+            f"alter @{LOAD_NAME}[capacitance] = {point.load:.12g}",
         ]
+
+        # Hold each other input at the point's side vector
         vector = self.sides[point.side]
         for other in self.cell.inputs:
             if other.name != self.pin.name:
-                lines.append(f"alterparam side_{node(other.name)}={vector[other.name] * vdd:.6g}")
+                lines.append(f"alter @{source_name(other.name)}[dc] = {vector[other.name] * vdd:.6g}")
+
+        # Run from the operating point and write the waveforms
         lines += [
-            "reset",
             f"tran {limit:.6g} {stop:.12g} 0 {limit:.6g}",
             f"wrdata {file_name} v({node(self.pin.name)}) v({node(self.output.name)})",
         ]

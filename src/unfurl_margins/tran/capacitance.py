@@ -74,24 +74,27 @@ def output_pin(cell):
 # Deck
 
 
+def pwl_text(start, end, ramp):
+    """Return the PWL points of an input that rests at one level, then ramps to another over the ramp's time."""
+    points = (0.0, start, ramp.lead, start, ramp.lead + ramp.time, end)
+    return " ".join(f"{value:.12g}" for value in points)
+
+
 def run_commands(cell, pin, output, ramp, vdd):
-    """Return the control lines that set one pin's edge, run it and write its file."""
+    """Return the control lines that set one pin's edge by alter, run it and write its file."""
     lines = [f"* {pin.name} {ramp.edge}"]
 
     # Ramp the pin and hold every other input at the pin's first side vector
     for other in cell.inputs:
-        name = node(other.name)
         if other.name == pin.name:
             start, end = ramp.start_level, ramp.end_level
         else:
             start = end = side_level(cell, pin, pin.side[0], other, vdd)
-        lines += [f"alterparam from_{name}={start:.6g}", f"alterparam to_{name}={end:.6g}"]
+        lines.append(f"alter @v{node(other.name)}[pwl] = [ {pwl_text(start, end, ramp)} ]")
 
     # Run to the stop time and write the pin's source current
     source = f"v{node(pin.name)}"
     lines += [
-        f"alterparam ramp_time={ramp.time:.12g}",
-        "reset",
         f"tran {TIME_STEP:.6g} {ramp.stop:.12g} 0 {TIME_STEP:.6g}",
         f"wrdata {file_name(pin.name, ramp.edge)} i({source}) v({node(output.name)}) v({node(pin.name)})",
     ]
@@ -102,13 +105,8 @@ def render_deck(project, cell, corner, ramps):
     """Render the one deck that runs every input pin of a cell at a corner, rise then fall."""
     output = output_pin(cell)
 
-    # Give every input a ramp from one parameter level to another
-    levels, inputs = [], []
-    for pin in cell.inputs:
-        name = node(pin.name)
-        levels.append(f".param from_{name}=0 to_{name}=0")
-        waveform = f"0 {{from_{name}}} {{ramp_lead}} {{from_{name}}} {{ramp_lead+ramp_time}} {{to_{name}}}"
-        inputs.append(f"V{pin.name} {name} 0 pwl({waveform})")
+    # Declare every input at 0 V, until the first alter gives it its ramp
+    inputs = [f"V{pin.name} {node(pin.name)} 0 pwl({pwl_text(0.0, 0.0, ramps['rise'])})" for pin in cell.inputs]
 
     # List the runs
     analyses = []
@@ -118,9 +116,6 @@ def render_deck(project, cell, corner, ramps):
 
     return render(
         "cap.sp",
-        ramp_lead=f"{RAMP_LEAD:.6g}",
-        ramp_time=f"{ramps['rise'].time:.12g}",
-        levels="\n".join(levels),
         inputs="\n".join(inputs),
         analyses="\n".join(analyses),
         **cell_values(project, cell, corner),
