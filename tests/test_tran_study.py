@@ -10,10 +10,12 @@ import pytest
 from unfurl_margins.cells.catalogue import Project
 from unfurl_margins.spice.measure import MeasureError
 from unfurl_margins.tran import grid, study
-from unfurl_margins.tran.bench import REFERENCE_STEP, STEP, StepControl, TranError
+from unfurl_margins.tran.bench import FIRST_TRANSITION, GRID_CELL, REFERENCE_STEP, STEP, ArcBench, Point, StepControl, TranError
 from unfurl_margins.tran.study import StudyError, bound, choose, compare, cubic_crossing, load_results
 
 ROOT = Path(__file__).resolve().parents[1]
+CORNER = "tt_025C_1v80"
+INV_2 = "sky130_fd_sc_hd__inv_2"
 
 
 # Step controls
@@ -241,6 +243,84 @@ def test_job_names_differ_by_edge_side_and_stop_scale():
     names = {job.name() for job in jobs}
     assert len(names) == len(jobs)
     assert all(" " not in name and "=" not in name for name in names)
+
+
+@pytest.mark.kit
+def test_extreme_jobs_run_the_smallest_load_again_at_twice_the_stop_time():
+    # List the extreme jobs of the committed project, whose grids come from the kit
+    project = Project.load(ROOT)
+    jobs = study.extreme_jobs(project)
+    plain = [job for job in jobs if job.stop_scale == 1.0]
+    doubled = [job for job in jobs if job.stop_scale != 1.0]
+    print(f"study: {len(plain)} extreme jobs at the stop time and {len(doubled)} at another")
+    assert plain and len(doubled) == len(plain)
+
+    # Check each doubled job against the kit grid of its corner and arc
+    for job in doubled:
+        cell = project.cell(job.cell)
+        source = cell.name if not cell.is_own else GRID_CELL[cell.kind]
+        index_1, index_2 = grid.kit_grid(project.corner(job.corner).header_path(), source, job.pin, job.output)
+        wanted = ((min(index_1), min(index_2)), (max(index_1), min(index_2)))
+        assert job.stop_scale == 2.0, f"{job.name()} runs at {job.stop_scale:g} times its stop time"
+        assert job.points == wanted, f"{job.name()} runs {job.points}, not {wanted}"
+
+    # Give every plain job a doubled twin of the same corner, arc, edge and side
+    twins = {dataclasses.replace(job, points=(), stop_scale=1.0) for job in doubled}
+    assert twins == {dataclasses.replace(job, points=()) for job in plain}
+
+
+# Commands of the study's benches
+
+
+def study_bench(project, step, tmp_path, stop_scale=1.0):
+    """Return the study's bench of inv_2 A to Y at tt, without the session that building commands does not need."""
+    cell, corner = project.cell(INV_2), project.corner(CORNER)
+    bench = study.StudyBench(project, None, cell, corner, cell.pins["A"], cell.pins["Y"], tmp_path, step)
+    bench.stop_scale = stop_scale
+    return bench
+
+
+def tran_line(bench, point):
+    """Build a point's first run as run_point does and return the fields of its tran line."""
+    expected = bench.expected_transition(point)
+    stop = bench.stop_time(point, expected)
+    commands = bench.commands(point, stop, bench.step.limit(expected, stop), bench.file_name(point))
+    found = [line.split() for line in commands if line.split()[:1] == ["tran"]]
+    assert len(found) == 1, f"{len(found)} tran lines in {commands}"
+    return found[0]
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize(
+    "step, limit",
+    [(REFERENCE_STEP, 1e-13), (next(step for step in study.CANDIDATES if step.name == "gear-t20-r5"), 5e-12)],
+    ids=["reference", "gear-t20-r5"],
+)
+def test_study_bench_runs_under_its_own_step_control(tmp_path, step, limit):
+    # Expect the reference's fixed 0.1 ps, and a 20th of the first guess of 100 ps for the candidate
+    bench = study_bench(Project.load(ROOT), step, tmp_path)
+    fields = tran_line(bench, Point("rise", "", 100e-12, 5e-15))
+    print(f"study: {step.name} runs {' '.join(fields)}")
+    assert float(fields[1]) == pytest.approx(limit, rel=1e-6, abs=0)
+    assert float(fields[4]) == pytest.approx(limit, rel=1e-6, abs=0)
+
+
+@pytest.mark.kit
+def test_study_bench_scales_the_stop_time_of_a_doubled_job(tmp_path):
+    # Run the slowest slew of the tt grid at its smallest load, setting each bench's scale from its job as run_job does
+    project = Project.load(ROOT)
+    point = Point("fall", "", 1.5e-9, 5e-16)
+    stops = {}
+    for scale in (1.0, 2.0):
+        job = study.Job(CORNER, INV_2, "A", "Y", point.edge, point.side, ((point.slew, point.load),), scale, "extreme")
+        bench = study_bench(project, STEP, tmp_path, job.stop_scale)
+        stops[scale] = float(tran_line(bench, point)[2])
+        print(f"study: {job.name()} stops at {stops[scale] * 1e9:.6g} ns")
+
+    # Compare the doubled stop with the bench's own
+    plain = ArcBench.stop_time(bench, point, FIRST_TRANSITION)
+    assert stops[1.0] == pytest.approx(plain, rel=1e-9, abs=0)
+    assert stops[2.0] == pytest.approx(2 * plain, rel=1e-9, abs=0)
 
 
 # Runs on the kit
