@@ -312,3 +312,17 @@ def test_interpolate_reads_an_interval_past_a_float_exactly(table, point, expect
 def test_interpolate_refuses_a_value_past_a_float(table, point):
     with pytest.raises(LibertyError, match="outside the range of a floating-point number"):
         interpolate(table, *point)
+
+
+def test_interpolate_refuses_an_extrapolation_past_a_float():
+    # Extend a row that ends at 1.7e308 to just under the largest float, about 1.797e308
+    table = Table((0.0, 1.0), (), ((0.0, 1.7e308),))
+    value, outside = interpolate(table, 1.05)
+    print(f"interpolate: 1.05 gives {value!r}")
+    assert value == pytest.approx(1.785e308, rel=1e-12) and outside
+
+    # Extend it just past and far past
+    for x in (1.06, 2.0):
+        print(f"interpolate: {x} must be refused")
+        with pytest.raises(LibertyError, match="outside the range of a floating-point number"):
+            interpolate(table, x)
