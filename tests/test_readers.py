@@ -3,6 +3,7 @@
 import json
 import re
 import shutil
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -91,6 +92,22 @@ def test_read_toml_refuses_deep_nesting(tmp_path, depth):
     path.write_text("x = " + "[" * depth)
     with pytest.raises(CatalogueError, match=re.escape(str(path))):
         read_toml(path, CatalogueError)
+
+
+def test_read_toml_refuses_an_integer_past_the_digits_that_python_reads(tmp_path):
+    # Read an integer of as many digits as Python's int reads from a text
+    limit = sys.get_int_max_str_digits()
+    path = tmp_path / "list.toml"
+    print(f"reading: TOML of an integer of {limit} digits")
+    path.write_text("x = 1" + "0" * (limit - 1) + "\n")
+    assert read_toml(path, CatalogueError) == {"x": 10 ** (limit - 1)}
+
+    # Refuse one of a digit more, and one of 5001 digits
+    for digits in (limit + 1, 5001):
+        print(f"reading: TOML of an integer of {digits} digits")
+        path.write_text("x = 1" + "0" * (digits - 1) + "\n")
+        with pytest.raises(CatalogueError, match=re.escape(f"{path}: ")):
+            read_toml(path, CatalogueError)
 
 
 @pytest.mark.parametrize("depth", JSON_DEPTHS)
