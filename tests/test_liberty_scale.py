@@ -360,6 +360,13 @@ def test_bad_capacitive_load_unit_is_refused(unit):
     assert "capacitive_load_unit" in refused(convert_units, parse_text(UNITS), capacitive_load_unit=unit)
 
 
+@pytest.mark.parametrize("unit", [(True, "ff"), ("1", 1), ("ff", 1)], ids=["bool scale", "unit not text", "swapped pair"])
+def test_capacitive_load_unit_refusal_names_the_pair_as_given(unit):
+    # Refuse a pair whose scale is no number or whose unit is no text before the header's reader sees it
+    message = refused(convert_units, parse_text(UNITS), capacitive_load_unit=unit)
+    assert message.endswith(f"capacitive_load_unit {unit!r} is not a scale above zero and a unit of ff or pf")
+
+
 def test_library_capacitive_load_unit_must_be_once():
     unit = 'capacitive_load_unit (1.0, "pf");'
     library = edited(UNITS, (unit, unit + '\n capacitive_load_unit (1.0, "ff");'))
