@@ -338,6 +338,23 @@ def test_grid_position_past_any_grid_is_refused(cells, signoff, index):
         read_entries(csv_path(signoff, TT), TT, cells)
 
 
+@pytest.mark.parametrize(
+    "index, match",
+    [
+        (f"{sys.maxsize} 0", f"cell_rise at index {sys.maxsize} 0 of line 3 of signoff's csv lies off its 2 x 2 grid"),
+        (f"{sys.maxsize + 1} 0", "line 3: index of 19 digits is past any grid position"),
+        (f"0 {sys.maxsize + 1}", "line 3: index of 19 digits is past any grid position"),
+    ],
+    ids=["largest int", "row past it", "column past it"],
+)
+def test_comparison_refuses_a_19_digit_index_where_it_reads_it(cells, signoff, index, match):
+    # Leave the largest int to the grid lookup, and refuse one more in the position reader
+    print(f"reference: comparing with index {index} on line 3")
+    replace_field(signoff, 3, 4, index)
+    with pytest.raises(ReportError, match=match):
+        compare(signoff, cells)
+
+
 def test_negative_kit_delay_takes_its_magnitude(cells, signoff):
     # Put the kit's a21oi_2 B1 cell_fall at 1.075 ns and 0.5 fF, -15.0773 ps, against an own -27.1309 ps
     replace_field(signoff, 3, 5, "-27.1309")
