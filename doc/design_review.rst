@@ -255,3 +255,29 @@ The sixth review fed every reader of the project with mutated input, planted 40 
      - Liberty units were read in five places, and ``report/reference.py`` and ``report/summary.py`` imported each other.
      - ``liberty/header.py`` reads ``time_unit`` and ``capacitive_load_unit`` once, as exact sizes in seconds and farads, and refuses a unit that is not one of Liberty's. The converter, the command, the kit grid reader and the assembler take those sizes. ``ReportError`` moved to ``report/error.py``, so that only the summary imports the reference.
      - ``test_header_sizes_its_units``, ``test_kit_header_units_are_1ns_and_1pf`` on every hd file of the kit, ``test_library_units_take_the_header_sizes``, ``test_each_report_module_imports_alone_in_a_fresh_interpreter`` and ``test_no_circle_of_imports_holds_a_report_module``.
+
+Seventh review
+--------------
+
+The seventh review replayed the commands that the transient bench sends to ngspice, planted 40 mutants (seed 20261224) in the modules changed since 410917a, and interrupted a parallel ``make``. Rows M1 to M3 give what it found and what the project does now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - M1
+     - Every grid point of the transient bench and every edge of the capacitance bench was set by ``alterparam`` lines and ``reset``. ``reset`` makes ngspice expand the circuit and evaluate the kit's model parameters again, which was more than half of each run's cost in a replay of the CI run's commands.
+     - Each point sets the input source's PWL vector, the load capacitor and each side source with ``alter`` on the loaded circuit, and runs its ``tran`` with no ``reset``. Every ``tran`` still starts from the DC operating point of the new values. The capacitance deck sets the PWL vector of every input the same way. The step study runs the bench's own commands, so its time points and core-seconds stand for what the bench does.
+     - ``test_inv_2_points_after_others_agree_with_fresh_sessions`` and ``test_a21oi_2_b1_after_a_change_of_side_and_edge_agrees_with_a_fresh_session`` (within 1e-6 relative of a fresh session that runs the point alone, with the same commands), ``test_a_point_after_the_opposite_edge_starts_from_its_rails``, ``test_an_error_answer_to_an_alter_line_names_the_cell_arc_and_point`` and ``test_deck_holds_the_other_input_at_its_side_level``.
+   * - M2
+     - 32 of the 40 mutants were caught, one was equivalent, and 7 survived every test: the study's bench ignoring its step control or its stop scale, the doubled stop of the extreme jobs changed to four times, the finite check of an interpolated value removed, ``read_toml`` catching only ``TOMLDecodeError``, the capacitance factor's pair check removed, and a csv index of 19 digits accepted by the position reader.
+     - Each survivor has a test that fails on it. Each test was run once with its mutant in the module, and failed there. The pair check of ``_capacitance_factor`` only decides which message refuses a bad pair, because the unit reader refuses the same pairs after it, so its test pins the message.
+     - ``test_study_bench_runs_under_its_own_step_control``, ``test_study_bench_scales_the_stop_time_of_a_doubled_job``, ``test_extreme_jobs_run_the_smallest_load_again_at_twice_the_stop_time``, ``test_interpolate_refuses_an_extrapolation_past_a_float``, ``test_read_toml_refuses_an_integer_past_the_digits_that_python_reads``, ``test_capacitive_load_unit_refusal_names_the_pair_as_given`` and ``test_comparison_refuses_a_19_digit_index_where_it_reads_it``.
+   * - M3
+     - SIGINT to ``make -j4 all`` left one tran job and its ngspice worker running for about 60 s. The worker was blocked writing its answer to a pipe that nobody read, while the job sent it ``quit`` and waited 60 s for it. Meanwhile a second ``make`` ran the same arc in the same run folder.
+     - An exception or interrupt during a session's start or step kills its worker at once, and the job exits with status 130 after SIGINT or 143 after SIGTERM, with no result file and no cache entry. The worker asks the kernel to kill it when its job ends. Each job holds a ``flock`` on ``job.lock`` in its run folder until its result file is written, and a second job on the folder stops at once with a message that names the holder's process and command.
+     - ``test_interrupted_job_leaves_no_worker`` for SIGINT and SIGTERM (by the worker's pid), ``test_killed_job_takes_its_worker_with_it``, ``test_exception_during_a_step_kills_the_worker_at_once``, ``test_second_job_on_a_held_folder_is_refused_at_once`` for each job, ``test_lock_is_released_when_its_job_fails``, ``test_garbled_lock_file_still_refuses_the_second_job`` and ``test_lock_file_stays_out_of_the_worker_folder``.

@@ -78,7 +78,7 @@ Since the models load by their section's lines, the load no longer hides the ben
 
 ## Transient bench
 
-`unfurl tran CORNER/CELL PIN OUTPUT` simulates one arc in one ngspice session. The session loads the circuit of `decks/tran.sp` once and sets each grid point by `alterparam` and `reset`, so that the models load once for the whole arc. make runs each arc as a job of its own.
+`unfurl tran CORNER/CELL PIN OUTPUT` simulates one arc in one ngspice session. The session loads the circuit of `decks/tran.sp` once, so that the models load once for the whole arc, and sets each grid point with `alter` on the instances of the loaded circuit. make runs each arc as a job of its own.
 
 | Figure | Measured as |
 |---|---|
@@ -138,7 +138,7 @@ A midpoint runs only the side vectors that gave a slowest entry at either end of
 
 ### Pin capacitance
 
-`unfurl cap CORNER/CELL` runs one batch deck, `decks/cap.sp`, per cell and corner. For each input it holds the other inputs at the pin's first side vector, leaves the output unloaded and drives the pin with a straight ramp of 100 ps between the slew thresholds, up and then down. The charge that the pin's source delivers until the output has settled, divided by the supply, gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. A test compares the figure of `inv_svt_r2` with a hand calculation from the gate areas and overlap capacitances of its two devices in the kit's models.
+`unfurl cap CORNER/CELL` runs one batch deck, `decks/cap.sp`, per cell and corner. For each input it holds the other inputs at the pin's first side vector, leaves the output unloaded and drives the pin with a straight ramp of 100 ps between the slew thresholds, up and then down. Each edge sets the PWL vector of every input source by `alter`, so that the models load once for the whole cell. The charge that the pin's source delivers until the output has settled, divided by the supply, gives `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. A test compares the figure of `inv_svt_r2` with a hand calculation from the gate areas and overlap capacitances of its two devices in the kit's models.
 
 ### Timing in the Liberty
 
