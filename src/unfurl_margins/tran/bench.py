@@ -362,8 +362,8 @@ class ArcBench:
     def circuit(self):
         """Render the circuit that the session loads once.
 
-        The input ramp, the side levels and the load carry the first point's
-        edge and side vector, and each point sets its own by alter.
+        The input ramp, the side levels of the pin's first side vector and the
+        load stand until the first point sets its own by alter.
         """
         values = cell_values(self.project, self.cell, self.corner)
         vdd = self.corner.vdd

@@ -11,7 +11,7 @@ from ..liberty import read_header
 from ..spice.deck import DeckError, cell_values, node, read_columns, render, side_level
 from ..spice.measure import EDGES, Thresholds
 from ..spice.runner import SimulationError
-from .bench import SETTLE_SHARE, ramp_time
+from .bench import SETTLE_SHARE, ramp_time, source_name
 
 # Largest time step of every run. The charge integral keeps the fixed step,
 # because the step study of reports/tran-step.md bounds delays and transitions only.
@@ -90,10 +90,10 @@ def run_commands(cell, pin, output, ramp, vdd):
             start, end = ramp.start_level, ramp.end_level
         else:
             start = end = side_level(cell, pin, pin.side[0], other, vdd)
-        lines.append(f"alter @v{node(other.name)}[pwl] = [ {pwl_text(start, end, ramp)} ]")
+        lines.append(f"alter @{source_name(other.name)}[pwl] = [ {pwl_text(start, end, ramp)} ]")
 
     # Run to the stop time and write the pin's source current
-    source = f"v{node(pin.name)}"
+    source = source_name(pin.name)
     lines += [
         f"tran {TIME_STEP:.6g} {ramp.stop:.12g} 0 {TIME_STEP:.6g}",
         f"wrdata {file_name(pin.name, ramp.edge)} i({source}) v({node(output.name)}) v({node(pin.name)})",
