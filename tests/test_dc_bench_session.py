@@ -178,8 +178,8 @@ def test_worker_started_by_hand_reads_spiceinit(tmp_path, place, read):
     folders = spiceinit_folders(tmp_path, place)
     prefix = namespace_prefix(tmp_path, folders["account"]) if place == "account" else []
 
-    # Start the worker and ask it to quit at once
-    command = [*prefix, sys.executable, "-m", "unfurl_margins.spice.worker", str(shared_library_path())]
+    # Start the worker as a child of this process and ask it to quit at once
+    command = [*prefix, sys.executable, "-m", "unfurl_margins.spice.worker", str(shared_library_path()), str(os.getpid())]
     completed = subprocess.run(
         command,
         cwd=folders["work"],

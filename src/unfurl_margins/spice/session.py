@@ -45,7 +45,10 @@ class LiveSession:
     """One worker process that holds one libngspice session.
 
     The worker starts in a fresh folder with HOME set to an empty one. Results
-    come back as text and are copied to the run folder by the caller.
+    come back as text and are copied to the run folder by the caller. An
+    exception or interrupt during the start or a step kills the worker at once,
+    because a worker in the middle of a step, or blocked on an answer that
+    nobody reads, would not read a quit.
     """
 
     def __init__(self, library, where, spinit):
@@ -67,7 +70,7 @@ class LiveSession:
         self.errors = open(self.root / "worker.err", "w+")
         self.before = os.times()
         self.process = subprocess.Popen(
-            [sys.executable, "-m", "unfurl_margins.spice.worker", str(library)],
+            [sys.executable, "-m", "unfurl_margins.spice.worker", str(library), str(os.getpid())],
             cwd=work,
             env=environment,
             stdin=subprocess.PIPE,
@@ -78,7 +81,18 @@ class LiveSession:
         self.core_seconds = 0.0
         self.closed = False
         self.log = []
-        self._answer(where)
+
+        # Kill the worker when its start fails or is interrupted
+        try:
+            self._answer(where)
+        except BaseException:
+            self.close(kill=True)
+            raise
+
+    @property
+    def pid(self):
+        """Return the process id of the worker."""
+        return self.process.pid
 
     def _answer(self, where):
         """Read one reply, failing on a crash, a time-out or a refusal."""
@@ -117,16 +131,27 @@ class LiveSession:
             self.process.stdin.flush()
         except BrokenPipeError:
             pass
-        return self._answer(where).get("outputs", {})
+
+        # Kill the worker when the step fails or is interrupted
+        try:
+            return self._answer(where).get("outputs", {})
+        except BaseException:
+            self.close(kill=True)
+            raise
 
     def close(self, kill=False):
-        """End the worker, count its core-seconds and remove its folders."""
+        """End the worker, count its core-seconds and remove its folders.
+
+        A worker is asked to quit and given 60 s, unless kill is true, when it
+        is killed at once.
+        """
         if self.closed:
             return
         self.closed = True
         if kill and self.process.poll() is None:
             self.process.kill()
             self.process.wait()
+            print(f"session: killed ngspice worker {self.process.pid}", file=sys.stderr)
         if self.process.poll() is None:
             try:
                 self.process.stdin.write(json.dumps({"op": "quit"}) + "\n")
@@ -254,10 +279,14 @@ class PinSession:
             stream.write(f"* step {label}\n{log}\n")
 
     def close(self, keep):
-        """End the live session, and store its steps when keep is true."""
+        """End the live session, and store its steps when keep is true.
+
+        A session that is not kept ended with an exception or an interrupt, so
+        its worker is killed rather than asked to quit.
+        """
         if self.live is None:
             return
-        self.live.close()
+        self.live.close(kill=not keep)
         self.core_seconds = self.live.core_seconds
         if keep:
             self._store()

@@ -1,7 +1,9 @@
 """ngspice session worker"""
 
+import ctypes
 import json
 import os
+import signal
 import sys
 from pathlib import Path
 
@@ -65,13 +67,35 @@ def serve(library, requests, replies):
     return 0
 
 
+# prctl option of linux/prctl.h
+PR_SET_PDEATHSIG = 1
+
+
+def die_with_parent(parent):
+    """Have the kernel kill this worker when its session's process ends.
+
+    The signal comes when the thread that started the worker ends, so a
+    session is opened by a job's main thread. A parent that ended before the
+    call is seen by the worker's new parent id.
+    """
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"prctl(PR_SET_PDEATHSIG) failed: {os.strerror(number)}")
+    if os.getppid() != parent:
+        raise OSError(f"the session's process {parent} ended before its worker started")
+
+
 def main():
+    library, parent = sys.argv[1], int(sys.argv[2])
+    die_with_parent(parent)
+
     # Keep replies on their own descriptor, because ngspice prints some lines
     # straight to stdout
     replies = os.fdopen(os.dup(1), "w")
     os.dup2(2, 1)
     sys.stdout = sys.stderr
-    return serve(sys.argv[1], sys.stdin, replies)
+    return serve(library, sys.stdin, replies)
 
 
 if __name__ == "__main__":
