@@ -74,9 +74,10 @@ PR_SET_PDEATHSIG = 1
 def die_with_parent(parent):
     """Have the kernel kill this worker when its session's process ends.
 
-    The signal comes when the thread that started the worker ends, so a
-    session is opened by a job's main thread. A parent that ended before the
-    call is seen by the worker's new parent id.
+    The kernel sends the signal when the thread that started the worker ends,
+    not its process, so a session opened from a short-lived thread would lose
+    its worker early. A parent that ended before the call is seen by the
+    worker's new parent id.
     """
     libc = ctypes.CDLL(None, use_errno=True)
     if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
