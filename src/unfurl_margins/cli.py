@@ -1,7 +1,9 @@
 """The unfurl command"""
 
 import argparse
+import signal
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from .cells.catalogue import CatalogueError, Project
@@ -21,6 +23,28 @@ def _job(project, target):
     # Refuse a netlist that the catalogue has moved on from
     current_netlist(project, cell)
     return corner, cell
+
+
+def _interrupt(number, frame):
+    """Raise a signal as an interrupt that names it."""
+    raise KeyboardInterrupt(signal.Signals(number).name)
+
+
+@contextmanager
+def _holding(folder, command):
+    """Hold a job's run folder until its result is written.
+
+    SIGTERM stops the job as SIGINT does, by an exception, so that its
+    ngspice worker is killed and its lock released on the way out.
+    """
+    from .spice.lock import RunLock
+
+    previous = signal.signal(signal.SIGTERM, _interrupt)
+    try:
+        with RunLock(folder, f"unfurl {command}"):
+            yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 def _runner(project):
@@ -47,8 +71,9 @@ def command_dc(project, arguments):
 
     corner, cell = _job(project, arguments.job)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
-    result = characterise(project, _sessions(project), cell, corner, run_dir / "dc")
-    write_json(result, run_dir / "dc.json")
+    with _holding(run_dir / "dc", f"dc {arguments.job}"):
+        result = characterise(project, _sessions(project), cell, corner, run_dir / "dc")
+        write_json(result, run_dir / "dc.json")
     print(f"dc: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
 
 
@@ -59,8 +84,9 @@ def command_holdout(project, arguments):
     corner, cell = _job(project, arguments.job)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
     liberty = project.root / "build" / "cells" / corner.name / f"{cell.name}.lib"
-    result = run_holdout(project, _runner(project), cell, corner, run_dir / "dc.json", liberty, run_dir / "holdout")
-    write_json(result, run_dir / "holdout.json")
+    with _holding(run_dir / "holdout", f"holdout {arguments.job}"):
+        result = run_holdout(project, _runner(project), cell, corner, run_dir / "dc.json", liberty, run_dir / "holdout")
+        write_json(result, run_dir / "holdout.json")
     print(
         f"holdout: {corner.name}/{cell.name} worst error {result['worst']['error_mv']:.5f} mV"
         f" ({result['worst']['figure']} of {result['worst']['pin']}, allowed {result['worst']['allowed_mv']:.3f} mV)"
@@ -76,8 +102,9 @@ def command_squarelaw(project, arguments):
 
     corner, cell = _job(project, arguments.job)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
-    result = estimate(project, _runner(project), cell, corner, run_dir / "squarelaw")
-    write_json(result, run_dir / "squarelaw.json")
+    with _holding(run_dir / "squarelaw", f"squarelaw {arguments.job}"):
+        result = estimate(project, _runner(project), cell, corner, run_dir / "squarelaw")
+        write_json(result, run_dir / "squarelaw.json")
     for line in summary_lines(result):
         print(f"squarelaw: {line}")
     print(f"squarelaw: {corner.name}/{cell.name} done in {result['core_seconds']:.1f} core-seconds")
@@ -91,8 +118,9 @@ def command_tran(project, arguments):
     pin, output = find_pins(cell, arguments.pin, arguments.output)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
     name = arc_name(pin.name, output.name)
-    result = characterise_arc(project, _sessions(project), cell, corner, pin, output, run_dir / "tran" / name)
-    write_json(result, run_dir / f"tran_{name}.json")
+    with _holding(run_dir / "tran" / name, f"tran {arguments.job} {pin.name} {output.name}"):
+        result = characterise_arc(project, _sessions(project), cell, corner, pin, output, run_dir / "tran" / name)
+        write_json(result, run_dir / f"tran_{name}.json")
     worst = result["midpoints"]["worst"]
     print(
         f"tran: {corner.name}/{cell.name} {pin.name} to {output.name} {result['status']}:"
@@ -108,8 +136,9 @@ def command_cap(project, arguments):
 
     corner, cell = _job(project, arguments.job)
     run_dir = project.root / "build" / "runs" / corner.name / cell.name
-    result = measure_capacitance(project, _runner(project), cell, corner, run_dir / "cap")
-    write_json(result, run_dir / "cap.json")
+    with _holding(run_dir / "cap", f"cap {arguments.job}"):
+        result = measure_capacitance(project, _runner(project), cell, corner, run_dir / "cap")
+        write_json(result, run_dir / "cap.json")
     for pin, figures in result["pins"].items():
         print(
             f"cap: {corner.name}/{cell.name} {pin}: rise {figures['rise_capacitance'] * 1e15:.4f} fF,"
@@ -317,6 +346,7 @@ def project_errors():
     from .pending import PendingError
     from .report.error import ReportError
     from .spice.deck import DeckError
+    from .spice.lock import LockError
     from .spice.measure import MeasureError
     from .spice.models import ModelSectionError
     from .spice.runner import SimulationError
@@ -328,12 +358,13 @@ def project_errors():
     errors = [CatalogueError, AssemblyError, BenchError, ExtractionError, HoldoutError, OrderError]
     errors += [LibertyError, PendingError, ReportError, DeckError, SimulationError, EstimateError, AnalyticError]
     errors += [TranError, CapacitanceError, GridError, StudyError, MeasureError, ModelSectionError, OSError]
-    errors += [TimingError, FunctionError]
+    errors += [TimingError, FunctionError, LockError]
     return tuple(errors)
 
 
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
+    command = f"lib {arguments.operation}" if arguments.command == "lib" else arguments.command
     try:
         # Run the Liberty toolkit without a project
         if arguments.command == "lib":
@@ -342,9 +373,12 @@ def main(argv=None):
             project = Project.load(Path(arguments.root))
             arguments.handler(project, arguments)
     except project_errors() as error:
-        command = f"lib {arguments.operation}" if arguments.command == "lib" else arguments.command
         print(f"unfurl {command}: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt as interrupt:
+        name = str(interrupt) or "SIGINT"
+        print(f"unfurl {command}: stopped by {name}", file=sys.stderr)
+        return 128 + signal.Signals[name]
     return 0
 
 
