@@ -62,6 +62,22 @@ A step or a run fails when its log reports an error. A batch run also fails on a
 
 A session's entry holds its steps in order. A later session is answered from the entry only while it asks for the same steps in the same order. At the first other step it starts ngspice, runs the earlier steps again so that the state matches, and replaces the entry when it ends. Entries are written under a temporary name and renamed into place.
 
+When you interrupt a job with Ctrl-C or stop it with SIGTERM, it kills its ngspice at once rather than waiting for the step to end. It writes no result file and no cache entry, and exits after a message such as `unfurl tran: stopped by SIGINT`, with status 130 after Ctrl-C and 143 after SIGTERM. The session worker also asks the kernel to kill it when its job ends, so a job that is killed with SIGKILL leaves no worker behind.
+
+Each job holds a lock on its run folder from its start until its result file is written. The lock is a `flock` on the file `job.lock` in the folder, which names the process id and the command of the job that holds it. A second job on the same folder, such as one of a second `make` that you start while the first still runs, stops at once with status 2 and a message that names the holder.
+
+    unfurl tran: run folder build/runs/tt_025C_1v80/inv_svt_r2/tran/A_Y is held by process 4242 (unfurl tran tt_025C_1v80/inv_svt_r2 A Y)
+
+The lock is released when its job ends, also with an error or an interrupt, so you run the job again once the holder has ended. ngspice never sees the lock file, because it works in a fresh folder.
+
+| Job | Run folder that it locks |
+|---|---|
+| `unfurl dc CORNER/CELL` | `build/runs/CORNER/CELL/dc` |
+| `unfurl holdout CORNER/CELL` | `build/runs/CORNER/CELL/holdout` |
+| `unfurl squarelaw CORNER/CELL` | `build/runs/CORNER/CELL/squarelaw` |
+| `unfurl cap CORNER/CELL` | `build/runs/CORNER/CELL/cap` |
+| `unfurl tran CORNER/CELL PIN OUTPUT` | `build/runs/CORNER/CELL/tran/PIN_OUTPUT` |
+
 ## Bench cost
 
 `make bench-dc` measures, for each pin of `config/sample.toml`, the core-seconds of the bench with an empty cache, of a batch ngspice run that only loads the same circuit, and of that load-only run with the kit's `.lib` line in place of the section's lines. It prints the bench over each load. Each figure is the median of three runs, and every pin must come out at 1.5 or less against the load of its own circuit. The ratio to the `.lib` load is for reading. It is a benchmark and not part of `make test` or CI, and `reports/bench-dc.md` holds the output of the run named in it.
