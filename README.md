@@ -115,12 +115,12 @@ The setting is the cheapest that met the bound of the convergence study in `repo
 
 | Setting | Worst entry against the bound | Time points over the tt grids | Core-seconds | Saving in time points | Saving in core-seconds |
 |---|---|---|---|---|---|
-| fixed 1 ps | 0.889 | 2,393,564 | 199.2 | 1.00x | 1.00x |
-| trap, a 200th of the transition, at least 1 ps (chosen) | 0.889 | 1,366,767 | 154.7 | 1.75x | 1.29x |
-| the same under `chgtol=1e-16` | 0.889 | 1,367,023 | 153.0 | 1.75x | 1.30x |
-| trap, a 100th of the transition, at least 1 ps | 1.826 | 936,262 | 129.2 | fails | fails |
+| fixed 1 ps | 0.889 | 2,393,564 | 165.9 | 1.00x | 1.00x |
+| trap, a 200th of the transition, at least 1 ps (chosen) | 0.889 | 1,366,767 | 107.8 | 1.75x | 1.54x |
+| the same under `chgtol=1e-16` | 0.889 | 1,367,023 | 106.3 | 1.75x | 1.56x |
+| trap, a 100th of the transition, at least 1 ps | 1.826 | 936,262 | 81.0 | fails | fails |
 
-The figures come from `make study-tran-step` on the tree of commit b9fdd61, with eight runs at a time and nothing else on the machine. The worst entry of the chosen setting, like that of the fixed 1 ps step, lies where the 1 ps floor sets the step, at the fastest slew and the smallest load. A `chgtol` below the smallest load's charge changed almost nothing, because under this limit the limit still sets most steps. The saving comes from the longer steps of slow output edges. The core-seconds fall less than the time points, because each run also pays for its operating point, its reset and the writing and reading of its waveform.
+The figures come from `make study-tran-step STUDY_JOBS=7` on the tree of commit 2b9addf, in which the bench sets each point by `alter`, while other test runs shared the machine. The study's run on the tree of commit b9fdd61, which set each point by `alterparam` and `reset`, gave the same worst entries and time points, and 199.2 and 154.7 core-seconds for the fixed 1 ps step and the chosen setting. The worst entry of the chosen setting, like that of the fixed 1 ps step, lies where the 1 ps floor sets the step, at the fastest slew and the smallest load. A `chgtol` below the smallest load's charge changed almost nothing, because under this limit the limit still sets most steps. The saving comes from the longer steps of slow output edges. The core-seconds fall less than the time points, because each run also pays for its operating point and the writing and reading of its waveform.
 
 Settings at `reltol=1e-5` failed with "Timestep too small" within the first 4 ps of the ramp of inv_hv_r2 with a 10 ps input, at each of the three 5 V corners, so the reference keeps ngspice's default tolerances.
 
