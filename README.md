@@ -107,6 +107,28 @@ Every threshold comes from the corner's kit header, and the measurement is `unfu
 
 Every run starts from the DC operating point of its first input level, as NLDM assumes, so the tables do not model an edge that closely follows an earlier one. A probe described in the architecture (section "Transient bench") let a rise follow a fall in one transient, and the inner node of a series pfet stack then started at 0.85 to 0.90 V instead of 0.48 V, which moved the output-rise tables of a21oi_2 and o22ai_4 by up to 7 ps (10%).
 
+### Grid points by alter
+
+Each point's step sets the loaded circuit by `alter` and then runs its `tran` and `wrdata`. The first line gives the input source its PWL vector, a rest at the start level and a straight ramp to the end level. The second gives the load capacitor `CLOAD` the point's load, and one more line gives the source of each other input its level under the point's side vector. The deck declares a 10 ps rise into 1 fF under the pin's first side vector, and the first point's lines replace those values. `alter` changes the instances of the loaded circuit, so ngspice neither expands the circuit nor evaluates the kit's model parameters again, as it did when the bench set each point by `alterparam` and `reset`. Every `tran` still starts from the DC operating point of the new values. The capacitance bench sets each edge the same way, and the step study runs the bench's own commands.
+
+| Test in `tests/test_tran_alter.py` | Shows |
+|---|---|
+| `test_inv_2_points_after_others_agree_with_fresh_sessions` | inv_2 A at the fastest slew with the smallest load, the slowest slew with the largest load and an interior point of its committed grid, both edges, each run after the others, agrees within 1e-6 relative with a fresh session that runs the same commands for that point alone |
+| `test_a21oi_2_b1_after_a_change_of_side_and_edge_agrees_with_a_fresh_session` | the same for a21oi_2 B1 at a point where the session has just changed the side vector and the edge |
+| `test_a_point_after_the_opposite_edge_starts_from_its_rails` | a point set after one of the opposite edge starts with its input and output within 1 mV of their rails |
+| `test_an_error_answer_to_an_alter_line_names_the_cell_arc_and_point` | an `Error` in ngspice's answer to an `alter` line stops the arc with the cell, the arc and the point named, and leaves no cache entry |
+
+The two CI runs below ran at the same time on this machine, each from a clean clone with an empty HOME and pinned to four of its eight cores. The one of commit aa8e4d2 set points by `alterparam` and `reset`, and the one of commit 2059542 sets them by `alter`. Every arc made the same runs and kept its grid and worst midpoint. The committed samples moved by at most 4.3e-10 relative, in the last printed digit, because the deck's PWL times are now written as numbers rather than expressions.
+
+| Figure | aa8e4d2 | 2059542 |
+|---|---|---|
+| stage test-and-sample, core-seconds (wall seconds) | 3,422.3 (1,012) | 1,951.1 (505) |
+| transient arcs, core-seconds | 2,842.8 | 1,333.0 |
+| o22ai_4, four arcs, core-seconds | 1,942.0 | 934.3 |
+| 2-core estimate that CI prints | 32.5 min | 19.3 min |
+
+Each arc took 1.79 (a21oi_2 A2) to 2.55 (a21oi_2 B1) times fewer core-seconds. The run of aa8e4d2 ended about nine minutes later, so it had the machine to itself for the last six minutes of its test-and-sample stage, which if anything favours it.
+
 ### Time step
 
 ngspice sets each run's time step by its own truncation-error control, with the trapezoidal method at its default tolerances. The step limit is a 200th of the run's expected output transition and never less than 1 ps. `STEP` in `unfurl_margins.tran.bench` holds this setting, and the session cache key carries every field of it. The pin capacitance runs keep a fixed 1 ps step, because the study bounds delays and transitions only.
