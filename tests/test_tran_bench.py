@@ -95,7 +95,7 @@ def test_side_input_is_held_at_its_vector(stub_project, tmp_path):
         figures = arc.run_point(Point("rise", "B=1", 10e-12, LOAD))
     commands = arc.commands(Point("rise", "B=1", 10e-12, LOAD), 1e-9, 1e-12, "x.txt")
     print(f"tran bench: stub_nand A rise with B=1: delay {figures['delay'] * 1e12:.3f} ps")
-    assert "alter @vb[dc] = 1.8" in commands
+    assert "alter VB dc = 1.8" in commands
     assert figures["delay"] == pytest.approx(tau * math.log(2), rel=TOLERANCE)
 
 

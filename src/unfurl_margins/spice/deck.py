@@ -50,6 +50,17 @@ def input_sources(cell, pin, vector, vdd):
     return "\n".join(lines)
 
 
+def ramp_text(start_level, end_level, lead, ramp_time):
+    """Return the PWL points of an input that rests at its start level for the lead, then ramps to its end level."""
+    points = (0.0, start_level, lead, start_level, lead + ramp_time, end_level)
+    return " ".join(f"{value:.12g}" for value in points)
+
+
+def ramp_alter(pin, start_level, end_level, lead, ramp_time):
+    """Return the alter line that gives an input's source a new ramp."""
+    return f"alter @v{node(pin)}[pwl] = [ {ramp_text(start_level, end_level, lead, ramp_time)} ]"
+
+
 def side_alters(cell, pin, vector, vdd):
     """Return the alter lines that set every other input to a side vector's level."""
     lines = []

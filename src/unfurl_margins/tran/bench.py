@@ -10,7 +10,7 @@ from pathlib import Path
 from ..cells.catalogue import NAME, side_text
 from ..cells.function import FunctionError, timing_sense
 from ..liberty import read_header
-from ..spice.deck import cell_values, node, read_columns, render
+from ..spice.deck import cell_values, node, ramp_alter, ramp_text, read_columns, render, side_alters
 from ..spice.measure import EDGES, MeasureError, Thresholds, delay, transition
 from ..reading import read_json, read_toml
 from ..spice.runner import SimulationError
@@ -150,16 +150,6 @@ def ramp_time(thresholds, edge, slew):
     """Return the 0 to 100% time of a ramp whose slew thresholds lie the slew times the derate apart."""
     lower, upper = thresholds.slew(edge)
     return slew * thresholds.derate / (upper - lower)
-
-
-def pwl_points(start_level, end_level, ramp_time):
-    """Return the PWL time and level pairs of an input that rests at its start level until RAMP_START, then ramps."""
-    return [0.0, start_level, RAMP_START, start_level, RAMP_START + ramp_time, end_level]
-
-
-def source_name(pin):
-    """Return the instance name of an input pin's voltage source, as ngspice spells it."""
-    return f"v{node(pin)}"
 
 
 def settled(final, rail, vdd):
@@ -371,8 +361,7 @@ class ArcBench:
         for other in self.cell.inputs:
             name = node(other.name)
             if other.name == self.pin.name:
-                ramp = " ".join(f"{value:.12g}" for value in pwl_points(0.0, vdd, FIRST_RAMP_TIME))
-                inputs.append(f"V{other.name} {name} 0 pwl({ramp})")
+                inputs.append(f"V{other.name} {name} 0 pwl({ramp_text(0.0, vdd, RAMP_START, FIRST_RAMP_TIME)})")
             else:
                 level = self.pin.side[0][other.name] * vdd
                 inputs.append(f"V{other.name} {name} 0 {level:.6g}")
@@ -422,18 +411,12 @@ class ArcBench:
         vdd = self.corner.vdd
         start_level, end_level = (0.0, vdd) if point.edge == "rise" else (vdd, 0.0)
 
-        # Set the input ramp and the load
-        ramp = " ".join(f"{value:.12g}" for value in pwl_points(start_level, end_level, self.ramp_time(point)))
+        # Set the input ramp and the load, and hold each other input at the point's side vector
         lines = [
-            f"alter @{source_name(self.pin.name)}[pwl] = [ {ramp} ]",
+            ramp_alter(self.pin.name, start_level, end_level, RAMP_START, self.ramp_time(point)),
             f"alter @{LOAD_NAME}[capacitance] = {point.load:.12g}",
+            *side_alters(self.cell, self.pin, self.sides[point.side], vdd),
         ]
-
-        # Hold each other input at the point's side vector
-        vector = self.sides[point.side]
-        for other in self.cell.inputs:
-            if other.name != self.pin.name:
-                lines.append(f"alter @{source_name(other.name)}[dc] = {vector[other.name] * vdd:.6g}")
 
         # Run from the operating point and write the waveforms
         lines += [

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from ..liberty import read_header
-from ..spice.deck import DeckError, cell_values, node, read_columns, render, side_level
+from ..spice.deck import DeckError, cell_values, node, ramp_alter, ramp_text, read_columns, render, side_level
 from ..spice.measure import EDGES, Thresholds
 from ..spice.runner import SimulationError
-from .bench import SETTLE_SHARE, ramp_time, source_name
+from .bench import SETTLE_SHARE, ramp_time
 
 # Largest time step of every run. The charge integral keeps the fixed step,
 # because the step study of reports/tran-step.md bounds delays and transitions only.
@@ -74,12 +74,6 @@ def output_pin(cell):
 # Deck
 
 
-def pwl_text(start, end, ramp):
-    """Return the PWL points of an input that rests at one level, then ramps to another over the ramp's time."""
-    points = (0.0, start, ramp.lead, start, ramp.lead + ramp.time, end)
-    return " ".join(f"{value:.12g}" for value in points)
-
-
 def run_commands(cell, pin, output, ramp, vdd):
     """Return the control lines that set one pin's edge by alter, run it and write its file."""
     lines = [f"* {pin.name} {ramp.edge}"]
@@ -90,10 +84,10 @@ def run_commands(cell, pin, output, ramp, vdd):
             start, end = ramp.start_level, ramp.end_level
         else:
             start = end = side_level(cell, pin, pin.side[0], other, vdd)
-        lines.append(f"alter @{source_name(other.name)}[pwl] = [ {pwl_text(start, end, ramp)} ]")
+        lines.append(ramp_alter(other.name, start, end, ramp.lead, ramp.time))
 
     # Run to the stop time and write the pin's source current
-    source = source_name(pin.name)
+    source = f"v{node(pin.name)}"
     lines += [
         f"tran {TIME_STEP:.6g} {ramp.stop:.12g} 0 {TIME_STEP:.6g}",
         f"wrdata {file_name(pin.name, ramp.edge)} i({source}) v({node(output.name)}) v({node(pin.name)})",
@@ -106,7 +100,8 @@ def render_deck(project, cell, corner, ramps):
     output = output_pin(cell)
 
     # Declare every input at 0 V, until the first alter gives it its ramp
-    inputs = [f"V{pin.name} {node(pin.name)} 0 pwl({pwl_text(0.0, 0.0, ramps['rise'])})" for pin in cell.inputs]
+    rise = ramps["rise"]
+    inputs = [f"V{pin.name} {node(pin.name)} 0 pwl({ramp_text(0.0, 0.0, rise.lead, rise.time)})" for pin in cell.inputs]
 
     # List the runs
     analyses = []
