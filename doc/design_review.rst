@@ -281,3 +281,19 @@ The seventh review replayed the commands that the transient bench sends to ngspi
      - SIGINT to ``make -j4 all`` left one tran job and its ngspice worker running for about 60 s. The worker was blocked writing its answer to a pipe that nobody read, while the job sent it ``quit`` and waited 60 s for it. Meanwhile a second ``make`` ran the same arc in the same run folder.
      - An exception or interrupt during a session's start or step kills its worker at once, and the job exits with status 130 after SIGINT or 143 after SIGTERM, with no result file and no cache entry. The worker asks the kernel to kill it when its job ends. Each job holds a ``flock`` on ``job.lock`` in its run folder until its result file is written, and a second job on the folder stops at once with a message that names the holder's process and command.
      - ``test_interrupted_job_leaves_no_worker`` for SIGINT and SIGTERM (by the worker's pid), ``test_killed_job_takes_its_worker_with_it``, ``test_exception_during_a_step_kills_the_worker_at_once``, ``test_second_job_on_a_held_folder_is_refused_at_once`` for each job, ``test_lock_is_released_when_its_job_fails``, ``test_garbled_lock_file_still_refuses_the_second_job`` and ``test_lock_file_stays_out_of_the_worker_folder``.
+
+Slew limit
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - What goes wrong
+     - What the project does
+     - Covered by
+   * - S1
+     - The libraries allowed any input slew while every slew index ended at 1.5 ns, so OpenSTA extrapolated slower slews silently.
+     - The header takes the kit's ``default_max_transition``, and assembly refuses a slew index ending below it.
+     - ``test_slew_limit.py``

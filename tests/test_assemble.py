@@ -33,7 +33,7 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_fall",
     "slew_upper_threshold_pct_rise",
 )
-COPIED = ("delay_model",) + UNITS + THRESHOLDS + ("slew_derate_from_library",)
+COPIED = ("delay_model",) + UNITS + THRESHOLDS + ("slew_derate_from_library", "default_max_transition")
 NOMINALS = ("nom_process", "nom_voltage", "nom_temperature")
 
 # A second own cell for the merge, beside the catalogue's
@@ -115,7 +115,7 @@ def test_header_of_a_1v8_corner_is_the_kit_header(project, cell):
     library = assemble(project, TT, cell)
     kit = kit_header()
 
-    # Compare units, thresholds, derate and nominals as the kit writes them
+    # Compare units, thresholds, derate, slew limit and nominals as the kit writes them
     for name in COPIED + NOMINALS:
         assert library.attribute(name) == kit.library.attribute(name), name
     for name in ("technology", "capacitive_load_unit"):
@@ -131,7 +131,7 @@ def test_header_of_the_5v_corner_writes_its_own_conditions(project):
     library = assemble(project, HV, "inv_hv_r2")
     kit = kit_header()
 
-    # Take units, thresholds and derate of the hd tt header
+    # Take units, thresholds, derate and slew limit of the hd tt header
     for name in COPIED:
         assert library.attribute(name) == kit.library.attribute(name), name
     for name in ("technology", "capacitive_load_unit"):
@@ -349,8 +349,8 @@ def test_written_file_parses_again(project, corner, cell):
 
 @pytest.mark.kit
 @pytest.mark.parametrize("corner, cell", [(TT, "inv_svt_r2"), (HV, "inv_hv_r2"), (TT, "sky130_fd_sc_hd__inv_2")])
-def test_file_without_timing_is_unchanged(project, corner, cell):
-    # The expected files were written before the assembler learnt timing and pin capacitance
+def test_file_without_timing_matches_the_expected_file(project, corner, cell):
+    # Without arcs and pin capacitance the file holds the header and the noise levels only
     assemble(project, corner, cell)
     expected = CASES / "expected" / corner / f"{cell}.lib"
     print(f"assemble: comparing {corner}/{cell}.lib with {expected.relative_to(ROOT)}")

@@ -23,6 +23,7 @@ from unfurl_margins.assemble.timing import (
 )
 from unfurl_margins.liberty import LibertyError, merge, parse_file, parse_text, write
 from unfurl_margins.liberty.header import CAPACITANCE_UNITS, TIME_UNITS, header_of
+from unfurl_margins.liberty.limits import slew_limit_misses
 from unfurl_margins.liberty.tree import Complex, Group, unquote
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -239,6 +240,37 @@ def test_max_capacitance_takes_the_larger_arc_in_either_order(project, larger):
 
 
 @pytest.mark.kit
+def test_slew_limit_is_the_kit_header_limit_and_the_arcs_cover_it(project):
+    place(project, "inv_svt_r2")
+    library = assemble(project, "inv_svt_r2")
+    kit = parse_file(project.corner(TT).header_path())
+    assert library.attribute("default_max_transition") == kit.attribute("default_max_transition") == "1.5000000000"
+    assert slew_limit_misses(library) == []
+
+
+@pytest.mark.kit
+def test_slew_index_past_the_limit_is_accepted(project):
+    run = place(project, "inv_svt_r2")
+    edit(run / "tran_A_Y.json", lambda data: data["index_1"].__setitem__(-1, 1.6e-9))
+    library = assemble(project, "inv_svt_r2")
+    assert slew_limit_misses(library) == []
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("short, full", [("A", "B"), ("B", "A")])
+def test_slew_index_just_short_of_the_limit_is_refused(project, short, full):
+    run = place(project, "nand2_svt_r2")
+    edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
+
+    # End one arc's slew index 0.1 fs short of the kit's 1.5 ns and leave the other at 1.5 ns
+    edit(run / f"tran_{short}_Y.json", lambda data: data["index_1"].__setitem__(-1, 1.4999999e-9))
+    message = rf"cell_rise table of {short} to Y ends its input slew index at 1.4999999, but {short} allows slews up to 1.5000000000; 4 tables miss"
+    with pytest.raises(AssemblyError, match=message):
+        assemble(project, "nand2_svt_r2", arcs=("A_Y", "B_Y"))
+    assert written_nothing(project)
+
+
+@pytest.mark.kit
 def test_input_capacitance_is_the_mean(project):
     place(project, "inv_svt_r2")
     library = assemble(project, "inv_svt_r2")
@@ -398,7 +430,7 @@ TRAN_REFUSALS = {
         "rise_transition values row 1 has 2 entries for 3 index_2 values",
     ),
     "longer index_2": (lambda data: data["index_2"].append(8e-15), "cell_rise values row 0 has 3 entries for 4 index_2"),
-    "longer index_1": (lambda data: data["index_1"].append(5e-11), "cell_rise values has 2 rows for 3 index_1"),
+    "longer index_1": (lambda data: data["index_1"].append(2e-9), "cell_rise values has 2 rows for 3 index_1"),
     "side shape": (lambda data: data["tables"]["cell_rise"]["side"][0].pop(), "cell_rise side row 0 has 2 entries"),
     "side not text": (
         lambda data: data["tables"]["fall_transition"]["side"][1].__setitem__(2, 1),
@@ -578,7 +610,7 @@ def test_tables_follow_the_library_units(project):
     units = LibraryUnits(TIME_UNITS["1ps"], CAPACITANCE_UNITS["ff"])
     group = timing_group(arc, units)
     table = group.group("cell_rise")
-    assert numbers(complex_of(table, "index_1").args[0]) == pytest.approx([10.0, 23.0506], rel=RELATIVE)
+    assert numbers(complex_of(table, "index_1").args[0]) == pytest.approx([10.0, 1500.0], rel=RELATIVE)
     assert numbers(complex_of(table, "index_2").args[0]) == pytest.approx([0.5, 1.47641, 4.35958], rel=RELATIVE)
     assert numbers(complex_of(table, "values").args[0]) == pytest.approx([18.1234, 22.0417, 32.8861], rel=RELATIVE)
 

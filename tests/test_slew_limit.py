@@ -1,5 +1,9 @@
 """Slew limits against the slew index of each arc"""
 
+import os
+import re
+import shutil
+import subprocess
 from collections import defaultdict
 from pathlib import Path
 
@@ -12,6 +16,7 @@ from unfurl_margins.liberty.tree import Attribute, Complex, Group
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "liberty" / "slew_limits.lib"
 SAMPLES = sorted((ROOT / "samples").glob("*/*.lib"))
+STA_CASES = ROOT / "tests" / "cases" / "sta"
 
 # Tables of the case whose slew index ends at 1.5, by related pin
 ALL_TABLES = [("A", "cell_fall"), ("A", "cell_rise"), ("B", "cell_fall"), ("B", "cell_rise")]
@@ -70,6 +75,31 @@ def test_every_slew_that_a_corner_library_allows_lies_within_its_arcs():
     for name, libraries in sorted(families.items()):
         print(f"slew limit: merging {len(libraries)} samples into {name}")
         assert misses_of(merge(libraries, name)) == []
+
+
+def test_opensta_reports_a_slew_past_the_limit_of_the_samples():
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA's sta is not on PATH, so the samples can't be timed"
+    print("slew limit: timing inv_svt_r2 into inv_2 through 0.32 pF in OpenSTA")
+    environment = dict(os.environ, SAMPLES=str(ROOT / "samples"), CASES=str(STA_CASES))
+    result = subprocess.run(
+        [sta, "-no_init", "-no_splash", "-exit", str(STA_CASES / "slew_limit.tcl")],
+        capture_output=True,
+        text=True,
+        env=environment,
+    )
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+
+    # Find the driver pin past the limit of 1.5 ns
+    found = re.search(r"^u1/Y\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)$", output, re.MULTILINE)
+    assert found, output
+    limit, slew, slack = (float(text) for text in found.groups())
+    assert limit == 1.5
+    assert 2.5 < slew < 2.7
+    assert slack == pytest.approx(limit - slew, abs=2e-3)
 
 
 # Limits and indices

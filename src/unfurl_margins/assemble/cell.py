@@ -6,6 +6,7 @@ from pathlib import Path
 from ..cells.catalogue import POWER_PINS, CatalogueError
 from ..liberty import Attribute, Complex, Group, LibertyError, read_header, write_file
 from ..liberty.header import header_of
+from ..liberty.limits import slew_limit_misses
 from ..reading import read_json
 from ..results import is_level
 from .timing import (
@@ -37,6 +38,7 @@ HEADER_SIMPLE = (
     "slew_lower_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_upper_threshold_pct_rise",
+    "default_max_transition",
 )
 HEADER_COMPLEX = ("technology", "capacitive_load_unit")
 LEVEL_DIGITS = 6
@@ -59,7 +61,7 @@ def header_group(family, corner):
     kit = header.library
     library = Group("library", [quoted(library_name(family, corner))], [])
 
-    # Copy units, thresholds and slew derate
+    # Copy units, thresholds, slew derate and slew limit
     for name in HEADER_COMPLEX:
         found = [item for item in kit.items if isinstance(item, Complex) and item.name == name]
         if len(found) != 1:
@@ -257,6 +259,14 @@ def assemble_cell(project, cell, corner, dc_path, output, tran_paths=(), cap_pat
     # Place the templates before the cell's voltage groups
     library.items += templates(arcs)
     library.items.append(cell_group(cell, corner, dc, library, arcs, capacitances, units))
+
+    # Refuse a slew index that ends below the slew limit, which STA would extrapolate to
+    misses = slew_limit_misses(library)
+    if misses:
+        raise AssemblyError(
+            f"{cell.name} at {corner.name}: {misses[0].message()}; {len(misses)} tables miss."
+            " Extend the arc's slew grid to the header's default_max_transition"
+        )
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     write_file(library, output)
     return output

@@ -16,6 +16,7 @@ library ("unfurl_hv__tt_025C_5v00") {
     slew_lower_threshold_pct_rise : 20.000000000 ;
     slew_upper_threshold_pct_fall : 80.00000000 ;
     slew_upper_threshold_pct_rise : 80.00000000 ;
+    default_max_transition : 1.5000000000 ;
     nom_process : 1.0000000000 ;
     nom_voltage : 5 ;
     nom_temperature : 25 ;

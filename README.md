@@ -182,6 +182,8 @@ A midpoint runs only the side vectors that gave a slowest entry at either end of
 
 Each output pin carries one `timing ()` group per arc that passed, with `related_pin`, `timing_sense`, `timing_type` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`, and `max_capacitance` at the largest load index. The timing sense comes from the pin's function under each side vector. The tables use the project's templates `unfurl_delay_R_C`, named by their size, whose placeholder indices each table replaces with its own.
 
+Beside `max_capacitance`, which limits the load, the header's `default_max_transition` limits the slew on every pin. It is the kit header's value, 1.5 ns at every corner built today, and every arc's slew index ends there. The assembler refuses a cell whose slew index ends below the limit, and names the table, so that STA never extrapolates past the last slew index. A slew above the limit is then a `max_slew` violation in OpenSTA. `tests/test_slew_limit.py` checks that every slew that each committed sample and each corner library merged from them allows on a pin lies within the slew index of every arc from that pin.
+
 ## Liberty toolkit
 
 `unfurl lib` reads, changes and writes Liberty files without a project checkout. It parses with a lark LALR grammar into a tree of groups, attributes and `define` statements, and writes one canonical format in which every number keeps its source text. Each operation reads all of its inputs and does all of its work before it writes, so a refusal prints one line naming the file, line and column or the item at fault, exits with status 2 and leaves the output untouched.
@@ -226,7 +228,7 @@ Each cell gives its output's `function`, and a three-state output its `three_sta
 
 With a three-state output, a data input is sensitised only where the driver is enabled at both of its levels, and an input that the `three_state` expression reads is sensitised where it turns the driver on and off. ebufn_2's Z has the function `(A)` and reads TE_B only in `three_state`, so A gets the vector TE_B=0 and TE_B gets A=0 and A=1. The catalogue refuses a `side` list, an expression that does not parse or that names a pin that is no input, and an input that neither expression names, and each message names the cell and the pin.
 
-Each 1.8 V corner takes its Liberty header from the kit's hd file of the same name. The kit ships no 5 V standard-cell Liberty, so a 5 V corner takes units, thresholds and slew derate from the hd header of the same process and writes its own `operating_conditions` and `nom_*` values.
+Each 1.8 V corner takes its Liberty header from the kit's hd file of the same name. The header takes `technology`, `capacitive_load_unit`, `delay_model`, the time, voltage, leakage power, current and pulling resistance units, the input, output and slew thresholds, `slew_derate_from_library`, `default_max_transition`, the `nom_*` values and the `operating_conditions` group. It leaves out the kit's other defaults, such as `default_fanout_load` and `default_input_pin_cap`, its `define` statements and its wire loads. The kit ships no 5 V standard-cell Liberty, so a 5 V corner takes the same attributes from the hd header of the same process, except that it writes its own `operating_conditions` and `nom_*` values.
 
 Own cells have no layout, so their area is an estimate. The width is (columns + 2) times (L + 0.31 um), where columns is 1 for an inverter and 2 for a two-input gate and L is the longer channel length. The height is the hd row height of 2.72 um, or Wn + Wp + 1.07 um where that is taller. hd cells take their area from the kit's LEF.
 
