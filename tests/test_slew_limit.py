@@ -215,6 +215,13 @@ def test_pin_limit_given_twice_fails():
         slew_limit_misses(library)
 
 
+def test_pin_given_twice_fails():
+    library = case_library()
+    cell_of(library).items.append(Group("pin", ['"A"'], [Attribute("direction", '"input"')]))
+    with pytest.raises(LibertyError, match=r"pin \(\"A\"\): the pin is given twice"):
+        slew_limit_misses(library)
+
+
 def test_arc_without_a_related_pin_fails():
     library = case_library()
     timing_of(library, 1).remove("related_pin")

@@ -264,7 +264,7 @@ def assemble_cell(project, cell, corner, dc_path, output, tran_paths=(), cap_pat
     misses = slew_limit_misses(library)
     if misses:
         raise AssemblyError(
-            f"{cell.name} at {corner.name}: {misses[0].message()}; {len(misses)} tables miss."
+            f"{corner.name}: {misses[0].message()}; {len(misses)} tables miss."
             " Extend the arc's slew grid to the header's default_max_transition"
         )
     Path(output).parent.mkdir(parents=True, exist_ok=True)

@@ -78,12 +78,15 @@ def slew_limit_misses(library):
     templates = read_templates(library)
     misses = []
     for cell in library.groups("cell"):
-        pins = {pin.name: pin for pin in cell.groups("pin")}
-
         # Read each pin's allowed slew
+        pins = {}
         allowed = {}
-        for name, pin in pins.items():
+        for pin in cell.groups("pin"):
+            name = pin.name
             where = f"{cell.label()} / {pin.label()}"
+            if name in pins:
+                raise LibertyError(f"{where}: the pin is given twice")
+            pins[name] = pin
             own = _limit(pin, "max_transition", where)
             allowed[name] = default if own is None else own
 
