@@ -4,12 +4,12 @@ import json
 import math
 import re
 import shutil
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
+from opensta import run_script
 from test_assemble import EXTRA_CELL, merge_cells, project_with
 from unfurl_margins.assemble.cell import AssemblyError, assemble_cell
 from unfurl_margins.assemble.timing import (
@@ -620,8 +620,6 @@ def test_tables_follow_the_library_units(project):
 
 @pytest.mark.kit
 def test_opensta_reads_a_written_cell(project, tmp_path):
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA's sta is not on PATH, so the written library can't be read"
     place(project, "nand2_svt_r2")
     assemble(project, "nand2_svt_r2", arcs=("A_Y", "B_Y"))
     path = output_of(project, "nand2_svt_r2")
@@ -629,15 +627,7 @@ def test_opensta_reads_a_written_cell(project, tmp_path):
     # Read the library and list the cell's arcs
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nreport_lib_cell [get_lib_cells */nand2_svt_r2]\n")
-    result = subprocess.run(
-        [sta, "-no_init", "-no_splash", "-exit", str(script)],
-        capture_output=True,
-        text=True,
-    )
-    output = result.stdout + result.stderr
-    print(output)
-    assert result.returncode == 0, output
-    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+    output = run_script(script)
     assert "A -> Y" in output
     assert "B -> Y" not in output
 

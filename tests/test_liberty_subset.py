@@ -1,13 +1,11 @@
 """Liberty subset tests"""
 
-import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
 import pytest
 
+from opensta import run_script
 from synthetic import kit_liberty
 from unfurl_margins.liberty.header import THRESHOLDS, UNITS
 from unfurl_margins.liberty.parse import parse_file, parse_text
@@ -175,16 +173,10 @@ def test_undefined_noise_group_is_refused(old, new, group):
 
 def opensta_output(path, cells, folder):
     """Read a library in OpenSTA, report two cells, and return the output of a clean run."""
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA's sta is not on PATH, so the library can't be read"
     script = folder / "read.tcl"
     reports = "".join(f"report_lib_cell [get_lib_cells */{cell}]\n" for cell in cells)
     script.write_text(f"read_liberty {path}\n{reports}")
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    print(output)
-    assert result.returncode == 0, output
-    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+    output = run_script(script)
     for cell in cells:
         assert f"Cell {cell}\n" in output, output
     return output

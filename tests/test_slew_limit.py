@@ -2,13 +2,12 @@
 
 import os
 import re
-import shutil
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
+from opensta import run_script
 from unfurl_margins.liberty import LibertyError, merge, parse_file, parse_text
 from unfurl_margins.liberty.limits import slew_limit_misses
 from unfurl_margins.liberty.tree import Attribute, Complex, Group
@@ -78,20 +77,9 @@ def test_every_slew_that_a_corner_library_allows_lies_within_its_arcs():
 
 
 def test_opensta_reports_a_slew_past_the_limit_of_the_samples():
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA's sta is not on PATH, so the samples can't be timed"
     print("slew limit: timing inv_svt_r2 into inv_2 through 0.32 pF in OpenSTA")
     environment = dict(os.environ, SAMPLES=str(ROOT / "samples"), CASES=str(STA_CASES))
-    result = subprocess.run(
-        [sta, "-no_init", "-no_splash", "-exit", str(STA_CASES / "slew_limit.tcl")],
-        capture_output=True,
-        text=True,
-        env=environment,
-    )
-    output = result.stdout + result.stderr
-    print(output)
-    assert result.returncode == 0, output
-    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+    output = run_script(STA_CASES / "slew_limit.tcl", environment)
 
     # Find the driver pin past the limit of 1.5 ns
     found = re.search(r"^u1/Y\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)$", output, re.MULTILINE)
