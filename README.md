@@ -182,7 +182,7 @@ A midpoint runs only the side vectors that gave a slowest entry at either end of
 
 Each output pin carries one `timing ()` group per arc that passed, with `related_pin`, `timing_sense`, `timing_type` and the tables `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`, and `max_capacitance` at the largest load index. The timing sense comes from the pin's function under each side vector. The tables use the project's templates `unfurl_delay_R_C`, named by their size, whose placeholder indices each table replaces with its own.
 
-Beside `max_capacitance`, which limits the load, the header's `default_max_transition` limits the slew on every pin. It is the kit header's value, 1.5 ns at every corner built today, and every arc's slew index ends there. The assembler refuses a cell whose slew index ends below the limit, and names the table, so that STA never extrapolates past the last slew index. A slew above the limit is then a `max_slew` violation in OpenSTA. `tests/test_slew_limit.py` checks that every slew that each committed sample and each corner library merged from them allows on a pin lies within the slew index of every arc from that pin. It also times `inv_svt_r2` driving `sky130_fd_sc_hd__inv_2` through 0.32 pF, inside the driver's `max_capacitance`, in OpenSTA with the two samples, and expects the driver's output at a slew of about 2.6 ns to be reported past its limit.
+Beside `max_capacitance`, which limits the load, the header's `default_max_transition` limits the slew on every pin. It is the kit header's value, 1.5 ns at every corner built today, and every arc's slew index ends there. The assembler refuses a cell whose slew index ends below the limit, and names the table, so that every slew that the library allows lies within its tables. A slew above the limit is a `max_slew` violation in OpenSTA, which still times it by extrapolating past the last slew index. `tests/test_slew_limit.py` checks that every slew that each committed sample and each corner library merged from them allows on a pin lies within the slew index of every arc from that pin. It also times `inv_svt_r2` driving `sky130_fd_sc_hd__inv_2` through 0.32 pF, inside the driver's `max_capacitance`, in OpenSTA with the two samples, and expects the driver's output at a slew of about 2.6 ns to be reported past its limit.
 
 ## Liberty toolkit
 
