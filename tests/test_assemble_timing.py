@@ -257,8 +257,8 @@ def test_slew_index_past_the_limit_is_accepted(project):
 
 
 @pytest.mark.kit
-@pytest.mark.parametrize("short, full", [("A", "B"), ("B", "A")])
-def test_slew_index_just_short_of_the_limit_is_refused(project, short, full):
+@pytest.mark.parametrize("short", ["A", "B"])
+def test_slew_index_just_short_of_the_limit_is_refused(project, short):
     run = place(project, "nand2_svt_r2")
     edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
 

@@ -109,8 +109,8 @@ def test_limit_just_past_the_last_slew_misses_every_table():
     assert misses_of(library) == ALL_TABLES
 
 
-@pytest.mark.parametrize("short, full", [("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")])
-def test_index_just_short_of_the_limit_misses_in_its_own_table_only(short, full):
+@pytest.mark.parametrize("short", ["cell_rise", "cell_fall"])
+def test_index_just_short_of_the_limit_misses_in_its_own_table_only(short):
     library = case_library()
     set_complex(timing_of(library, 0).group(short), "index_1", "0.01, 0.2, 1.4999999999")
     misses = slew_limit_misses(library)
