@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from unfurl_margins.liberty.parse import parse_text
-from unfurl_margins.liberty.table import Table, interpolate, read_table, read_templates
-from unfurl_margins.liberty.tree import LibertyError
+from unfurl_margins.liberty.table import Table, interpolate, is_table, read_table, read_templates, table_variables
+from unfurl_margins.liberty.tree import Attribute, Group, LibertyError
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BASE = (CASES / "scale_tables.lib").read_text()
@@ -28,15 +28,20 @@ def edited(*replacements):
     return text
 
 
-def read(kind, text=BASE):
-    """Read one table of the case cell by its kind."""
+def table_group(kind, text=BASE):
+    """Find one table group of the case cell by its kind, with the library's templates and its place."""
     library = parse_text(text, "scale_tables.lib")
     pin = library.group("cell", "TABLES").group("pin", "Y")
     for parent in pin.groups("timing") + pin.groups("internal_power"):
         group = parent.find(kind)
         if group is not None:
-            return read_table(group, read_templates(library), f"{WHERE} / {parent.label()}")
+            return group, read_templates(library), f"{WHERE} / {parent.label()}"
     raise AssertionError(f"no {kind} table in the case")
+
+
+def read(kind, text=BASE):
+    """Read one table of the case cell by its kind."""
+    return read_table(*table_group(kind, text))
 
 
 def refused(kind, *replacements):
@@ -77,6 +82,34 @@ def test_read_one_axis_and_scalar():
     scalar = read("fall_power")
     assert (scalar.axes, scalar.values) == (0, ((0.25,),))
     assert interpolate(scalar, None) == (0.25, False)
+
+
+@pytest.mark.parametrize(
+    "kind, variables",
+    [
+        ("cell_rise", ("input_net_transition", "total_output_net_capacitance")),
+        ("rise_power", ("input_transition_time",)),
+        ("fall_power", ()),
+    ],
+)
+def test_table_variables_come_from_the_template(kind, variables):
+    group, templates, where = table_group(kind)
+    assert is_table(group)
+    assert table_variables(group, templates, where) == variables
+
+
+def test_table_variables_of_an_undefined_template_are_refused():
+    group, templates, where = table_group("rise_power", edited(('rise_power ("power_4")', 'rise_power ("power_9")')))
+    with pytest.raises(LibertyError, match=r"internal_power \(\): template power_9 is not defined by the library"):
+        table_variables(group, templates, where)
+
+
+def test_group_without_values_and_an_attribute_are_no_tables():
+    library = parse_text(BASE, "scale_tables.lib")
+    timing = library.group("cell", "TABLES").group("pin", "Y").groups("timing")[0]
+    assert not is_table(timing)
+    assert not is_table(Attribute("values", '"1"'))
+    assert not is_table(Group("cell_rise", ['"delay_3x4"'], []))
 
 
 def test_every_grid_point_comes_back_unchanged():

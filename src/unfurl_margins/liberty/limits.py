@@ -2,8 +2,8 @@
 
 from typing import NamedTuple
 
-from .table import read_table, read_templates, variables_of
-from .tree import Complex, Group, LibertyError, decimal, unquote
+from .table import is_table, read_table, read_templates, table_variables
+from .tree import Group, LibertyError, decimal, unquote
 
 # Template variable of the input slew axis
 INPUT_SLEW = "input_net_transition"
@@ -47,22 +47,6 @@ def _limit(group, name, where):
     return text
 
 
-def _is_table(item):
-    # Tell a table, which holds values, from other groups of an arc
-    return type(item) is Group and any(type(entry) is Complex and entry.name == "values" for entry in item.items)
-
-
-def _slew_axis(table_group, templates, where):
-    # Find which index of a table is the input slew, or None where no axis is
-    if table_group.name in (None, "scalar"):
-        return None
-    template = templates.get(table_group.name)
-    if template is None:
-        raise LibertyError(f"{where}: template {table_group.name} is not defined by the library")
-    variables = variables_of(template, where)
-    return variables.index(INPUT_SLEW) if INPUT_SLEW in variables else None
-
-
 def slew_limit_misses(library):
     """List the tables whose input slew index does not reach the slew that their related pin allows.
 
@@ -101,13 +85,15 @@ def slew_limit_misses(library):
                 if related is None:
                     raise LibertyError(f"{where}: the arc has no related_pin")
                 for table_group in timing.items:
-                    if not _is_table(table_group):
+                    if not is_table(table_group):
                         continue
-                    axis = _slew_axis(table_group, templates, where)
-                    if axis is None:
-                        continue
+
+                    # Find the input slew axis of the table, where it has one
                     table = read_table(table_group, templates, where)
-                    last = (table.index_1, table.index_2)[axis][-1]
+                    variables = table_variables(table_group, templates, where)
+                    if INPUT_SLEW not in variables:
+                        continue
+                    last = (table.index_1, table.index_2)[variables.index(INPUT_SLEW)][-1]
                     for name in unquote(related).split():
                         if name not in allowed:
                             raise LibertyError(f"{where}: related_pin {name} is not a pin of the cell")

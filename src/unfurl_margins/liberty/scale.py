@@ -15,7 +15,7 @@ from .header import (
     time_unit_size,
 )
 from .lexicon import is_argument
-from .table import SCALAR, TEMPLATE_KINDS, interpolate, read_table, read_templates, variables_of
+from .table import TEMPLATE_KINDS, interpolate, is_table, read_table, read_templates, table_variables, variables_of
 from .tree import Attribute, Complex, Group, LibertyError, copy_node, decimal, unquote
 
 TIME = "time"
@@ -307,13 +307,8 @@ class _Converter:
         """Return the unit of each index of a table or template group."""
         if group.kind in TEMPLATE_KINDS:
             variables = variables_of(group, where)
-        elif group.name == SCALAR:
-            return ()
         else:
-            template = self.templates.get(group.name)
-            if template is None:
-                raise LibertyError(f"{where}: template {group.name} is not defined by the library")
-            variables = variables_of(template, where)
+            variables = table_variables(group, self.templates, where)
         units = []
         for variable in variables:
             if variable not in VARIABLE_UNITS:
@@ -323,8 +318,8 @@ class _Converter:
 
     def group(self, group, where):
         where = f"{where} / {group.label()}" if where else group.label()
-        is_table = group.kind in TABLE_UNITS or group.kind in TEMPLATE_KINDS
-        axis_units = self.axis_units(group, where) if is_table else ()
+        indexed = group.kind in TABLE_UNITS or group.kind in TEMPLATE_KINDS
+        axis_units = self.axis_units(group, where) if indexed else ()
         items = []
         for item in group.items:
             kind = type(item)
@@ -333,7 +328,7 @@ class _Converter:
             elif kind is Attribute:
                 items.append(self.attribute(group, item, where))
             elif kind is Complex:
-                items.append(self.complex(group, item, where, is_table, axis_units))
+                items.append(self.complex(group, item, where, indexed, axis_units))
             else:
                 raise LibertyError(f"{where}: {type(item).__name__} item {item!r} is not a Liberty statement")
         return Group(group.kind, list(group.args), items)
@@ -359,13 +354,13 @@ class _Converter:
             raise LibertyError(f"{where}: {name} is a number whose unit the converter does not know")
         return Attribute(name, value)
 
-    def complex(self, group, item, where, is_table, axis_units):
+    def complex(self, group, item, where, indexed, axis_units):
         name, args = item.name, item.args
         here = f"{where} / {name}"
 
         # Scale an index by its variable's unit
         if name in INDICES:
-            if not is_table:
+            if not indexed:
                 raise LibertyError(
                     f"{where}: table kind {group.kind} has an index whose unit the converter does not know"
                 )
@@ -662,10 +657,10 @@ class _Deriver:
 
         # Sort each group's statements
         parts = [self.split(group, where) for group in pair]
-        is_table = ["values" in part[1] for part in parts]
-        if is_table[0] != is_table[1]:
-            self.differs(where, "the group", ["a table" if table else "not a table" for table in is_table])
-        rows = self.table(pair, parent, where, context) if is_table[0] else None
+        tables = ["values" in part[1] for part in parts]
+        if tables[0] != tables[1]:
+            self.differs(where, "the group", ["a table" if table else "not a table" for table in tables])
+        rows = self.table(pair, parent, where, context) if tables[0] else None
 
         # Pair the attributes, complexes and child groups
         attributes = self.attributes(first.kind, [part[0] for part in parts], where)
@@ -758,8 +753,7 @@ class _Deriver:
             values = tuple(unquote(group.get(name) or "") for name in KEY_ATTRIBUTES)
         except KeyError as error:
             raise LibertyError(f"{where}: {error.args[0]}") from None
-        is_table = any(type(item) is Complex and item.name == "values" for item in group.items)
-        args = () if is_table else tuple(unquote(arg) for arg in group.args)
+        args = () if is_table(group) else tuple(unquote(arg) for arg in group.args)
         return group.kind, args, values
 
     def label(self, group):

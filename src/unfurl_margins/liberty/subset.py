@@ -2,6 +2,7 @@
 
 from copy import deepcopy
 
+from .table import is_table
 from .tree import Attribute, Complex, Group, LibertyError, unquote
 
 # Library-level noise groups, each named by the pin attribute of the same name
@@ -19,11 +20,6 @@ def _is_template(item):
 def _is_noise(item):
     """Tell whether a statement is a noise group that pins name."""
     return type(item) is Group and item.kind in NOISE
-
-
-def _is_table(group):
-    """Tell whether a group is a table, which holds values and names its template first."""
-    return any(type(item) is Complex and item.name == "values" for item in group.items)
 
 
 def _wanted(library, cells, source):
@@ -62,7 +58,7 @@ def _references(group, where, templates, noise, used, source):
         name = unquote(group.args[0])
         if name in templates:
             used.add(("template", name))
-        elif _is_table(group) and name not in PREDEFINED:
+        elif is_table(group) and name not in PREDEFINED:
             raise LibertyError(f"{where} names template {name}, which {source} does not define")
 
     for item in group.items:

@@ -130,6 +130,22 @@ def variables_of(template, where=None):
     return tuple(unquote(name) for name in names[:2] if name is not None)
 
 
+def is_table(item):
+    """Tell whether a statement is a table group, which holds values."""
+    return type(item) is Group and any(type(entry) is Complex and entry.name == "values" for entry in item.items)
+
+
+def table_variables(group, templates, where=None):
+    """Return the variable names of a table group's template, or none for a scalar table."""
+    where = group.label() if where is None else where
+    if group.name == SCALAR:
+        return ()
+    template = templates.get(group.name)
+    if template is None:
+        _fail(where, f"template {group.name} is not defined by the library")
+    return variables_of(template, where)
+
+
 def _complexes(group, where):
     # Collect the index and values attributes, each at most once
     found = {}
