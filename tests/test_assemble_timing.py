@@ -83,6 +83,13 @@ def edit(path, change):
     path.write_text(json.dumps(data))
 
 
+def place_passing_nand2(project):
+    """Place the nand2 case with its B arc, which the case marks as missed, set to pass."""
+    run = place(project, "nand2_svt_r2")
+    edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
+    return run
+
+
 def case(cell, name):
     return json.loads((CASES / "timing" / TT / cell / name).read_text())
 
@@ -204,8 +211,7 @@ def test_template_is_named_by_its_size(project):
 
 @pytest.mark.kit
 def test_two_table_sizes_give_two_templates(project):
-    run = place(project, "nand2_svt_r2")
-    edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
+    place_passing_nand2(project)
     library = assemble(project, "nand2_svt_r2", arcs=("A_Y", "B_Y"))
 
     # Write each size once, smallest first
@@ -229,8 +235,7 @@ def test_max_capacitance_is_the_largest_load(project):
 @pytest.mark.kit
 @pytest.mark.parametrize("larger", ["A", "B"])
 def test_max_capacitance_takes_the_larger_arc_in_either_order(project, larger):
-    run = place(project, "nand2_svt_r2")
-    edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
+    run = place_passing_nand2(project)
 
     # Give one arc a last load of 6 fF and leave the other at 4.35958 fF
     edit(run / f"tran_{larger}_Y.json", lambda data: data["index_2"].__setitem__(-1, 6e-15))
@@ -259,8 +264,7 @@ def test_slew_index_past_the_limit_is_accepted(project):
 @pytest.mark.kit
 @pytest.mark.parametrize("short", ["A", "B"])
 def test_slew_index_just_short_of_the_limit_is_refused(project, short):
-    run = place(project, "nand2_svt_r2")
-    edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
+    run = place_passing_nand2(project)
 
     # End one arc's slew index 0.1 fs short of the kit's 1.5 ns and leave the other at 1.5 ns
     edit(run / f"tran_{short}_Y.json", lambda data: data["index_1"].__setitem__(-1, 1.4999999e-9))
@@ -311,8 +315,7 @@ def test_pin_attributes_keep_their_order(project):
 
 @pytest.mark.kit
 def test_arc_file_order_does_not_change_the_output(project):
-    run = place(project, "nand2_svt_r2")
-    edit(run / "tran_B_Y.json", lambda data: data.update(status="pass"))
+    place_passing_nand2(project)
     assemble(project, "nand2_svt_r2", arcs=("A_Y", "B_Y"))
     forward = output_of(project, "nand2_svt_r2").read_text()
     assemble(project, "nand2_svt_r2", arcs=("B_Y", "A_Y"))
