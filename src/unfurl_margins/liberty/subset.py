@@ -3,7 +3,7 @@
 from copy import deepcopy
 
 from .table import is_table
-from .tree import Attribute, Complex, Group, LibertyError, unquote
+from .tree import Attribute, Group, LibertyError, unquote
 
 # Library-level noise groups, each named by the pin attribute of the same name
 NOISE = ("input_voltage", "output_voltage")
